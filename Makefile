@@ -40,7 +40,7 @@ model sim: osdi
 rtl:
 	$(MAKE) -C rtl test
 
-# The lock transient of the last `make loop` run, to build/lock_tt.png (docs/lock_tt.png is the
+# The lock transient of the last `make loop` run, to build/lock_tt.png (doc/lock_tt.png is the
 # same plot of the CI run named in the README).
 LOOP_RUN := build/signoff/papyx.sim.loop/spec/loop/tt_flo_ghz_1.46
 plots:

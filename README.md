@@ -58,7 +58,7 @@ The closed transistor loop at tt (bench loop, the same run): f_out 6.2200 GHz ag
 100 ns (no noise sources in the transient). The behavioural loop (`make sim`, tt): −2.26 ppm,
 vctl 350.0 mV, settled in 315 ns.
 
-![lock transient](docs/lock_tt.png)
+![lock transient](doc/lock_tt.png)
 
 ## Set-up and use
 
@@ -95,4 +95,4 @@ Other targets: `make netlist` (xschem leaf cells to `build/netlist`), `make osdi
 | `scripts/` | `netlist.tcl` (xschem, and `{cwire}` on every local net), `spice.tcl` (a deck at a corner while designing) |
 | `signoff/` | `papyx.toml` (cells, benches, faults), the locked `papyx.limits.toml`, `pending` |
 | `tests/faults/` | planted bugs, each applied to a copy by a `[[fault]]` |
-| `docs/` | `review.md` (review table), `failures.md`, `conventions.md`, `datasheet.md` |
+| `doc/` | `review.md` (review table), `failures.md`, `conventions.md`, `datasheet.md` |

@@ -53,5 +53,5 @@ signoff's benches. Nothing here is extracted: the cells are simulated from their
 
 ## Closed loop
 
-See the README's table of results; `docs/lock_tt.png` is the lock transient of the whole
+See the README's table of results; `doc/lock_tt.png` is the lock transient of the whole
 transistor loop at tt (bench `loop`).
