@@ -6,26 +6,35 @@
 # with the kit's BSIM-CMG and the project's compiled Verilog-A loaded. The deck is written as
 # signoff takes it (a title line, no models, no cells); the header goes in after its title.
 # Exit status 1 when ngspice reports an error.
-# The corners are those of the specification's limits file.
-array set corner {
-    tt {TT 0.70  25 1.0 1.0}
-    ss {SS 0.665 105 1.2 1.2}
-    ff {FF 0.735 -20 0.8 0.8}
+# Read the corners from the specification's limits file, so they are stated once.
+proc corners {file} {
+    set fh [open $file]; set text [read $fh]; close $fh
+    set table {}
+    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
+        set body [string range $text [lindex $block 1] end]
+        regexp {^(.*?)(\n\[|$)} $body -> body
+        foreach key {name process vdd temp} { regexp "\n$key = \"?(\[^\"\n\]+)\"?" $body -> v($key) }
+        regexp {params = \{([^\}]*)\}} $body -> params
+        foreach {-> key value} [regexp -all -inline {(\w+) = ([^,]+)} $params] { set p($key) [string trim $value] }
+        dict set table $v(name) [list [string toupper $v(process)] $v(vdd) $v(temp) $p(rspread) $p(cspread) $p(cwire)]
+    }
+    return $table
 }
 if {[llength $argv] < 2} { puts stderr "usage: spice.tcl CORNER DECK \[RUNDIR\] \[temp=T\]"; exit 2 }
 lassign $argv name deck dir
-if {![info exists corner($name)]} { puts stderr "spice.tcl: unknown corner $name (tt ss ff)"; exit 2 }
-if {![file exists $deck]} { puts stderr "spice.tcl: no deck $deck"; exit 2 }
 set root [file dirname [file dirname [file normalize [info script]]]]
+array set corner [corners [file join $root signoff papyx.limits.toml]]
+if {![info exists corner($name)]} { puts stderr "spice.tcl: unknown corner $name ([array names corner])"; exit 2 }
+if {![file exists $deck]} { puts stderr "spice.tcl: no deck $deck"; exit 2 }
 if {$dir eq ""} { set dir [file join $root build run [file rootname [file tail $deck]]_$name] }
 file mkdir $dir
-lassign $corner($name) models vdd temp rs cs
+lassign $corner($name) models vdd temp rs cs cw
 foreach arg [lrange $argv 3 end] { if {[regexp {^temp=(.*)$} $arg -> t]} { set temp $t } }
 set pdk $::env(PDK_ROOT)
 set h [open [file join $dir header.spice] w]
 puts $h "* corner $name (written by scripts/spice.tcl)"
 puts $h ".include $pdk/asap7/models/ngspice/7nm_$models.pm"
-puts $h ".temp $temp\n.param vdd=$vdd rspread=$rs cspread=$cs cwire=0.15e-15"
+puts $h ".temp $temp\n.param vdd=$vdd rspread=$rs cspread=$cs cwire=$cw"
 foreach f [lsort [glob -nocomplain [file join $root build netlist *.spice]]] { puts $h ".include $f" }
 close $h
 set h [open [file join $dir .spiceinit] w]
