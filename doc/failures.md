@@ -115,3 +115,22 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   the ceiling). Fix: a 3 ps ceiling, 53 steps a cycle at 6.22 GHz (tool notes: 50 for
   frequency): 27.6 min, and the lock figure moved from 0.04 to 1.25 ppm on the first ring; still
   over the 20 minutes hoped for (in signoff/pending).
+
+## Logic
+- **A lock check passed with the ring at its rail.** `4'(SPREAD)` of an int parameter stays
+  signed, so the 4-bit spread (high − low) read 15 as −1. Fix: a 5-bit signed spread.
+- **False loss of lock 2.6 µs after lock** (f_LO 1.32 GHz, tt, calibration tool). Both edge
+  counters were sampled on `clk_lo4`, and in lock the two edges coincide, so the sampled
+  difference took three values and the learning windows missed one of them. Fix: the divider's
+  count is sampled on the IF falling edge, so it is constant in lock.
+- **A `measure` command with `enable` low was cancelled at once** by the sequencer's
+  stop-on-disable rule. Fix: the rule skips a measurement.
+- **Status bits `busy` and `asleep` were read back swapped.** Fix: the read mux follows the
+  register table.
+- **Icarus rejects `inside` and an enum assigned from `?:`.** Fix: both rewritten as plain
+  comparisons and case statements.
+- **The bench's model moved the ring on a bus write, 60 ns before the modulator took the word**,
+  which moved the slip count by one. Fix: the model follows the word the modulator holds.
+- **Coverage read garbage** when each case's model was freed before the coverage was written.
+  Fix: every model is kept until the end, and the reset has an edge so the asynchronous
+  branches run.
