@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=t0}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=vsn}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
-C {nfet.sym} 100 -100 0 0 {name=N4 model=nmos_rvt nfin=61 l=40n why="fixed node load, a MOS gate: sets the top band, tracks Vt; 61 fins (vco: 68): the bigger tap input took the rest; puts band 20 at 6.22 GHz at 0.30 V, tt"}
+C {nfet.sym} 100 -100 0 0 {name=N4 model=nmos_rvt nfin=61 l=40n why="fixed node load, a MOS gate so the top band tracks Vt; 61 fins put band 22 at 6.22 GHz at 0.375 V (tt)"}
 C {lab_pin.sym} 120 -130 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 80 -100 0 0 {name=l14 lab=n0}
 C {lab_pin.sym} 120 -70 0 0 {name=l15 lab=vss}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 720 -30 0 0 {name=l79 lab=t1}
 C {lab_pin.sym} 680 0 0 0 {name=l80 lab=en}
 C {lab_pin.sym} 720 30 0 0 {name=l81 lab=vsn}
 C {lab_pin.sym} 720 0 0 0 {name=l82 lab=vss}
-C {nfet.sym} 800 -100 0 0 {name=N17 model=nmos_rvt nfin=61 l=40n why="fixed node load, a MOS gate: sets the top band, tracks Vt; 61 fins (vco: 68): the bigger tap input took the rest; puts band 20 at 6.22 GHz at 0.30 V, tt"}
+C {nfet.sym} 800 -100 0 0 {name=N17 model=nmos_rvt nfin=61 l=40n why="fixed node load, a MOS gate so the top band tracks Vt; 61 fins put band 22 at 6.22 GHz at 0.375 V (tt)"}
 C {lab_pin.sym} 820 -130 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 780 -100 0 0 {name=l84 lab=n1}
 C {lab_pin.sym} 820 -70 0 0 {name=l85 lab=vss}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l149 lab=t2}
 C {lab_pin.sym} 1380 0 0 0 {name=l150 lab=en}
 C {lab_pin.sym} 1420 30 0 0 {name=l151 lab=vsn}
 C {lab_pin.sym} 1420 0 0 0 {name=l152 lab=vss}
-C {nfet.sym} 1500 -100 0 0 {name=N30 model=nmos_rvt nfin=61 l=40n why="fixed node load, a MOS gate: sets the top band, tracks Vt; 61 fins (vco: 68): the bigger tap input took the rest; puts band 20 at 6.22 GHz at 0.30 V, tt"}
+C {nfet.sym} 1500 -100 0 0 {name=N30 model=nmos_rvt nfin=61 l=40n why="fixed node load, a MOS gate so the top band tracks Vt; 61 fins put band 22 at 6.22 GHz at 0.375 V (tt)"}
 C {lab_pin.sym} 1520 -130 0 0 {name=l153 lab=vss}
 C {lab_pin.sym} 1480 -100 0 0 {name=l154 lab=n2}
 C {lab_pin.sym} 1520 -70 0 0 {name=l155 lab=vss}

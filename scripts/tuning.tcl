@@ -1,0 +1,314 @@
+#!/usr/bin/env tclsh
+# Ring tuning table
+
+proc usage {} {
+    puts stderr "usage: tclsh scripts/tuning.tcl \[--corner NAME \[--temp C\]\] \[--bands LIST\] \[--vctl LIST\] OUTDIR"
+    exit 2
+}
+
+# Sum the CPU time of finished children
+proc children_cpu {} {
+    set fh [open /proc/self/stat]; set stat [read $fh]; close $fh
+    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double([exec getconf CLK_TCK])}]
+}
+
+# Read the options
+set corner ""
+set temp ""
+set bands {}
+for {set band 31} {$band >= 0} {incr band -1} { lappend bands $band }
+set levels {0.2 0.35 0.5}
+set out ""
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set arg [lindex $argv $i]
+    switch -- $arg {
+        --corner { set corner [lindex $argv [incr i]] }
+        --temp { set temp [lindex $argv [incr i]] }
+        --bands { set bands [lindex $argv [incr i]] }
+        --vctl { set levels [lindex $argv [incr i]] }
+        default {
+            if {$out ne "" || [string match -* $arg]} usage
+            set out $arg
+        }
+    }
+}
+if {$out eq ""} usage
+foreach band $bands {
+    if {![string is integer -strict $band] || $band < 0 || $band > 31} { puts stderr "tuning.tcl: no band $band"; exit 2 }
+}
+set bands [lsort -integer -decreasing -unique $bands]
+foreach level $levels {
+    if {![string is double -strict $level]} { puts stderr "tuning.tcl: vctl $level is not a number"; exit 2 }
+}
+if {[llength $levels] < 2} { puts stderr "tuning.tcl: give at least two vctl levels"; exit 2 }
+if {$corner eq ""} {
+    foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($var)]} { puts stderr "tuning.tcl: $var is not set; outside signoff, give --corner"; exit 2 }
+    }
+    if {$temp ne ""} { puts stderr "tuning.tcl: --temp goes with --corner (under signoff the header sets it)"; exit 2 }
+    set includes ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)"
+} else {
+    set includes "* header from scripts/spice.tcl"
+}
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [file normalize $out]
+set work [file join $out tuning]
+file mkdir $work
+file delete [file join $out tuning.txt]
+
+# Build the vctl staircase
+set pwl "0 [lindex $levels 0]"
+set ramps {}
+for {set i 1} {$i < [llength $levels]} {incr i} {
+    append pwl " {w$i} [lindex $levels [expr {$i - 1}]] {w$i+20p} [lindex $levels $i]"
+    lappend ramps "w$i=${i}n"
+}
+
+# Write the deck
+set deck {ring tuning, bands @BANDS@ at vctl @LEVELS@ V (written by scripts/tuning.tcl)
+@INCLUDES@
+.param band=31 @RAMPS@
+.param bb0={band-2*floor(band/2)} bb1={floor(band/2)-2*floor(band/4)} bb2={floor(band/4)-2*floor(band/8)}
+.param bb3={floor(band/8)-2*floor(band/16)} bb4={floor(band/16)}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* Start from uic with en low for 100 ps. With every band switch off the bank nodes float and
+* there is no operating point.
+Ven en 0 pwl(0 0 100p 0 120p {vdd})
+Vctl vctl 0 pwl(@PWL@)
+Vb0 b0 0 {bb0*vdd}
+Vb1 b1 0 {bb1*vdd}
+Vb2 b2 0 {bb2*vdd}
+Vb3 b3 0 {bb3*vdd}
+Vb4 b4 0 {bb4*vdd}
+Xvco en vctl b0 b1 b2 b3 b4 p0 p1 p2 vdd vss vco
+
+* The taps carry passive equivalents of their loads in spice/papyx_core.sp. Against the real hm
+* (tracking), mmd and obuf the frequency agrees within 0.15 % (bands 0, 20 and 31 at tt) and
+* the run takes four times longer.
+
+* core wire of the taps
+Cw0 p0 vss {cwire}
+Cw1 p1 vss {cwire}
+Cw2 p2 vss {cwire}
+
+* hm prefilters on p0 and p1
+Rh1 p0 hxp {1.5k*rspread}
+Ch1 hxp vss {45f*cspread}
+Rh2 hxp hyp {1.5k*rspread}
+Ch2 hyp vss {10f*cspread}
+Cwh1 hxp vss {cwire}
+Cwh2 hyp vss {cwire}
+Rh3 p1 hxn {1.5k*rspread}
+Ch3 hxn vss {45f*cspread}
+Rh4 hxn hyn {1.5k*rspread}
+Ch4 hyn vss {10f*cspread}
+Cwh3 hxn vss {cwire}
+Cwh4 hyn vss {cwire}
+
+* hm sampler in track, and its common mode
+Chs hyp hyn {10f*cspread}
+Rh5 hxp hcm {20k*rspread}
+Rh6 hxn hcm {20k*rspread}
+Chcm hcm vss {1p*cspread}
+Cwh5 hcm vss {cwire}
+.ic v(hcm)={vdd/2}
+
+* mmd input (8 TSPC gates of 2 lvt fins) and obuf input (12p + 16n rvt fins) on p2
+Cmmd p2 vss 0.8f
+Cobuf p2 vss 2.5f
+
+.options method=trap
+.control
+set noaskquit
+@VECTORS@
+let count = length(bands)
+let n = length(levels)
+let vh = @vdd[dc]/2
+let freq = vector(n)*0
+let start = 0.5n
+let ramp = 20p
+let points = 50
+let window = 7.7
+let tail = 1.3
+let settle = 1
+
+* Size the first band's windows for a slow ring and its step for a fast one. Every later band
+* takes both from the band before it.
+let fwindow = vector(n)*0 + 3e9
+let fstep = 12e9
+let failures = 0
+let k = 0
+let i = 0
+let band = 0
+let tries = 0
+let done = 0
+let short = 0
+let step = 0
+let tw = 0
+let tend = 0
+let tstop = 0
+let j = 0
+let previous = bands[0] + 1
+let ratio = 0
+let tfirst = -1
+let tlast = -1
+let f = 0
+while k lt count
+  let band = bands[k]
+  alterparam band=$&band
+
+  * lengthen the windows where bands are skipped
+  let j = band + 1
+  while j lt previous
+    let fwindow = 0.94*fwindow
+    let j = j + 1
+  end
+  let previous = band
+  let tries = 0
+  let done = 0
+  while done = 0
+    let tries = tries + 1
+
+    * place the vctl steps
+    let step = 1/(points*fstep)
+    let tw = start
+    let i = 1
+    while i lt n
+      let tw = tw + window/fwindow[i-1]
+      alterparam w$&i=$&tw
+      let tw = tw + ramp + settle/fwindow[i]
+      let i = i + 1
+    end
+    let tstop = tw + tail*window/fwindow[n-1]
+    reset
+    tran $&step $&tstop 0 $&step uic
+
+    * time five periods of p2 in each window
+    * p2 swings rail to rail; p0 and p1 drive the hm prefilters and swing a little less.
+    * Skip the first rise. ngspice times a crossing within one step after td from the point before td.
+    let short = 0
+    let tw = start
+    let i = 0
+    while i lt n
+      let tend = tw + window/fwindow[i]
+      let tfirst = -1
+      let tlast = -1
+      meas tran tfirst when v(p2)=$&vh rise=2 td=$&tw > /dev/null
+      meas tran tlast when v(p2)=$&vh rise=7 td=$&tw > /dev/null
+      if tlast gt tend
+        let short = 1
+      end
+      let freq[i] = 5/(tlast - tfirst)
+      let i = i + 1
+      if i lt n
+        let tw = tend + ramp + settle/fwindow[i]
+      end
+    end
+    destroy all
+
+    * lengthen short windows, match the step to the band
+    * Every band runs at close to 50 points a cycle, so the step's small negative error cancels
+    * in the overlap.
+    let done = 1
+    if short gt 0
+      echo tuning: band $&band ran slower than its windows allow, again with longer ones
+      let fwindow = fwindow/2
+      let done = 0
+    else
+      let ratio = step*points*vecmax(freq)
+      if ratio gt 1.001
+        echo tuning: band $&band ran faster than its step allows, again with a finer one
+        let fstep = vecmax(freq)
+        let done = 0
+      end
+      if ratio lt 0.9
+        echo tuning: band $&band again with a coarser step, as every other band has
+        let fstep = vecmax(freq)
+        let done = 0
+      end
+    end
+    if done = 0
+      if tries gt 3
+        echo tuning: band $&band not measured
+        let failures = failures + 1
+        let freq = vector(n)*0 - 1
+        let done = 1
+      end
+    end
+  end
+
+  * report the band
+  let i = 0
+  while i lt n
+    let f = freq[i]/1e9
+    echo tuning $&band $&i $&f
+    let i = i + 1
+  end
+  if freq[0] gt 0
+    let fwindow = freq
+    let fstep = vecmax(freq)
+  end
+  let k = k + 1
+end
+echo tuning: bands not measured: $&failures
+.endc
+.end}
+set vectors "let bands = vector([llength $bands])\nlet levels = vector([llength $levels])"
+foreach name {bands levels} {
+    set i 0
+    foreach value [set $name] { append vectors "\nlet $name\[$i\] = $value"; incr i }
+}
+set deck [string map [list @VECTORS@ $vectors @BANDS@ $bands @LEVELS@ $levels @INCLUDES@ $includes @RAMPS@ $ramps @PWL@ $pwl] $deck]
+set fh [open [file join $work tuning.sp] w]; puts $fh $deck; close $fh
+
+# Run ngspice
+set started [clock milliseconds]
+set where [expr {$corner ne "" ? "corner $corner[expr {$temp ne "" ? ", $temp C" : ""}]" : "corner $::env(SIGNOFF_CORNER), $::env(SIGNOFF_TEMP) C"}]
+puts "tuning: [llength $bands] bands at vctl $levels V, $where, started"
+if {$corner ne ""} {
+    set command [list tclsh [file join $root scripts spice.tcl] $corner [file join $work tuning.sp] $work]
+    if {$temp ne ""} { lappend command temp=$temp }
+    set failed [catch {exec {*}$command > /dev/null 2>@stderr} why]
+} else {
+    set failed [catch {exec ngspice -b [file join $work tuning.sp] > [file join $work run.log] 2>@1} why]
+}
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+set log [file join $work run.log]
+if {![file exists $log]} { puts stderr "tuning.tcl: ngspice wrote no log ($why)"; exit 1 }
+set fh [open $log]; set text [read $fh]; close $fh
+puts "tuning: ngspice ended after [format %.1f $seconds] s ([format %.1f [children_cpu]] s of CPU)"
+if {$failed || [regexp -line -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
+    puts stderr "tuning.tcl: ngspice failed, see $log"
+    exit 1
+}
+
+# Collect the table
+set table {}
+set lost 0
+foreach {-> band i f} [regexp -all -inline -line {^tuning (\d+) (\d+) (\S+)$} $text] {
+    if {![string is double -strict $f] || $f <= 0} { incr lost; continue }
+    dict lappend table $band [lindex $levels $i] $f
+}
+set expected [expr {[llength $bands] * [llength $levels]}]
+set measured [expr {[llength [concat {*}[dict values $table]]] / 2}]
+if {$measured != $expected || $lost > 0} {
+    puts stderr "tuning.tcl: $measured of $expected points measured, see $log"
+    exit 1
+}
+
+# Write the table
+set fh [open [file join $out tuning.txt] w]
+puts $fh "# ring tuning at $where: band, vctl (V), frequency of p2 (GHz)"
+foreach band [lsort -integer [dict keys $table]] {
+    set line [format "band %2d:" $band]
+    foreach {level f} [dict get $table $band] {
+        puts $fh [format "%d %.3f %.5f" $band $level $f]
+        append line [format " %.4f" $f]
+    }
+    puts "tuning: $line GHz"
+}
+close $fh
+puts "tuning: [file join $out tuning.txt] written"

@@ -23,3 +23,6 @@
   parameters, every netlisted cell in build/netlist) after the title. One ngspice thread a run; use a run folder of your own.
 - `.options method=trap`; a step of 1 ps or less at the ring's frequencies; XSPICE delays set
   explicitly (never the 1 ns default).
+- `tclsh scripts/tuning.tcl --corner tt [--temp T] [--bands "20 21"] [--vctl "0.2 0.35"] DIR`
+  writes `DIR/tuning.txt` (band, vctl, frequency), and `tclsh benches/osc.tcl --corner ss --temp
+  105 DIR` prints the oscillator figures.

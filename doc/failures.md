@@ -38,6 +38,17 @@ Each failure met while building papyx, with its cause and fix. Newest last.
 - **Top-band overlap tighter with the unit branches** (0.32 at bands 30→31, ss 105 °C, with a
   0.24 fF unit): the branch wire made the LSB step a larger share of the node. Fix: 0.20 fF
   unit; 0.43.
+- **Oscillator bench too slow at 0.30 fF** (96 separate 4 ns transients at 1 ps, about 7 min of
+  one thread a point). Fix: `scripts/tuning.tcl` runs one transient a band, vctl stepped 0.2,
+  0.35 and 0.5 V by a PWL source, one period of settling and five periods timed in each window,
+  at 50 points a cycle of the band: 86–114 s of CPU a point, frequencies 0.05–0.15 % below the
+  1 ps runs at tt.
+- **A crossing timed before its window.** `meas … when … td=` times a crossing within one step
+  after td from the point before td (band 18 at tt read 0.45 % low at a 3.5 ps step). Fix: the
+  first rise after td is skipped.
+- **Overlap 2–3 % low when one band ran at a finer step.** The step's error (about −0.1 % at 50
+  points a cycle) cancels in the overlap only when both bands share it. Fix: every band runs at
+  close to 50 points a cycle.
 
 ## pfd and cp
 - **No code current.** The code bank fed an NMOS diode directly, so both sides sank current.
