@@ -6,7 +6,7 @@ CELLS := vbias vco obuf mmd hm lim pfd cp lf dac cmp lodiv
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIG := signoff/papyx.toml
 
-.PHONY: all setup netlist osdi loop model sim rtl plots signoff test clean
+.PHONY: all setup netlist osdi loop model sim rtl calibrate model-tests plots signoff test clean
 
 all: setup loop plots
 
@@ -28,7 +28,7 @@ osdi:
 # The whole transistor loop at the typical corner, through signoff's own runner. The bench's
 # other rows (the comparison with the model) are not built yet, so signoff sim exits 1 on them;
 # this job succeeds when the row `lock` is met.
-loop: netlist osdi
+loop: netlist osdi calibrate
 	@mkdir -p build
 	signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt || true
 	@grep -q '^row lock, met' build/loop_tt.txt || { echo "make: the row lock is not met at tt"; exit 1; }
@@ -37,8 +37,20 @@ loop: netlist osdi
 model sim: osdi
 	$(MAKE) -C model loop CORNER=tt
 
+# The logic: lint, the MASH's unit test, bench rtl, and the calibration tool the model uses.
 rtl:
 	$(MAKE) -C rtl test
+
+calibrate:
+	$(MAKE) -C rtl calibrate
+
+# Tests of the model's measurement code (edges, spurs, relock, budget).
+model-tests: osdi
+	$(MAKE) -C model test
+	python3 tests/model/test_budget.py
+
+# Each block's own testbench at its corners, logs in build/blocks (make -j blocks).
+include benches/blocks/blocks.mk
 
 # The lock transient of the last `make loop` run, to build/lock_tt.png (doc/lock_tt.png is the
 # same plot of the CI run named in the README).
@@ -48,10 +60,10 @@ plots:
 	    --title "transistor loop, tt, f_LO 1.46 GHz, F 0x5E3B (bench loop)"
 	@echo "lock transient: build/lock_tt.png" 
 
-signoff: netlist osdi
+signoff: netlist osdi calibrate
 	signoff run $(CONFIG)
 
-test: setup netlist osdi rtl sim signoff
+test: setup netlist osdi rtl model-tests sim signoff
 
 clean:
 	rm -rf build spec

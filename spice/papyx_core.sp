@@ -2,7 +2,8 @@
 * The logic (papyx_ctrl) reaches it through individual bit ports.
 *
 *   lo ─► hm (S/H of p0−p1 at f_LO, postfilter) ─► lim ─► ifd ─► pfd.fb ─┐
-*   vco ─┬─► p2 ─► mmd ÷(15..18) ─► clk_div ─────────────────► pfd.ref ─┤
+*   vco ─┬─► p2 ─► mmd ÷(15..18) ─► div_ref ─────────────────► pfd.ref ─┤
+*        │                        └─► clk_div (buffered, the logic's clock)
 *        └─► p2 ─► obuf ─► clk_out (20 fF)                               ▼
 *   vctl ◄── lf (R1–C1 ∥ C2, preset from dac) ◄── cp (nbias from vbias) ◄── up/dn
 *   cmp: vctl against the dac, for the preset word's capture; lodiv: the logic's LO/4 clock
@@ -16,10 +17,10 @@
 xbias  en_bias nbias pbias vdd vss vbias
 xvco   en_vco vctl b0 b1 b2 b3 b4 p0 p1 p2 vdd vss vco
 xobuf  en_obuf p2 clk_out vdd vss obuf
-xmmd   p2 rst_div m0 m1 clk_div vdd vss mmd
+xmmd   p2 rst_div m0 m1 div_ref clk_div vdd vss mmd
 xhm    en_hm lo p0 p1 ifa vdd vss hm
 xlim   en_hm ifa ifd vdd vss lim
-xpfd   en_cp clk_div ifd up upb dn dnb vdd vss pfd
+xpfd   en_cp div_ref ifd up upb dn dnb vdd vss pfd
 xcp    en_cp up upb dn dnb nbias i0 i1 i2 i3 i4 i5 vctl vdd vss cp
 xlf    vctl preset dacout vdd vss lf
 xdac   en_dac d0 d1 d2 d3 d4 d5 d6 d7 dacout vdd vss dac
@@ -39,8 +40,11 @@ Cw10 dnb vss {cwire}
 Cw11 dacout vss {cwire}
 Cw12 clk_out vss {cwire}
 Cw13 clk_div vss {cwire}
+* the logic's clock tree on clk_div (estimate: a synthesised tree of 30-50 fF)
+Cclk clk_div vss 40f
 Cw14 lo4 vss {cwire}
 Cw15 cmpq vss {cwire}
 Cw16 vctl vss {cwire}
 Cw17 ifd vss {cwire}
+Cw18 div_ref vss {cwire}
 .ends papyx_core

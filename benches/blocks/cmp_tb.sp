@@ -5,8 +5,19 @@ cmp_tb: decisions of +-2 mV at common modes 0.2, 0.35, 0.5 V (and the range ends
 * both fed with the same 0.15 ns time constant so that a common-mode jump stays common.
 Vdd vdd 0 {vdd}
 Vclk ck 0 pulse(0 {vdd} 1n 30p 30p 1.3033n 2.6667n)
-* the LO/4 clock driver (a kit buffer) as 100 ohm
-Rclk ck clk 100
+* the clock from a 50 ohm generator through INVx1 and INVx2-sized inverters
+Xgck ck clk vdrv drive
+* the drivers on their own supply, out of the cell's power
+Vdrv vdrv 0 {vdd}
+.subckt drive gen out vdd
+Rgen gen g1 50
+N1p g2 g1 vdd vdd pmos_rvt nfin=3 l=20n
+N1n g2 g1 0 0 nmos_rvt nfin=3 l=20n
+N2p out g2 vdd vdd pmos_rvt nfin=6 l=20n
+N2n out g2 0 0 nmos_rvt nfin=6 l=20n
+Cw1 g2 0 {cwire}
+Cw2 out 0 {cwire}
+.ends
 Vcm cm 0 pwl(0 0.2000 3n 0.2000 3.02n 0.2000 5.667n 0.2000 5.687n 0.2000 8.333n 0.2000 8.353n 0.2000 11n 0.2000 11.02n 0.2000 13.67n 0.2000 13.69n 0.2000 16.33n 0.2000 16.35n 0.3500 19n 0.3500 19.02n 0.3500 21.67n 0.3500 21.69n 0.3500 24.33n 0.3500 24.35n 0.3500 27n 0.3500 27.02n 0.3500 29.67n 0.3500 29.69n 0.3500 32.33n 0.3500 32.35n 0.5000 35n 0.5000 35.02n 0.5000 37.67n 0.5000 37.69n 0.5000 40.33n 0.5000 40.35n 0.5000 43n 0.5000 43.02n 0.5000 45.67n 0.5000 45.69n 0.5000 48.33n 0.5000 48.35n 0.1500 51n 0.1500 51.02n 0.1500 53.67n 0.1500 53.69n 0.1500 56.33n 0.1500 56.35n 0.1500 59n 0.1500 59.02n 0.1500 61.67n 0.1500 61.69n 0.1500 64.33n 0.1500 64.35n 0.5500 67n 0.5500 67.02n 0.5500 69.67n 0.5500 69.69n 0.5500 72.33n 0.5500 72.35n 0.5500 75n 0.5500 75.02n 0.5500 77.67n 0.5500 77.69n 0.5500)
 Vs s 0 pwl(0 1.0000 3n 1.0000 3.02n -1.0000 5.667n -1.0000 5.687n 1.0000 8.333n 1.0000 8.353n -1.0000 11n -1.0000 11.02n -1.0000 13.67n -1.0000 13.69n 1.0000 16.33n 1.0000 16.35n 1.0000 19n 1.0000 19.02n -1.0000 21.67n -1.0000 21.69n 1.0000 24.33n 1.0000 24.35n -1.0000 27n -1.0000 27.02n -1.0000 29.67n -1.0000 29.69n 1.0000 32.33n 1.0000 32.35n 1.0000 35n 1.0000 35.02n -1.0000 37.67n -1.0000 37.69n 1.0000 40.33n 1.0000 40.35n -1.0000 43n -1.0000 43.02n -1.0000 45.67n -1.0000 45.69n 1.0000 48.33n 1.0000 48.35n 1.0000 51n 1.0000 51.02n -1.0000 53.67n -1.0000 53.69n 1.0000 56.33n 1.0000 56.35n -1.0000 59n -1.0000 59.02n -1.0000 61.67n -1.0000 61.69n 1.0000 64.33n 1.0000 64.35n 1.0000 67n 1.0000 67.02n -1.0000 69.67n -1.0000 69.69n 1.0000 72.33n 1.0000 72.35n -1.0000 75n -1.0000 75.02n -1.0000 77.67n -1.0000 77.69n 1.0000)
 Bp pin 0 v=v(cm)+2m*v(s)

@@ -1,179 +1,197 @@
-* hm_tb: harmonic mixer + limiter, ideal ring taps at 6.22 GHz, LO 1.46 GHz (f_IF 380 MHz)
-* Segments: 0..t1 steady (IF level, spectrum, ifd frequency, period jitter over > 40 cycles,
-* duty, power); at t1 a phase step of both taps (dly, shown for settling); at t2 a frequency
-* step of the taps (+dfo) whose steady phase lag gives the group delay tau = d(phase)/d(omega);
-* then en low for the standby draw. Lines of ifa and of the limiter input (xlim.a) are DFTs over
-* 100 ns, in dBc of the IF. Run: tclsh scripts/spice.tcl CORNER benches/blocks/hm_tb.sp DIR
-* (about 3.5 min, one thread). Figures are the lines starting with RESULT.
-.param fo=6.22e9 flo=1.46e9 tro=15p tlo=30p dly=25p dfo=10e6
-.param to={1/fo} to2={1/(fo+dfo)} tl={1/flo}
-.param t1={806*to} t2={t1+dly+93*to} tend={t2+30n}
+* hm_tb: harmonic mixer and limiter fed by the ring's taps, LO through a kit-sized buffer
+* The ring runs in band 20 at vctl 0.3 V (about 6.2 GHz at tt). A first short run measures its
+* frequency f_o, and the LO is then set to f_o (N-1)/(4 N) with N = 16.368 (F 0x5E3B), so the IF
+* is f_o/N (380 MHz at tt) with the sampler's products where the loop puts them. The LO comes
+* from a 50 ohm generator with 30 ps edges through INVx1 and INVx2-sized inverters. The ring's p2
+* carries the divider's and the clock buffer's inputs as the oscillator bench loads them.
+* Lines of ifa and of the limiter's input are Hann-windowed DFTs over 200 ns, in dBc of the IF.
+.param flo=1.46e9 nratio=16.368
+.param tl={1/flo} tlo=30p
 .param ic_mid={vdd/2}
-.csparam fo={fo} flo={flo} dly={dly} dfo={dfo} t1={t1} t2={t2}
+.csparam rs={rspread}
 Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vring vdd_ring 0 {vdd}
 Ven en 0 {vdd}
-Vlo lo 0 PULSE(0 {vdd} 0 {tlo} {tlo} {tl/2-tlo} {tl})
-* tap p0 (inp) and tap p1 (inn, 120 degrees later): segment a, b (phase step), c (frequency step)
-Vpa pa 0 PULSE(0 {vdd} 0 {tro} {tro} {to/2-tro} {to})
-Vpb pb 0 PULSE(0 {vdd} {t1+dly} {tro} {tro} {to/2-tro} {to})
-Vpc pc 0 PULSE(0 {vdd} {t2} {tro} {tro} {to2/2-tro} {to2})
-Vna na 0 PULSE(0 {vdd} {to/3} {tro} {tro} {to/2-tro} {to})
-Vnb nb 0 PULSE(0 {vdd} {t1+dly+to/3} {tro} {tro} {to/2-tro} {to})
-Vnc nc 0 PULSE(0 {vdd} {t2+to2/3} {tro} {tro} {to2/2-tro} {to2})
-Bp inp 0 V = time < t1 ? v(pa) : (time < t2 ? v(pb) : v(pc))
-Bn inn 0 V = time < t1 ? v(na) : (time < t2 ? v(nb) : v(nc))
-Xhm en lo inp inn ifa vdd 0 hm
-Xlim en ifa ifd vdd 0 lim
-Cpfd ifd 0 0.5f
+
+* ring in band 20 on its own supply
+Vrn en_vco 0 pwl(0 0 100p 0 120p {vdd})
+Vctl vctl 0 0.3
+Xvco en_vco vctl 0 0 vdd 0 vdd p0 p1 p2 vdd_ring vss vco
+Cw0 p0 vss {cwire}
+Cw1 p1 vss {cwire}
+Cw2 p2 vss {cwire}
+Cmmd p2 vss 0.8f
+Cobuf p2 vss 2.5f
+
+* LO through the buffer
+Vlo glo 0 PULSE(0 {vdd} 0 {tlo} {tlo} {tl/2-tlo} {tl})
+Rgen glo g1 50
+Nl1p g2 g1 vdd vdd pmos_rvt nfin=3 l=20n
+Nl1n g2 g1 vss vss nmos_rvt nfin=3 l=20n
+Nl2p lo g2 vdd vdd pmos_rvt nfin=6 l=20n
+Nl2n lo g2 vss vss nmos_rvt nfin=6 l=20n
+Cwg g2 vss {cwire}
+Cwl lo vss {cwire}
+
+* mixer and limiter into the PFD's fb input
+Xhm en lo p0 p1 ifa vdd vss hm
+Xlim en ifa ifd vdd vss lim
+Cwa ifa vss {cwire}
+Cwd ifd vss {cwire}
+Cpfd ifd vss 0.5f
 .ic v(xhm.cm)={ic_mid} v(xhm.h)={ic_mid}
 .options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6
-.tran 0.5p {tend} 0 0.5p
+
 .control
-run
-let vdc = v(vdd)[0]
+set noaskquit
+let vdc = @vdd[dc]
 let vh = vdc/2
-* ---- power of hm+lim from vdd over the steady window (the taps' load is the ring's)
-meas tran idd avg i(vdd) from=25n to=125n
+
+* Measure the ring alone, then set the LO for the IF
+tran 1p 5n 0 1p uic
+meas tran tp20 trig v(p2) val=$&vh rise=3 targ v(p2) val=$&vh rise=23
+let fo = 20/tp20
+let nr = 16.368
+let fl = fo*(nr-1)/(4*nr)
+let fif = fo - 4*fl
+let delta = 4*fif - fl
+set s_fl = "$&fl"
+alterparam flo = $&fl
+reset
+destroy all
+
+* Run 30 ns to settle and 200 ns to measure
+tran 1p 232n 0 1p uic
+let ta = 30n
+let tb = 230n
+let fl = $s_fl
+meas tran tp100 trig v(p2) val=$&vh rise=200 targ v(p2) val=$&vh rise=1200
+let fo_run = 1000/tp100
+let fif = fo_run - 4*fl
+let delta = 4*fif - fl
+let fo_ghz = fo_run/1e9
+let flo_ghz = fl/1e9
+let fif_mhz = fif/1e6
+echo "RESULT fo_ghz = $&fo_ghz  flo_ghz = $&flo_ghz  fif_mhz = $&fif_mhz"
+
+* Power and levels over the window
+meas tran idd avg i(vdd) from=$&ta to=$&tb
 let p_uw = -idd*vdc*1e6
-* ---- levels
-meas tran ifa_max max v(ifa) from=25n to=125n
-meas tran ifa_min min v(ifa) from=25n to=125n
+meas tran ifa_max max v(ifa) from=$&ta to=$&tb
+meas tran ifa_min min v(ifa) from=$&ta to=$&tb
 let ifa_pp_mv = (ifa_max-ifa_min)*1e3
-meas tran a_max max v(xlim.a) from=25n to=125n
-meas tran a_min min v(xlim.a) from=25n to=125n
+meas tran a_max max v(xlim.a) from=$&ta to=$&tb
+meas tran a_min min v(xlim.a) from=$&ta to=$&tb
 let a_pp_mv = (a_max-a_min)*1e3
-meas tran ifa_dc avg v(ifa) from=25n to=125n
-meas tran a_dc avg v(xlim.a) from=25n to=125n
-meas tran cm_dc avg v(xhm.cm) from=25n to=125n
-meas tran h_dc avg v(xhm.h) from=25n to=125n
-meas tran ifd_avg avg v(ifd) from=25n to=125n
-meas tran ifd_max max v(ifd) from=25n to=125n
-meas tran ifd_min min v(ifd) from=25n to=125n
+meas tran ifd_avg avg v(ifd) from=$&ta to=$&tb
 let duty_pct = ifd_avg/vdc*100
-* ---- rising edges of ifd, all of them
-let te = vector(100)
-let te = te*0
+meas tran vsf avg v(xhm.sf) from=$&ta to=$&tb
+meas tran vfs avg v(xhm.fs) from=$&ta to=$&tb
+let isf_ua = (vsf - vfs)/(500*rs)*1e6
+echo "RESULT p_hm_lim_uw = $&p_uw"
+echo "RESULT ifa_pp_mv = $&ifa_pp_mv  lim_in_pp_mv = $&a_pp_mv  duty_pct = $&duty_pct"
+echo "RESULT follower_current_ua = $&isf_ua"
+
+* Edges of ifd in the window against a fitted straight line
+let te = vector(120)*0
 let nedge = 0
 let k = 1
-let tprev = 0
 let go = 1
 while go > 0
-  meas tran tk when v(ifd)=$&vh rise=$&k
-  if tk > tprev
+  let tk = -1
+  meas tran tk when v(ifd)=$&vh rise=$&k from=$&ta to=$&tb
+  if tk > 0
     let te[nedge] = tk
     let nedge = nedge + 1
-    let tprev = tk
     let k = k + 1
   else
     let go = 0
   end
-  if k > 99
+  if k > 119
     let go = 0
   end
 end
-* input IF phase (cycles) at each edge: u = f_IF t - fo dly (after t1) + dfo (t - t2) (after t2)
-let fif = fo - 4*flo
 let tv = te[0,nedge-1]
-let u = fif*tv - fo*dly*(tv ge t1) + dfo*(tv-t2)*(tv ge t2)
-let ph = u - floor(u)
-* ---- steady window 12 ns .. t1: frequency, period jitter, wobble against a fitted grid
-let ka = 0
-let kb = 0
-let j = 0
-while j < nedge
-  if te[j] < 12e-9
-    let ka = j + 1
-  end
-  if te[j] < t1
-    let kb = j
-  end
-  let j = j + 1
-end
-let ts = te[ka,kb]
-let per = ts[1,kb-ka] - ts[0,kb-ka-1]
-let pm = mean(per)
-let cycles = kb-ka
-let f_ifd_mhz = 1e-6/pm
-let jit_rms_ps = sqrt(mean((per-pm)*(per-pm)))*1e12
-let jit_pp_ps = (maximum(per)-minimum(per))*1e12
-let phs = ph[ka,kb]
-let pha = mean(phs)
-let wob_pp_ps = (maximum(phs)-minimum(phs))/fif*1e12
-let wob_rad = (maximum(phs)-minimum(phs))/2*2*pi
+let kv = vector(nedge)
+let km = mean(kv)
+let tm = mean(tv)
+let slope = mean((kv-km)*(tv-tm))/mean((kv-km)*(kv-km))
+let res = tv - tm - slope*(kv-km)
+let wob_pp_ps = (maximum(res)-minimum(res))*1e12
+let f_ifd_mhz = 1e-6/slope
+let per = tv[1,nedge-1] - tv[0,nedge-2]
+let jit_rms_ps = sqrt(mean((per-slope)*(per-slope)))*1e12
+let wob_rad = (maximum(res)-minimum(res))/2*2*pi*fif
 let wob_dbc = 20*log10(wob_rad/2)
-* ---- frequency step: group delay tau = d(phase)/d(omega), edges from t2+10 ns to the end
-let kc = 0
-let kd = 0
-let j = 0
-while j < nedge
-  if te[j] < t2+10e-9
-    let kc = j + 1
-  end
-  if te[j] < t2
-    let kd = j
-  end
-  let j = j + 1
-end
-let kk = 0
-let j = 0
-while j < nedge
-  if te[j] < t1+10e-9
-    let kk = j + 1
-  end
-  let j = j + 1
-end
-let phb = mean(ph[kk,kd])
-let phc = mean(ph[kc,nedge-1])
-let dphc = phc - phb
-let tau_ns = dphc/dfo*1e9
-* ---- phase step: normalised output phase at the edges after t1 (0 before, 1 settled)
-let step = fo*dly
-let j = kd
-echo "phase step of the taps at t1, normalised output phase at each ifd edge:"
-let j = 0
-while j < nedge
-  if te[j] > t1-3e-9
-    if te[j] < t1+12e-9
-      let pn = 1 + (ph[j]-phb)/step
-      let dtn = (te[j]-t1)*1e9
-      echo "  step_edge t-t1=$&dtn ns  p=$&pn"
-    end
-  end
-  let j = j + 1
-end
-echo "RESULT p_hm_lim_uw $&p_uw"
-echo "RESULT ifa_pp_mv $&ifa_pp_mv  ifa_dc_v $&ifa_dc  lim_in_pp_mv $&a_pp_mv  lim_bias_v $&a_dc  cm_v $&cm_dc  h_v $&h_dc"
-echo "RESULT ifd_high_v $&ifd_max  ifd_low_v $&ifd_min  duty_pct $&duty_pct"
-echo "RESULT cycles $&cycles  f_ifd_mhz $&f_ifd_mhz  period_jitter_rms_ps $&jit_rms_ps  period_jitter_pp_ps $&jit_pp_ps"
-echo "RESULT edge_wobble_pp_ps $&wob_pp_ps  wobble_peak_rad $&wob_rad  spur_equiv_dbc $&wob_dbc (20 log of peak/2, all products together)"
-echo "RESULT tau_ns $&tau_ns  (phase lag $&dphc cycles for +$&dfo Hz)"
-* ---- lines of ifa and of the limiter's input over 100 ns (a multiple of the 20 MHz grid)
+echo "RESULT edges = $&nedge  f_ifd_mhz = $&f_ifd_mhz  period_jitter_rms_ps = $&jit_rms_ps"
+echo "RESULT edge_wobble_pp_ps = $&wob_pp_ps  spur_equiv_dbc = $&wob_dbc"
+
+* Lines of ifa and of the limiter input, Hann window over the measuring window
+set s_fif = "$&fif"
+set s_delta = "$&delta"
 linearize v(ifa) v(xlim.a)
-let tlin = time
-let i0 = 50000
-let i1 = 249999
-let tw = tlin[i0,i1]
+let tw = time
+let ta = 30n
+let tb = 230n
+let fif = $s_fif
+let delta = $s_delta
+let fl = $s_fl
+let sel = (tw ge ta) * (tw le tb)
+let hann = sel*(1 - cos(2*pi*(tw-ta)/(tb-ta)))
 foreach nd ifa xlim.a
-  let ww = v($nd)[i0,i1]
-  let ww = ww - mean(ww)
-  let c0 = mean(ww*cos(2*pi*380e6*tw))
-  let s0 = mean(ww*sin(2*pi*380e6*tw))
-  let a0 = 2*sqrt(c0*c0+s0*s0)
-  let a0mv = a0*1e3
-  echo "RESULT line $nd f_IF=380MHz amplitude_mv=$&a0mv"
-  foreach f 60e6 320e6 440e6 700e6 820e6 1080e6 1200e6 1460e6 760e6 1140e6
-    let ci = mean(ww*cos(2*pi*$f*tw))
-    let si = mean(ww*sin(2*pi*$f*tw))
-    let rel = 20*log10(2*sqrt(ci*ci+si*si)/a0)
-    echo "RESULT line $nd f=$f dBc=$&rel"
+  let ww = v($nd)
+  let wm = mean(ww*sel)/mean(sel)
+  let ww = (ww - wm)*hann
+  let c0 = mean(ww*cos(2*pi*fif*tw))
+  let s0 = mean(ww*sin(2*pi*fif*tw))
+  let a0 = sqrt(c0*c0+s0*s0)
+  let a0mv = 2*a0/mean(hann)*1e3
+  echo "RESULT line $nd f_IF amplitude_mv = $&a0mv"
+  let m = 0
+  foreach name delta if-delta if+delta 2if-delta 2if+delta image 3if+delta lo 2if 3if
+    let fx = delta
+    if m = 1
+      let fx = fif - delta
+    end
+    if m = 2
+      let fx = fif + delta
+    end
+    if m = 3
+      let fx = 2*fif - delta
+    end
+    if m = 4
+      let fx = 2*fif + delta
+    end
+    if m = 5
+      let fx = 3*fif - delta
+    end
+    if m = 6
+      let fx = 3*fif + delta
+    end
+    if m = 7
+      let fx = fl
+    end
+    if m = 8
+      let fx = 2*fif
+    end
+    if m = 9
+      let fx = 3*fif
+    end
+    let ci = mean(ww*cos(2*pi*fx*tw))
+    let si = mean(ww*sin(2*pi*fx*tw))
+    let rel = 20*log10(sqrt(ci*ci+si*si)/a0)
+    let fxm = fx/1e6
+    echo "RESULT line $nd $name at $&fxm MHz: dbc = $&rel"
+    let m = m + 1
   end
 end
-* ---- standby: en low, LO and taps running; supply current after 2 ns
-alter @ven[dc] = 0
-tran 1p 6n
+
+* Standby: en low, LO and ring running
+alter Ven dc = 0
+tran 1p 6n 0 1p uic
 meas tran idd_off avg i(vdd) from=3n to=6n
-meas tran ifd_off avg v(ifd) from=3n to=6n
-let p_off_nw = -idd_off*v(vdd)[0]*1e9
-echo "RESULT standby_p_nw $&p_off_nw  ifd_v $&ifd_off"
+let p_off_nw = -idd_off*vdc*1e9
+echo "RESULT standby_p_nw = $&p_off_nw"
 .endc
 .end

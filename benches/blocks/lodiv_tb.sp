@@ -1,5 +1,6 @@
 * lodiv_tb: LO divider by 4, period against 4/f_LO while enabled, held high while disabled, power
-* LO: rail-to-rail square, 20 ps edges, 1.46 GHz at tt, 1.60 GHz (top of the LO range) at ss and ff.
+* LO: 1.46 GHz at tt, 1.60 GHz (top of the LO range) at ss and ff, from a 50 ohm generator with
+* 20 ps edges through INVx1 and INVx2-sized inverters.
 * en rises at 1 ns, falls after 48 output periods; the LO keeps running while disabled.
 .param flo={vdd < 0.68 || vdd > 0.72 ? 1.6e9 : 1.46e9}
 .param tlo={1/flo}
@@ -9,7 +10,19 @@
 * rshunt: the TSPC nodes float at DC (clocked devices off); 1e10 ohm adds 70 pA, far below leakage
 
 Vdd vdd 0 {vdd}
-Vlo lo 0 PULSE(0 {vdd} 0.5n 20p 20p {tlo/2-20p} {tlo})
+Vlo glo 0 PULSE(0 {vdd} 0.5n 20p 20p {tlo/2-20p} {tlo})
+Xglo glo lo vdrv drive
+* the drivers on their own supply, out of the cell's power
+Vdrv vdrv 0 {vdd}
+.subckt drive gen out vdd
+Rgen gen g1 50
+N1p g2 g1 vdd vdd pmos_rvt nfin=3 l=20n
+N1n g2 g1 0 0 nmos_rvt nfin=3 l=20n
+N2p out g2 vdd vdd pmos_rvt nfin=6 l=20n
+N2n out g2 0 0 nmos_rvt nfin=6 l=20n
+Cw1 g2 0 {cwire}
+Cw2 out 0 {cwire}
+.ends
 Ven en 0 PWL(0 0 1n 0 1.02n {vdd} {tdis} {vdd} {tdis+20p} 0)
 Xdut en lo lo4 vdd 0 lodiv
 * lo4 load: the logic's clock-tree input and wire

@@ -1,65 +1,79 @@
-* mmd_tb: multi-modulus divider 15..18, every executed ratio against the programmed one, and power
-* Input: rail-to-rail square, 15 ps edges: 6.22 GHz at tt, 7.5 GHz at ss (the divider's speed
-* corner), 9.5 GHz at ff (a top band there). Ratio bits from a behavioural MASH stand-in clocked
-* by out: they change t_mash = 0.3 ns after each out rising edge, through the pattern
-* 15 15 16 16 17 17 18 18 15 17 16 18 17 15 18 16, which holds all 16 transitions. The divider
-* captures them at S3 (R7) and executes them in the next division, so the ratio of division j+1
-* is checked against the bits seen at its start (the MASH's output delayed by one).
-.param fin={vdd < 0.68 ? 7.5e9 : vdd > 0.72 ? 9.5e9 : 6.22e9}
-.param tin={1/fin}
-.param t_mash=0.3n
-.param ncyc=52
-.param tstop={2n + ncyc*18*tin}
+* mmd_tb: divider 15..18 at the ring's top frequency, ratio from kit flip-flops on the logic clock
 .options method=trap rshunt=1e10
 * rshunt: the TSPC nodes float at DC (clocked devices off); 1e10 ohm adds 70 pA, far below leakage
+.include ../../../blocks/kitcells.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vin in 0 PULSE(0 {vdd} 1n 15p 15p {tin/2-15p} {tin})
-Vrst rst 0 PULSE({vdd} 0 2n 20p 20p 1 2)
 
-Xdut in rst m0 m1 out vdd vss mmd
-* out loads: PFD ref input, MASH clock buffer, wire
-Cout out 0 4f
+* input: the ring's top frequency (ringtop_tb: 7.59 GHz at ss, 9.38 at tt, 10.76 at ff), from a
+* 50 ohm generator through a copy of the ring's tap buffer (8 then 32 lvt fins)
+.param fin={vdd < 0.68 ? 7.6e9 : vdd > 0.72 ? 10.8e9 : 9.4e9}
+Vgen gen 0 PULSE(0 {vdd} 0.2n 15p 15p {0.5/fin-15p} {1/fin})
+Rgen gen g1 50
+Ntp1 t1 g1 vdd vdd pmos_lvt nfin=8 l=20n
+Ntn1 t1 g1 vss vss nmos_lvt nfin=8 l=20n
+Ntp2 p2 t1 vdd vdd pmos_lvt nfin=32 l=20n
+Ntn2 p2 t1 vss vss nmos_lvt nfin=32 l=20n
+Cwt t1 vss {cwire}
+Cw2 p2 vss {cwire}
 
-* --- MASH stand-in: 4-bit ripple count of out edges, m0 = c1, m1 = c2 xor (c0 and c3), registered
-*     on out with t_mash of clock-to-output delay
-Aadc [out] [outd] adcb
-Aone one hi1
-At0 one outd NULL NULL c0 nc0 tff1
-At1 one nc0 NULL NULL c1 nc1 tff1
-At2 one nc1 NULL NULL c2 nc2 tff1
-At3 one nc2 NULL NULL c3 nc3 tff1
-Aand [c0 c3] c03 and1
-Axor [c2 c03] n1d xor1
-Ar0 c1 outd NULL NULL m0d nm0d dffm
-Ar1 n1d outd NULL NULL m1d nm1d dffm
-Adac [m0d m1d] [m0 m1] dacb
-.model adcb adc_bridge(in_low=0.3 in_high=0.36 rise_delay=1p fall_delay=1p)
-.model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
-.model hi1 d_pullup(load=1f)
-.model tff1 d_tff(clk_delay=10p set_delay=10p reset_delay=10p ic=0 rise_delay=1p fall_delay=1p)
-.model dffm d_dff(clk_delay={t_mash} set_delay=10p reset_delay=10p ic=0 rise_delay=1p fall_delay=1p)
-.model and1 d_and(rise_delay=5p fall_delay=5p)
-.model xor1 d_xor(rise_delay=5p fall_delay=5p)
+* clock output buffer on p2 into the ADC's 20 fF
+Xobuf vdd p2 clk_out vdd vss obuf
+Cadc clk_out vss 20f
 
-.tran 1p {tstop} 0 1p
+* divider: out to the real PFD, clk_div into the logic's clock tree (40 fF estimate)
+Vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)
+Xdut p2 rst m0 m1 out clk_div vdd vss mmd
+* the PFD is enabled after the operating point (its reset loop has no DC state of its own)
+Vpen pen 0 PWL(0 0 0.2n 0 0.25n {vdd})
+Xpfd pen out vss up upb dn dnb vdd vss pfd
+Cwo out vss {cwire}
+Cclk clk_div vss 40f
+Cwc clk_div vss {cwire}
+
+* ratio pattern from kit flip-flops on clk_div: a 4-bit ripple count c0..c3, then
+* m0 = c1 and m1 = c2 xor (c0 and c3) registered on clk_div, which visits all 16 transitions
+Xc0 clk_div c0 c0 vdd vss dffhqnx1_asap7_75t_r
+Xc1 c0 c1 c1 vdd vss dffhqnx1_asap7_75t_r
+Xc2 c1 c2 c2 vdd vss dffhqnx1_asap7_75t_r
+Xc3 c2 c3 c3 vdd vss dffhqnx1_asap7_75t_r
+Xand c0 c3 vdd vss c03 and2x2_asap7_75t_r
+Xxor c2 c03 vdd vss n1 xor2xp5_asap7_75t_r
+Xr0 clk_div c1 m0 vdd vss dffhqnx1_asap7_75t_r
+Xr1 clk_div n1 m1 vdd vss dffhqnx1_asap7_75t_r
+Cwm0 m0 vss {cwire}
+Cwm1 m1 vss {cwire}
 
 .control
 set noaskquit
-run
-meas tran vdd_v avg v(vdd)
-let vh = vdd_v/2
-meas tran tp10 trig v(in) val=$&vh rise=10 targ v(in) val=$&vh rise=110
-let tper = tp10/100
+let vd = @vdd[dc]
+let vh = vd/2
+* Run 680 input periods after reset, time for 38 divisions
+let fgen = 9.4e9
+if vd > 0.72
+  let fgen = 10.8e9
+end
+if vd < 0.68
+  let fgen = 7.6e9
+end
+let tstop = 2.5n + 680/fgen
+tran 1p $&tstop 0 1p uic
+
+* Measure the input over 100 periods
+meas tran tp100 trig v(p2) val=$&vh rise=20 targ v(p2) val=$&vh rise=120
+let tper = tp100/100
+
+* Compare every executed ratio with the bits seen at its start
 let nbad = 0
 let nchk = 0
 let n15 = 0
 let n16 = 0
 let n17 = 0
 let n18 = 0
+let late = 0
 let k = 4
-while k < 46
+while k < 38
   let k1 = k + 1
   meas tran ta when v(out)=$&vh rise=$&k
   meas tran tb when v(out)=$&vh rise=$&k1
@@ -87,22 +101,57 @@ while k < 46
   let nchk = nchk + 1
   let k = k + 1
 end
-meas tran t4 when v(out)=$&vh rise=4
-meas tran t46 when v(out)=$&vh rise=46
-meas tran ivdd avg i(Vdd) from=$&t4 to=$&t46
-let iin = abs(i(Vin))
-meas tran iin_abs avg iin from=$&t4 to=$&t46
-* the ring's buffer charges the input's load once a period: C_in = avg|i|*T/(2 vdd), P = C_in vdd^2 f
-let cin = iin_abs*tper/(2*vdd_v)
-let p_drive = cin*vdd_v*vdd_v/tper
-let p_mmd = -ivdd*vdd_v
-let fin_meas = 1/tper
-echo "RESULT fin_hz $&fin_meas"
+
+* Time the logic clock and the ratio bits after each out edge
+meas tran t_out when v(out)=$&vh rise=20
+meas tran t_clk when v(clk_div)=$&vh rise=1 from=$&t_out
+let v20 = 0.2*vd
+let v80 = 0.8*vd
+meas tran tr_clk trig v(clk_div) val=$&v20 rise=20 targ v(clk_div) val=$&v80 rise=20
+meas tran tf_clk trig v(clk_div) val=$&v80 fall=20 targ v(clk_div) val=$&v20 fall=20
+let tlast = 0
+let k = 20
+while k < 36
+  meas tran to when v(out)=$&vh rise=$&k
+  meas tran tm0 when v(m0)=$&vh cross=1 from=$&to
+  meas tran tm1 when v(m1)=$&vh cross=1 from=$&to
+  let d0 = tm0 - to
+  let d1 = tm1 - to
+  if d0 < 9*tper
+    if d0 > tlast
+      let tlast = d0
+    end
+  end
+  if d1 < 9*tper
+    if d1 > tlast
+      let tlast = d1
+    end
+  end
+  let k = k + 1
+end
+
+* Fail when the run ended before the last division
+let t38 = -1
+meas tran t38 when v(out)=$&vh rise=38
+if t38 < 0
+  echo "error: fewer than 38 divider edges in the run"
+  let nbad = 99
+end
+if nchk < 34
+  echo "error: only $&nchk ratios checked"
+  let nbad = 99
+end
+let fin = 1/tper/1e9
+let clk_delay = t_clk - t_out
+let margin_periods = 9 - tlast/tper
+echo "RESULT fin_ghz $&fin"
 echo "RESULT ratios_checked $&nchk"
 echo "RESULT ratio_counts 15:$&n15 16:$&n16 17:$&n17 18:$&n18"
 echo "RESULT wrong_ratios $&nbad"
-echo "RESULT p_mmd_w $&p_mmd"
-echo "RESULT c_in_f $&cin"
-echo "RESULT p_input_drive_w $&p_drive"
+echo "RESULT clk_div_delay_ps $&clk_delay"
+echo "RESULT clk_div_rise_ps $&tr_clk"
+echo "RESULT clk_div_fall_ps $&tf_clk"
+echo "RESULT ratio_settled_after_out_ps $&tlast"
+echo "RESULT capture_margin_periods $&margin_periods"
 .endc
 .end

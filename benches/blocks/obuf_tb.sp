@@ -1,56 +1,93 @@
-obuf_tb: output buffer at 6.8 GHz into 20 fF plus 2 fF of wire
-* X1 enabled: 20-80 % rise and fall at out (t_rise, t_fall, ps), duty at vdd/2 (duty, %),
-*   delay from in (t_dr, t_df, ps), power from its own supply over 10 cycles (p_uw, uW),
-*   edges at the NAND's output x (x_rise, x_fall, ps).
-* X2 disabled (en low), same input: out2 must stay low (vmax2, V).
-* Then Vt mismatch in X1, sigma 25 mV/sqrt(nfin) a device (BSIM-CMG delvtrand), fixed seeds
-*   1-8: one duty figure a seed (duty_s1 .. duty_s8, %).
-* The input is the ring's buffered tap as an ideal square: rail to rail, 15 ps 20-80 %
-* (25 ps 0-100 %), exactly 50 % at vdd/2. Cycles 12-13 are measured.
+obuf_tb: output buffer fed by the ring at about 6.8 GHz, into 20 fF plus 2 fF of wire
+* The ring (band 24, vctl 0.4 V: 6.8 GHz at tt) carries the loads of the oscillator bench on
+* p0 and p1 and the divider's input on p2. Figures: 20-80 % rise and fall at out (ps), duty
+* at vdd/2 at out and at the ring's tap p2 (%), delay from p2 (ps), power from the buffer's own
+* supply, then en low (out must stay low), then one duty a seed with Vt mismatch in the buffer
+* (sigma 25 mV/sqrt(nfin), BSIM-CMG delvtrand, seeds 1-8).
 .options method=trap reltol=1e-4
-.param fin=6.8g tper={1/fin} tr0=25p cl=20f cw=2f
+Vdd vdd 0 {vdd}
+Vss vss 0 0
 Vdd1 vdd1 0 {vdd}
-Vdd2 vdd2 0 {vdd}
+Vrn en_vco 0 pwl(0 0 100p 0 120p {vdd})
+Vctl vctl 0 0.4
+Xvco en_vco vctl 0 0 0 vdd vdd p0 p1 p2 vdd vss vco
+* wire of the taps at the core level (papyx_core Cw3..Cw5)
+Cw0 p0 vss {cwire}
+Cw1 p1 vss {cwire}
+Cw2 p2 vss {cwire}
+* hm input p (tap p0): hm R1, C1, R2, C2 and the wire of its nets xp, yp
+Rh1 p0 hxp {1.5k*rspread}
+Ch1 hxp vss {45f*cspread}
+Rh2 hxp hyp {1.5k*rspread}
+Ch2 hyp vss {10f*cspread}
+Cwh1 hxp vss {cwire}
+Cwh2 hyp vss {cwire}
+* hm input n (tap p1): hm R3, C3, R4, C4, wire of xn, yn
+Rh3 p1 hxn {1.5k*rspread}
+Ch3 hxn vss {45f*cspread}
+Rh4 hxn hyn {1.5k*rspread}
+Ch4 hyn vss {10f*cspread}
+Cwh3 hxn vss {cwire}
+Cwh4 hyn vss {cwire}
+* hm sampler, track state: Cs across yp-yn through the track TGs (the heavier half of the LO cycle)
+Chs hyp hyn {10f*cspread}
+* hm common mode: Rcm1, Rcm2 into Ccm, started at mid-rail as the hm bench does
+Rh5 hxp hcm {20k*rspread}
+Rh6 hxn hcm {20k*rspread}
+Chcm hcm vss {1p*cspread}
+Cwh5 hcm vss {cwire}
+.ic v(hcm)={vdd/2}
+* p2: mmd input, the gates of 8 TSPC devices (2 lvt fins each): about 0.8 fF of gate
+Cmmd p2 vss 0.8f
+
+* the buffer under test on its own supply, into the ADC's 20 fF and 2 fF of wire
 Ven en 0 {vdd}
-Vin in 0 PULSE(0 {vdd} 20p {tr0} {tr0} {tper/2-tr0} {tper})
-X1 en in out vdd1 0 obuf
-Cl1 out 0 {cl}
-Cw1 out 0 {cw}
-X2 0 in out2 vdd2 0 obuf
-Cl2 out2 0 {cl}
-Cw2 out2 0 {cw}
-.tran 0.25p 3n 0 0.25p
+X1 en p2 out vdd1 vss obuf
+Cl1 out vss 20f
+Cwo out vss 2f
 .control
-run
-let v2 = 0.2*v(vdd1)[0]
-let v5 = 0.5*v(vdd1)[0]
-let v8 = 0.8*v(vdd1)[0]
+set noaskquit
+let vdv = @vdd[dc]
+let v2 = 0.2*@vdd[dc]
+let v5 = 0.5*@vdd[dc]
+let v8 = 0.8*@vdd[dc]
+tran 0.25p 4n 0 0.25p uic
+
+* Edges, duty and delay over cycles 12 to 22
 meas tran tr1 WHEN v(out)=$&v2 RISE=12
 meas tran tr2 WHEN v(out)=$&v8 RISE=12
 meas tran tf1 WHEN v(out)=$&v8 FALL=12
 meas tran tf2 WHEN v(out)=$&v2 FALL=12
-meas tran xr1 WHEN v(x1.x)=$&v2 RISE=12
-meas tran xr2 WHEN v(x1.x)=$&v8 RISE=12
-meas tran xf1 WHEN v(x1.x)=$&v8 FALL=12
-meas tran xf2 WHEN v(x1.x)=$&v2 FALL=12
 meas tran th1 WHEN v(out)=$&v5 RISE=12
 meas tran th2 WHEN v(out)=$&v5 FALL=12
-meas tran th3 WHEN v(out)=$&v5 RISE=13
-meas tran ti1 WHEN v(in)=$&v5 RISE=12
-meas tran ti2 WHEN v(in)=$&v5 FALL=12
+meas tran th3 WHEN v(out)=$&v5 RISE=22
+meas tran ti1 WHEN v(p2)=$&v5 RISE=12
+meas tran ti2 WHEN v(p2)=$&v5 FALL=12
+meas tran ti3 WHEN v(p2)=$&v5 RISE=22
+meas tran hi_out AVG v(out) FROM=th1 TO=th3
 meas tran i1 AVG i(Vdd1) FROM=th1 TO=th3
-meas tran vmax2 MAX v(out2) FROM=0.3n TO=3n
+let f_ghz = 10/(th3-th1)/1e9
 let t_rise = (tr2-tr1)/1p
 let t_fall = (tf2-tf1)/1p
-let x_rise = (xr2-xr1)/1p
-let x_fall = (xf2-xf1)/1p
-let duty = 100*(th2-th1)/(th3-th1)
+let duty = 100*(th2-th1)/((th3-th1)/10)
+let duty_p2 = 100*(ti2-ti1)/((ti3-ti1)/10)
 let t_dr = (th1-ti1)/1p
 let t_df = (th2-ti2)/1p
-let p_uw = -i1*v(vdd1)[0]/1u
-print t_rise t_fall duty t_dr t_df p_uw x_rise x_fall vmax2
+let p_uw = -i1*@vdd[dc]/1u
+echo "RESULT f_ghz = $&f_ghz"
+echo "RESULT t_rise_ps = $&t_rise  t_fall_ps = $&t_fall"
+echo "RESULT duty_pct = $&duty  duty_p2_pct = $&duty_p2"
+echo "RESULT delay_rise_ps = $&t_dr  delay_fall_ps = $&t_df  p_uw = $&p_uw"
+
+* Hold out low with en low
+alter Ven dc = 0
+tran 0.25p 2n 0 0.25p uic
+meas tran vmax_off MAX v(out) FROM=0.5n TO=2n
+echo "RESULT out_max_disabled_v = $&vmax_off"
+alter Ven dc = $&vdv
+
+* Duty a seed with mismatch; nfin of N1..N6 as in the cell (12 1 16 16 42 36)
 set vh = "$&v5"
-* mismatch: nfin of N1..N6 as in xschem/cells/obuf.sch (12 1 16 16 42 36)
 foreach s 1 2 3 4 5 6 7 8
   setseed $s
   let dv1 = 0.025*sgauss(0)/sqrt(12)
@@ -65,12 +102,12 @@ foreach s 1 2 3 4 5 6 7 8
   alter @n.x1.n4[delvtrand] = $&dv4
   alter @n.x1.n5[delvtrand] = $&dv5
   alter @n.x1.n6[delvtrand] = $&dv6
-  tran 0.25p 3n 0 0.25p
-  meas tran h1 WHEN v(out)=$vh RISE=12
-  meas tran h2 WHEN v(out)=$vh FALL=12
-  meas tran h3 WHEN v(out)=$vh RISE=13
-  let dty = 100*(h2-h1)/(h3-h1)
-  echo "duty_s$s = $&dty"
+  tran 0.25p 3n 0 0.25p uic
+  meas tran h1 WHEN v(out)=$vh RISE=8
+  meas tran h2 WHEN v(out)=$vh FALL=8
+  meas tran h3 WHEN v(out)=$vh RISE=16
+  let dty = 100*(h2-h1)/((h3-h1)/8)
+  echo "RESULT duty_s$s = $&dty"
 end
 .endc
 .end

@@ -2,11 +2,26 @@ pfd_tb: PFD and charge pump at 380 MHz, net charge per cycle against the phase o
 * offset dly > 0: ref (divider) leads fb (limiter), so the pump charges out (UP)
 .param fref=380e6 tper={1/fref} t0=0.5n dly=0
 Vdd vdd 0 {vdd}
-Vb vb 0 {vdd}
-Iref vb nbias 1u
-Nref nbias nbias 0 0 nmos_rvt nfin=2 l=40n
-Vref ref 0 PULSE(0 {vdd} {t0} 20p 20p {tper/2-20p} {tper})
-Vfb  fb  0 PULSE(0 {vdd} {t0+dly} 20p 20p {tper/2-20p} {tper})
+* bias from the real cell
+Xbias vdd nbias pbias vdd 0 vbias
+Cwn nbias 0 {cwire}
+Cwp pbias 0 {cwire}
+* ref and fb from 50 ohm generators through INVx1 and INVx2-sized inverters
+Vref gref 0 PULSE(0 {vdd} {t0} 20p 20p {tper/2-20p} {tper})
+Vfb  gfb  0 PULSE(0 {vdd} {t0+dly} 20p 20p {tper/2-20p} {tper})
+Xgr gref ref vdrv drive
+Xgf gfb fb vdrv drive
+* the drivers on their own supply, out of the cell's power
+Vdrv vdrv 0 {vdd}
+.subckt drive gen out vdd
+Rgen gen g1 50
+N1p g2 g1 vdd vdd pmos_rvt nfin=3 l=20n
+N1n g2 g1 0 0 nmos_rvt nfin=3 l=20n
+N2p out g2 vdd vdd pmos_rvt nfin=6 l=20n
+N2n out g2 0 0 nmos_rvt nfin=6 l=20n
+Cw1 g2 0 {cwire}
+Cw2 out 0 {cwire}
+.ends
 * the PFD is enabled after the operating point (its reset loop has no stable DC state of its own)
 Ven en 0 PWL(0 0 0.2n 0 0.25n {vdd})
 Xpfd en ref fb up upb dn dnb vdd 0 pfd
@@ -16,7 +31,7 @@ Vout out 0 0.35
 .options method=trap rshunt=1e12
 * rshunt: nodes of the disabled or unselected paths float on leakage alone (ff, -20 C)
 * the pump's loops have railed states too: start the operating point near the working one (needed at ff)
-.nodeset v(nbias)=0.33 v(xcp.ng)=0.33 v(xcp.nc)=0.33 v(xcp.pc)=0.4 v(xcp.pbias)=0.45 v(xcp.dump)=0.35 v(xcp.r)=0.35
+.nodeset v(xcp.ng)=0.33 v(xcp.nc)=0.33 v(xcp.pc)=0.4 v(xcp.pbias)=0.45 v(xcp.dump)=0.35 v(xcp.r)=0.35
 .control
 let tp = 1/380e6
 let t1 = 0.5e-9 + 4.5*tp

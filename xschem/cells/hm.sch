@@ -32,7 +32,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=nx}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-C {pfet.sym} 800 0 0 0 {name=N5 model=pmos_lvt nfin=2 l=20n why="hold-clock inverter; cb rises after ca falls (no overlap at sampling)"}
+C {pfet.sym} 800 0 0 0 {name=N5 model=pmos_lvt nfin=2 l=20n why="hold-clock inverter: cb is ca inverted one gate delay late, so at each LO edge the p half of one TG and the n half of the other are on together for that delay; the clocks overlap"}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=ca}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=cb}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 620 1170 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 580 1200 0 0 {name=l84 lab=h}
 C {lab_pin.sym} 620 1230 0 0 {name=l85 lab=sf}
 C {lab_pin.sym} 620 1200 0 0 {name=l86 lab=vss}
-C {res.sym} 800 1200 0 0 {name=Rsf value=\{500*rspread\} why="follower load: about 250 uA, 10x the signal current into the postfilter, so the follower stays linear"}
+C {res.sym} 800 1200 0 0 {name=Rsf value=\{500*rspread\} why="follower load: 128 uA at tt with the ring's taps (hm_tb), about 5 times the peak signal current into Rf1 (50 mV at h over 2 kOhm), so the follower stays linear"}
 C {lab_pin.sym} 800 1170 0 0 {name=l87 lab=sf}
 C {lab_pin.sym} 800 1230 0 0 {name=l88 lab=fs}
 C {nfet.sym} 1000 1200 0 0 {name=N12 model=nmos_lvt nfin=16 l=20n why="follower foot: off with en, no draw; as wide as N11 so it drops little"}

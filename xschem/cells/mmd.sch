@@ -9,8 +9,9 @@ C {ipin.sym} -400 40 0 0 {name=p2 lab=rst}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=m0}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=m1}
 C {opin.sym} -400 160 0 0 {name=p5 lab=out}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
+C {opin.sym} -400 200 0 0 {name=p8 lab=clk_div}
+C {iopin.sym} -400 240 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 280 0 0 {name=p7 lab=vss}
 C {pfet.sym} 0 200 0 0 {name=NP1A model=pmos_lvt nfin=2 l=20n why="ps1 stage1 pull-up r2 branch, full rate"}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 230 0 0 {name=l2 lab=a1}
@@ -231,7 +232,7 @@ C {lab_pin.sym} 800 1270 0 0 {name=l173 lab=eY}
 C {lab_pin.sym} 800 1330 0 0 {name=l174 lab=vss}
 C {lab_pin.sym} 760 1300 0 0 {name=l175 lab=r2}
 C {lab_pin.sym} 800 1300 0 0 {name=l176 lab=vss}
-C {pfet.sym} 1040 1300 0 0 {name=NPYI model=pmos_rvt nfin=3 l=20n why="out = y, drives pfd ref, mash clock, cnt x, cnt z"}
+C {pfet.sym} 1040 1300 0 0 {name=NPYI model=pmos_rvt nfin=3 l=20n why="out = y, drives pfd ref, cnt x, cnt z and the logic clock buffer"}
 C {lab_pin.sym} 1060 1270 0 0 {name=l177 lab=vdd}
 C {lab_pin.sym} 1060 1330 0 0 {name=l178 lab=out}
 C {lab_pin.sym} 1020 1300 0 0 {name=l179 lab=ny}
@@ -446,8 +447,29 @@ C {lab_pin.sym} 1580 2370 0 0 {name=l345 lab=g3}
 C {lab_pin.sym} 1580 2430 0 0 {name=l346 lab=m4}
 C {lab_pin.sym} 1540 2400 0 0 {name=l347 lab=ny}
 C {lab_pin.sym} 1580 2400 0 0 {name=l348 lab=vdd}
+C {pfet.sym} 0 2620 0 0 {name=NPKA model=pmos_rvt nfin=4 l=20n why="logic clock buffer, first stage: 1 fF on out, drives the second stage (FO 6)"}
+C {lab_pin.sym} 20 2590 0 0 {name=l349 lab=vdd}
+C {lab_pin.sym} 20 2650 0 0 {name=l350 lab=nck}
+C {lab_pin.sym} -20 2620 0 0 {name=l351 lab=out}
+C {lab_pin.sym} 20 2620 0 0 {name=l352 lab=vdd}
+C {nfet.sym} 260 2620 0 0 {name=NNKA model=nmos_rvt nfin=3 l=20n why="logic clock buffer, first stage"}
+C {lab_pin.sym} 280 2590 0 0 {name=l353 lab=nck}
+C {lab_pin.sym} 280 2650 0 0 {name=l354 lab=vss}
+C {lab_pin.sym} 240 2620 0 0 {name=l355 lab=out}
+C {lab_pin.sym} 280 2620 0 0 {name=l356 lab=vss}
+C {pfet.sym} 520 2620 0 0 {name=NPKB model=pmos_rvt nfin=24 l=20n why="logic clock driver: 40 fF of clock tree plus wire rises in about 30 ps at ss"}
+C {lab_pin.sym} 540 2590 0 0 {name=l357 lab=vdd}
+C {lab_pin.sym} 540 2650 0 0 {name=l358 lab=clk_div}
+C {lab_pin.sym} 500 2620 0 0 {name=l359 lab=nck}
+C {lab_pin.sym} 540 2620 0 0 {name=l360 lab=vdd}
+C {nfet.sym} 780 2620 0 0 {name=NNKB model=nmos_rvt nfin=20 l=20n why="logic clock driver: falls as it rises"}
+C {lab_pin.sym} 800 2590 0 0 {name=l361 lab=clk_div}
+C {lab_pin.sym} 800 2650 0 0 {name=l362 lab=vss}
+C {lab_pin.sym} 760 2620 0 0 {name=l363 lab=nck}
+C {lab_pin.sym} 800 2620 0 0 {name=l364 lab=vss}
 T {mmd: TSPC divider by 15 + 2 m1 + m0 = 5 prescaler cycles of 3 or 4 input periods} -400 -400 0 0 0.25 0.25 {}
 T {count (x y z) S0 011, S1 110, S2 100, S3 000, S4 001; out = y rises at S0 entry} -400 -360 0 0 0.25 0.25 {}
 T {R7 capture point: m1 m0 are taken at nx rising = entry of S3, 9 to 12 input periods after out rises} -400 -320 0 0 0.25 0.25 {}
 T {the captured ratio runs in S0 to S2 of the next division: m0 adds a 4th period in S0, m1 in S1 and S2} -400 -280 0 0 0.25 0.25 {}
+T {out goes only to the PFD and the counters; the logic clock clk_div has its own buffer, so the clock tree never slows the counters} -400 -200 0 0 0.25 0.25 {}
 T {rst high forces z = 0; with in running the count flushes to S3 (out low) in 3 prescaler cycles} -400 -240 0 0 0.25 0.25 {}

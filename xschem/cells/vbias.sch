@@ -19,7 +19,7 @@ C {lab_pin.sym} 280 70 0 0 {name=l5 lab=pbias}
 C {lab_pin.sym} 240 100 0 0 {name=l6 lab=nbias}
 C {lab_pin.sym} 280 130 0 0 {name=l7 lab=ns}
 C {lab_pin.sym} 280 100 0 0 {name=l8 lab=vss}
-C {res.sym} 520 100 0 0 {name=R1 value=\{62k*rspread\} why="same kind as the loop filter's R1: I = dVgs/R, so I*R holds over the R spread"}
+C {res.sym} 520 100 0 0 {name=R1 value=\{62k*rspread\} why="same kind as the loop filter's R1: I = dVgs/R, so I*R holds over the R spread; dVgs is n Vt ln 8, so I*R rises with absolute temperature"}
 C {lab_pin.sym} 520 70 0 0 {name=l9 lab=ns}
 C {lab_pin.sym} 520 130 0 0 {name=l10 lab=vss}
 C {pfet.sym} 780 100 0 0 {name=N3 model=pmos_rvt nfin=2 l=40n why="mirror of N4 into N1"}
@@ -67,4 +67,4 @@ C {lab_pin.sym} 1320 270 0 0 {name=l43 lab=pbias}
 C {lab_pin.sym} 1280 300 0 0 {name=l44 lab=su}
 C {lab_pin.sym} 1320 330 0 0 {name=l45 lab=nbias}
 C {lab_pin.sym} 1320 300 0 0 {name=l46 lab=vss}
-T {vbias: constant-gm (beta-multiplier) reference in weak inversion; I*R = n*Vt*ln(8) holds over the R spread (R4)} -400 -80 0 0 0.3 0.3 {}
+T {vbias: constant-gm (beta-multiplier) reference in weak inversion; I*R = n*Vt*ln(8) holds over the R spread (R4) but follows absolute temperature (R11)} -400 -80 0 0 0.3 0.3 {}

@@ -86,6 +86,12 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   `.options rshunt=1e10` in every deck that holds TSPC cells (the loop deck too).
 - **A `.control` check silently skipped, and a file named `vh)` written.** `>` and `<>` inside
   `let`/`if` are read as output redirection. Fix: write `gt` and `ne`.
+- **Ratio 16 executed as 17 at ss** with 0.30 fF of wire on every local net (`mmd_tb` at ss:
+  8 of 34 wrong at 7.6 GHz, 4 of 16 at 6.8 GHz, so not a speed limit; the cell before its clock
+  buffer fails alike). Open while its cause is found.
+- **ngspice's control-language variables are lost after the next run** (or a `linearize`), so
+  a figure set in the first run vanished before the bench printed it. Fix: values carried
+  across runs in `set` variables.
 
 ## hm and lim
 - **IF at ifa only 2.5 mV at first.** Equal RC sections loaded each other and the hold node
@@ -145,3 +151,17 @@ Each failure met while building papyx, with its cause and fix. Newest last.
 - **Coverage read garbage** when each case's model was freed before the coverage was written.
   Fix: every model is kept until the end, and the reset has an edge so the asynchronous
   branches run.
+
+## The model's block measurements
+- **A copied cell carried every later cell.** Tcl's regexp takes its greediness from the first
+  quantifier, so `([^\n]*)\n(.*?)\n\.ends` matched to the last `.ends`. Fix: the cell is cut
+  out with `string first`.
+- **Noise figures read from the wrong plot.** ngspice names every noise plot noise1 again after
+  `destroy all`, and its warnings land on the same line as `echo` output. Fix: `setplot noise1`
+  each time, and only numeric fields are parsed.
+- **No operating point for the front-end deck.** The ring's MOS load capacitors leave an internal
+  node singular. Fix: the deck starts with `uic` and sets the mixer and limiter nodes with `.ic`.
+- **τ of the mixer and limiter read anywhere from 0.5 to 2.1 ns** from a 10 MHz frequency step,
+  because the sampler's products move the limiter's edges by about ±0.015 cycles while the
+  mixer is still settling. Fix: a 100 MHz step, windows after the limiter starts (24 ns at ss),
+  and a quadratic drift fitted across the step.
