@@ -21,13 +21,14 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/cells/%.sch xschem/sym/*.sym scripts/netlist.tcl xschemrc
 	tclsh scripts/netlist.tcl $<
 
-# Compiled Verilog-A (build/osdi) and the Icarus images of the MASH for d_cosim (build/cosim).
+# Compiled Verilog-A (build/osdi) and the Icarus images of the MASH (build/cosim): the sequence
+# the loop decks and spur.py read, and the d_cosim image the playback test compares with.
 osdi:
 	$(MAKE) -C model all
 
-# The whole transistor loop at the typical corner, through signoff's own runner. The bench's
-# other rows (the comparison with the model) are not built yet, so signoff sim exits 1 on them;
-# this job succeeds when the row `lock` is met.
+# The whole transistor loop at the typical corner against the model, through signoff's own
+# runner (about 35 min of two threads). The job succeeds when the row lock is met; the log
+# build/loop_tt.txt keeps every figure, the rows model_vctrl and model_settle included.
 loop: netlist osdi calibrate
 	@mkdir -p build
 	signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt || true
@@ -44,7 +45,7 @@ rtl:
 calibrate:
 	$(MAKE) -C rtl calibrate
 
-# Tests of the model's measurement code (edges, spurs, relock, budget).
+# Tests of the model's measurement code (edges, spurs, relock, MASH playback, budget).
 model-tests: osdi
 	$(MAKE) -C model test
 	python3 tests/model/test_budget.py
@@ -56,8 +57,8 @@ include benches/blocks/blocks.mk
 # same plot of the CI run named in the README).
 LOOP_RUN := build/signoff/papyx.sim.loop/spec/loop/tt_flo_ghz_1.46
 plots:
-	python3 model/plot_lock.py $(LOOP_RUN)/loop_wave.txt build/lock_tt.png --flo 1.46e9 --frac 24123 \
-	    --title "transistor loop, tt, f_LO 1.46 GHz, F 0x5E3B (bench loop)"
+	python3 model/plot_lock.py $(LOOP_RUN)/whole/loop_wave.txt build/lock_tt.png --flo 1.46e9 --frac 24123 \
+	    --title "whole transistor loop woken at tt, f_LO 1.46 GHz, F 0x5E3B (bench loop, run whole)"
 	@echo "lock transient: build/lock_tt.png" 
 
 signoff: netlist osdi calibrate

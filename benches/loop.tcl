@@ -1,140 +1,386 @@
 #!/usr/bin/env tclsh
-# Bench `loop`: the whole papyx transistor loop at one corner, closed from a stated starting
-# state (band, pump code, preset word), for about 0.6 us. Run by signoff as a command bench:
-# it includes $SIGNOFF_HEADER (models, corner) and $SIGNOFF_NETLIST (the leaf cells) with
-# spice/papyx_core.sp, writes its deck and waveforms in $SIGNOFF_DIR, and prints
-#   freq_error_ppm  |f - 4 f_LO N/(N-1)| / f_target, from clk_out's rising edges over the last
-#                   100 ns (least-squares line through the edge times), in ppm
-#   freq_error_signed_ppm, vctl_mv, settle_ns, jitter_rms_ps   (model/edges.py)
-#   sim_minutes     the wall time of the transistor simulation
-# It exits non-zero when ngspice or the analysis fails.
-#
-# Start: the filter is preset from the DAC with the pump off and the divider held; at tpre the
-# preset opens, the pump is enabled and the divider is released on the next IF edge (as the
-# wake sequence does), so the loop closes with a small phase error.
+# Loop bench
+package require json
+
 foreach var {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_FLO_GHZ} {
     if {![info exists ::env($var)]} { puts stderr "loop.tcl: $var is not set (run it through signoff)"; exit 2 }
 }
 set root [pwd]
-set dir $::env(SIGNOFF_DIR)
+set dir [file normalize $::env(SIGNOFF_DIR)]
 set corner $::env(SIGNOFF_CORNER)
 set flo [expr {$::env(SIGNOFF_FLO_GHZ) * 1e9}]
-
-# The starting state for each corner, as the model's settled state will give it. Until the
-# model bench exists (a later part), the loop is closed at the typical corner only, from a
-# state read off the block benches: band 20 reaches 6.22 GHz at vctl ≈ 0.30 V (benches/osc.sp
-# at tt, where K_vco ≈ 2.2–2.4 GHz/V); the DAC gives 0.1402 V + 1.755 mV a code, so word 96 is
-# 0.309 V (benches/blocks/dac_tb.sp); pump code 8 (8.4 µA) puts the bandwidth near 8 MHz with
-# R1 = 2.8 kΩ at that K_vco.
-array set start {
-    tt {band 20 icp 8 preset 96}
-}
-if {![info exists start($corner)]} {
-    puts stderr "loop.tcl: no starting state for corner $corner: the transistor loop is closed at tt first; the other corners start from the model's settled state, which the model bench (not built yet) provides"
-    exit 3
-}
-array set s $start($corner)
 set frac 24123 ;# F = 0x5E3B, alpha = 0.3681: not a simple fraction
-set tstop 600e-9
-set tpre 30e-9
+set nratio [expr {16 + $frac / 65536.0}]
+set tref [expr {($nratio - 1) / (4 * $flo)}]
 
-proc bits {value count prefix} {
-    set lines {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend lines "V$prefix$i $prefix$i 0 {vdd*[expr {($value >> $i) & 1}]}"
-    }
-    return [join $lines \n]
-}
-set fbits {}
-for {set i 15} {$i >= 0} {incr i -1} {
-    append fbits "Vf$i fa$i 0 {vdd*[expr {($frac >> $i) & 1}]}\n"
-}
-set msb_first {15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0}
-set flist [join [lmap i $msb_first {string cat fa $i}]]
-set dlist [join [lmap i $msb_first {string cat f $i}]]
+# Set run lengths and steps
+set wake_stop 650e-9
+set window 100e-9
+set model_step 2e-12
+set fitted_step 6e-12
+set whole_step [dict get {tt 3e-12 ss 3e-12 ff 2e-12} $corner]
+set lock_stop 320e-9
+set release 20e-9
+set cycles 10
 
-# ngspice lowers the case of a path in sim_args: the MASH's Icarus image is copied beside the deck
-set vvp [file join $root build cosim mash2_cosim.vvp]
-if {![file exists $vvp]} { puts stderr "loop.tcl: no $vvp (make osdi builds it)"; exit 2 }
-file copy -force $vvp [file join $dir mash2_cosim.vvp]
-set deck [open [file join $dir loop.sp] w]
-puts $deck "papyx transistor loop at corner $corner (written by benches/loop.tcl)
-.include $::env(SIGNOFF_HEADER)
-.include $::env(SIGNOFF_NETLIST)
-.include $root/spice/papyx_core.sp
-.param flo=$flo tpre=$tpre
-Vdd vdd 0 {vdd}
-* the chip's LO: a rail-to-rail square with 30 ps edges
-Vlo lo 0 pulse(0 {vdd} 0 30p 30p {0.5/flo-30p} {1/flo})
-* enables: the ring starts from an edge; the pump waits for the end of the preset
-Ven1 en_on 0 pwl(0 0 100p 0 120p {vdd})
-Vpre preset 0 pwl(0 {vdd} {tpre} {vdd} {tpre+20p} 0)
-Vcpe en_cp 0 pwl(0 0 {tpre} 0 {tpre+20p} {vdd})
-Vdac en_dac 0 {vdd}
-Vclk cmpclk 0 0
-[bits $s(band) 5 b]
-[bits $s(icp) 6 i]
-[bits $s(preset) 8 d]
-* the divider is released on the first IF edge after the preset opens
-.model bsl adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model bout dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
-Vgo go_a 0 pwl(0 0 {tpre} 0 {tpre+20p} {vdd})
-ago \[go_a ifd clk_div\] \[go ifdd clkd\] bsl
-aone one pull1
-.model pull1 d_pullup(load=0)
-azero zero pull0
-.model pull0 d_pulldown(load=0)
-arel go ifdd zero zero run runb dff_rel
-.model dff_rel d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
-arst \[runb\] \[rst_div\] bout
-* the MASH (rtl/mash2.sv) clocked by the divider, through d_cosim; rst_n falls after t = 0
-Vrst rstn_a 0 pwl(0 {vdd} 50p {vdd} 60p 0 1n 0 1.01n {vdd})
-$fbits
-actl \[rstn_a en_on $flist\] \[rstn en $dlist\] bsl
-amash \[clkd rstn en $dlist\] \[m1d m0d\] mash_m
-.model mash_m d_cosim simulation=\"ivlng\" sim_args=\[\"./mash2_cosim.vvp\"\] delay=5p
-am \[m1d m0d\] \[m1 m0\] bout
-xcore lo clk_out clk_div lo4 cmpq vctl ifd
-+ en_on en_on en_on en_cp en_on en_dac en_on preset rst_div cmpclk
-+ b0 b1 b2 b3 b4 i0 i1 i2 i3 i4 i5 d0 d1 d2 d3 d4 d5 d6 d7 m0 m1 vdd 0 papyx_core
-* the ADC's clock load
-Cload clk_out 0 20f
-.options method=trap rshunt=1e10
-.save v(clk_out) v(vctl) v(ifd) v(clk_div)
-.control
-set wr_singlescale
-set wr_vecnames
-* a loop whose control voltage leaves its window (0.15-0.55 V) has run away: stop there
-stop when v(vctl) > 0.55
-stop when v(vctl) < 0.15
-tran 1p $tstop 0 3p
-wrdata loop_wave.txt v(clk_out) v(vctl)
-.endc
-.end"
-close $deck
+# Preset the ten-cycle runs 15 mV above the model's locked vctl (the comparator's 3-sigma
+# offset), so the first cycles must pull vctl down. The lock run at tt starts at the locked
+# vctl, because a 15 mV start takes longer to settle than the run.
+set lock_offset [expr {$corner eq "tt" ? 0.0 : 0.015}]
 
-set t0 [clock milliseconds]
-cd $dir
-set failed [catch {exec ngspice -b loop.sp > loop.log 2>@1} why]
-set minutes [expr {([clock milliseconds] - $t0) / 60000.0}]
-set fh [open loop.log]; set log [read $fh]; close $fh
-set ranaway [regexp {condition met: stop} $log]
-if {$failed || [regexp -line -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|Timestep too small} $log]} {
-    puts stderr "loop.tcl: the transistor loop failed at $corner ($why); see [file join $dir loop.log]"
-    puts stderr [string range $log end-2000 end]
+proc fail {message} {
+    puts stderr "loop.tcl: $message"
     exit 1
 }
-puts "loop: transistor simulation of [expr {$tstop*1e9}] ns took [format %.1f $minutes] min"
-if {$ranaway} {
-    puts "loop: vctl left 0.15-0.55 V (the DAC's and the loop's window), so the simulation stopped there: the loop ran away; the figures below are of the last 100 ns before the stop"
+
+proc minutes {since} { format %.2f [expr {([clock milliseconds] - $since) / 60000.0}] }
+
+# Read "name = value" lines into a dict
+proc figures {text} {
+    set result {}
+    foreach {-> name value} [regexp -all -line -inline {^(\w+) = (\S+)$} $text] {
+        dict set result $name $value
+    }
+    return $result
 }
-puts "sim_minutes = [format %.2f $minutes]"
-if {[catch {exec python3 $root/model/edges.py --wave loop_wave.txt --flo $flo --frac $frac 2>@1} out]} {
-    puts stderr "loop.tcl: edge analysis failed: $out"; exit 1
+
+# Start one deck in its own folder, in the background
+proc start {run} {
+    global dir started_at
+    puts "loop: run $run started"
+    set started_at($run) [clock milliseconds]
+    cd [file join $dir $run]
+    set pipe [open "|ngspice -b loop.sp >& loop.log" w]
+    cd $dir
+    return $pipe
 }
-foreach line [split $out \n] {
-    if {[regexp {^freq_error_ppm = (\S+)} $line -> e]} {
-        puts "freq_error_signed_ppm = $e"
-        puts "freq_error_ppm = [expr {abs($e)}]"
-    } else { puts $line }
+
+# Wait for a run to end; an ngspice error or a missing wave fails the bench
+proc finish {run pipe} {
+    global dir started_at
+    set folder [file join $dir $run]
+    set crashed [catch {close $pipe} why]
+    set took [minutes $started_at($run)]
+    puts "loop: run $run ended after $took min"
+    set fh [open [file join $folder loop.log]]; set log [read $fh]; close $fh
+    if {$crashed || [regexp -line -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such command|unable to open|unknown subckt} $log]} {
+        puts stderr [string range $log end-1500 end]
+        fail "run $run failed ($why); see [file join $folder loop.log]"
+    }
+    if {![file exists [file join $folder loop_wave.txt]]} { fail "run $run wrote no loop_wave.txt" }
+    if {[regexp {condition met: stop\s+when} $log]} {
+        puts "loop: run $run stopped early: vctl left the DAC's window, so the loop ran away"
+        return $took
+    }
+
+    # Fail a run that ended before its stop time for any other reason
+    set stop [dict get [read_text [file join $folder stimulus.tcl]] t_stop]
+    set rows [split [string trim [read_text [file join $folder loop_wave.txt]]] \n]
+    set last [lindex [lindex $rows end] 0]
+    if {![string is double -strict $last] || $last < 0.999 * $stop} {
+        fail "run $run ended at $last s, before its stop time $stop s; see [file join $folder loop.log]"
+    }
+    return $took
 }
+
+# Analyse the output edges and vctl of one run
+proc edges {run args} {
+    global root dir flo frac window
+    set wave [file join $dir $run loop_wave.txt]
+    if {[catch {exec python3 [file join $root model edges.py] --wave $wave --flo $flo --frac $frac \
+            --window $window {*}$args 2>@1} out]} {
+        fail "edge analysis of run $run failed: $out"
+    }
+    set result [figures $out]
+    foreach key {freq_error_ppm vctl_mv settle_ns jitter_rms_ps} {
+        if {![dict exists $result $key]} { fail "edge analysis of run $run gave no $key" }
+    }
+    return $result
+}
+
+# Write a stimulus table from the wake case with some entries replaced
+proc stimulus {run changes} {
+    global root dir
+    set fh [open [file join $root tests cases loop_tt.tcl]]; set text [read $fh]; close $fh
+    set table [regsub -all -line {^\s*#.*$} $text ""]
+    if {[catch {dict size $table}]} { fail "tests/cases/loop_tt.tcl is not a Tcl dict" }
+    set table [dict merge $table $changes]
+    file mkdir [file join $dir $run]
+    set name [file join $dir $run stimulus.tcl]
+    set fh [open $name w]
+    dict for {key value} $table { puts $fh [list $key $value] }
+    close $fh
+    return $name
+}
+
+# Write a deck for a run through the loop deck writer
+proc deck {run core table} {
+    global root dir blocks_file
+    if {[catch {exec tclsh [file join $root scripts loopdeck.tcl] --core $core --stimulus $table \
+            --blocks $blocks_file --out [file join $dir $run] --header $::env(SIGNOFF_HEADER) \
+            --netlist $::env(SIGNOFF_NETLIST) 2>@1} out]} {
+        fail "loopdeck.tcl for run $run: $out"
+    }
+    puts $out
+}
+
+proc read_text {name} {
+    set fh [open $name]; set text [read $fh]; close $fh
+    return $text
+}
+
+proc write_text {name text} {
+    set fh [open $name w]; puts -nonewline $fh $text; close $fh
+}
+
+# Replace one exact piece of a deck, and fail if it is not there
+proc replace {text old new} {
+    if {[string first $old $text] < 0} { fail "the deck has no \"$old\"" }
+    return [string map [list $old $new] $text]
+}
+
+# Find the vctl of the target in the model's band table, which is quadratic through the
+# band's points. The blocks' vctl_lock_v is a straight line between two points and lies up to
+# 13 mV off on the ring's curved tuning.
+proc model_vctl {tuning band target} {
+    set points [lsort -real -index 1 [lmap row $tuning { if {[lindex $row 0] != $band} continue; set row }]]
+    if {[llength $points] < 2} { fail "the tuning table has [llength $points] points in band $band" }
+    set low [lindex $points 0 1]
+    set high [lindex $points end 1]
+    for {set i 0} {$i < 60} {incr i} {
+        set v [expr {($low + $high) / 2}]
+        set f 0.0
+        foreach p $points {
+            set term [lindex $p 2]
+            foreach q $points {
+                if {$q ne $p} { set term [expr {$term * ($v - [lindex $q 1]) / ([lindex $p 1] - [lindex $q 1])}] }
+            }
+            set f [expr {$f + $term}]
+        }
+        if {$f < $target} { set low $v } else { set high $v }
+    }
+    return $v
+}
+
+# Start a transistor deck from power-up instead of an operating point, with both filter
+# capacitors at the held voltage. The operating point of the whole deck does not converge at
+# ss (singular BSIM-CMG internal nodes of the ring's MOS capacitors), and the standby state
+# settles within the first nanoseconds, long before the bias is enabled.
+proc power_up {text} {
+    if {![regexp -line {^\.ic v\(vctl\)=(\S+)$} $text line held]} { fail "the deck has no .ic of vctl" }
+    set text [replace $text $line "$line v(xcore.xlf.mid)=$held"]
+    if {![regexp -line {^tran .*$} $text line]} { fail "the deck has no tran line" }
+    return [replace $text $line "$line uic"]
+}
+
+set started [clock milliseconds]
+puts "loop: corner $corner, f_LO [expr {$flo / 1e9}] GHz, F $frac"
+
+# Measure the corner's blocks
+puts "loop: block measurements started"
+set t0 [clock milliseconds]
+set blocks_dir [file join $dir blocks]
+if {[catch {exec tclsh [file join $root scripts measure.tcl] $blocks_dir >@stdout 2>@1} why]} {
+    fail "scripts/measure.tcl failed: $why"
+}
+set measure_minutes [minutes $t0]
+puts "loop: block measurements ended after $measure_minutes min"
+set blocks_file [file join $blocks_dir blocks.json]
+if {![file exists $blocks_file]} { fail "scripts/measure.tcl wrote no blocks.json" }
+set blocks [json::json2dict [read_text $blocks_file]]
+foreach key {band icp_code preset_word vctl_lock_v kvco_hz_per_v div_delay_s dac_zero_v dac_lsb_v} {
+    if {![dict exists $blocks $key]} { fail "blocks.json has no $key" }
+}
+
+# Report the model's saved codes
+set band [dict get $blocks band]
+set icp [dict get $blocks icp_code]
+set preset [dict get $blocks preset_word]
+puts "loop: saved codes (build/rtl/calibrate on the corner's tuning table): band $band, icp $icp, preset $preset"
+puts "band = $band"
+puts "icp_code = $icp"
+puts "preset_word = $preset"
+
+# Write the wake decks for the model and the fitted core. At tt the whole deck is compared
+# with the model of its own stimulus instead, so no fitted run is needed there.
+set fitted_runs [expr {$corner ne "tt"}]
+set wake [stimulus model [list t_stop $wake_stop t_step $model_step]]
+deck model behavioural $wake
+if {$fitted_runs} {
+    deck fitted transistor [stimulus fitted [list t_stop $wake_stop t_step $fitted_step]]
+
+    # Swap the ring and dividers of the fitted deck for their models, from the model's own band
+    # table and divider states. The phase step comes from releasing the divider on an IF edge, so
+    # the ring's start phase does not change it.
+    set fitted [file join $dir fitted loop.sp]
+    set text [read_text $fitted]
+    set text [replace $text ".include $root/spice/papyx_core.sp" \
+        ".include $root/spice/papyx_core.sp\n.include $root/benches/loop_fitted.sp\n.include [file join $dir model tables.sp]"]
+    set text [replace $text "\n+ papyx_core\n" \
+        "\n+ papyx_core_fitted vdd_v={vdd} div_delay=[dict get $blocks div_delay_s]\n"]
+    write_text $fitted [power_up $text]
+    file copy -force [file join $dir model mmd_state.txt] [file join $dir fitted mmd_state.txt]
+}
+
+# Write the whole transistor deck, started in lock with the filter at the offset preset. At
+# tt it runs on until the loop has settled, for the row lock; elsewhere it runs ten reference
+# cycles.
+set zero [dict get $blocks dac_zero_v]
+set lsb [dict get $blocks dac_lsb_v]
+set target [expr {4 * $flo * $nratio / ($nratio - 1)}]
+set locked [model_vctl [dict get $blocks tuning] $band $target]
+puts "loop: the model's band table reaches [format %.6f [expr {$target / 1e9}]] GHz at vctl [format %.4f $locked] V"
+set word [expr {int(round(($locked + $lock_offset - $zero) / $lsb))}]
+set whole_stop [expr {$corner eq "tt" ? $lock_stop : $release + 10e-9 + ($cycles + 2) * $tref}]
+set table [stimulus whole [list preset $word vctl_start_v [expr {$zero + $lsb * $word}] \
+    t_bias_on 0.5e-9 t_dac_on 0.5e-9 t_ring_on 3e-9 t_preset_open $release t_pump_on $release \
+    t_div_release $release t_stop $whole_stop t_step $whole_step]]
+deck whole transistor $table
+set whole_table $table
+set whole [file join $dir whole loop.sp]
+set text [power_up [read_text $whole]]
+set text [replace $text ".save v(clk_out) v(vctl)" ".save v(clk_out) v(vctl) v(xcore.div_ref) v(m1) v(m0) v(xcore.xlf.mid)"]
+set text [replace $text "wrdata loop_wave.txt v(clk_out) v(vctl)" \
+    "wrdata loop_wave.txt v(clk_out) v(vctl)\nwrdata cycles_wave.txt v(clk_out) v(xcore.div_ref) v(m1) v(m0) v(xcore.xlf.mid)"]
+write_text $whole $text
+
+# Write the model of the whole deck's own stimulus, for the comparison at tt
+if {!$fitted_runs} {
+    set same [stimulus model_lock [dict merge [read_text $whole_table] [list t_step $model_step]]]
+    deck model_lock behavioural $same
+}
+
+# Run the whole deck beside the others, one thread each
+set whole_run [start whole]
+set took(model) [finish model [start model]]
+if {$fitted_runs} {
+    set took(fitted) [finish fitted [start fitted]]
+} else {
+    set took(model_lock) [finish model_lock [start model_lock]]
+}
+set took(whole) [finish whole $whole_run]
+
+# Check the first reference cycles of the whole deck: each divider period counts 15 + m ring
+# edges, with m the MASH's output of the period before (the divider captures the ratio one
+# period late), and the filter's integrating node moves against the preset offset.
+proc cycle_check {wave release count vth} {
+    set rows {}
+    foreach line [split [read_text $wave] \n] {
+        if {[llength $line] == 6 && [string is double -strict [lindex $line 0]]} { lappend rows $line }
+    }
+    if {[llength $rows] < 100} { fail "$wave holds [llength $rows] rows" }
+    set ring {}
+    set divider {}
+    set last {}
+    foreach row $rows {
+        lassign $row t out div m1 m0 mid
+        if {$last ne ""} {
+            lassign $last t0 out0 div0
+            if {$out0 < $vth && $out >= $vth} { lappend ring [expr {$t0 + ($vth - $out0) * ($t - $t0) / ($out - $out0)}] }
+            if {$div0 < $vth && $div >= $vth && $t > $release} { lappend divider $t }
+        }
+        set last $row
+    }
+    if {[llength $divider] < $count + 2} { fail "the whole deck gave [llength $divider] divider edges after release, fewer than [expr {$count + 2}]" }
+    set wrong 0
+    set counts {}
+    set previous ""
+    for {set k 0} {$k <= $count} {incr k} {
+        set start [lindex $divider $k]
+        set stop [lindex $divider [expr {$k + 1}]]
+        set edges [lmap t $ring { expr {$t > $start && $t <= $stop ? $t : [continue]} }]
+        set n [llength $edges]
+        set capture [lindex [lmap t $ring { expr {$t > $start ? $t : [continue]} }] 8]
+        set m 0
+        foreach row $rows {
+            if {[lindex $row 0] >= $capture} {
+                set m [expr {2 * ([lindex $row 3] > $vth) + ([lindex $row 4] > $vth)}]
+                break
+            }
+        }
+        if {$previous ne ""} {
+            lappend counts "$n/[expr {15 + $previous}]"
+            if {$n != 15 + $previous} { incr wrong }
+        }
+        set previous $m
+    }
+    set first ""
+    foreach row $rows {
+        if {$first eq "" && [lindex $row 0] >= $release} { set first [lindex $row 5] }
+    }
+    set end [lindex $divider [expr {$count + 1}]]
+    set sum 0.0
+    set n 0
+    foreach row $rows {
+        if {[lindex $row 0] > $end - 2e-9 && [lindex $row 0] <= $end} { set sum [expr {$sum + [lindex $row 5]}]; incr n }
+    }
+    return [list $wrong $counts [expr {1e3 * ($sum / $n - $first)}]]
+}
+set vdd [dict get $blocks vdd]
+lassign [cycle_check [file join $dir whole cycles_wave.txt] $release $cycles [expr {$vdd / 2}]] wrong counts moved
+puts "loop: run whole, ring edges per divider period (counted/expected) over $cycles reference cycles: $counts"
+puts "whole_count_errors = $wrong"
+puts "whole_c1_move_mv = [format %.3f $moved]"
+if {$lock_offset != 0} {
+    puts "whole_correction_ok = [expr {$moved * $lock_offset < 0 ? 1 : 0}]"
+}
+
+# Analyse every run
+set model [edges model]
+set runs [list model $model]
+if {$fitted_runs} {
+    set fit [edges fitted]
+    lappend runs fitted $fit
+} else {
+    set model_lock [edges model_lock]
+    lappend runs model_lock $model_lock
+}
+foreach {run result} $runs {
+    foreach key {freq_error_ppm vctl_mv settle_ns jitter_rms_ps} {
+        puts "${run}_$key = [dict get $result $key]"
+    }
+    puts "${run}_sim_minutes = $took($run)"
+}
+puts "whole_sim_minutes = $took(whole)"
+if {$corner eq "tt"} {
+    set lock [edges whole]
+    foreach key {freq_error_ppm vctl_mv settle_ns jitter_rms_ps} {
+        puts "whole_$key = [dict get $lock $key]"
+    }
+}
+
+# Compare the transistors with the model. The row lock takes the whole deck at tt; at the
+# other corners the fitted run stands in, as its whole deck would take too long, unless the
+# whole deck's ten cycles miscount or correct the wrong way. Then the frequency error is the
+# whole deck's own over those cycles, so the row fails.
+if {$corner eq "tt"} {
+    set source whole
+    set transistor $lock
+} elseif {$wrong > 0 || $moved * $lock_offset >= 0} {
+    set source whole
+    set transistor [edges whole --window [expr {$cycles * $tref}]]
+    puts "loop: the whole deck failed its ten-cycle check, so the fitted run does not stand in for it"
+} else {
+    set source fitted
+    set transistor $fit
+}
+# Time each response from its own phase step, the divider's release
+if {$fitted_runs} {
+    lassign [list model $model fitted $fit [dict get [read_text $wake] t_div_release]] \
+        model_run reference step_run response release_time
+} else {
+    lassign [list model_lock $model_lock whole $lock [dict get [read_text $whole_table] t_div_release]] \
+        model_run reference step_run response release_time
+}
+set settle_model [expr {[dict get $reference settle_ns] - $release_time * 1e9}]
+set settle_step [expr {[dict get $response settle_ns] - $release_time * 1e9}]
+if {$settle_model <= 0} { fail "the model settled before its phase step ($settle_model ns)" }
+puts "model_response_ns = [format %.2f $settle_model]"
+puts "${step_run}_response_ns = [format %.2f $settle_step]"
+puts "loop: freq_error_ppm from run $source, vctrl_gap_mv against run $model_run, settle_gap_pct from runs $step_run and $model_run"
+puts "freq_error_signed_ppm = [dict get $transistor freq_error_ppm]"
+puts "freq_error_ppm = [expr {abs([dict get $transistor freq_error_ppm])}]"
+puts "vctrl_gap_mv = [format %.3f [expr {abs([dict get $transistor vctl_mv] - [dict get $reference vctl_mv])}]]"
+puts "settle_gap_pct = [format %.2f [expr {100 * abs($settle_step - $settle_model) / $settle_model}]]"
+puts "measure_minutes = $measure_minutes"
+puts "sim_minutes = [minutes $started]"

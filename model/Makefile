@@ -1,33 +1,34 @@
-# papyx behavioural loop: compiled models and the local run of model/loop.sp.
-#   make -C model                 Verilog-A to OSDI, Verilog to Icarus vvp (under build/)
-#   make -C model loop CORNER=tt  runs loop.sp at a corner in build/run/model_loop_CORNER
-# signoff substitutes $ROOT in decks; scripts/spice.tcl does not, so `loop` runs a sed copy.
+# papyx behavioural model: compiled models and the behavioural loop at one corner
 ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 OSDI   := $(ROOT)/build/osdi
 COSIM  := $(ROOT)/build/cosim
 CORNER ?= tt
+BLOCKS ?= $(ROOT)/tests/cases/blocks_tt_example.json
 RUN    := $(ROOT)/build/run/model_loop_$(CORNER)
 
-all: $(OSDI)/vco.osdi $(OSDI)/lf.osdi $(COSIM)/loop_dig_cosim.vvp $(COSIM)/mash2_cosim.vvp
+all: $(OSDI)/vco.osdi $(OSDI)/lf.osdi $(COSIM)/mash2_cosim.vvp $(COSIM)/mash2_seq.vvp
 
 $(OSDI)/%.osdi: $(ROOT)/model/%.va
 	mkdir -p $(OSDI)
 	openvaf $< -o $@
 
-$(COSIM)/loop_dig_cosim.vvp: $(ROOT)/model/loop_dig_cosim.sv $(ROOT)/model/mmd_beh.v $(ROOT)/rtl/mash2.sv
-	mkdir -p $(COSIM)
-	iverilog -g2012 -o $@ $^
-
 $(COSIM)/mash2_cosim.vvp: $(ROOT)/model/mash2_cosim.sv $(ROOT)/rtl/mash2.sv
 	mkdir -p $(COSIM)
 	iverilog -g2012 -o $@ $^
 
-# A crashed ngspice leaves an empty log and spice.tcl exits 0: require the figures.
-loop: all
-	mkdir -p $(RUN)
-	sed 's|$$ROOT|$(ROOT)|g' $(ROOT)/model/loop.sp > $(RUN)/loop.sp
-	cd $(ROOT) && tclsh scripts/spice.tcl $(CORNER) $(RUN)/loop.sp $(RUN) > $(RUN)/figures.log
-	grep -E '^[a-z_]+ = ' $(RUN)/figures.log
-	grep -q '^settle_ns = ' $(RUN)/figures.log
+$(COSIM)/mash2_seq.vvp: $(ROOT)/model/mash2_seq.sv $(ROOT)/rtl/mash2.sv
+	mkdir -p $(COSIM)
+	iverilog -g2012 -o $@ $^
 
-.PHONY: all loop
+# Wake the behavioural core from standby with the saved codes and print its lock figures.
+# BLOCKS is the corner's block figures; the default is the hand-written example at tt.
+loop: all
+	python3 $(ROOT)/model/relock.py $(BLOCKS) --stimulus $(ROOT)/tests/cases/loop_tt.tcl --out $(RUN)
+
+test: all
+	python3 $(ROOT)/tests/model/test_edges.py
+	python3 $(ROOT)/tests/model/test_spur.py
+	python3 $(ROOT)/tests/model/test_relock.py
+	python3 $(ROOT)/tests/model/test_mash_playback.py
+
+.PHONY: all loop test

@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""Lock figures of a papyx loop run, from the output tap's rising edges and vctl.
-
-Serves the behavioural deck (model/loop.sp) and the transistor loop deck alike.
-
-Input, either
-  --wave FILE   ngspice `wrdata` with wr_singlescale: time, output tap, vctl (a header line
-                from wr_vecnames is skipped); rising edges are found at --vth (default: the
-                tap's mid-swing over the late window), by linear interpolation between points,
-or
-  --edges FILE  one rising-edge time a line [s], with --vctl FILE (time, vctl columns).
-
-Figures (printed as `name = number`):
-  freq_error_ppm  least-squares line through the edge times of the late window (the last
-                  --window s): f = 1/slope, against f_target = 4 f_LO N/(N-1), N = 16 + F/2^16
-  vctl_mv         time-average of vctl over the late window
-  settle_ns       time after which |e_k| <= --tol for good, where e_k = t_k - (t_c + k T0),
-                  T0 = 1/f_target, and t_c, the only fitted term, is the mean of t_k - k T0
-                  over the late window (k counts every edge from the start)
-  jitter_rms_ps, jitter_pp_ps   e_k over the late window
-numpy only.
-"""
+"""papyx lock figures from output edges"""
 import argparse
 import sys
 
@@ -41,21 +21,39 @@ def time_average(t, v, t0):
     return np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (tt[-1] - tt[0])
 
 
-def read_columns(path):
+def read_columns(path, columns):
+    """Numeric rows of a text file; only the first line may be a header."""
+    try:
+        fh = open(path)
+    except OSError as error:
+        raise SystemExit(f"edges.py: cannot read {path}: {error}")
     rows = []
-    with open(path) as fh:
-        for line in fh:
+    with fh:
+        for number, line in enumerate(fh, 1):
             parts = line.split()
             if not parts:
                 continue
             try:
-                rows.append([float(x) for x in parts])
+                row = [float(x) for x in parts]
             except ValueError:
-                continue            # header line
+                if number == 1:
+                    continue
+                raise SystemExit(f"edges.py: {path} line {number} is not numeric: {line.strip()[:60]}")
+            if len(row) < columns or not np.all(np.isfinite(row)):
+                raise SystemExit(f"edges.py: {path} line {number} has not {columns} finite columns")
+            rows.append(row[:columns])
+    if len(rows) < 2:
+        raise SystemExit(f"edges.py: {path} holds no data")
     return np.array(rows)
 
 
 def figures(edges, tv, vctl, flo, frac, window, tol):
+    """Frequency error, vctl, settling and jitter against the fixed reference period.
+
+    The reference period is T0 = (N-1)/(4 N f_LO). Only a constant phase t_c is fitted, as the
+    mean of t_k - k T0 over the late window, and e_k = t_k - (t_c + k T0) with k counting every
+    edge from the start. settle_ns is the first edge after which |e_k| <= tol for good.
+    """
     n_div = 16.0 + frac / 65536.0
     f_target = 4.0 * flo * n_div / (n_div - 1.0)
     t0 = 1.0 / f_target
@@ -88,7 +86,7 @@ def figures(edges, tv, vctl, flo, frac, window, tol):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="lock figures of a papyx loop run from its output edges")
     ap.add_argument("--wave", help="wrdata file: time, output tap, vctl")
     ap.add_argument("--edges", help="rising-edge times, one a line [s]")
     ap.add_argument("--vctl", help="with --edges: time, vctl columns")
@@ -101,7 +99,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
 
     if a.wave:
-        d = read_columns(a.wave)
+        d = read_columns(a.wave, 3)
         t, vout, vctl = d[:, 0], d[:, 1], d[:, 2]
         tv = t
         if a.vth is None:
@@ -109,8 +107,8 @@ def main(argv=None):
             a.vth = 0.5 * (vout[late].min() + vout[late].max())
         edges = rising_edges(t, vout, a.vth)
     elif a.edges and a.vctl:
-        edges = read_columns(a.edges)[:, 0]
-        d = read_columns(a.vctl)
+        edges = read_columns(a.edges, 1)[:, 0]
+        d = read_columns(a.vctl, 2)
         tv, vctl = d[:, 0], d[:, 1]
     else:
         ap.error("give --wave, or --edges with --vctl")

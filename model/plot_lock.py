@@ -25,7 +25,7 @@ def main():
     ap.add_argument("--window", type=float, default=100e-9)
     ap.add_argument("--title", default="behavioural loop, tt")
     a = ap.parse_args()
-    d = read_columns(a.wave)
+    d = read_columns(a.wave, 3)
     t, vout, vctl = d[:, 0], d[:, 1], d[:, 2]
     late = t >= t[-1] - a.window
     e = rising_edges(t, vout, 0.5 * (vout[late].min() + vout[late].max()))

@@ -1,45 +1,45 @@
-// vco_beh: behavioural model of the papyx ring oscillator (three taps, 120 degrees apart).
-//
-//   f(vctl)  = f0 + kvco*(vctl - v0), clamped to [fmin, fmax]           [Hz]
-//   phi(t)   = ph0 + integral of f dt                                    [cycles]
-//   V(pk)    = vss + (vdd - vss)/2 * (1 + tanh(a*sin(2*pi*(phi - k/3)))) k = 0, 1, 2
-//
-// The phase is integrated on an internal 1 F node, ph, charged by f amperes (so 1 V = one
-// cycle); OpenVAF is continuous-time only, so no idtmod/cross/timer. The drive is held off at
-// the operating point ($abstime = 0), where only a small anchor conductance sets ph = ph0; in the
-// transient that conductance costs gph*phi/1F Hz of frequency (6 mHz after 1 us at 6 GHz).
-// p0 rises when phi crosses an integer. The difference of two taps carries no 3rd harmonic.
+// papyx ring oscillator model
 `include "constants.vams"
 `include "disciplines.vams"
 
-module vco_beh(vctl, p0, p1, p2, vdd, vss);
-    input vctl;
+// The frequency arrives as a voltage, fghz volts for fghz GHz, so the band table stays in the
+// netlist. The node ph holds the phase in cycles less fnom*t, charged by f - fnom amperes on
+// 1 F, because OpenVAF has no idtmod and a node that grows by 6,000 V a microsecond loses its
+// precision to the relative tolerance. At the operating point a 1 pS anchor holds ph at ph0,
+// the restart phase. The taps sit low while the ring is off.
+module vco_beh(en, fghz, p0, p1, p2, vdd, vss);
+    input en, fghz;
     output p0, p1, p2;
     inout vdd, vss;
-    electrical vctl, p0, p1, p2, vdd, vss;
+    electrical en, fghz, p0, p1, p2, vdd, vss;
     electrical ph;
 
-    parameter real f0   = 6.22e9 from (0:inf);    // frequency at vctl = v0 [Hz]
-    parameter real kvco = 1.5e9;                  // gain [Hz/V], frequency rises with vctl
-    parameter real v0   = 0.35;                   // control voltage of f0 [V]
-    parameter real fmin = 3.0e9 from (0:inf);     // clamp: lowest frequency [Hz]
-    parameter real fmax = 10.0e9 from (0:inf);    // clamp: highest frequency [Hz]
-    parameter real ph0  = 0.0;                    // phase at t = 0 [cycles]
-    parameter real a    = 3.0 from (0:inf);       // edge sharpness: tanh(3) = 0.995 of the rail
-    parameter real gph  = 1.0e-12 from (0:inf);   // anchor of the phase node [S]
+    parameter real fnom = 6.22e9 from (0:inf);
+    parameter real fmin = 1.0e9 from (0:inf);
+    parameter real fmax = 12.0e9 from (0:inf);
+    parameter real ph0  = 0.0;
+    parameter real a    = 3.0 from (0:inf);
+    parameter real gph  = 1.0e-12 from (0:inf);
 
-    real f, run, vs;
+    real f, run, vs, cycles;
 
     analog begin
-        f = f0 + kvco*(V(vctl, vss) - v0);
-        f = min(max(f, fmin), fmax);
-        run = ($abstime > 0.0) ? 1.0 : 0.0;
+        f = min(max(1.0e9*V(fghz, vss), fmin), fmax);
+
+        // run while enabled, frozen otherwise
+        run = min(max(V(en, vss)/V(vdd, vss), 0.0), 1.0);
+        if ($abstime <= 0.0)
+            run = 0.0;
+
         I(ph) <+ ddt(V(ph));
-        I(ph) <+ -run*f;
+        I(ph) <+ -run*(f - fnom);
         I(ph) <+ gph*(V(ph) - ph0);
+
+        // three taps 120 degrees apart
+        cycles = V(ph) + fnom*$abstime;
         vs = 0.5*V(vdd, vss);
-        V(p0, vss) <+ vs*(1.0 + tanh(a*sin(`M_TWO_PI*V(ph))));
-        V(p1, vss) <+ vs*(1.0 + tanh(a*sin(`M_TWO_PI*(V(ph) - 1.0/3.0))));
-        V(p2, vss) <+ vs*(1.0 + tanh(a*sin(`M_TWO_PI*(V(ph) - 2.0/3.0))));
+        V(p0, vss) <+ vs*(1.0 + run*tanh(a*sin(`M_TWO_PI*cycles)) - (1.0 - run));
+        V(p1, vss) <+ vs*(1.0 + run*tanh(a*sin(`M_TWO_PI*(cycles - 1.0/3.0))) - (1.0 - run));
+        V(p2, vss) <+ vs*(1.0 + run*tanh(a*sin(`M_TWO_PI*(cycles - 2.0/3.0))) - (1.0 - run));
     end
 endmodule

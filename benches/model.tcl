@@ -1,0 +1,111 @@
+#!/usr/bin/env tclsh
+# Bench model: the blocks at the corner, the trim, the noise budget and the behavioural loop
+
+foreach var {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_FLO_GHZ} {
+    if {![info exists ::env($var)]} { puts stderr "model.tcl: $var is not set (run it through signoff)"; exit 2 }
+}
+set root [pwd]
+set dir [file normalize $::env(SIGNOFF_DIR)]
+set blocks [file join $dir blocks.json]
+set python python3
+set missing {}
+set started [clock milliseconds]
+
+# Print the name = value lines of a tool's output, renamed where asked
+proc relay {text {rename {}}} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $line -> name value]} {
+            if {[dict exists $rename $name]} { set name [dict get $rename $name] }
+            puts "$name = $value"
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+# CPU time of finished children, in seconds
+set clock_ticks [exec getconf CLK_TCK]
+proc children_cpu {} {
+    global clock_ticks
+    set fh [open /proc/self/stat]; set stat [read $fh]; close $fh
+    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($clock_ticks)}]
+}
+
+proc run {args} {
+    set t0 [clock milliseconds]
+    set cpu0 [children_cpu]
+    if {[catch {exec {*}$args 2>@stderr} text]} {
+        puts stderr "model.tcl: [lindex $args 1] failed: $text"
+        exit 1
+    }
+    set name [file tail [lindex $args 1]]
+    if {$name ne "-c"} {
+        puts "model: $name [lrange $args 3 end] ended after [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s ([format %.1f [expr {[children_cpu] - $cpu0}]] s of CPU)"
+    }
+    return $text
+}
+
+# Measure every block
+puts "model: measuring the blocks at $::env(SIGNOFF_CORNER), f_LO $::env(SIGNOFF_FLO_GHZ) GHz"
+if {[catch {exec tclsh [file join $root scripts measure.tcl] $dir >@stdout 2>@stderr} why]} {
+    puts stderr "model.tcl: block measurements failed: $why"
+    exit 1
+}
+
+# List every scalar figure of blocks.json
+set text [run $python -c {
+import json, sys
+blocks = json.load(open(sys.argv[1]))
+def show(prefix, value):
+    if isinstance(value, dict):
+        for key, item in value.items():
+            show(f"{prefix}{key}_", item)
+    elif isinstance(value, (int, float, str)):
+        print(f"{prefix.rstrip('_')} = {value}")
+for key in ("band", "icp_code", "preset_word"):
+    print(f"trim_{key} = {blocks[key]}")
+for key, value in blocks.items():
+    if key not in ("tuning", "noise", "products", "cp_mismatch_by_vctl"):
+        show(f"block_{key}_", value)
+for product in blocks["products"]:
+    print(f"block_product_{product['name']}_dbc = {product['level_dbc']:.2f}")
+} $blocks]
+relay $text
+
+# Loop gain, margins and the noise budget
+set table [file join $dir phase_noise.txt]
+relay [run $python [file join $root model budget.py] $blocks --table $table]
+# A missing plot is reported but fails no row, because the figures above are already printed
+if {[catch {exec $python [file join $root model plot_noise.py] $table [file join $dir phase_noise.png] \
+        --title "papyx phase noise by source, $::env(SIGNOFF_CORNER), f_LO $::env(SIGNOFF_FLO_GHZ) GHz (model, estimate)" 2>@1} why]} {
+    puts stderr "model.tcl: no phase noise plot: $why"
+}
+
+# Spurs, relock and injection from the behavioural loop
+set spur [file join $root model spur.py]
+if {[file exists $spur]} {
+    relay [run $python $spur $blocks --words low]
+    relay [run $python $spur $blocks --words high] {spur_dbc spur_high_dbc}
+} else {
+    lappend missing "model/spur.py (spur_dbc, spur_high_dbc)"
+}
+set relock [file join $root model relock.py]
+if {[file exists $relock]} {
+    relay [run $python $relock $blocks --seed 1]
+} else {
+    lappend missing "model/relock.py (relock_us)"
+}
+set injection [file join $root model injection.py]
+if {[file exists $injection]} {
+    relay [run $python $injection $blocks]
+} else {
+    lappend missing "model/injection.py (pm_injection_deg)"
+}
+
+puts "model: done after [format %.1f [expr {([clock milliseconds] - $started) / 60000.0}]] min ([format %.1f [expr {[children_cpu] / 60.0}]] min of CPU)"
+if {[llength $missing] > 0} {
+    puts stderr "model.tcl: not built yet: [join $missing {, }]"
+    exit 1
+}

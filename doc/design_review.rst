@@ -1,0 +1,253 @@
+Design review
+=============
+
+Papyx was reviewed three times: the plan before any circuit (R1–R8, and six cases from a second
+reading of the plan), the first closed loop (R9–R13), and the plan as revised after that
+(R14–R18). Each row gives the failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. A status of *pending* means the part comes later and the row is
+listed in ``signoff/pending``.
+
+Severity: *high* breaks a row of the specification at some corner; *medium* eats a margin or
+hides a failure from a test; *low* costs time or power within the limits.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - LO 1.60 GHz, ratio 16: a counter sampled on the 400 MHz LO/4 clock counts the divider at
+       426.7 MHz (target) and 373.3 MHz (image) alike, so the band search can end on the image
+     - high
+     - count in clk_div's own domain, window from LO/4 through synchronisers, count read by
+       handshake
+     - bench ``rtl``: power-up at f_LO 1.32, 1.46 and 1.60 GHz; planted fault
+       ``fll_counts_in_lo4`` must fail ``rtl_bench``
+     - @R1
+   * - R2
+     - in standby the LO/4 window counts a stopped clk_div, lol latches and a level re-run turns
+       the wake into a 20 µs band search; a word step trips the detector
+     - high
+     - freeze from standby entry, slips counted exactly, one window discarded on a word change,
+       one re-run pulse on a fresh loss, sticky bits write-1-to-clear through toggle
+       synchronisers
+     - bench ``rtl``: standby and wake, word step, one injected IF edge
+     - @R2
+   * - R3
+     - LO 1.60 GHz, α = 0.95: the image, LO feedthrough and ring harmonics fold within 5 MHz
+       of f_IF; at 25 dB image rejection the spur is about −31 dBc in band
+     - high
+     - sample the difference of two taps, a postfilter of order 3 or more, products far below
+       the IF, a sampled mixer in the model, the project's row ``frac_spur_high``
+     - ``benches/blocks/hm_tb.sp`` (line levels at the limiter); bench ``model``
+       (``spur_high_dbc``)
+     - @R3
+   * - R4
+     - C2 = C1/15 caps the margin at 62°; at ss and LO 1.32 GHz the PFD's sampling and the
+       mixer's delay leave 45–52° while a model without delay prints 58–62°
+     - high
+     - C1/C2 = 25, H_ol·e^(−sT_d) with T_d measured at each corner, I_cp over a resistor of
+       R1's kind, 1 µA steps, a trim that knows f_LO and the DAC step
+     - bench ``model``: ``pm_deg`` with the delay, ``pm_nodelay_deg`` without, and
+       ``pm_injection_deg`` by injection in the behavioural loop; planted fault ``lf_c2_slip``
+       must fail ``phase_margin``
+     - @R4
+   * - R5
+     - only clk_div stops in standby, so 250–400 flops on LO/4 draw 0.25–1.5 mW against 0.5 mW
+     - high
+     - gate every counter and machine but a small wake machine, LO buffer off
+     - bench ``rtl`` (standby cases); the power bench with the synthesised logic in standby
+     - @R5
+   * - R6
+     - the whole deck at 50 steps a 6.8 GHz cycle costs 11 min to 3 h a µs, and a start-up
+       with band search and trim needs 4–10 µs
+     - medium
+     - the transistor loop starts from the model's saved state and runs well under a µs;
+       search and trim are run in RTL and in the model
+     - bench ``loop`` prints ``sim_minutes`` of each run; the CI time is in the README
+     - @R6
+   * - R7
+     - the MASH's new ratio arrives 0.1–0.45 ns after the divider's edge, one or two VCO
+       periods apart, so a capture point in that span takes mixed bits at some corner
+     - high
+     - capture the ratio on a VCO-clocked register at least 8 input periods after the output
+       edge
+     - ``benches/blocks/mmd_tb.sp`` at ss and ff; the ratio through kit flip-flops for 200
+       cycles comes with the logic's flow
+     - @R7
+   * - R8
+     - the ring restarts at a random phase, so a relock held against the phase before standby
+       passes only by chance
+     - medium
+     - measure against an ideal clock of the fixed period (N−1)/(4·N·f_LO) with only its phase
+       fitted over a late window; the model's ring restarts at a random phase from a fixed seed
+     - ``model/edges.py`` and its tests; bench ``model`` (``relock_us``)
+     - @R8
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - standby raised before calibration ends leaves a loop that never locked, with no fresh
+       loss of lock to re-run the search
+     - high
+     - a calibration-valid flag, set by the first lock; a wake with it clear runs FLL and trim;
+       vctl is captured only when locked; the FLL is retried once when closing gives no lock
+     - bench ``rtl``: standby raised before calibration ends
+     - @C1
+   * - 2
+     - a frozen lock detector reports lock through standby with no clock
+     - medium
+     - ``lock`` low from standby entry, raised after a short post-wake check; a failed check
+       raises ``lol`` and re-runs the FLL once
+     - bench ``rtl``: standby and wake
+     - @C2
+   * - 3
+     - a band chosen once does not hold 6.22 GHz within 0.2–0.5 V over supply and temperature
+     - high
+     - the slow tracking path (R10, R15, R16)
+     - bench ``drift`` (rows ``drift_vctl_low``, ``drift_vctl_high``)
+     - @C3
+   * - 4
+     - a relock measured against a clock fitted in period and phase lets a wrong frequency pass
+     - medium
+     - the reference period is fixed; only a constant phase is fitted
+     - ``model/edges.py`` and its tests
+     - @C4
+   * - 5
+     - no transistor bench wakes the circuit, so the preset through the real DAC and switches is
+       never simulated
+     - high
+     - the transistor loop starts in standby with the saved codes and is woken through the real
+       bias, DAC and preset switches at every corner
+     - bench ``loop`` at tt, ss and ff
+     - @C5
+   * - 6
+     - an oscillator bench sweeping vctl from 0 to vdd claims range the loop cannot reach
+     - medium
+     - measure only with vctl in 0.2–0.5 V
+     - bench ``osc``
+     - @C6
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R9
+     - tt, f_LO 1.46 GHz: the image at 1080 MHz is 24.7 dB below a 4.4 mV IF at the limiter,
+       and the track and hold gates overlap for a gate delay at each LO edge
+     - high
+     - non-overlapping sampling clocks and a postfilter with re-placed or complex poles, image
+       at least 35 dB down at every corner, a larger IF
+     - ``benches/blocks/hm_tb.sp`` at every corner with the taps from ``vco``; bench
+       ``model`` (``spur_high_dbc``)
+     - @R9
+   * - R10
+     - band 20 at tt reaches the top of the vctl window after about 38 °C of warming, and
+       ±35 mV of supply moves vctl by ±70 mV
+     - high
+     - a slow second tuning path holding vctl at mid-window, and a regulated rail or a
+       supply-compensated bias
+     - bench ``drift``; the model's temperature ramp
+     - @R10
+   * - R11
+     - a weak-inversion constant-gm bias makes I_cp·R1 follow absolute temperature (54 mV at
+       ff −20 °C to 85 mV at ss 105 °C), so a trim at −20 °C leaves the bandwidth 1.5 times
+       higher at 105 °C
+     - medium
+     - a temperature-flat voltage over a resistor of R1's kind, or a trim run again on a
+       temperature change
+     - the model after a trim at −20 °C run at 105 °C and the reverse
+     - @R11
+   * - R12
+     - block benches join blocks through ideal sources and switches, so the preset through the
+       real DAC and switches and the mixer's real tap swing are never simulated
+     - medium
+     - every block bench drives its block from its neighbouring cells, and every LO through a
+       buffer of kit inverters with a stated source impedance
+     - ``make blocks`` (logs under ``build/blocks/``)
+     - @R12
+   * - R13
+     - clk_div is the divider's own 3-fin output, which also clocks the logic: a clock tree of
+       30–50 fF slows the edge that the divider's own counter reads
+     - high
+     - a separate buffer for the logic's clock; the PFD's ref does not wait on it; the divider
+       counts to the ring's top frequency at every corner
+     - ``benches/blocks/mmd_tb.sp`` at ss and ff with the buffered output into the logic's
+       clock load
+     - @R13
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R14
+     - sampling at 2·f_LO with a 52 % LO duty brings the image back 11 dB below the IF
+     - high
+     - keep one sample and hold at f_LO; reject the image with the postfilter
+     - ``benches/blocks/hm_tb.sp`` with the LO at 48 % and 52 % duty
+     - @R14
+   * - R15
+     - a drift budget stated in frequency allowed 278 mV of vctl against 130 mV left
+     - high
+     - state the budget in vctl: at most 130 mV peak to peak over every condition after a
+       calibration at any
+     - bench ``drift`` restated in vctl
+     - @R15
+   * - R16
+     - neither a compensated starving current nor a regulated rail can flatten a ring that moves
+       17.5 % over temperature
+     - high
+     - a slow tracking path with at least 20 % of authority
+     - bench ``drift``; the model's temperature ramp
+     - @R16
+   * - R17
+     - a transistor wake run with a late fit window takes 32–40 min a corner
+     - medium
+     - where a corner exceeds 30 min, the settling run with a behavioural ring and dividers and
+       ten reference cycles of the whole deck started in lock
+     - bench ``loop`` (``sim_minutes`` of each run)
+     - @R17
+   * - R18
+     - the open preset switch leaks 0.2–0.6 µA at 105 °C once vctl drifts from the captured
+       word
+     - medium
+     - a T-switch whose middle node follows vctl
+     - ``benches/blocks/lf_tb.sp`` leakage at 105 °C
+     - @R18

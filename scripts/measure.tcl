@@ -1,0 +1,171 @@
+#!/usr/bin/env tclsh
+# Block measurements at one corner
+
+# Read the corner from the environment
+foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_FLO_GHZ} {
+    if {![info exists ::env($var)]} { puts stderr "measure.tcl: $var is not set"; exit 2 }
+}
+if {[llength $argv] != 1} { puts stderr "usage: measure.tcl OUTDIR"; exit 2 }
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [file normalize [lindex $argv 0]]
+file mkdir $out
+set header [file normalize $::env(SIGNOFF_HEADER)]
+set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+set corner $::env(SIGNOFF_CORNER)
+set vdd $::env(SIGNOFF_VDD)
+set temp $::env(SIGNOFF_TEMP)
+set flo [expr {$::env(SIGNOFF_FLO_GHZ) * 1e9}]
+# The word of the transistor loop (0x5E3B), N = 16.368: not a simple fraction
+set frac 24123
+set nratio [expr {16 + $frac / 65536.0}]
+set f_target [expr {4 * $flo * $nratio / ($nratio - 1)}]
+set decks [file join $root scripts measure]
+set python python3
+set calibrate [file join $root build rtl calibrate]
+
+# Give every run one thread and the kit's BSIM-CMG
+set fh [open [file join $out .spiceinit] w]
+puts $fh "set num_threads=1\nset ng_nomodcheck\nosdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
+close $fh
+set ::env(SPICE_USERINIT_DIR) $out
+cd $out
+
+# CPU time of finished children, in seconds
+set clock_ticks [exec getconf CLK_TCK]
+proc children_cpu {} {
+    global clock_ticks
+    set fh [open /proc/self/stat]; set stat [read $fh]; close $fh
+    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($clock_ticks)}]
+}
+
+proc fail {message} {
+    puts stderr "measure.tcl: $message"
+    exit 1
+}
+
+# Write a deck from its template and run it; a crash or an ngspice error fails the whole run
+proc simulate {name map} {
+    global decks header netlist
+    set fh [open [file join $decks $name.sp]]; set text [read $fh]; close $fh
+    set text [string map [concat [list @HEADER@ $header @NETLIST@ $netlist] $map] $text]
+    set fh [open $name.sp w]; puts -nonewline $fh $text; close $fh
+    puts "measure: $name started"
+    set t0 [clock milliseconds]
+    set cpu0 [children_cpu]
+    set crashed [catch {exec ngspice -b $name.sp > $name.log 2>@1} why]
+    set fh [open $name.log]; set log [read $fh]; close $fh
+    set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+    puts "measure: $name ended after [format %.1f $seconds] s ([format %.1f [expr {[children_cpu] - $cpu0}]] s of CPU)"
+    if {$crashed || [regexp -line -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such vector|measure .* failed} $log]} {
+        fail "$name: ngspice failed (see [file join [pwd] $name.log])"
+    }
+    return $log
+}
+
+proc analyse {args} {
+    global python root
+    if {[catch {exec $python [file join $root scripts measure analyse.py] {*}$args 2>@1} result]} {
+        fail "analysis [lindex $args 0] failed: $result"
+    }
+    return $result
+}
+
+# Read "name = value" lines that a deck echoes
+proc figures {log} {
+    set result {}
+    foreach {-> name value} [regexp -all -line -inline {^FIG (\S+) = (\S+)} $log] {
+        if {![string is double -strict $value]} { fail "figure $name is not a number: $value" }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc need {dict args} {
+    foreach key $args {
+        if {![dict exists $dict $key]} { fail "no figure $key" }
+    }
+}
+
+proc bits {name value count} {
+    set lines {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend lines "V$name$i $name$i 0 [expr {($value >> $i) & 1 ? "{vdd}" : 0}]"
+    }
+    return [join $lines \n]
+}
+
+source [file join $decks steps.tcl]
+
+# Format a Tcl value as JSON: numbers stay, lists of lists become arrays
+proc json_list {value} {
+    if {[string is double -strict $value]} { return $value }
+    return "\[[join [lmap item $value { json_list $item }] {, }]\]"
+}
+
+set started [clock milliseconds]
+puts "measure: corner $corner, f_LO [expr {$flo / 1e9}] GHz, F $frac, target [format %.6f [expr {$f_target / 1e9}]] GHz"
+
+# Tune, then measure the pump, filter and DAC
+set tuning [measure_tuning]
+set pump [measure_pump]
+
+# Calibrate as papyx_ctrl does
+set cal [run_calibrate $pump]
+set band [dict get $cal band]
+set icp [dict get $cal icp]
+set preset [dict get $cal preset]
+lassign [band_point $tuning $band $f_target] vctl_lock kvco
+puts "measure: band $band, icp $icp, preset $preset, vctl [format %.4f $vctl_lock] V, K_vco [format %.3f [expr {$kvco / 1e9}]] GHz/V"
+
+# Measure the loop's blocks at the locked point
+set frontend [measure_frontend $band $icp $vctl_lock $kvco]
+set isf [measure_isf $band $vctl_lock $f_target]
+set points [exec $python -c "import json,sys; print(' '.join('{' + ' '.join(map(str, p)) + '}' for p in json.load(sys.stdin)\['bias_points'\]))" << $isf]
+set f_if [exec $python -c "import json,sys; print(json.load(sys.stdin)\['f_if_hz'\])" << $frontend]
+set noise [measure_noise $band $icp $vctl_lock $f_if $points]
+set wake [measure_wake $icp $preset [dict get $pump dac_lsb] $vctl_lock]
+set offsets [measure_offset $vctl_lock]
+
+# Read the mixer's sampling capacitor, for its kT/C
+lassign [cell hm] ports body
+if {![regexp -line {^Cs \S+ \S+ \{([0-9.]+)f\*cspread\}} $body -> cs_ff]} { fail "no sampling capacitor Cs in the hm cell" }
+set sample_cap [expr {$cs_ff * 1e-15 * $::env(SIGNOFF_CSPREAD)}]
+
+# Pump current and mismatch at the chosen code
+set mismatch {}
+set icp_a 0
+foreach row [dict get $noise pump] {
+    lassign $row v up down
+    set mean [expr {($up + $down) / 2}]
+    lappend mismatch [list $v [expr {($up - $down) / $mean}]]
+    if {abs($v - 0.35) < 1e-6} { set icp_a $mean }
+}
+set worst_mismatch 0
+foreach row $mismatch { if {abs([lindex $row 1]) > abs($worst_mismatch)} { set worst_mismatch [lindex $row 1] } }
+set worst_offset 0
+foreach value $offsets { if {abs($value) > abs($worst_offset)} { set worst_offset $value } }
+
+# Write blocks.json
+set fh [open [file join $out blocks.json] w]
+puts $fh "{"
+puts $fh "  \"corner\": \"$corner\", \"vdd\": $vdd, \"temp\": $temp, \"flo_hz\": $flo, \"frac\": $frac,"
+puts $fh "  \"tuning\": [json_list $tuning],"
+puts $fh "  \"band\": $band, \"icp_code\": $icp, \"preset_word\": $preset, \"kvco_trim_hz_per_v\": [expr {[dict get $cal kvco_ghz_per_v] * 1e9}],"
+puts $fh "  \"vctl_lock_v\": $vctl_lock, \"kvco_hz_per_v\": $kvco, \"f_target_hz\": $f_target,"
+puts $fh "  \"icp_a\": $icp_a, \"icp_per_code_a\": [dict get $cal icp_per_code_a],"
+puts $fh "  \"cp_mismatch\": $worst_mismatch, \"cp_mismatch_by_vctl\": [json_list $mismatch],"
+puts $fh "  \"r1_ohm\": [dict get $pump r1], \"c1_f\": [dict get $pump c1], \"c2_f\": [dict get $pump c2],"
+puts $fh "  \"t_pfd_s\": [expr {($nratio - 1) / (4 * $flo)}],"
+puts $fh "  \"frontend\": $frontend,"
+puts $fh "  \"dac_zero_v\": [dict get $pump dac_zero], \"dac_lsb_v\": [dict get $pump dac_lsb], \"dac_settle_s\": [dict get $wake dac_settle_s],"
+puts $fh "  \"bias_startup_s\": [dict get $wake bias_startup_s],"
+puts $fh "  \"cmp_offset_worst_v\": $worst_offset, \"cmp_offsets_v\": [json_list $offsets],"
+puts $fh "  \"noise\": {\"isf\": $isf, \"cp_a2_per_hz\": [json_list [dict get $noise cp]], \"ring_stage_a2_per_hz\": [json_list [dict get $noise stage]],"
+puts $fh "            \"lim_gain\": [dict get $noise lim_gain], \"lim_out_noise_v\": [dict get $noise lim_out_noise_v], \"sample_cap_f\": $sample_cap}"
+puts $fh "}"
+close $fh
+
+# Lift the front end's figures to the top level and check every key
+if {[catch {exec $python [file join $root scripts measure analyse.py] finish [file join $out blocks.json] 2>@1} why]} { fail "blocks.json: $why" }
+puts "measure: blocks.json written after [format %.1f [expr {([clock milliseconds] - $started) / 60000.0}]] min ([format %.1f [expr {[children_cpu] / 60.0}]] min of CPU)"

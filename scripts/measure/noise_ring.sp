@@ -1,0 +1,23 @@
+papyx ring stage noise at the bias points of its cycle
+.include @HEADER@
+.include @NETLIST@
+.include vco_nodes.spice
+* The ring cell with n0 and n2 held at a point of the cycle and n1 into 1 ohm that adds no
+* noise at its own point, so the noise current into n1 is that of the stage driving it there.
+Vdd vdd 0 {vdd}
+@BAND@
+Vctl vctl 0 @VCTL@
+Xr vdd vctl b0 b1 b2 b3 b4 rp0 rp1 rp2 vdd 0 rn0 rn1 rn2 vco_nodes
+Vn0 rn0 0 0.35
+Vn2 rn2 0 0.35
+Rn1 rn1 rf1 1 noisy=0
+Vn1 rf1 0 0.35 ac 1
+.options rshunt=1e9
+.control
+set noaskquit
+let j = 0
+let a = 0
+let vv = 0
+@RINGPOINTS@
+.endc
+.end

@@ -1,0 +1,280 @@
+# Measurement steps of scripts/measure.tcl
+
+# Tune every band
+proc measure_tuning {} {
+    global root out
+    if {[catch {exec tclsh [file join $root scripts tuning.tcl] $out >@stdout 2>@stderr} why]} { fail "scripts/tuning.tcl failed: $why" }
+    set rows {}
+    set fh [open tuning.txt]
+    foreach line [split [read $fh] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 2]]} { fail "tuning.txt: unreadable line: $line" }
+        lassign $line band vctl f
+        lappend rows [list $band $vctl [expr {$f * 1e9}]]
+    }
+    close $fh
+    if {[llength $rows] < 6} { fail "tuning.txt holds [llength $rows] points" }
+    return $rows
+}
+
+# Invert a complex number given as a pair
+proc inverse {re im} {
+    set m [expr {$re * $re + $im * $im}]
+    return [list [expr {$re / $m}] [expr {-$im / $m}]]
+}
+
+# Measure pump codes, DAC ends and the filter
+proc measure_pump {{codes {4 8 16 32}}} {
+    global vdd
+    set pi 3.141592653589793
+    set fmid 7.5e6
+    set map [list @VDD@ $vdd @FMID@ $fmid @CODES@ $codes @CODE@ [bits i 0 6] @DAC@ [bits d 0 8]]
+    set log [simulate pump $map]
+    set fig [figures $log]
+    need $fig z_low_re z_low_im z_mid_re z_mid_im z_high_re z_high_im dac_code0_v dac_code255_v
+    set pump {}
+    foreach {-> code v up down} [regexp -all -line -inline {^PUMP (\S+) (\S+) (\S+) (\S+)} $log] {
+        dict lappend pump [expr {int($code)}] [list $v $up $down]
+    }
+    if {[dict size $pump] != [llength $codes]} { fail "pump: [dict size $pump] codes measured of [llength $codes]" }
+
+    # fit R1, C1 and C2 to the impedance
+    lassign [inverse [dict get $fig z_low_re] [dict get $fig z_low_im]] -> yi
+    set ctotal [expr {$yi / (2 * $pi * 1e3)}]
+    lassign [inverse [dict get $fig z_high_re] [dict get $fig z_high_im]] -> yi
+    set c2 [expr {$yi / (2 * $pi * 2e9)}]
+    set w [expr {2 * $pi * $fmid}]
+    lassign [inverse [dict get $fig z_mid_re] [dict get $fig z_mid_im]] yr yi
+    lassign [inverse $yr [expr {$yi - $w * $c2}]] zr zi
+    set r1 [expr {$zr}]
+    set c1 [expr {-1.0 / ($w * $zi)}]
+    if {$r1 <= 0 || $c1 <= 0 || $c2 <= 0} { fail "filter fit gives R1 $r1, C1 $c1, C2 $c2" }
+    if {abs($c1 + $c2 - $ctotal) > 0.05 * $ctotal} { fail "filter fit: C1 + C2 = [expr {$c1 + $c2}] against [format %.4g $ctotal] at 1 kHz" }
+
+    set zero [dict get $fig dac_code0_v]
+    set lsb [expr {([dict get $fig dac_code255_v] - $zero) / 255.0}]
+    return [dict create pump $pump r1 $r1 c1 $c1 c2 $c2 dac_zero $zero dac_lsb $lsb]
+}
+
+# Mean of UP and DN at 0.35 V, and the signed mismatch over 0.2-0.5 V, for one code
+proc pump_at {pump code} {
+    set mismatch {}
+    set mean 0
+    foreach row [dict get $pump $code] {
+        lassign $row v up down
+        set m [expr {($up + $down) / 2}]
+        lappend mismatch [list [format %.3f $v] [expr {($up - $down) / $m}]]
+        if {abs($v - 0.35) < 1e-6} { set mean $m }
+    }
+    return [list $mean $mismatch]
+}
+
+# Vctl of the target in one band, and the band's slope there
+proc band_point {tuning band f_target} {
+    set points [lsort -real -index 1 [lmap row $tuning { if {[lindex $row 0] != $band} continue; set row }]]
+    if {[llength $points] < 2} { fail "tuning: band $band has [llength $points] points" }
+    set last [expr {[llength $points] - 2}]
+    for {set i 0} {$i <= $last} {incr i} {
+        lassign [lindex $points $i] -> v0 f0
+        lassign [lindex $points [expr {$i + 1}]] -> v1 f1
+        if {$f_target <= $f1 || $i == $last} break
+    }
+    set slope [expr {($f1 - $f0) / ($v1 - $v0)}]
+    return [list [expr {$v0 + ($f_target - $f0) / $slope}] $slope]
+}
+
+# Run papyx_ctrl's own calibration on the measured figures
+proc run_calibrate {pump} {
+    global calibrate flo frac
+    if {![file executable $calibrate]} { fail "no $calibrate (make -C rtl calibrate builds it)" }
+    set table [dict get $pump pump]
+    set per_code [expr {([lindex [pump_at $table 32] 0] - [lindex [pump_at $table 4] 0]) / 28.0}]
+    set command [list $calibrate --tuning tuning.txt --flo-ghz [expr {$flo / 1e9}] --frac $frac \
+        --dac-zero-v [dict get $pump dac_zero] --dac-lsb-v [dict get $pump dac_lsb] \
+        --icp-ua-per-code [format %.4f [expr {$per_code * 1e6}]] --seed 1]
+    puts "measure: [join $command]"
+    set failed [catch {exec {*}$command 2>@1} text]
+    set fh [open calibrate.txt w]; puts $fh $text; close $fh
+    if {$failed} { fail "calibration failed: $text" }
+    set result [dict create icp_per_code_a $per_code]
+    foreach key {band icp preset kvco_ghz_per_v cal_ok} {
+        if {![regexp -line "^$key = (\\S+)" $text -> value]} { fail "calibrate printed no $key" }
+        dict set result $key $value
+    }
+    if {[dict get $result cal_ok] != 1} { fail "calibration cannot succeed at this corner" }
+    return $result
+}
+
+# Mixer, limiter, divider and PFD behind the ring at its locked point
+proc measure_frontend {band icp vctl kvco} {
+    global vdd flo
+    set dv [expr {100e6 / $kvco}]
+    set times [dict create t_en 0.1e-9 t_win0 24e-9 t_win1 38e-9 t_lag0 24e-9 t_step 38e-9 t_settle 2.5e-9 t_end 52e-9]
+    set map [list @BAND@ [bits b $band 5] @ICP@ [bits i $icp 6] @VCTL@ $vctl @VCTL2@ [expr {$vctl + $dv}] \
+        @DV@ [format %.4f $dv] @TSTEP@ [dict get $times t_step] @FLO@ $flo @TSTOP@ [dict get $times t_end]]
+    simulate frontend $map
+    set fh [open frontend.json w]
+    puts $fh "{\"vdd\": $vdd, \"flo_hz\": $flo, [join [lmap {k v} $times {string cat \"$k\": " " $v}] {, }]}"
+    close $fh
+    return [analyse frontend frontend_wave.txt frontend.json]
+}
+
+# Ports and body of one cell of the netlist
+proc cell {name} {
+    global netlist
+    set fh [open $netlist]; set text [string map {\r {}} [read $fh]]; close $fh
+    set start [string first "\n.subckt $name " "\n[string tolower $text]"]
+    if {$start < 0} { fail "no $name cell in $netlist" }
+    set end [string first "\n.ends" "\n$text" $start]
+    set lines [split [string range "\n$text" $start+1 $end-1] \n]
+    return [list [lrange [lindex $lines 0] 2 end] [join [lrange $lines 1 end] \n]]
+}
+
+# Copy the ring cell with its inner nodes brought out
+proc ring_with_nodes {} {
+    lassign [cell vco] ports body
+    foreach node {n0 n1 n2} {
+        if {![regexp -line "^N\\S* $node " $body]} { fail "the vco cell has no inner node $node" }
+    }
+    set fh [open vco_nodes.spice w]
+    puts $fh ".subckt vco_nodes [join $ports] n0 n1 n2\n$body\n.ends"
+    close $fh
+}
+
+# Passive equivalents of a ring's tap loads, as the oscillator bench takes them
+proc tap_loads {prefix} {
+    return [string map [list @ $prefix] {C@w0 @p0 0 {cwire}
+C@w1 @p1 0 {cwire}
+C@w2 @p2 0 {cwire}
+R@h1 @p0 @hxp {1.5k*rspread}
+C@h1 @hxp 0 {45f*cspread}
+R@h2 @hxp @hyp {1.5k*rspread}
+C@h2 @hyp 0 {10f*cspread}
+R@h3 @p1 @hxn {1.5k*rspread}
+C@h3 @hxn 0 {45f*cspread}
+R@h4 @hxn @hyn {1.5k*rspread}
+C@h4 @hyn 0 {10f*cspread}
+C@hs @hyp @hyn {10f*cspread}
+R@h5 @hxp @hcm {20k*rspread}
+R@h6 @hxn @hcm {20k*rspread}
+C@hcm @hcm 0 {1p*cspread}
+C@mmd @p2 0 0.8f
+C@obuf @p2 0 2.5f
+.ic v(@hcm)={vdd/2}}]
+}
+
+# Ring sensitivity from charge kicks, its bias points and its supply pushing
+proc measure_isf {band vctl f_ring} {
+    global vdd
+    set period [expr {1.0 / $f_ring}]
+    set count 20
+    set spacing 3
+    set width 4e-12
+    set charge 50e-18
+    set current [expr {$charge / ($width - 1e-12)}]
+    set t0 1.5e-9
+    set kicks {}
+    set pwl "0 0"
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$t0 + ($k * $spacing + double($k) / $count) * $period}]
+        lappend kicks $t
+        append pwl " $t 0 [expr {$t + 1e-12}] $current [expr {$t + $width - 1e-12}] $current [expr {$t + $width}] 0"
+    }
+    set t_end [expr {[lindex $kicks end] + $spacing * $period}]
+    set t_push [expr {$t_end + 0.3e-9}]
+    set v_push 0.005
+    ring_with_nodes
+    set map [list @QKICK@ $charge @TPUSH@ $t_push @VPUSH@ $v_push @VCTL@ $vctl @BAND@ [bits b $band 5] \
+        @LOADS@ "[tap_loads a]\n[tap_loads b]" @KICKS@ $pwl @TSTOP@ [expr {$t_push + 3e-9}]]
+    simulate isf $map
+    set fh [open isf.json w]
+    puts $fh "{\"vdd\": $vdd, \"t_kick0\": $t0, \"t_kick_end\": $t_end, \"kick_width\": $width, \"q_kick\": $charge, \"kicks\": \[[join $kicks {, }]\], \"t_push\": $t_push, \"v_push\": $v_push}"
+    close $fh
+    return [analyse isf isf_wave.txt isf.json]
+}
+
+# Noise of the pump, the mixer and limiter, and the ring stage at its bias points
+proc measure_noise {band icp vctl f_if points} {
+    set log [simulate noise_pump [list @ICP@ [bits i $icp 6] @VCTL@ $vctl]]
+    set pump {}
+    foreach {-> v up down} [regexp -all -line -inline {^PUMP (\S+) (\S+) ([-+0-9.eE]+)$} $log] { lappend pump [list $v $up $down] }
+    set cp {}
+    foreach {-> f s} [regexp -all -line -inline {^CPNOISE (\S+) ([-+0-9.eE]+)$} $log] { lappend cp [list $f [expr {$s * $s}]] }
+
+    set fig [figures [simulate noise_lim [list @VCTL@ $vctl @FIF@ $f_if]]]
+    need $fig lim_gain lim_out_noise_v
+
+    set ring {}
+    set plot 1
+    foreach point $points {
+        lassign $point x v0 v1 v2
+        append ring "alter vn0 dc = $v0\nalter vn1 dc = $v1\nalter vn2 dc = $v2\n"
+        append ring "noise v(rn1) vn1 dec 4 1e3 1e10\nsetplot noise$plot\n"
+
+        append ring "let j = 0\nwhile j < length(frequency)\n  let vv = frequency\[j\]\n  let a = onoise_spectrum\[j\]\n"
+        append ring "  echo \"RING $x \$&vv \$&a\"\n  let j = j + 1\nend\ndestroy all\n"
+    }
+    ring_with_nodes
+    set log [simulate noise_ring [list @BAND@ [bits b $band 5] @VCTL@ $vctl @RINGPOINTS@ $ring]]
+    set stage {}
+    foreach {-> x f s} [regexp -all -line -inline {^RING (\S+) (\S+) ([-+0-9.eE]+)$} $log] { lappend stage [list $x $f [expr {$s * $s}]] }
+    if {[llength $pump] != 7 || [llength $cp] < 10 || [llength $stage] < 10 * [llength $points]} { fail "noise: results missing from the noise decks' logs" }
+    return [dict create pump $pump cp $cp stage $stage lim_gain [dict get $fig lim_gain] lim_out_noise_v [dict get $fig lim_out_noise_v]]
+}
+
+# Bias start-up and the preset's settling
+proc measure_wake {icp preset lsb vctl} {
+    set start [expr {$vctl > 0.35 ? 0.2 : 0.5}]
+    set log [simulate wake [list @ICP@ [bits i $icp 6] @DAC@ [bits d $preset 8] @VSTART@ $start @LSB@ $lsb]]
+    set fig [figures $log]
+    need $fig bias_startup_s dac_settle_s dac_final_v
+    return $fig
+}
+
+# Comparator offset at five fixed seeds
+proc measure_offset {vctl} {
+    global vdd flo
+    lassign [cell cmp] ports body
+    set devices {}
+    foreach {-> name fins} [regexp -all -line -inline {^(N\S+) .* nfin=(\d+)} $body] { lappend devices [string tolower $name] $fins }
+    if {[llength $devices] < 8} { fail "cmp: too few devices found" }
+    set tclk [expr {4.0 / $flo}]
+    set tclk0 0.1e-9
+    set tstop [expr {$tclk0 + $tclk / 4}]
+    set span 0.02
+    set halvings 7
+
+    # Check both ends of the span, then halve it
+    set trial [string map [list @TSTOP@ $tstop @VCTL@ $vctl] {let level = @VCTL@ + @D@
+alter vp dc = $&level
+tran 1p @TSTOP@ 0 1p
+let last = length(time) - 1
+let @Q@ = v(q)[last]
+destroy all
+}]
+    set seeds {}
+    foreach seed {1 2 3 4 5} {
+        append seeds "setseed $seed\n"
+        foreach {name fins} $devices {
+            append seeds "let dv = 0.025*sgauss(0)/sqrt($fins)\nalter @n.xc.$name\[delvtrand\] = \$&dv\n"
+        }
+        append seeds "let lo = -$span\nlet hi = $span\n"
+        append seeds [string map {@D@ lo @Q@ qlo} $trial] [string map {@D@ hi @Q@ qhi} $trial]
+        append seeds "echo \"ENDS $seed \$&qlo \$&qhi\"\nlet k = 0\nwhile k < $halvings\n  let mid = (lo + hi)/2\n"
+        append seeds [string map {@D@ mid @Q@ qend} $trial]
+        append seeds "  if qend > vh\n    let hi = mid\n  else\n    let lo = mid\n  end\n  let k = k + 1\nend\n"
+        append seeds "let mid = (lo + hi)/2\necho \"OFFSET $seed \$&mid\"\n"
+    }
+    set log [simulate offset [list @TCLK@ $tclk @TCLK0@ $tclk0 @VCTL@ $vctl @VDD@ $vdd @SEEDS@ $seeds]]
+
+    # Read the flips
+    set result {}
+    foreach seed {1 2 3 4 5} {
+        if {![regexp -line "^ENDS $seed (\\S+) (\\S+)\$" $log -> qlo qhi]} { fail "offset: seed $seed gave no decisions" }
+        if {$qlo > $vdd / 2 || $qhi < $vdd / 2} { fail "offset: seed $seed does not flip within +-[expr {$span * 1e3}] mV" }
+        if {![regexp -line "^OFFSET $seed (\\S+)\$" $log -> value] || ![string is double -strict $value]} { fail "offset: no result for seed $seed" }
+        lappend result $value
+    }
+    return $result
+}

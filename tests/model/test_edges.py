@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Tests of model/edges.py"""
+import math
+import os
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import edges  # noqa: E402
+
+FLO = 1.46e9
+FRAC = 24123
+N = 16 + FRAC / 65536
+F_TARGET = 4 * FLO * N / (N - 1)
+T0 = 1 / F_TARGET
+results = {"passed": 0, "failed": 0}
+
+
+def check(name, condition, detail=""):
+    results["passed" if condition else "failed"] += 1
+    print(f"{'pass' if condition else 'FAIL'}: {name} {detail}", flush=True)
+
+
+def run_edges(*args):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "model", "edges.py"), *args],
+                          capture_output=True, text=True)
+
+
+def figures_of(times, window=100e-9):
+    tv = np.linspace(0.0, times[-1], 1000)
+    return edges.figures(times, tv, np.full(len(tv), 0.3), FLO, FRAC, window, 5e-12)
+
+
+# Check the frequency error and its sign
+k = np.arange(3000)
+slow = figures_of(k * T0 * (1 + 100e-6))
+check("a clock 100 ppm slow reads -100 ppm", abs(slow["freq_error_ppm"] + 99.99) < 0.05,
+      f"({slow['freq_error_ppm']:.3f})")
+fast = figures_of(k * T0 / (1 + 40e-6))
+check("a clock 40 ppm fast reads +40 ppm", abs(fast["freq_error_ppm"] - 40.0) < 0.05,
+      f"({fast['freq_error_ppm']:.3f})")
+
+# Check the settling time of a decaying phase error, either sign, on any constant phase
+tau = 50e-9
+expected = tau * math.log(20 / 5)
+for sign in (+1, -1):
+    times = 37e-12 + k * T0 + sign * 20e-12 * np.exp(-(k * T0) / tau)
+    settle = figures_of(times)["settle_ns"] * 1e-9
+    check(f"settle of a {'+' if sign > 0 else '-'}20 ps error decaying in 50 ns",
+          expected <= settle < expected + T0 + 1e-12, f"({settle * 1e9:.3f} ns, expected {expected * 1e9:.3f})")
+
+# Check that a lasting error never settles
+times = k * T0 + 8e-12 * np.sin(2 * math.pi * k / 50)
+settle = figures_of(times)["settle_ns"] * 1e-9
+check("a lasting 8 ps wobble never settles", settle >= times[-1] - 100e-9, f"({settle * 1e9:.1f} ns)")
+
+# Check the whole script on a wave file
+with tempfile.TemporaryDirectory() as folder:
+    wave = os.path.join(folder, "loop_wave.txt")
+    # decay in 30 ns, so the late window's own residue stays below 2 fs
+    tau = 30e-9
+    t = np.arange(0, 400e-9, 1e-12)
+    phase = F_TARGET * t + F_TARGET * 30e-12 * np.exp(-t / tau)
+    with open(wave, "w") as fh:
+        fh.write("time v(clk_out) v(vctl)\n")
+        np.savetxt(fh, np.column_stack([t, 0.35 + 0.35 * np.sin(2 * math.pi * phase), np.full(len(t), 0.301)]))
+    out = run_edges("--wave", wave, "--flo", str(FLO), "--frac", str(FRAC))
+    values = dict(line.split(" = ") for line in out.stdout.splitlines() if " = " in line)
+    check("wave file runs", out.returncode == 0, out.stderr.strip()[-200:])
+    if out.returncode == 0:
+        # an edge runs late by -phase/f, so the error is -30 ps decaying: 5 ps at tau ln 6
+        settle = float(values["settle_ns"]) * 1e-9
+        check("wave file settle", tau * math.log(6) <= settle < tau * math.log(6) + T0 + 1e-12,
+              f"({settle * 1e9:.3f} ns)")
+        check("wave file vctl", abs(float(values["vctl_mv"]) - 301.0) < 0.01, f"({values['vctl_mv']})")
+        check("wave file frequency", abs(float(values["freq_error_ppm"])) < 0.1, f"({values['freq_error_ppm']})")
+
+    # Check that a garbled or missing wave fails
+    garbled = os.path.join(folder, "garbled.txt")
+    with open(garbled, "w") as fh:
+        fh.write("time v(clk_out) v(vctl)\n1e-12 0.1 0.3\nSimulation interrupted due to error\n")
+    check("garbled wave fails", run_edges("--wave", garbled, "--flo", str(FLO), "--frac", str(FRAC)).returncode != 0)
+    short = os.path.join(folder, "short.txt")
+    with open(short, "w") as fh:
+        fh.write("1e-12 0.1\n2e-12 0.2\n")
+    check("two-column wave fails", run_edges("--wave", short, "--flo", str(FLO), "--frac", str(FRAC)).returncode != 0)
+    missing = os.path.join(folder, "none.txt")
+    check("missing wave fails", run_edges("--wave", missing, "--flo", str(FLO), "--frac", str(FRAC)).returncode != 0)
+
+print(f"{results['passed']} passed, {results['failed']} failed")
+sys.exit(1 if results["failed"] else 0)

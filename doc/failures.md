@@ -79,6 +79,12 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   divider model and the MASH run as one Icarus element.
 - **MASH never reset; the loop ran away.** rst_n was low from t = 0, so Icarus saw no edge,
   m stayed X and the divider stopped. Fix: rst_n falls at 60 ps in every deck.
+- **ngspice stopped advancing in the behavioural loop.** At a divider output event that lands
+  within rounding of a time point, the trapezoidal rule took zero-length steps without end (tt,
+  570.98 to 820.98 ns, every seed). The MASH's co-simulation was not the cause: the stall stays
+  when the MASH is played back from a table. Fix: the behavioural deck integrates with Gear, and
+  the MASH's codes are generated from rtl/mash2.sv before the run and played back by a d_state
+  table, which keeps a second simulator out of the transient.
 
 ## mmd and lodiv
 - **Operating point NaN on every node of the TSPC divider.** Clocked devices are off at DC, so
@@ -132,6 +138,15 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   the ceiling). Fix: a 3 ps ceiling, 53 steps a cycle at 6.22 GHz (tool notes: 50 for
   frequency): 27.6 min, and the lock figure moved from 0.04 to 1.25 ppm on the first ring; still
   over the 20 minutes hoped for (in signoff/pending).
+- **No operating point for the whole deck at ss**: the BSIM-CMG internal nodes of the ring's
+  MOS load capacitors are singular there. Fix: the transistor loop decks start from power-up
+  with `uic`, with both filter capacitors set by `.ic` to the held vctl; the standby state
+  settles within the first nanoseconds, long before the bias is enabled.
+- **The whole deck at 3 ps steps shifted the ring by 950 ppm at ff** against 1 ps (6.3946 and
+  6.4007 GHz free-running, about 3 mV of vctl in lock). Fix: 2 ps at ff, 3 ps at tt and ss.
+- **The preset word missed the locked vctl by 6–13 mV**: the word came from a straight line
+  between two tuning points of a curved band. Fix: the loop bench takes the locked vctl from a
+  quadratic through the band's three points.
 
 ## Logic
 - **A lock check passed with the ring at its rail.** `4'(SPREAD)` of an int parameter stays
@@ -165,3 +180,10 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   because the sampler's products move the limiter's edges by about ±0.015 cycles while the
   mixer is still settling. Fix: a 100 MHz step, windows after the limiter starts (24 ns at ss),
   and a quadratic drift fitted across the step.
+- **The comparator's offset took 140–210 s of CPU a point**: five seeds, each a ramp of 30
+  clocks at 1 ps steps. Fix: each seed bisects the input difference between ±20 mV in seven
+  halvings (0.3 mV), one decision a trial from the operating point, with the same seeds and σ:
+  20–23 s. The ramp read every seed 0–1 mV high, by its 1 mV a clock.
+- **The front end's windows cannot start earlier**: with the line fit at 18–32 ns and the step
+  at 32 ns, τ moved from 1.12 to −0.07 ns at ss and from 0.86 to 1.53 ns at tt, f_LO 1.60 GHz.
+  The windows stay at 24–38 ns.
