@@ -177,12 +177,12 @@ C {lab_pin.sym} 20 1050 0 0 {name=l129 lab=eX}
 C {lab_pin.sym} 20 1110 0 0 {name=l130 lab=vss}
 C {lab_pin.sym} -20 1080 0 0 {name=l131 lab=r2}
 C {lab_pin.sym} 20 1080 0 0 {name=l132 lab=vss}
-C {pfet.sym} 260 1080 0 0 {name=NPXI model=pmos_rvt nfin=1 l=20n why="x = NOT nx"}
+C {pfet.sym} 260 1080 0 0 {name=NPXI model=pmos_rvt nfin=2 l=20n why="x = NOT nx, 2 fins: drives m4, the Z flop and the capture inverter, and its gate load limits the sag on nx while r2 is low"}
 C {lab_pin.sym} 280 1050 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 280 1110 0 0 {name=l134 lab=x}
 C {lab_pin.sym} 240 1080 0 0 {name=l135 lab=nx}
 C {lab_pin.sym} 280 1080 0 0 {name=l136 lab=vdd}
-C {nfet.sym} 520 1080 0 0 {name=NNXI model=nmos_rvt nfin=1 l=20n why="x = NOT nx"}
+C {nfet.sym} 520 1080 0 0 {name=NNXI model=nmos_rvt nfin=2 l=20n why="x = NOT nx, 2 fins as its pull-up"}
 C {lab_pin.sym} 540 1050 0 0 {name=l137 lab=x}
 C {lab_pin.sym} 540 1110 0 0 {name=l138 lab=vss}
 C {lab_pin.sym} 500 1080 0 0 {name=l139 lab=nx}
@@ -315,7 +315,7 @@ C {lab_pin.sym} 800 1740 0 0 {name=l240 lab=vdd}
 C {pfet.sym} 1040 1740 0 0 {name=NPMB model=pmos_rvt nfin=1 l=20n why="capture m1 stage1 clocked"}
 C {lab_pin.sym} 1060 1710 0 0 {name=l241 lab=aM}
 C {lab_pin.sym} 1060 1770 0 0 {name=l242 lab=xM}
-C {lab_pin.sym} 1020 1740 0 0 {name=l243 lab=nx}
+C {lab_pin.sym} 1020 1740 0 0 {name=l243 lab=capture}
 C {lab_pin.sym} 1060 1740 0 0 {name=l244 lab=vdd}
 C {nfet.sym} 1300 1740 0 0 {name=NNMA model=nmos_rvt nfin=1 l=20n why="capture m1 stage1"}
 C {lab_pin.sym} 1320 1710 0 0 {name=l245 lab=xM}
@@ -325,7 +325,7 @@ C {lab_pin.sym} 1320 1740 0 0 {name=l248 lab=vss}
 C {pfet.sym} 1560 1740 0 0 {name=NPMC model=pmos_rvt nfin=1 l=20n why="capture m1 stage2 precharge"}
 C {lab_pin.sym} 1580 1710 0 0 {name=l249 lab=vdd}
 C {lab_pin.sym} 1580 1770 0 0 {name=l250 lab=yM}
-C {lab_pin.sym} 1540 1740 0 0 {name=l251 lab=nx}
+C {lab_pin.sym} 1540 1740 0 0 {name=l251 lab=capture}
 C {lab_pin.sym} 1580 1740 0 0 {name=l252 lab=vdd}
 C {nfet.sym} 1820 1740 0 0 {name=NNMB model=nmos_rvt nfin=1 l=20n why="capture m1 stage2"}
 C {lab_pin.sym} 1840 1710 0 0 {name=l253 lab=yM}
@@ -335,22 +335,22 @@ C {lab_pin.sym} 1840 1740 0 0 {name=l256 lab=vss}
 C {nfet.sym} 0 1960 0 0 {name=NNMC model=nmos_rvt nfin=1 l=20n why="capture m1 stage2 foot"}
 C {lab_pin.sym} 20 1930 0 0 {name=l257 lab=cM}
 C {lab_pin.sym} 20 1990 0 0 {name=l258 lab=vss}
-C {lab_pin.sym} -20 1960 0 0 {name=l259 lab=nx}
+C {lab_pin.sym} -20 1960 0 0 {name=l259 lab=capture}
 C {lab_pin.sym} 20 1960 0 0 {name=l260 lab=vss}
 C {pfet.sym} 260 1960 0 0 {name=NPMD model=pmos_rvt nfin=1 l=20n why="capture m1 stage3"}
 C {lab_pin.sym} 280 1930 0 0 {name=l261 lab=vdd}
 C {lab_pin.sym} 280 1990 0 0 {name=l262 lab=nm1}
 C {lab_pin.sym} 240 1960 0 0 {name=l263 lab=yM}
 C {lab_pin.sym} 280 1960 0 0 {name=l264 lab=vdd}
-C {nfet.sym} 520 1960 0 0 {name=NNMD model=nmos_rvt nfin=1 l=20n why="capture m1 stage3"}
+C {nfet.sym} 520 1960 0 0 {name=NNMD model=nmos_rvt nfin=1 l=20n why="clock device next to nm1: while capture is low it isolates nm1 from eM, which pulled a held 1 down to 0.36 V at ss"}
 C {lab_pin.sym} 540 1930 0 0 {name=l265 lab=nm1}
 C {lab_pin.sym} 540 1990 0 0 {name=l266 lab=eM}
-C {lab_pin.sym} 500 1960 0 0 {name=l267 lab=yM}
+C {lab_pin.sym} 500 1960 0 0 {name=l267 lab=capture}
 C {lab_pin.sym} 540 1960 0 0 {name=l268 lab=vss}
-C {nfet.sym} 780 1960 0 0 {name=NNME model=nmos_rvt nfin=1 l=20n why="capture m1 stage3 foot"}
+C {nfet.sym} 780 1960 0 0 {name=NNME model=nmos_rvt nfin=1 l=20n why="capture m1 stage3, data device at the rail"}
 C {lab_pin.sym} 800 1930 0 0 {name=l269 lab=eM}
 C {lab_pin.sym} 800 1990 0 0 {name=l270 lab=vss}
-C {lab_pin.sym} 760 1960 0 0 {name=l271 lab=nx}
+C {lab_pin.sym} 760 1960 0 0 {name=l271 lab=yM}
 C {lab_pin.sym} 800 1960 0 0 {name=l272 lab=vss}
 C {pfet.sym} 1040 1960 0 0 {name=NPNA model=pmos_rvt nfin=1 l=20n why="capture m0 stage1"}
 C {lab_pin.sym} 1060 1930 0 0 {name=l273 lab=vdd}
@@ -360,7 +360,7 @@ C {lab_pin.sym} 1060 1960 0 0 {name=l276 lab=vdd}
 C {pfet.sym} 1300 1960 0 0 {name=NPNB model=pmos_rvt nfin=1 l=20n why="capture m0 stage1 clocked"}
 C {lab_pin.sym} 1320 1930 0 0 {name=l277 lab=aN}
 C {lab_pin.sym} 1320 1990 0 0 {name=l278 lab=xN}
-C {lab_pin.sym} 1280 1960 0 0 {name=l279 lab=nx}
+C {lab_pin.sym} 1280 1960 0 0 {name=l279 lab=capture}
 C {lab_pin.sym} 1320 1960 0 0 {name=l280 lab=vdd}
 C {nfet.sym} 1560 1960 0 0 {name=NNNA model=nmos_rvt nfin=1 l=20n why="capture m0 stage1"}
 C {lab_pin.sym} 1580 1930 0 0 {name=l281 lab=xN}
@@ -370,7 +370,7 @@ C {lab_pin.sym} 1580 1960 0 0 {name=l284 lab=vss}
 C {pfet.sym} 1820 1960 0 0 {name=NPNC model=pmos_rvt nfin=1 l=20n why="capture m0 stage2 precharge"}
 C {lab_pin.sym} 1840 1930 0 0 {name=l285 lab=vdd}
 C {lab_pin.sym} 1840 1990 0 0 {name=l286 lab=yN}
-C {lab_pin.sym} 1800 1960 0 0 {name=l287 lab=nx}
+C {lab_pin.sym} 1800 1960 0 0 {name=l287 lab=capture}
 C {lab_pin.sym} 1840 1960 0 0 {name=l288 lab=vdd}
 C {nfet.sym} 0 2180 0 0 {name=NNNB model=nmos_rvt nfin=1 l=20n why="capture m0 stage2"}
 C {lab_pin.sym} 20 2150 0 0 {name=l289 lab=yN}
@@ -380,32 +380,32 @@ C {lab_pin.sym} 20 2180 0 0 {name=l292 lab=vss}
 C {nfet.sym} 260 2180 0 0 {name=NNNC model=nmos_rvt nfin=1 l=20n why="capture m0 stage2 foot"}
 C {lab_pin.sym} 280 2150 0 0 {name=l293 lab=cN}
 C {lab_pin.sym} 280 2210 0 0 {name=l294 lab=vss}
-C {lab_pin.sym} 240 2180 0 0 {name=l295 lab=nx}
+C {lab_pin.sym} 240 2180 0 0 {name=l295 lab=capture}
 C {lab_pin.sym} 280 2180 0 0 {name=l296 lab=vss}
 C {pfet.sym} 520 2180 0 0 {name=NPND model=pmos_rvt nfin=1 l=20n why="capture m0 stage3"}
 C {lab_pin.sym} 540 2150 0 0 {name=l297 lab=vdd}
 C {lab_pin.sym} 540 2210 0 0 {name=l298 lab=nm0}
 C {lab_pin.sym} 500 2180 0 0 {name=l299 lab=yN}
 C {lab_pin.sym} 540 2180 0 0 {name=l300 lab=vdd}
-C {nfet.sym} 780 2180 0 0 {name=NNND model=nmos_rvt nfin=1 l=20n why="capture m0 stage3"}
+C {nfet.sym} 780 2180 0 0 {name=NNND model=nmos_rvt nfin=1 l=20n why="clock device next to nm0, as NNMD"}
 C {lab_pin.sym} 800 2150 0 0 {name=l301 lab=nm0}
 C {lab_pin.sym} 800 2210 0 0 {name=l302 lab=eN}
-C {lab_pin.sym} 760 2180 0 0 {name=l303 lab=yN}
+C {lab_pin.sym} 760 2180 0 0 {name=l303 lab=capture}
 C {lab_pin.sym} 800 2180 0 0 {name=l304 lab=vss}
-C {nfet.sym} 1040 2180 0 0 {name=NNNE model=nmos_rvt nfin=1 l=20n why="capture m0 stage3 foot"}
+C {nfet.sym} 1040 2180 0 0 {name=NNNE model=nmos_rvt nfin=1 l=20n why="capture m0 stage3, data device at the rail"}
 C {lab_pin.sym} 1060 2150 0 0 {name=l305 lab=eN}
 C {lab_pin.sym} 1060 2210 0 0 {name=l306 lab=vss}
-C {lab_pin.sym} 1020 2180 0 0 {name=l307 lab=nx}
+C {lab_pin.sym} 1020 2180 0 0 {name=l307 lab=yN}
 C {lab_pin.sym} 1060 2180 0 0 {name=l308 lab=vss}
 C {nfet.sym} 1300 2180 0 0 {name=NNOA model=nmos_rvt nfin=1 l=20n why="oai: m1 swallow in S1 S2"}
 C {lab_pin.sym} 1320 2150 0 0 {name=l309 lab=m4}
 C {lab_pin.sym} 1320 2210 0 0 {name=l310 lab=f}
 C {lab_pin.sym} 1280 2180 0 0 {name=l311 lab=nm1}
 C {lab_pin.sym} 1320 2180 0 0 {name=l312 lab=vss}
-C {nfet.sym} 1560 2180 0 0 {name=NNOB model=nmos_rvt nfin=1 l=20n why="oai"}
+C {nfet.sym} 1560 2180 0 0 {name=NNOB model=nmos_rvt nfin=1 l=20n why="oai: m1 swallow, clocked by capture"}
 C {lab_pin.sym} 1580 2150 0 0 {name=l313 lab=m4}
 C {lab_pin.sym} 1580 2210 0 0 {name=l314 lab=f}
-C {lab_pin.sym} 1540 2180 0 0 {name=l315 lab=nx}
+C {lab_pin.sym} 1540 2180 0 0 {name=l315 lab=capture}
 C {lab_pin.sym} 1580 2180 0 0 {name=l316 lab=vss}
 C {nfet.sym} 1820 2180 0 0 {name=NNOC model=nmos_rvt nfin=1 l=20n why="oai: m0 swallow in S0"}
 C {lab_pin.sym} 1840 2150 0 0 {name=l317 lab=f}
@@ -427,10 +427,10 @@ C {lab_pin.sym} 540 2370 0 0 {name=l329 lab=vdd}
 C {lab_pin.sym} 540 2430 0 0 {name=l330 lab=g1}
 C {lab_pin.sym} 500 2400 0 0 {name=l331 lab=nm1}
 C {lab_pin.sym} 540 2400 0 0 {name=l332 lab=vdd}
-C {pfet.sym} 780 2400 0 0 {name=NPOB model=pmos_rvt nfin=1 l=20n why="oai pull-up"}
+C {pfet.sym} 780 2400 0 0 {name=NPOB model=pmos_rvt nfin=1 l=20n why="oai pull-up, m1 term"}
 C {lab_pin.sym} 800 2370 0 0 {name=l333 lab=g1}
 C {lab_pin.sym} 800 2430 0 0 {name=l334 lab=m4}
-C {lab_pin.sym} 760 2400 0 0 {name=l335 lab=nx}
+C {lab_pin.sym} 760 2400 0 0 {name=l335 lab=capture}
 C {lab_pin.sym} 800 2400 0 0 {name=l336 lab=vdd}
 C {pfet.sym} 1040 2400 0 0 {name=NPOC model=pmos_rvt nfin=1 l=20n why="oai pull-up"}
 C {lab_pin.sym} 1060 2370 0 0 {name=l337 lab=vdd}
@@ -467,9 +467,20 @@ C {lab_pin.sym} 800 2590 0 0 {name=l361 lab=clk_div}
 C {lab_pin.sym} 800 2650 0 0 {name=l362 lab=vss}
 C {lab_pin.sym} 760 2620 0 0 {name=l363 lab=nck}
 C {lab_pin.sym} 800 2620 0 0 {name=l364 lab=vss}
+C {pfet.sym} 1040 2620 0 0 {name=NPXJ model=pmos_rvt nfin=1 l=20n why="capture = NOT x: the ratio registers and the m1 term need a full-swing clock, and nx sags to 0.4 V by charge sharing while r2 is low"}
+C {lab_pin.sym} 1060 2590 0 0 {name=l1001 lab=vdd}
+C {lab_pin.sym} 1020 2620 0 0 {name=l1002 lab=x}
+C {lab_pin.sym} 1060 2650 0 0 {name=l1003 lab=capture}
+C {lab_pin.sym} 1060 2620 0 0 {name=l1004 lab=vdd}
+C {nfet.sym} 1300 2620 0 0 {name=NNXJ model=nmos_rvt nfin=1 l=20n why="capture = NOT x, 1 fin: eight 1-fin gates of load"}
+C {lab_pin.sym} 1320 2590 0 0 {name=l1005 lab=capture}
+C {lab_pin.sym} 1280 2620 0 0 {name=l1006 lab=x}
+C {lab_pin.sym} 1320 2650 0 0 {name=l1007 lab=vss}
+C {lab_pin.sym} 1320 2620 0 0 {name=l1008 lab=vss}
 T {mmd: TSPC divider by 15 + 2 m1 + m0 = 5 prescaler cycles of 3 or 4 input periods} -400 -400 0 0 0.25 0.25 {}
 T {count (x y z) S0 011, S1 110, S2 100, S3 000, S4 001; out = y rises at S0 entry} -400 -360 0 0 0.25 0.25 {}
-T {R7 capture point: m1 m0 are taken at nx rising = entry of S3, 9 to 12 input periods after out rises} -400 -320 0 0 0.25 0.25 {}
+T {ratio capture: m1 m0 are taken at capture rising (NOT x) = entry of S3, 9 to 12 input periods after out rises} -400 -320 0 0 0.25 0.25 {}
 T {the captured ratio runs in S0 to S2 of the next division: m0 adds a 4th period in S0, m1 in S1 and S2} -400 -280 0 0 0.25 0.25 {}
+T {the m1 m0 registers hold their outputs for 6 to 8 input periods with capture low, so their last stage has the clock device next to the output} -400 -160 0 0 0.25 0.25 {}
 T {out goes only to the PFD and the counters; the logic clock clk_div has its own buffer, so the clock tree never slows the counters} -400 -200 0 0 0.25 0.25 {}
 T {rst high forces z = 0; with in running the count flushes to S3 (out low) in 3 prescaler cycles} -400 -240 0 0 0.25 0.25 {}

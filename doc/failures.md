@@ -92,9 +92,15 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   `.options rshunt=1e10` in every deck that holds TSPC cells (the loop deck too).
 - **A `.control` check silently skipped, and a file named `vh)` written.** `>` and `<>` inside
   `let`/`if` are read as output redirection. Fix: write `gt` and `ne`.
-- **Ratio 16 executed as 17 at ss** with 0.30 fF of wire on every local net (`mmd_tb` at ss:
-  8 of 34 wrong at 7.6 GHz, 4 of 16 at 6.8 GHz, so not a speed limit; the cell before its clock
-  buffer fails alike). Open while its cause is found.
+- **Ratio 16 executed as 17 at ss** (`mmd_tb` at ss 7.6 GHz: 8 of 34 wrong, every 16 counted
+  as 17, and the same at 6.8 GHz). The m1 register holds `nm1` by charge while its clock is low
+  in S1 and S2, and its last stage had the data device next to the output. When the stage-2
+  node precharged, `nm1` shared its charge with the node below it and a held 1 fell to 0.36 V,
+  so both halves of the m1 term in the swallow gate conducted, `m4` fell slowly after S0 and the
+  prescaler divided by 4 in S1 as well. Fix: the clock device of the last stage of both ratio
+  registers is placed next to the output, and the registers and the m1 term are clocked by
+  `capture`, a static inverter of `x`, because `nx` itself sags to 0.42 V while `r2` is low.
+  `mmd_tb` then gives 0 wrong of 34 at ss 7.6 GHz, tt 9.4 GHz and ff 10.8 GHz.
 - **ngspice's control-language variables are lost after the next run** (or a `linearize`), so
   a figure set in the first run vanished before the bench printed it. Fix: values carried
   across runs in `set` variables.
