@@ -106,12 +106,26 @@ proc json_list {value} {
 set started [clock milliseconds]
 puts "measure: corner $corner, f_LO [expr {$flo / 1e9}] GHz, F $frac, target [format %.6f [expr {$f_target / 1e9}]] GHz"
 
-# Tune, then measure the pump, filter and DAC
-set tuning [measure_tuning]
+# Measure the pump, filter and DAC
 set pump [measure_pump]
 
 # Calibrate as papyx_ctrl does
-set cal [run_calibrate $pump]
+# Only the bands that the search visits are tuned. The calibration exits naming a band that
+# tuning.txt lacks, so each such band is tuned in turn and the calibration run again.
+set tuning [measure_tuning 16]
+set tuned 16
+for {set try 1} {1} {incr try} {
+    set cal [run_calibrate $pump]
+    if {![dict exists $cal missing]} break
+    set missing [dict get $cal missing]
+    if {$missing in $tuned} { fail "calibration asks again for band $missing" }
+    if {$try >= 32} { fail "calibration still lacks a band after $try tries" }
+    puts "measure: calibration reached band $missing"
+    lappend tuned $missing
+    lappend tuning {*}[measure_tuning $missing]
+}
+set tuning [lsort -integer -index 0 [lsort -real -index 1 $tuning]]
+puts "measure: [llength $tuned] bands tuned ([lsort -integer $tuned])"
 set band [dict get $cal band]
 set icp [dict get $cal icp]
 set preset [dict get $cal preset]

@@ -57,6 +57,12 @@ set work [file join $out tuning]
 file mkdir $work
 file delete [file join $out tuning.txt]
 
+# Nominal frequency of each band at the last vctl level (tt, 25 C, 0.5 V), in GHz
+set nominal_ghz {
+    3.21 3.28 3.37 3.45 3.55 3.64 3.74 3.85 3.96 4.08 4.20 4.33 4.47 4.62 4.77 4.94
+    5.11 5.30 5.49 5.70 5.92 6.15 6.40 6.67 6.95 7.24 7.55 7.88 8.23 8.60 8.98 9.37
+}
+
 # Build the vctl staircase
 set pwl "0 [lindex $levels 0]"
 set ramps {}
@@ -124,10 +130,9 @@ Cobuf p2 vss 2.5f
 .control
 set noaskquit
 @VECTORS@
-let count = length(bands)
-let n = length(levels)
 let vh = @vdd[dc]/2
 let freq = vector(n)*0
+let fwindow = vector(n)*0
 let start = 0.5n
 let ramp = 20p
 let points = 50
@@ -135,10 +140,19 @@ let window = 7.7
 let tail = 1.3
 let settle = 1
 
-* Size the first band's windows for a slow ring and its step for a fast one. Every later band
-* takes both from the band before it.
-let fwindow = vector(n)*0 + 3e9
-let fstep = 12e9
+* Every band sizes its own run from a short pilot at the last vctl level, so its step and windows
+* never depend on which bands ran before it. The pilot's step and length come from the band's
+* nominal frequency at tt, 25 C, for a ring up to 1.5 times faster or 0.55 times as fast. Its step
+* is kept at 50 points a cycle of the fast ring: at 20 points a cycle of it the low bands
+* stopped at tt with a timestep too small on the ring's nodes.
+let pilotstart = 0.3n
+let fast = 1.5
+let slow = 0.55
+* The step is set 3 % finer than the pilot reads, which covers the pilot's error after one
+* period. The windows below the last level allow for 40 %/V less frequency (25 to 37 %/V at
+* every corner).
+let margin = 1.03
+let slope = 0.4
 let failures = 0
 let k = 0
 let i = 0
@@ -150,25 +164,59 @@ let step = 0
 let tw = 0
 let tend = 0
 let tstop = 0
-let j = 0
-let previous = bands[0] + 1
 let ratio = 0
 let tfirst = -1
 let tlast = -1
 let f = 0
+let fpilot = 0
+let fstep = 0
 while k lt count
   let band = bands[k]
   alterparam band=$&band
 
-  * lengthen the windows where bands are skipped
-  let j = band + 1
-  while j lt previous
-    let fwindow = 0.94*fwindow
-    let j = j + 1
+  * time the pilot
+  let i = 1
+  while i lt n
+    let tw = i*25p
+    alterparam w$&i=$&tw
+    let i = i + 1
   end
-  let previous = band
+  let step = 1/(points*fast*nominal[k])
+  let tstop = pilotstart + 3.5/(slow*nominal[k])
+  reset
+  tran $&step $&tstop 0 $&step uic
+  let fpilot = -1
+  let tfirst = -1
+  let tlast = -1
+  meas tran tfirst when v(p2)=$&vh rise=2 td=$&pilotstart > /dev/null
+  meas tran tlast when v(p2)=$&vh rise=3 td=$&pilotstart > /dev/null
+  if tlast gt tfirst
+    if tfirst gt 0
+      let fpilot = 1/(tlast - tfirst)
+    end
+  end
+  destroy all
+  if fpilot lt 0
+    echo tuning: band $&band ran slower than its pilot allows
+  end
+
+  * size the windows and the step
+  let fstep = margin*fpilot
+  let i = 0
+  while i lt n
+    let fwindow[i] = fpilot*(1 - slope*abs(levels[n-1] - levels[i]))
+    if fwindow[i] lt 0.25*fpilot
+      let fwindow[i] = 0.25*fpilot
+    end
+    let i = i + 1
+  end
   let tries = 0
   let done = 0
+  if fpilot lt 0
+    let failures = failures + 1
+    let freq = vector(n)*0 - 1
+    let done = 1
+  end
   while done = 0
     let tries = tries + 1
 
@@ -199,6 +247,9 @@ while k lt count
       meas tran tfirst when v(p2)=$&vh rise=2 td=$&tw > /dev/null
       meas tran tlast when v(p2)=$&vh rise=7 td=$&tw > /dev/null
       if tlast gt tend
+        let short = 1
+      end
+      if tlast le tfirst
         let short = 1
       end
       let freq[i] = 5/(tlast - tfirst)
@@ -241,23 +292,26 @@ while k lt count
   end
 
   * report the band
+  let density = 1/(step*vecmax(freq))
+  echo tuning: band $&band from a pilot at $&fpilot Hz, $&density points a cycle, $&tries runs
   let i = 0
   while i lt n
     let f = freq[i]/1e9
     echo tuning $&band $&i $&f
     let i = i + 1
   end
-  if freq[0] gt 0
-    let fwindow = freq
-    let fstep = vecmax(freq)
-  end
   let k = k + 1
 end
 echo tuning: bands not measured: $&failures
 .endc
 .end}
-set vectors "let bands = vector([llength $bands])\nlet levels = vector([llength $levels])"
-foreach name {bands levels} {
+# Fill the deck's vectors
+# A vector of one element is a scalar to ngspice and cannot be indexed, so each vector carries
+# one spare element and the band count is given on its own.
+set nominal [lmap band $bands { expr {[lindex $nominal_ghz $band] * 1e9} }]
+set vectors "let count = [llength $bands]\nlet n = [llength $levels]"
+foreach name {bands levels nominal} {
+    append vectors "\nlet $name = vector([expr {[llength [set $name]] + 1}])"
     set i 0
     foreach value [set $name] { append vectors "\nlet $name\[$i\] = $value"; incr i }
 }

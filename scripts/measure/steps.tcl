@@ -1,20 +1,34 @@
 # Measurement steps of scripts/measure.tcl
 
-# Tune every band
-proc measure_tuning {} {
-    global root out
-    if {[catch {exec tclsh [file join $root scripts tuning.tcl] $out >@stdout 2>@stderr} why]} { fail "scripts/tuning.tcl failed: $why" }
+# Tune some bands and add them to tuning.txt
+proc measure_tuning {bands} {
+    global root out tuning_lines
+    set pass [file join $out tuning band[join $bands _]]
+    if {[catch {exec tclsh [file join $root scripts tuning.tcl] --bands $bands $pass >@stdout 2>@stderr} why]} { fail "scripts/tuning.tcl failed: $why" }
+    set fh [open [file join $pass tuning.txt]]
+    set text [read $fh]
+    close $fh
     set rows {}
-    set fh [open tuning.txt]
-    foreach line [split [read $fh] \n] {
+    foreach line [split $text \n] {
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {$line eq ""} continue
+        if {[string index $line 0] eq "#"} {
+            if {![info exists tuning_lines]} { set tuning_lines [list $line] }
+            continue
+        }
         if {[llength $line] != 3 || ![string is double -strict [lindex $line 2]]} { fail "tuning.txt: unreadable line: $line" }
         lassign $line band vctl f
+        if {$band ni $bands} { fail "tuning.txt: band $band was not asked for" }
         lappend rows [list $band $vctl [expr {$f * 1e9}]]
+        lappend tuning_lines $line
     }
+    if {[llength $rows] < 2 * [llength $bands]} { fail "tuning.txt holds [llength $rows] points for [llength $bands] bands" }
+
+    # keep the file in band order for the calibration
+    set fh [open tuning.txt w]
+    puts $fh [lindex $tuning_lines 0]
+    puts $fh [join [lsort -integer -index 0 [lrange $tuning_lines 1 end]] \n]
     close $fh
-    if {[llength $rows] < 6} { fail "tuning.txt holds [llength $rows] points" }
     return $rows
 }
 
@@ -96,6 +110,9 @@ proc run_calibrate {pump} {
     puts "measure: [join $command]"
     set failed [catch {exec {*}$command 2>@1} text]
     set fh [open calibrate.txt w]; puts $fh $text; close $fh
+    if {$failed && [regexp {visited band (\d+), which the tuning file lacks} $text -> band]} {
+        return [dict create missing $band]
+    }
     if {$failed} { fail "calibration failed: $text" }
     set result [dict create icp_per_code_a $per_code]
     foreach key {band icp preset kvco_ghz_per_v cal_ok} {

@@ -49,6 +49,15 @@ Each failure met while building papyx, with its cause and fix. Newest last.
 - **Overlap 2–3 % low when one band ran at a finer step.** The step's error (about −0.1 % at 50
   points a cycle) cancels in the overlap only when both bands share it. Fix: every band runs at
   close to 50 points a cycle.
+- **A band's frequency depended on the band measured before it** (0.01–0.03 %, enough to move
+  the preset word by one LSB once only the bands the calibration visits are tuned). Fix: each
+  band takes its step and windows from a short pilot of its own, sized from a fixed table of
+  nominal frequencies, so every band runs at 51.5 points a cycle. The overlap reads within ±1 %
+  of 1 ps runs (0.6049 against 0.611 at tt), the resolution that 0.01 % of frequency gives it.
+- **Timestep too small in the pilot** at 20 points a cycle of 1.5 times the nominal frequency
+  (bands 1, 3 and 9 at tt). Fix: the pilot runs at 50 points a cycle of that frequency.
+- **One band could not be tuned alone**, because a vector of one element is a scalar in ngspice
+  and cannot be indexed. Fix: every vector in the tuning deck carries a spare element.
 
 ## pfd and cp
 - **No code current.** The code bank fed an NMOS diode directly, so both sides sank current.
