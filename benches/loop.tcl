@@ -19,8 +19,13 @@ set window 100e-9
 set model_step 2e-12
 set fitted_step 6e-12
 set whole_step [dict get {tt 3e-12 ss 3e-12 ff 2e-12} $corner]
-set lock_stop 320e-9
-set release 20e-9
+set lock_stop 340e-9
+
+# Release the whole deck's loop 37 ns after its ring starts: at ss the limiter's output takes
+# about 25 ns to settle, and a divider released before it sees too few IF edges and runs away.
+# Its first steady IF edge can come 20 ns after that, so the ten cycles get 40 ns to start.
+set release 40e-9
+set first_edge 40e-9
 set cycles 10
 
 # Preset the ten-cycle runs 15 mV above the model's locked vctl (the comparator's 3-sigma
@@ -231,7 +236,7 @@ set target [expr {4 * $flo * $nratio / ($nratio - 1)}]
 set locked [model_vctl [dict get $blocks tuning] $band $target]
 puts "loop: the model's band table reaches [format %.6f [expr {$target / 1e9}]] GHz at vctl [format %.4f $locked] V"
 set word [expr {int(round(($locked + $lock_offset - $zero) / $lsb))}]
-set whole_stop [expr {$corner eq "tt" ? $lock_stop : $release + 10e-9 + ($cycles + 2) * $tref}]
+set whole_stop [expr {$corner eq "tt" ? $lock_stop : $release + $first_edge + ($cycles + 2) * $tref}]
 set table [stimulus whole [list preset $word vctl_start_v [expr {$zero + $lsb * $word}] \
     t_bias_on 0.5e-9 t_dac_on 0.5e-9 t_ring_on 3e-9 t_preset_open $release t_pump_on $release \
     t_div_release $release t_stop $whole_stop t_step $whole_step]]

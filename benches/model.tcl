@@ -24,14 +24,7 @@ proc relay {text {rename {}}} {
     return $found
 }
 
-# CPU time of finished children, in seconds
-set clock_ticks [exec getconf CLK_TCK]
-proc children_cpu {} {
-    global clock_ticks
-    set fh [open /proc/self/stat]; set stat [read $fh]; close $fh
-    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($clock_ticks)}]
-}
+source [file join $root scripts cputime.tcl]
 
 proc run {args} {
     set t0 [clock milliseconds]

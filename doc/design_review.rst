@@ -31,7 +31,7 @@ Review of the plan
        handshake
      - bench ``rtl``: power-up at f_LO 1.32, 1.46 and 1.60 GHz; planted fault
        ``fll_counts_in_lo4`` must fail ``rtl_bench``
-     - @R1
+     - met: the band above 4·f_LO at every LO end; counts 2184 and 1912 at 426.7 and 373.3 MHz; the fault is caught
    * - R2
      - in standby the LO/4 window counts a stopped clk_div, lol latches and a level re-run turns
        the wake into a 20 µs band search; a word step trips the detector
@@ -40,7 +40,7 @@ Review of the plan
        one re-run pulse on a fresh loss, sticky bits write-1-to-clear through toggle
        synchronisers
      - bench ``rtl``: standby and wake, word step, one injected IF edge
-     - @R2
+     - met in RTL: lock 571 ns after a wake, no lol, one re-run on an injected edge
    * - R3
      - LO 1.60 GHz, α = 0.95: the image, LO feedthrough and ring harmonics fold within 5 MHz
        of f_IF; at 25 dB image rejection the spur is about −31 dBc in band
@@ -49,7 +49,7 @@ Review of the plan
        the IF, a sampled mixer in the model, the project's row ``frac_spur_high``
      - ``benches/blocks/hm_tb.sp`` (line levels at the limiter); bench ``model``
        (``spur_high_dbc``)
-     - @R3
+     - open: image 21–28 dB below the IF, ``spur_high_dbc`` −20 to −26 dBc
    * - R4
      - C2 = C1/15 caps the margin at 62°; at ss and LO 1.32 GHz the PFD's sampling and the
        mixer's delay leave 45–52° while a model without delay prints 58–62°
@@ -59,13 +59,13 @@ Review of the plan
      - bench ``model``: ``pm_deg`` with the delay, ``pm_nodelay_deg`` without, and
        ``pm_injection_deg`` by injection in the behavioural loop; planted fault ``lf_c2_slip``
        must fail ``phase_margin``
-     - @R4
+     - met: ``pm_deg`` 53.9–61.3° with the delay, 63–68° without; the C2 slip fails it
    * - R5
      - only clk_div stops in standby, so 250–400 flops on LO/4 draw 0.25–1.5 mW against 0.5 mW
      - high
      - gate every counter and machine but a small wake machine, LO buffer off
      - bench ``rtl`` (standby cases); the power bench with the synthesised logic in standby
-     - @R5
+     - partial: gated in RTL; the power bench is pending
    * - R6
      - the whole deck at 50 steps a 6.8 GHz cycle costs 11 min to 3 h a µs, and a start-up
        with band search and trim needs 4–10 µs
@@ -73,7 +73,7 @@ Review of the plan
      - the transistor loop starts from the model's saved state and runs well under a µs;
        search and trim are run in RTL and in the model
      - bench ``loop`` prints ``sim_minutes`` of each run; the CI time is in the README
-     - @R6
+     - met: bench ``loop`` starts from the model's codes; times in the README
    * - R7
      - the MASH's new ratio arrives 0.1–0.45 ns after the divider's edge, one or two VCO
        periods apart, so a capture point in that span takes mixed bits at some corner
@@ -82,7 +82,7 @@ Review of the plan
        edge
      - ``benches/blocks/mmd_tb.sp`` at ss and ff; the ratio through kit flip-flops for 200
        cycles comes with the logic's flow
-     - @R7
+     - partial: 0 wrong ratios of 34 at ss 7.6, tt 9.4 and ff 10.8 GHz; the 200-cycle run is pending
    * - R8
      - the ring restarts at a random phase, so a relock held against the phase before standby
        passes only by chance
@@ -90,7 +90,7 @@ Review of the plan
      - measure against an ideal clock of the fixed period (N−1)/(4·N·f_LO) with only its phase
        fitted over a late window; the model's ring restarts at a random phase from a fixed seed
      - ``model/edges.py`` and its tests; bench ``model`` (``relock_us``)
-     - @R8
+     - met: ``relock_us`` 0.37–0.61 µs with the restart phase printed
 
 Second reading of the plan
 --------------------------
@@ -112,26 +112,26 @@ Second reading of the plan
      - a calibration-valid flag, set by the first lock; a wake with it clear runs FLL and trim;
        vctl is captured only when locked; the FLL is retried once when closing gives no lock
      - bench ``rtl``: standby raised before calibration ends
-     - @C1
+     - met in RTL
    * - 2
      - a frozen lock detector reports lock through standby with no clock
      - medium
      - ``lock`` low from standby entry, raised after a short post-wake check; a failed check
        raises ``lol`` and re-runs the FLL once
      - bench ``rtl``: standby and wake
-     - @C2
+     - met in RTL
    * - 3
      - a band chosen once does not hold 6.22 GHz within 0.2–0.5 V over supply and temperature
      - high
      - the slow tracking path (R10, R15, R16)
      - bench ``drift`` (rows ``drift_vctl_low``, ``drift_vctl_high``)
-     - @C3
+     - open: the drift rows print −9 and 9
    * - 4
      - a relock measured against a clock fitted in period and phase lets a wrong frequency pass
      - medium
      - the reference period is fixed; only a constant phase is fitted
      - ``model/edges.py`` and its tests
-     - @C4
+     - met
    * - 5
      - no transistor bench wakes the circuit, so the preset through the real DAC and switches is
        never simulated
@@ -139,13 +139,13 @@ Second reading of the plan
      - the transistor loop starts in standby with the saved codes and is woken through the real
        bias, DAC and preset switches at every corner
      - bench ``loop`` at tt, ss and ff
-     - @C5
+     - met: woken at every corner (ss and ff with the fitted ring and dividers)
    * - 6
      - an oscillator bench sweeping vctl from 0 to vdd claims range the loop cannot reach
      - medium
      - measure only with vctl in 0.2–0.5 V
      - bench ``osc``
-     - @C6
+     - met: all 9 points
 
 Review of the first loop
 ------------------------
@@ -168,7 +168,7 @@ Review of the first loop
        at least 35 dB down at every corner, a larger IF
      - ``benches/blocks/hm_tb.sp`` at every corner with the taps from ``vco``; bench
        ``model`` (``spur_high_dbc``)
-     - @R9
+     - open: image 21–28 dB below the IF at the limiter
    * - R10
      - band 20 at tt reaches the top of the vctl window after about 38 °C of warming, and
        ±35 mV of supply moves vctl by ±70 mV
@@ -176,7 +176,7 @@ Review of the first loop
      - a slow second tuning path holding vctl at mid-window, and a regulated rail or a
        supply-compensated bias
      - bench ``drift``; the model's temperature ramp
-     - @R10
+     - open: the tracking path is pending
    * - R11
      - a weak-inversion constant-gm bias makes I_cp·R1 follow absolute temperature (54 mV at
        ff −20 °C to 85 mV at ss 105 °C), so a trim at −20 °C leaves the bandwidth 1.5 times
@@ -185,7 +185,7 @@ Review of the first loop
      - a temperature-flat voltage over a resistor of R1's kind, or a trim run again on a
        temperature change
      - the model after a trim at −20 °C run at 105 °C and the reverse
-     - @R11
+     - open: I·R measured 54–85 mV over corners (``vbias_tb``); the model runs are pending
    * - R12
      - block benches join blocks through ideal sources and switches, so the preset through the
        real DAC and switches and the mixer's real tap swing are never simulated
@@ -193,7 +193,7 @@ Review of the first loop
      - every block bench drives its block from its neighbouring cells, and every LO through a
        buffer of kit inverters with a stated source impedance
      - ``make blocks`` (logs under ``build/blocks/``)
-     - @R12
+     - partial: every bench rewired; ``hm_tb`` and ``lf_tb`` do not complete yet
    * - R13
      - clk_div is the divider's own 3-fin output, which also clocks the logic: a clock tree of
        30–50 fF slows the edge that the divider's own counter reads
@@ -202,7 +202,7 @@ Review of the first loop
        counts to the ring's top frequency at every corner
      - ``benches/blocks/mmd_tb.sp`` at ss and ff with the buffered output into the logic's
        clock load
-     - @R13
+     - met: ``mmd_tb`` at the ring's top at every corner, 0 wrong
 
 Review of the revised plan
 --------------------------
@@ -222,32 +222,32 @@ Review of the revised plan
      - high
      - keep one sample and hold at f_LO; reject the image with the postfilter
      - ``benches/blocks/hm_tb.sp`` with the LO at 48 % and 52 % duty
-     - @R14
+     - pending with the mixer's rebuild
    * - R15
      - a drift budget stated in frequency allowed 278 mV of vctl against 130 mV left
      - high
      - state the budget in vctl: at most 130 mV peak to peak over every condition after a
        calibration at any
      - bench ``drift`` restated in vctl
-     - @R15
+     - pending with the tracking path
    * - R16
      - neither a compensated starving current nor a regulated rail can flatten a ring that moves
        17.5 % over temperature
      - high
      - a slow tracking path with at least 20 % of authority
      - bench ``drift``; the model's temperature ramp
-     - @R16
+     - pending with the tracking path
    * - R17
      - a transistor wake run with a late fit window takes 32–40 min a corner
      - medium
      - where a corner exceeds 30 min, the settling run with a behavioural ring and dividers and
        ten reference cycles of the whole deck started in lock
      - bench ``loop`` (``sim_minutes`` of each run)
-     - @R17
+     - met: bench ``loop`` uses the two runs at ss and ff
    * - R18
      - the open preset switch leaks 0.2–0.6 µA at 105 °C once vctl drifts from the captured
        word
      - medium
      - a T-switch whose middle node follows vctl
      - ``benches/blocks/lf_tb.sp`` leakage at 105 °C
-     - @R18
+     - pending

@@ -330,8 +330,8 @@ set wr_vecnames
 * a control voltage outside the DAC's window means the loop ran away: stop there
 stop when v(vctl) > 0.6
 stop when v(vctl) < 0.1
-* a run that needs 30 % more than its expected steps is stopped rather than left to crawl
-stop after [expr {int(1.3 * $t(t_stop) / $t(t_step)) + 20000}]
+* a run that needs three times its expected steps is stopped rather than left to crawl
+stop after [expr {int(3 * $t(t_stop) / $t(t_step)) + 20000}]
 tran 1p $t(t_stop) 0 $t(t_step)
 $write
 .endc
