@@ -58,7 +58,7 @@ include benches/blocks/blocks.mk
 LOOP_RUN := build/signoff/papyx.sim.loop/spec/loop/tt_flo_ghz_1.46
 plots:
 	python3 model/plot_lock.py $(LOOP_RUN)/whole/loop_wave.txt build/lock_tt.png --flo 1.46e9 --frac 24123 \
-	    --title "whole transistor loop woken at tt, f_LO 1.46 GHz, F 0x5E3B (bench loop, run whole)"
+	    --title "whole transistor loop woken at tt (bench loop)"
 	@echo "lock transient: build/lock_tt.png" 
 
 signoff: netlist osdi calibrate

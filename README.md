@@ -20,41 +20,110 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
         preset word, ratio m[1:0], enables
 ```
 
-@RESULTS
+## Results
+
+Every figure below comes from the whole `signoff run signoff/papyx.toml` inside `.ci/run` on a
+clean clone of commit 941a106 (20 December 2026), with an empty HOME, on 8 cores. That run
+reached the end of its spec check in 28.5 min (2.3 min of set-up and builds, 26.2 min of
+benches) and about 130 min of CPU by the benches' own timings (table below). Its verdict was
+SIGNOFF FAIL, for two reasons mended after it: the miss of model_settle at tt was not yet in
+`signoff/pending`, and the two circuit faults were not caught because their copies did not
+rebuild the netlists. The faults were then run again on their own (`signoff run
+signoff/papyx.toml --only faults`, @FAULTTIME); the whole CI was not run again on the final
+commit. The limits are the specification's (`signoff/papyx.limits.toml`). Figures marked
+*model* come from bench `model` (the blocks measured in transistors at the corner, then the
+behavioural loop and the noise budget), *transistors* from transistor benches of the schematics
+with 0.30 fF on every local net; nothing is extracted. Everything not met is in
+`signoff/pending` with its reason.
+
+| Check | Row | Limit | Worst figure (corner) | From | Status | Run |
+|---|---|---|---|---|---|---|
+| 1 | cover_low | ≤ 5.6 GHz | 4.184 GHz (ff, −20 °C) | transistors | met | bench osc, 9 points |
+| 1 | cover_high | ≥ 6.8 GHz | 7.586 GHz (ss, 105 °C) | transistors | met | bench osc, 9 points |
+| 1 | band_overlap | ≥ 0.25 band | 0.279 (ss, 105 °C) | transistors | met | bench osc, 9 points |
+| 2 | bandwidth | 5–12 MHz | 5.61 and 10.28 MHz (ff 1.32, ss 1.60) | model | met | bench model, 6 points |
+| 2 | phase_margin | ≥ 50° | 53.9° (ss, f_LO 1.32 GHz) | model | met | bench model |
+| 3 | jitter | ≤ 5 ps | 10.1 ps (ss, 1.60 GHz), estimate | model | missed at ss | bench model |
+| 4 | dsm_suppression | ≥ 20 dB | 23.7 dB | model | met | bench model |
+| 5 | frac_spur | ≤ −35 dBc | −45.6 dBc (ss, 1.32 GHz) | model | met | bench model |
+| project | frac_spur_high | ≤ −35 dBc | −20.2 dBc (ff, 1.32 GHz) | model | missed | bench model |
+| 6 | relock | ≤ 1 µs | 0.594 µs (ss, 1.60 GHz) | model | met | bench model |
+| 7 | active_power | ≤ 30 mW | — | — | not built | — |
+| 8 | standby_power | ≤ 0.5 mW | — | — | not built | — |
+| stretch | jitter_stretch | ≤ 4 ps | 10.1 ps (ss, 1.60 GHz) | model | missed | bench model |
+| stretch | duty_stretch | 48–52 % a seed | — | — | not built (the buffer fed from the ring gives 56.4 % at tt, `make blocks`) | — |
+| project | lock | ≤ 20 ppm | 7.40 ppm (tt) | transistors, whole deck | met | bench loop, tt |
+| project | lock_corners | ≤ 20 ppm | 7.40 ppm (tt, whole deck), 6.80 (ss), 3.37 (ff) | transistors: whole deck at tt, fitted run at ss and ff | met | bench loop, 3 corners |
+| project | model_vctrl | ≤ 20 mV | 3.32 mV (tt, whole deck) | transistors against model | met | bench loop |
+| project | model_settle | ≤ 20 % | 23.05 % (tt); 1.87 % (ss), 1.66 % (ff) | transistors against model | missed at tt | bench loop |
+| project | rtl_bench, rtl_coverage, rtl_reset | 0, ≥ 90 %, 0 | 0 failures, 97.3 %, 0 | RTL | met | bench rtl (146 passed, 0 failed) |
+| project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met | bench pump |
+| project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | — | — | not built | — |
+| project | drift_vctl_low, drift_vctl_high | ≥ 0.2 V, ≤ 0.5 V | −9 and 9 (outside the 0.1–0.6 V sweep) | transistors | missed | bench drift |
+| fault | cp_up_down_swapped | pump_gain fails | @F1 | transistors | @F1ST | bench pump on a patched copy |
+| fault | lf_c2_slip | phase_margin fails | @F2 | model | @F2ST | bench model on a patched copy |
+| fault | fll_counts_in_lo4 | rtl_bench fails | @F3 | RTL | @F3ST | bench rtl on a patched copy |
+
+The whole transistor loop at tt (bench loop, run whole) is woken from standby with the codes
+that papyx_ctrl's own calibration found on the corner's measured tuning (band 22, pump code 9),
+the preset at the locked vctl, and the divider released on an IF edge at 40 ns. It settles to
+5 ps against an ideal clock of the fixed period (N−1)/(4·N·f_LO) 105.8 ns after the release,
+against 137.5 ns for the model of the same stimulus, and its deterministic timing error over
+the last 100 ns is 0.33 ps rms (no noise sources in the transient). At ss and ff the whole
+deck would take longer than 30 minutes, so two runs stand in: the wake with the ring and
+dividers fitted to the corner's tuning (every other block in transistors) and ten reference
+cycles of the whole deck started 15 mV above lock, which count 15 + m ring edges in every
+divider period and must pull the filter down.
+
+| Bench | Points | CPU a point (min) |
+|---|---|---|
+| osc | 9 (3 corners × 3 temperatures) | 1.5–1.9 |
+| model | 6 (3 corners × 2 LO ends) | 5.1–5.6 (blocks 3, calibration, budget, spurs, relock, injection) |
+| loop, tt | 1 | 25 (blocks 3.2, model 0.8, whole deck 20.9 for 340 ns) |
+| loop, ss | 1 | 24 (blocks 3.2, model 0.6, fitted 10.0, whole deck 10.5 for ten cycles) |
+| loop, ff | 1 | 32 (blocks 3.0, model 0.4, fitted 14.1, whole deck 14.5 at 2 ps) |
+| drift, pump, rtl | 3, 3, 1 | 0.7, under 0.1, 0.4 |
+| faults | lf_c2_slip reruns model at 6 points; the others their short benches | about 33 in all |
+
+![lock transient](doc/lock_tt.png)
+
+![phase noise by source](doc/phase_noise.png)
+
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with OSDI
-BSIM-CMG, xschem, OpenVAF, Icarus, Verilator and `signoff` on the PATH); both first install
-the Python packages that the project imports (`requirements.txt`), and `.ci/run` also the
-Debian packages it uses:
+BSIM-CMG, xschem, OpenVAF, Icarus, Verilator and `signoff` on the PATH). Both first install
+the Python packages that the project imports (`requirements.txt`), and `.ci/run` also installs
+the Debian packages it uses (make, Tcl with tcllib, patch, g++).
 
-    make          # the main job: the typical closed transistor loop (about 30 min of one
-                  # thread), its figures and its lock transient, build/lock_tt.png
+    make          # the main job: the typical closed loop, woken from standby, in transistors
+                  # against the model (bench loop at tt, about 35 min of two threads), its
+                  # figures in build/loop_tt.txt and its lock transient, build/lock_tt.png
     make test     # every test, ending in `signoff run signoff/papyx.toml`
 
-The project needs the tool `signoff`, the project's sign-off. Its last line is the verdict:
-only SIGNOFF PASS is signed off. While papyx is being built the run ends in SIGNOFF OPEN,
-which says that everything that failed is on the list `signoff/pending`, each row with its
-reason and best figure.
+The project needs the tool `signoff`, the project's sign-off. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. While papyx is being built the run ends in SIGNOFF OPEN, which
+says that everything that failed is on the list `signoff/pending`, each row with its reason and
+best figure.
 
-Other targets: `make netlist` (xschem leaf cells to `build/netlist`), `make osdi`
-(Verilog-A and the MASH's Icarus images), `make sim` (the behavioural loop at tt), `make rtl`
-(the MASH's unit test and lint), `make signoff`.
+Other targets: `make netlist` (xschem leaf cells to `build/netlist`), `make osdi` (Verilog-A
+and the MASH's Icarus images), `make rtl` (lint, the MASH's unit test, bench rtl and the
+calibration tool `build/rtl/calibrate`), `make model-tests` (tests of the model's measurement
+code), `make sim` (the behavioural loop woken at tt), `make -j4 blocks` (every cell's own
+testbench at its corners, logs in `build/blocks/`, about an hour of CPU), `make signoff`.
 
 ## Layout of the project
 
 | Path | What |
 |---|---|
 | `xschem/cells/*.sch` | the leaf cells, one xschem schematic each, with the reason for each size beside the device (`why`) |
-| `xschem/sym/` | the device symbols (BSIM-CMG N devices, R and C with their ±20% spread) |
+| `xschem/sym/` | the device symbols (BSIM-CMG devices, R and C with their ±20 % spread) |
 | `spice/papyx_core.sp` | the loop above the cells: every cell connected |
-| `rtl/mash2.sv` | the 16-bit MASH 1-1; `rtl/mash2_tb.sv` its unit test |
-| `model/` | the behavioural loop: `vco.va`, `lf.va`, `loop.sp` (sampled mixer, XSPICE PFD, MASH through d_cosim), `edges.py` (figures from edge times) |
-| `benches/osc.sp` | check 1: the ring with its loads, every band, vctl 0.2–0.5 V |
-| `benches/loop.tcl` | the whole transistor loop at a corner, closed from a stated state |
-| `benches/blocks/` | each cell's own bench |
-| `scripts/` | `netlist.tcl` (xschem, and `{cwire}` on every local net), `spice.tcl` (a deck at a corner while designing) |
+| `rtl/` | `papyx_ctrl` (`regs`, `fll`, `trim`, `mash2`, `lockdet`, `seq`), its Verilator bench and the calibration tool (`rtl/tb/`), the Icarus reset test; registers in `doc/registers.md` |
+| `model/` | the ring and filter in Verilog-A, the behavioural core `papyx_core_beh.sp`, the noise budget `budget.py`, `spur.py`, `relock.py`, `injection.py`, `edges.py` |
+| `scripts/` | `netlist.tcl`, `spice.tcl` (a deck at a corner while designing), `tuning.tcl` (every band's tuning), `measure.tcl` (every block's figures at a corner, `blocks.json`), `loopdeck.tcl` (either core's loop deck from one stimulus table) |
+| `benches/` | `osc.tcl`, `model.tcl`, `loop.tcl` (with `loop_fitted.sp`), `rtl.tcl`, `drift.sp`; `blocks/` each cell's own testbench |
 | `signoff/` | `papyx.toml` (cells, benches, faults), the locked `papyx.limits.toml`, `pending` |
-| `tests/faults/` | planted bugs, each applied to a copy by a `[[fault]]` |
-| `doc/` | `review.md` (review table), `failures.md`, `conventions.md`, `datasheet.md` |
+| `tests/` | `cases/` (stimulus tables and typed-in tuning curves, each with the run that made it), `model/` (tests of the measurement code), `faults/` (planted bugs, each applied to a copy by a `[[fault]]`) |
+| `doc/` | `datasheet.md`, `registers.md`, `design_review.rst`, `failures.md`, `conventions.md`, plots |

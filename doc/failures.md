@@ -162,6 +162,20 @@ Each failure met while building papyx, with its cause and fix. Newest last.
 - **The preset word missed the locked vctl by 6–13 mV**: the word came from a straight line
   between two tuning points of a curved band. Fix: the loop bench takes the locked vctl from a
   quadratic through the band's three points.
+- **The whole deck's loop ran away at ss** (vctl from 314 to 356 mV in 40 ns, with the preset
+  15 mV above lock). The loop was released 17 ns after the ring started, before the limiter's
+  output had settled (about 25 ns at ss), so the PFD saw too few IF edges and pumped up. Fix:
+  the loop is released 37 ns after the ring starts, and the ten cycles get 40 ns more for the
+  first steady IF edge.
+- **The fitted run stopped 1.6 ns short at ff** on its step guard, set at 1.3 times the expected
+  steps, which the divider's and PFD's events exceed. Fix: three times.
+- **The gap figures were refused as printed in the wrong unit**: where the fitted run stands in,
+  its settled vctl matches the model's to a few microvolts (0.003 mV at ff). Fix: the bench
+  lists them as right as printed.
+- **The settling comparison at tt moves with the release time** (3.0 %, 7.6 % and 23.05 % in
+  three runs): each core releases its divider on its own first IF edge, and the ring's phase at
+  that edge is not matched between the cores, so the two loops start from different phase
+  steps. Open: the comparison needs the decay from a matched phase error.
 
 ## Logic
 - **A lock check passed with the ring at its rail.** `4'(SPREAD)` of an int parameter stays
@@ -202,3 +216,9 @@ Each failure met while building papyx, with its cause and fix. Newest last.
 - **The front end's windows cannot start earlier**: with the line fit at 18–32 ns and the step
   at 32 ns, τ moved from 1.12 to −0.07 ns at ss and from 0.86 to 1.53 ns at tt, f_LO 1.60 GHz.
   The windows stay at 24–38 ns.
+
+## Planted faults
+- **The two circuit faults were not caught** in the first whole run: signoff patches the cell's
+  schematic in its copy, but the benches read the netlists in `build/netlist`, which nothing
+  rebuilt, so the pump and the filter were simulated unchanged. Fix: each circuit fault's entry
+  rebuilds the netlists (`build = "make netlist"`).
