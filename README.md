@@ -28,9 +28,9 @@ reached the end of its spec check in 28.5 min (2.3 min of set-up and builds, 26.
 benches) and about 130 min of CPU by the benches' own timings (table below). Its verdict was
 SIGNOFF FAIL, for two reasons mended after it: the miss of model_settle at tt was not yet in
 `signoff/pending`, and the two circuit faults were not caught because their copies did not
-rebuild the netlists. The faults were then run again on their own (`signoff run
-signoff/papyx.toml --only faults`, @FAULTTIME); the whole CI was not run again on the final
-commit. The limits are the specification's (`signoff/papyx.limits.toml`). Figures marked
+rebuild the netlists. After the mend, each circuit fault was planted by hand in a clone with its
+netlists rebuilt and its row's bench run there with `signoff sim` at tt (figures in the fault
+rows below); signoff's own fault check and the whole CI were not run again on the final commit. The limits are the specification's (`signoff/papyx.limits.toml`). Figures marked
 *model* come from bench `model` (the blocks measured in transistors at the corner, then the
 behavioural loop and the noise budget), *transistors* from transistor benches of the schematics
 with 0.30 fF on every local net; nothing is extracted. Everything not met is in
@@ -60,9 +60,9 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 | project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met | bench pump |
 | project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | — | — | not built | — |
 | project | drift_vctl_low, drift_vctl_high | ≥ 0.2 V, ≤ 0.5 V | −9 and 9 (outside the 0.1–0.6 V sweep) | transistors | missed | bench drift |
-| fault | cp_up_down_swapped | pump_gain fails | @F1 | transistors | @F1ST | bench pump on a patched copy |
-| fault | lf_c2_slip | phase_margin fails | @F2 | model | @F2ST | bench model on a patched copy |
-| fault | fll_counts_in_lo4 | rtl_bench fails | @F3 | RTL | @F3ST | bench rtl on a patched copy |
+| fault | cp_up_down_swapped | pump_gain fails | −1.131 to −0.977 µA a code (tt) | transistors | caught by hand (not caught in the CI run, whose copy kept the old netlists) | bench pump, `signoff sim` at tt on a patched clone |
+| fault | lf_c2_slip | phase_margin fails | 23.6° and 28.8° (tt, f_LO 1.32 and 1.60 GHz; 57.6° and 62.4° without it) | model | caught by hand (not caught in the CI run, whose copy kept the old netlists) | bench model, `signoff sim` at tt on a patched clone |
+| fault | fll_counts_in_lo4 | rtl_bench fails | 87 failures | RTL | caught | signoff's fault check in the CI run |
 
 The whole transistor loop at tt (bench loop, run whole) is woken from standby with the codes
 that papyx_ctrl's own calibration found on the corner's measured tuning (band 22, pump code 9),
