@@ -342,7 +342,7 @@ C {lab_pin.sym} 280 1930 0 0 {name=l261 lab=vdd}
 C {lab_pin.sym} 280 1990 0 0 {name=l262 lab=nm1}
 C {lab_pin.sym} 240 1960 0 0 {name=l263 lab=yM}
 C {lab_pin.sym} 280 1960 0 0 {name=l264 lab=vdd}
-C {nfet.sym} 520 1960 0 0 {name=NNMD model=nmos_rvt nfin=1 l=20n why="clock device next to nm1: while capture is low it isolates nm1 from eM, which pulled a held 1 down to 0.36 V at ss"}
+C {nfet.sym} 520 1960 0 0 {name=NNMD model=nmos_rvt nfin=1 l=20n why="clock device next to nm1: while capture is low it isolates nm1 from eM, so a held 1 shares no charge with it"}
 C {lab_pin.sym} 540 1930 0 0 {name=l265 lab=nm1}
 C {lab_pin.sym} 540 1990 0 0 {name=l266 lab=eM}
 C {lab_pin.sym} 500 1960 0 0 {name=l267 lab=capture}
