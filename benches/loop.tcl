@@ -33,8 +33,12 @@ set cycles 10
 # vctl, because a 15 mV start takes longer to settle than the run.
 set lock_offset [expr {$corner eq "tt" ? 0.0 : 0.015}]
 
+# ngspice runs still going, by name, with their process ids; a failure stops them
+set running {}
+
 proc fail {message} {
     puts stderr "loop.tcl: $message"
+    foreach pid [dict values $::running] { catch {exec kill {*}$pid} }
     exit 1
 }
 
@@ -56,6 +60,7 @@ proc start {run} {
     set started_at($run) [clock milliseconds]
     cd [file join $dir $run]
     set pipe [open "|ngspice -b loop.sp >& loop.log" w]
+    dict set ::running $run [pid $pipe]
     cd $dir
     return $pipe
 }
@@ -65,6 +70,7 @@ proc finish {run pipe} {
     global dir started_at
     set folder [file join $dir $run]
     set crashed [catch {close $pipe} why]
+    dict unset ::running $run
     set took [minutes $started_at($run)]
     puts "loop: run $run ended after $took min"
     set fh [open [file join $folder loop.log]]; set log [read $fh]; close $fh
@@ -181,30 +187,68 @@ proc power_up {text} {
 set started [clock milliseconds]
 puts "loop: corner $corner, f_LO [expr {$flo / 1e9}] GHz, F $frac"
 
-# Measure the corner's blocks
+# Measure the corner's codes, then start the whole transistor deck while the other blocks are
+# measured for the model, which only its decks need
+proc measure {stage} {
+    global root blocks_dir
+    if {[catch {exec tclsh [file join $root scripts measure.tcl] --stage $stage $blocks_dir >@stdout 2>@1} why]} {
+        fail "scripts/measure.tcl --stage $stage failed: $why"
+    }
+}
 puts "loop: block measurements started"
 set t0 [clock milliseconds]
 set blocks_dir [file join $dir blocks]
-if {[catch {exec tclsh [file join $root scripts measure.tcl] $blocks_dir >@stdout 2>@1} why]} {
-    fail "scripts/measure.tcl failed: $why"
+measure codes
+set codes_file [file join $blocks_dir codes.json]
+if {![file exists $codes_file]} { fail "scripts/measure.tcl wrote no codes.json" }
+set codes [json::json2dict [read_text $codes_file]]
+foreach key {band icp_code preset_word dac_zero_v dac_lsb_v tuning} {
+    if {![dict exists $codes $key]} { fail "codes.json has no $key" }
 }
+
+# Report the model's saved codes
+set band [dict get $codes band]
+set icp [dict get $codes icp_code]
+set preset [dict get $codes preset_word]
+puts "loop: saved codes (build/rtl/calibrate on the corner's tuning table): band $band, icp $icp, preset $preset"
+puts "band = $band"
+puts "icp_code = $icp"
+puts "preset_word = $preset"
+
+# Write the whole transistor deck, started in lock with the filter at the offset preset. At
+# tt it runs on until the loop has settled, for the row lock; elsewhere it runs ten reference
+# cycles.
+set zero [dict get $codes dac_zero_v]
+set lsb [dict get $codes dac_lsb_v]
+set target [expr {4 * $flo * $nratio / ($nratio - 1)}]
+set locked [model_vctl [dict get $codes tuning] $band $target]
+puts "loop: the model's band table reaches [format %.6f [expr {$target / 1e9}]] GHz at vctl [format %.4f $locked] V"
+set word [expr {int(round(($locked + $lock_offset - $zero) / $lsb))}]
+set whole_stop [expr {$corner eq "tt" ? $lock_stop : $release + $first_edge + ($cycles + 2) * $tref}]
+set table [stimulus whole [list preset $word vctl_start_v [expr {$zero + $lsb * $word}] \
+    t_bias_on 0.5e-9 t_dac_on 0.5e-9 t_ring_on 3e-9 t_preset_open $release t_pump_on $release \
+    t_div_release $release t_stop $whole_stop t_step $whole_step]]
+set blocks_file $codes_file
+deck whole transistor $table
+set whole_table $table
+set whole [file join $dir whole loop.sp]
+set text [power_up [read_text $whole]]
+set text [replace $text ".save v(clk_out) v(vctl)" ".save v(clk_out) v(vctl) v(xcore.div_ref) v(m1) v(m0) v(xcore.xlf.mid)"]
+set text [replace $text "wrdata loop_wave.txt v(clk_out) v(vctl)" \
+    "wrdata loop_wave.txt v(clk_out) v(vctl)\nwrdata cycles_wave.txt v(clk_out) v(xcore.div_ref) v(m1) v(m0) v(xcore.xlf.mid)"]
+write_text $whole $text
+set whole_run [start whole]
+
+# The rest of the blocks, for the model's decks
+measure blocks
 set measure_minutes [minutes $t0]
 puts "loop: block measurements ended after $measure_minutes min"
 set blocks_file [file join $blocks_dir blocks.json]
 if {![file exists $blocks_file]} { fail "scripts/measure.tcl wrote no blocks.json" }
 set blocks [json::json2dict [read_text $blocks_file]]
-foreach key {band icp_code preset_word vctl_lock_v kvco_hz_per_v div_delay_s dac_zero_v dac_lsb_v} {
+foreach key {kvco_hz_per_v div_delay_s} {
     if {![dict exists $blocks $key]} { fail "blocks.json has no $key" }
 }
-
-# Report the model's saved codes
-set band [dict get $blocks band]
-set icp [dict get $blocks icp_code]
-set preset [dict get $blocks preset_word]
-puts "loop: saved codes (build/rtl/calibrate on the corner's tuning table): band $band, icp $icp, preset $preset"
-puts "band = $band"
-puts "icp_code = $icp"
-puts "preset_word = $preset"
 
 # Write the wake decks for the model and the fitted core. At tt the whole deck is compared
 # with the model of its own stimulus instead, so no fitted run is needed there.
@@ -227,42 +271,18 @@ if {$fitted_runs} {
     file copy -force [file join $dir model mmd_state.txt] [file join $dir fitted mmd_state.txt]
 }
 
-# Write the whole transistor deck, started in lock with the filter at the offset preset. At
-# tt it runs on until the loop has settled, for the row lock; elsewhere it runs ten reference
-# cycles.
-set zero [dict get $blocks dac_zero_v]
-set lsb [dict get $blocks dac_lsb_v]
-set target [expr {4 * $flo * $nratio / ($nratio - 1)}]
-set locked [model_vctl [dict get $blocks tuning] $band $target]
-puts "loop: the model's band table reaches [format %.6f [expr {$target / 1e9}]] GHz at vctl [format %.4f $locked] V"
-set word [expr {int(round(($locked + $lock_offset - $zero) / $lsb))}]
-set whole_stop [expr {$corner eq "tt" ? $lock_stop : $release + $first_edge + ($cycles + 2) * $tref}]
-set table [stimulus whole [list preset $word vctl_start_v [expr {$zero + $lsb * $word}] \
-    t_bias_on 0.5e-9 t_dac_on 0.5e-9 t_ring_on 3e-9 t_preset_open $release t_pump_on $release \
-    t_div_release $release t_stop $whole_stop t_step $whole_step]]
-deck whole transistor $table
-set whole_table $table
-set whole [file join $dir whole loop.sp]
-set text [power_up [read_text $whole]]
-set text [replace $text ".save v(clk_out) v(vctl)" ".save v(clk_out) v(vctl) v(xcore.div_ref) v(m1) v(m0) v(xcore.xlf.mid)"]
-set text [replace $text "wrdata loop_wave.txt v(clk_out) v(vctl)" \
-    "wrdata loop_wave.txt v(clk_out) v(vctl)\nwrdata cycles_wave.txt v(clk_out) v(xcore.div_ref) v(m1) v(m0) v(xcore.xlf.mid)"]
-write_text $whole $text
-
 # Write the model of the whole deck's own stimulus, for the comparison at tt
 if {!$fitted_runs} {
     set same [stimulus model_lock [dict merge [read_text $whole_table] [list t_step $model_step]]]
     deck model_lock behavioural $same
 }
 
-# Run the whole deck beside the others, one thread each
-set whole_run [start whole]
-set took(model) [finish model [start model]]
-if {$fitted_runs} {
-    set took(fitted) [finish fitted [start fitted]]
-} else {
-    set took(model_lock) [finish model_lock [start model_lock]]
-}
+# Run the model decks beside the whole deck, one thread each
+set second [expr {$fitted_runs ? "fitted" : "model_lock"}]
+set model_run [start model]
+set second_run [start $second]
+set took(model) [finish model $model_run]
+set took($second) [finish $second $second_run]
 set took(whole) [finish whole $whole_run]
 
 # Check the first reference cycles of the whole deck: each divider period counts 15 + m ring

@@ -8,7 +8,6 @@ set root [pwd]
 set dir [file normalize $::env(SIGNOFF_DIR)]
 set blocks [file join $dir blocks.json]
 set python python3
-set missing {}
 set started [clock milliseconds]
 
 # Print the name = value lines of a tool's output, renamed where asked
@@ -76,29 +75,28 @@ if {[catch {exec $python [file join $root model plot_noise.py] $table [file join
     puts stderr "model.tcl: no phase noise plot: $why"
 }
 
-# Spurs, relock and injection from the behavioural loop
-set spur [file join $root model spur.py]
-if {[file exists $spur]} {
-    relay [run $python $spur $blocks --words low]
-    relay [run $python $spur $blocks --words high] {spur_dbc spur_high_dbc}
-} else {
-    lappend missing "model/spur.py (spur_dbc, spur_high_dbc)"
+# Spurs, relock and injection from the behavioural loop, side by side, one thread each
+proc launch {args} {
+    return [list [open |[concat $args [list 2>@stderr]] r] [clock milliseconds] [lrange $args 1 end]]
 }
-set relock [file join $root model relock.py]
-if {[file exists $relock]} {
-    relay [run $python $relock $blocks --seed 1]
-} else {
-    lappend missing "model/relock.py (relock_us)"
+proc collect {run} {
+    lassign $run chan t0 what
+    set text [read $chan]
+    if {[catch {close $chan} why]} {
+        puts stderr "model.tcl: [lindex $what 0] failed: $why"
+        exit 1
+    }
+    puts "model: [file tail [lindex $what 0]] [lrange $what 2 end] had ended by [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s (run beside the others)"
+    return $text
 }
-set injection [file join $root model injection.py]
-if {[file exists $injection]} {
-    relay [run $python $injection $blocks]
-} else {
-    lappend missing "model/injection.py (pm_injection_deg)"
-}
+set runs [list [launch $python [file join $root model spur.py] $blocks --words low] \
+    [launch $python [file join $root model spur.py] $blocks --words high] \
+    [launch $python [file join $root model relock.py] $blocks --seed 1] \
+    [launch $python [file join $root model injection.py] $blocks]]
+lassign [lmap run $runs { collect $run }] low high relock injection
+relay $low
+relay $high {spur_dbc spur_high_dbc}
+relay $relock
+relay $injection
 
 puts "model: done after [format %.1f [expr {([clock milliseconds] - $started) / 60000.0}]] min ([format %.1f [expr {[children_cpu] / 60.0}]] min of CPU)"
-if {[llength $missing] > 0} {
-    puts stderr "model.tcl: not built yet: [join $missing {, }]"
-    exit 1
-}

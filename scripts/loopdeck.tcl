@@ -25,9 +25,13 @@ foreach key {--stimulus --blocks} {
 }
 set fh [open $opt(--blocks)]; set text [read $fh]; close $fh
 if {[catch {json::json2dict $text} blocks]} { fail "$opt(--blocks) is not JSON: $blocks" }
-set need {vdd flo_hz frac tuning band icp_code preset_word vctl_lock_v icp_per_code_a
-    cp_mismatch_by_vctl r1_ohm c1_f c2_f td_s t_pfd_s products div_delay_s dac_zero_v dac_lsb_v
-    dac_settle_s bias_startup_s ring_startup_s}
+# A transistor core needs only the codes and the DAC (the codes.json of scripts/measure.tcl's
+# first stage); the behavioural core needs every block figure
+set need {vdd flo_hz frac tuning band icp_code preset_word vctl_lock_v dac_zero_v dac_lsb_v}
+if {$core eq "behavioural"} {
+    lappend need icp_per_code_a cp_mismatch_by_vctl r1_ohm c1_f c2_f td_s t_pfd_s products \
+        div_delay_s dac_settle_s bias_startup_s ring_startup_s
+}
 foreach key $need {
     if {![dict exists $blocks $key]} { fail "$opt(--blocks) has no key $key" }
 }

@@ -5,7 +5,17 @@
 foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_FLO_GHZ} {
     if {![info exists ::env($var)]} { puts stderr "measure.tcl: $var is not set"; exit 2 }
 }
-if {[llength $argv] != 1} { puts stderr "usage: measure.tcl OUTDIR"; exit 2 }
+# Stage codes: the pump, the visited bands and the calibration (codes.json, for a transistor deck).
+# Stage blocks: the rest, from the codes that stage codes left in OUTDIR. With no stage, both.
+set stage all
+if {[lindex $argv 0] eq "--stage"} {
+    set stage [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
+if {[llength $argv] != 1 || $stage ni {all codes blocks}} {
+    puts stderr "usage: measure.tcl \[--stage codes|blocks\] OUTDIR"
+    exit 2
+}
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file normalize [lindex $argv 0]]
 file mkdir $out
@@ -32,12 +42,17 @@ cd $out
 
 source [file join $root scripts cputime.tcl]
 
+# ngspice runs still going, by name, with their process ids
+set running {}
+
 proc fail {message} {
     puts stderr "measure.tcl: $message"
+    foreach pid [dict values $::running] { catch {exec kill {*}$pid} }
     exit 1
 }
 
-# Write a deck from its template and run it; a crash or an ngspice error fails the whole run
+# Write a deck from its template and run it; a crash or an ngspice error fails the whole run.
+# Inside a step of `together` it waits on the event loop, so the other steps run meanwhile.
 proc simulate {name map} {
     global decks header netlist
     set fh [open [file join $decks $name.sp]]; set text [read $fh]; close $fh
@@ -46,14 +61,51 @@ proc simulate {name map} {
     puts "measure: $name started"
     set t0 [clock milliseconds]
     set cpu0 [children_cpu]
-    set crashed [catch {exec ngspice -b $name.sp > $name.log 2>@1} why]
-    set fh [open $name.log]; set log [read $fh]; close $fh
-    set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
-    puts "measure: $name ended after [format %.1f $seconds] s ([format %.1f [expr {[children_cpu] - $cpu0}]] s of CPU)"
+    set chan [open |[list ngspice -b $name.sp 2>@1] r]
+    dict set ::running $name [pid $chan]
+    set log ""
+    if {[info coroutine] eq ""} {
+        set log [read $chan]
+    } else {
+        fconfigure $chan -blocking 0
+        fileevent $chan readable [list [info coroutine]]
+        while {1} {
+            yield
+            append log [read $chan]
+            if {[eof $chan]} break
+        }
+        fileevent $chan readable {}
+        fconfigure $chan -blocking 1
+    }
+    set crashed [catch {close $chan} why]
+    dict unset ::running $name
+    set fh [open $name.log w]; puts -nonewline $fh $log; close $fh
+    set seconds [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    if {[info coroutine] eq ""} {
+        puts "measure: $name ended after $seconds s ([format %.1f [expr {[children_cpu] - $cpu0}]] s of CPU)"
+    } else {
+        puts "measure: $name ended after $seconds s (beside other runs)"
+    }
     if {$crashed || [regexp -line -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such vector|measure .* failed} $log]} {
         fail "$name: ngspice failed (see [file join [pwd] $name.log])"
     }
     return $log
+}
+
+# Run independent steps side by side, one ngspice thread each: pairs of a variable and a script,
+# each script evaluated at the top level in its own coroutine, its result set in its variable
+proc together {pairs} {
+    set ::steps_left 0
+    set k 0
+    foreach {var script} $pairs {
+        incr ::steps_left
+        coroutine step[incr k] apply {{var script} {
+            if {[catch {uplevel #0 $script} result]} { fail "step $var: $result" }
+            set ::$var $result
+            incr ::steps_left -1
+        }} $var $script
+    }
+    while {$::steps_left > 0} { vwait ::steps_left }
 }
 
 proc analyse {args} {
@@ -99,40 +151,67 @@ proc json_list {value} {
 set started [clock milliseconds]
 puts "measure: corner $corner, f_LO [expr {$flo / 1e9}] GHz, F $frac, target [format %.6f [expr {$f_target / 1e9}]] GHz"
 
-# Measure the pump, filter and DAC
-set pump [measure_pump]
+# The codes: the pump, filter and DAC, and the calibration as papyx_ctrl does it
+set codes_file [file join $out codes.tcl]
+if {$stage in {all codes}} {
+    set pump [measure_pump]
 
-# Calibrate as papyx_ctrl does
-# Only the bands that the search visits are tuned. The calibration exits naming a band that
-# tuning.txt lacks, so each such band is tuned in turn and the calibration run again.
-set tuning [measure_tuning 16]
-set tuned 16
-for {set try 1} {1} {incr try} {
-    set cal [run_calibrate $pump]
-    if {![dict exists $cal missing]} break
-    set missing [dict get $cal missing]
-    if {$missing in $tuned} { fail "calibration asks again for band $missing" }
-    if {$try >= 32} { fail "calibration still lacks a band after $try tries" }
-    puts "measure: calibration reached band $missing"
-    lappend tuned $missing
-    lappend tuning {*}[measure_tuning $missing]
+    # Only the bands that the search visits are tuned. The calibration exits naming a band that
+    # tuning.txt lacks, so each such band is tuned in turn and the calibration run again.
+    set tuning [measure_tuning 16]
+    set tuned 16
+    for {set try 1} {1} {incr try} {
+        set cal [run_calibrate $pump]
+        if {![dict exists $cal missing]} break
+        set missing [dict get $cal missing]
+        if {$missing in $tuned} { fail "calibration asks again for band $missing" }
+        if {$try >= 32} { fail "calibration still lacks a band after $try tries" }
+        puts "measure: calibration reached band $missing"
+        lappend tuned $missing
+        lappend tuning {*}[measure_tuning $missing]
+    }
+    set tuning [lsort -integer -index 0 [lsort -real -index 1 $tuning]]
+    puts "measure: [llength $tuned] bands tuned ([lsort -integer $tuned])"
+    set fh [open $codes_file w]
+    puts $fh "# The codes of scripts/measure.tcl at corner $corner, f_LO [expr {$flo / 1e9}] GHz (written by it)"
+    foreach var {pump tuning cal} { puts $fh [list set $var [set $var]] }
+    close $fh
+} else {
+    if {![file readable $codes_file]} { fail "stage blocks needs $codes_file from stage codes" }
+    source $codes_file
 }
-set tuning [lsort -integer -index 0 [lsort -real -index 1 $tuning]]
-puts "measure: [llength $tuned] bands tuned ([lsort -integer $tuned])"
 set band [dict get $cal band]
 set icp [dict get $cal icp]
 set preset [dict get $cal preset]
 lassign [band_point $tuning $band $f_target] vctl_lock kvco
 puts "measure: band $band, icp $icp, preset $preset, vctl [format %.4f $vctl_lock] V, K_vco [format %.3f [expr {$kvco / 1e9}]] GHz/V"
 
-# Measure the loop's blocks at the locked point
-set frontend [measure_frontend $band $icp $vctl_lock $kvco]
-set isf [measure_isf $band $vctl_lock $f_target]
+# The part of blocks.json that a transistor deck needs
+proc codes_json {} {
+    global corner vdd temp flo frac tuning band icp preset cal vctl_lock kvco f_target pump
+    return [join [list \
+        "  \"corner\": \"$corner\", \"vdd\": $vdd, \"temp\": $temp, \"flo_hz\": $flo, \"frac\": $frac," \
+        "  \"tuning\": [json_list $tuning]," \
+        "  \"band\": $band, \"icp_code\": $icp, \"preset_word\": $preset, \"kvco_trim_hz_per_v\": [expr {[dict get $cal kvco_ghz_per_v] * 1e9}]," \
+        "  \"vctl_lock_v\": $vctl_lock, \"kvco_hz_per_v\": $kvco, \"f_target_hz\": $f_target," \
+        "  \"dac_zero_v\": [dict get $pump dac_zero], \"dac_lsb_v\": [dict get $pump dac_lsb],"] \n]
+}
+if {$stage eq "codes"} {
+    set fh [open [file join $out codes.json] w]
+    puts $fh "\{\n[string trimright [codes_json] ,]\n\}"
+    close $fh
+    puts "measure: codes.json written after [format %.1f [expr {([clock milliseconds] - $started) / 60000.0}]] min ([format %.1f [expr {[children_cpu] / 60.0}]] min of CPU)"
+    exit 0
+}
+
+# Measure the loop's blocks at the locked point, the four independent runs side by side
+together [list frontend {measure_frontend $band $icp $vctl_lock $kvco} \
+    isf {measure_isf $band $vctl_lock $f_target} \
+    wake {measure_wake $icp $preset [dict get $pump dac_lsb] $vctl_lock} \
+    offsets {measure_offset $vctl_lock}]
 set points [exec $python -c "import json,sys; print(' '.join('{' + ' '.join(map(str, p)) + '}' for p in json.load(sys.stdin)\['bias_points'\]))" << $isf]
 set f_if [exec $python -c "import json,sys; print(json.load(sys.stdin)\['f_if_hz'\])" << $frontend]
 set noise [measure_noise $band $icp $vctl_lock $f_if $points]
-set wake [measure_wake $icp $preset [dict get $pump dac_lsb] $vctl_lock]
-set offsets [measure_offset $vctl_lock]
 
 # Read the mixer's sampling capacitor, for its kT/C
 lassign [cell hm] ports body
@@ -156,16 +235,13 @@ foreach value $offsets { if {abs($value) > abs($worst_offset)} { set worst_offse
 # Write blocks.json
 set fh [open [file join $out blocks.json] w]
 puts $fh "{"
-puts $fh "  \"corner\": \"$corner\", \"vdd\": $vdd, \"temp\": $temp, \"flo_hz\": $flo, \"frac\": $frac,"
-puts $fh "  \"tuning\": [json_list $tuning],"
-puts $fh "  \"band\": $band, \"icp_code\": $icp, \"preset_word\": $preset, \"kvco_trim_hz_per_v\": [expr {[dict get $cal kvco_ghz_per_v] * 1e9}],"
-puts $fh "  \"vctl_lock_v\": $vctl_lock, \"kvco_hz_per_v\": $kvco, \"f_target_hz\": $f_target,"
+puts $fh [codes_json]
 puts $fh "  \"icp_a\": $icp_a, \"icp_per_code_a\": [dict get $cal icp_per_code_a],"
 puts $fh "  \"cp_mismatch\": $worst_mismatch, \"cp_mismatch_by_vctl\": [json_list $mismatch],"
 puts $fh "  \"r1_ohm\": [dict get $pump r1], \"c1_f\": [dict get $pump c1], \"c2_f\": [dict get $pump c2],"
 puts $fh "  \"t_pfd_s\": [expr {($nratio - 1) / (4 * $flo)}],"
 puts $fh "  \"frontend\": $frontend,"
-puts $fh "  \"dac_zero_v\": [dict get $pump dac_zero], \"dac_lsb_v\": [dict get $pump dac_lsb], \"dac_settle_s\": [dict get $wake dac_settle_s],"
+puts $fh "  \"dac_settle_s\": [dict get $wake dac_settle_s],"
 puts $fh "  \"bias_startup_s\": [dict get $wake bias_startup_s],"
 puts $fh "  \"cmp_offset_worst_v\": $worst_offset, \"cmp_offsets_v\": [json_list $offsets],"
 puts $fh "  \"noise\": {\"isf\": $isf, \"cp_a2_per_hz\": [json_list [dict get $noise cp]], \"ring_stage_a2_per_hz\": [json_list [dict get $noise stage]],"

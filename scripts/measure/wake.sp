@@ -19,7 +19,9 @@ Xlf vctl on dacout vdd 0 lf
 Cw1 vctl 0 {cwire}
 Cw2 dacout 0 {cwire}
 .ic v(vctl)=@VSTART@ v(xlf.mid)=@VSTART@
-.options method=trap rshunt=1e12
+* reltol 1e-4: the bias edge (20 ps) otherwise stops some corners with "timestep too small"
+* at nbias
+.options method=trap rshunt=1e12 reltol=1e-4
 * the run ends at 250 ns: the preset settles in about 100 ns and the bias in tens of ns
 .control
 set noaskquit

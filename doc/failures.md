@@ -222,3 +222,19 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   schematic in its copy, but the benches read the netlists in `build/netlist`, which nothing
   rebuilt, so the pump and the filter were simulated unchanged. Fix: each circuit fault's entry
   rebuilds the netlists (`build = "make netlist"`).
+- **The filter slip errored instead of failing** in the next whole run: with C2 ten times too
+  large, the wake deck (bias start-up and preset) stopped at ff −20 °C, f_LO 1.60 GHz, with
+  "timestep too small" at `nbias` on the bias cell's 20 ps enable edge, so the model bench gave
+  no value there and the fault counted as not caught. Fix: the wake deck runs at reltol 1e-4;
+  the slip's phase margin there is then 29.0° (limit 50°). The clean design's bias start-up
+  reads 2.7 ns at tt, f_LO 1.60 GHz, against 3.8 ns at the default tolerance; the preset's
+  settling is unchanged (24.0 ns).
+
+## CI time
+- **The whole CI took 45.4 min on 8 cores**, over its 45: the spec check's longest point, the tt
+  loop, waited 2 min for free cores and then 3.2 min for block figures that only its model
+  decks need, and each fault's copy gets 2 of the 8 cores, so the filter slip ran the model
+  bench's six points in three rounds of 5.5 min. Fix: the loop bench is listed first; it
+  measures the codes, starts the whole transistor deck and then measures the rest beside it;
+  the front end, ring ISF, wake and comparator-offset decks run side by side, and so do the
+  spur, relock and injection runs of the model bench.
