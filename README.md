@@ -23,18 +23,14 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/papyx.toml` inside `.ci/run` on a
-clean clone of commit 941a106 (20 December 2026), with an empty HOME, on 8 cores. That run
-reached the end of its spec check in 28.5 min (2.3 min of set-up and builds, 26.2 min of
-benches) and about 130 min of CPU by the benches' own timings (table below). Its verdict was
-SIGNOFF FAIL, for two reasons mended after it: the miss of model_settle at tt was not yet in
-`signoff/pending`, and the two circuit faults were not caught because their copies did not
-rebuild the netlists. After the mend, each circuit fault was planted by hand in a clone with its
-netlists rebuilt and its row's bench run there with `signoff sim` at tt (figures in the fault
-rows below); signoff's own fault check and the whole CI were not run again on the final commit. The limits are the specification's (`signoff/papyx.limits.toml`). Figures marked
-*model* come from bench `model` (the blocks measured in transistors at the corner, then the
-behavioural loop and the noise budget), *transistors* from transistor benches of the schematics
-with 0.30 fF on every local net; nothing is extracted. Everything not met is in
-`signoff/pending` with its reason.
+clean clone of commit d44f764 (20 December 2026), with an empty HOME, on 8 cores: SIGNOFF OPEN
+(everything that failed is on `signoff/pending`), 16 of the spec check's 26 items met and the
+three planted faults caught. The whole `.ci/run` took 38.1 min (the spec check 26.5 min, the
+faults 9.8 min, the rest set-up and builds) and 167 min of CPU (164 user, 2.4 system). The
+limits are the specification's (`signoff/papyx.limits.toml`). Figures marked *model* come from
+bench `model` (the blocks measured in transistors at the corner, then the behavioural loop and
+the noise budget), *transistors* from transistor benches of the schematics with 0.30 fF on every
+local net; nothing is extracted. Everything not met is in `signoff/pending` with its reason.
 
 | Check | Row | Limit | Worst figure (corner) | From | Status | Run |
 |---|---|---|---|---|---|---|
@@ -60,8 +56,8 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 | project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met | bench pump |
 | project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | — | — | not built | — |
 | project | drift_vctl_low, drift_vctl_high | ≥ 0.2 V, ≤ 0.5 V | −9 and 9 (outside the 0.1–0.6 V sweep) | transistors | missed | bench drift |
-| fault | cp_up_down_swapped | pump_gain fails | −1.131 to −0.977 µA a code (tt) | transistors | caught by hand (not caught in the CI run, whose copy kept the old netlists) | bench pump, `signoff sim` at tt on a patched clone |
-| fault | lf_c2_slip | phase_margin fails | 23.6° and 28.8° (tt, f_LO 1.32 and 1.60 GHz; 57.6° and 62.4° without it) | model | caught by hand (not caught in the CI run, whose copy kept the old netlists) | bench model, `signoff sim` at tt on a patched clone |
+| fault | cp_up_down_swapped | pump_gain fails | −1.243 to −0.977 µA a code (42 values, all outside) | transistors | caught | signoff's fault check in the CI run |
+| fault | lf_c2_slip | phase_margin fails | 19.96–30.49° at the six points (53.9–62.4° without it) | model | caught | signoff's fault check in the CI run |
 | fault | fll_counts_in_lo4 | rtl_bench fails | 87 failures | RTL | caught | signoff's fault check in the CI run |
 
 The whole transistor loop at tt (bench loop, run whole) is woken from standby with the codes
@@ -75,15 +71,18 @@ dividers fitted to the corner's tuning (every other block in transistors) and te
 cycles of the whole deck started 15 mV above lock, which count 15 + m ring edges in every
 divider period and must pull the filter down.
 
-| Bench | Points | CPU a point (min) |
+Each bench's time in that run, a point beside the others on 8 cores (minutes of wall time; the
+model bench prints its CPU too):
+
+| Bench | Points | Minutes a point |
 |---|---|---|
-| osc | 9 (3 corners × 3 temperatures) | 1.5–1.9 |
-| model | 6 (3 corners × 2 LO ends) | 5.1–5.6 (blocks 3, calibration, budget, spurs, relock, injection) |
-| loop, tt | 1 | 25 (blocks 3.2, model 0.8, whole deck 20.9 for 340 ns) |
-| loop, ss | 1 | 24 (blocks 3.2, model 0.6, fitted 10.0, whole deck 10.5 for ten cycles) |
-| loop, ff | 1 | 32 (blocks 3.0, model 0.4, fitted 14.1, whole deck 14.5 at 2 ps) |
-| drift, pump, rtl | 3, 3, 1 | 0.7, under 0.1, 0.4 |
-| faults | lf_c2_slip reruns model at 6 points; the others their short benches | about 33 in all |
+| osc | 9 (3 corners × 3 temperatures) | 1.6–2.6 |
+| model | 6 (3 corners × 2 LO ends) | 5.9–6.4 (5.7–6.1 of CPU; the four block decks after the calibration run side by side, and so do the spur, relock and injection runs; 2.9 alone on an idle machine, tt 1.60 GHz) |
+| loop, tt | 1 | 24.6: the codes 0.3, then the whole deck 23.7 for 340 ns, with the other block figures (3.7) and the model runs (1.3 each) beside it |
+| loop, ss | 1 | 15.7: the whole deck 15.1 for ten cycles; beside it the blocks 4.0, the model 0.7, the fitted run 11.6 |
+| loop, ff | 1 | 16.9: the whole deck 16.2 at 2 ps; beside it the blocks 2.8, the model 0.6, the fitted run 14.0 |
+| drift, pump, rtl | 3, 3, 1 | about 1, under 0.1, 0.5 |
+| faults | lf_c2_slip reruns model at 6 points on the 2 cores of its copy; the others their short benches | 9.8 in all |
 
 ![lock transient](doc/lock_tt.png)
 
@@ -98,7 +97,7 @@ the Python packages that the project imports (`requirements.txt`), and `.ci/run`
 the Debian packages it uses (make, Tcl with tcllib, patch, g++).
 
     make          # the main job: the typical closed loop, woken from standby, in transistors
-                  # against the model (bench loop at tt, about 35 min of two threads), its
+                  # against the model (bench loop at tt, about 25 min), its
                   # figures in build/loop_tt.txt and its lock transient, build/lock_tt.png
     make test     # every test, ending in `signoff run signoff/papyx.toml`
 
