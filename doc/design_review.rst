@@ -49,7 +49,7 @@ Review of the plan
        the IF, a sampled mixer in the model, the project's row ``frac_spur_high``
      - ``benches/blocks/hm_tb.sp`` (line levels at the limiter); bench ``model``
        (``spur_high_dbc``)
-     - open: image 21–28 dB below the IF, ``spur_high_dbc`` −20 to −26 dBc
+     - open: image 18–31 dB below the IF, ``spur_high_dbc`` −20.2 to −26.0 dBc
    * - R4
      - C2 = C1/15 caps the margin at 62°; at ss and LO 1.32 GHz the PFD's sampling and the
        mixer's delay leave 45–52° while a model without delay prints 58–62°
@@ -59,7 +59,7 @@ Review of the plan
      - bench ``model``: ``pm_deg`` with the delay, ``pm_nodelay_deg`` without, and
        ``pm_injection_deg`` by injection in the behavioural loop; planted fault ``lf_c2_slip``
        must fail ``phase_margin``
-     - met: ``pm_deg`` 53.9–61.3° with the delay, 63–68° without; the C2 slip fails it
+     - met: ``pm_deg`` 53.9–62.4° with the delay, 62.1–67.6° without; the C2 slip fails it (20.0–30.5°)
    * - R5
      - only clk_div stops in standby, so 250–400 flops on LO/4 draw 0.25–1.5 mW against 0.5 mW
      - high
@@ -90,7 +90,7 @@ Review of the plan
      - measure against an ideal clock of the fixed period (N−1)/(4·N·f_LO) with only its phase
        fitted over a late window; the model's ring restarts at a random phase from a fixed seed
      - ``model/edges.py`` and its tests; bench ``model`` (``relock_us``)
-     - met: ``relock_us`` 0.37–0.61 µs with the restart phase printed
+     - met: ``relock_us`` 0.37–0.59 µs with the restart phase printed
 
 Second reading of the plan
 --------------------------
@@ -168,7 +168,7 @@ Review of the first loop
        at least 35 dB down at every corner, a larger IF
      - ``benches/blocks/hm_tb.sp`` at every corner with the taps from ``vco``; bench
        ``model`` (``spur_high_dbc``)
-     - open: image 21–28 dB below the IF at the limiter
+     - open: image 18–31 dB below the IF at the limiter (bench ``model``, ``block_product_image_dbc``)
    * - R10
      - band 20 at tt reaches the top of the vctl window after about 38 °C of warming, and
        ±35 mV of supply moves vctl by ±70 mV

@@ -43,14 +43,14 @@ simulated from their schematics with 0.30 fF on every local net.
 | obuf | 6 | 11.2/10.0 ps edges into 22 fF, 96 µW at 6.8 GHz; fed from the ring (band 24, 6.81 GHz) the duty is 56.4 % (the ring's tap p2 is 57.0 %), 56.0–56.8 % over 8 mismatch seeds | `benches/blocks/obuf_tb.sp` (`make blocks`, tt) |
 | mmd | 93 | TSPC ÷15..18, ratio captured at the start of S3 on a static clock; its own buffer drives clk_div into the logic's 40 fF; 0 wrong ratios of 34 at the ring's top at every corner (ss 7.6, tt 9.4, ff 10.8 GHz) with the ratio from kit flip-flops on clk_div; clk_div 59 ps after the output at ss | `benches/blocks/mmd_tb.sp` (`make blocks`) |
 | lodiv | 26 | ÷4 of the LO, held high when disabled | `benches/blocks/lodiv_tb.sp` (`make blocks`, tt) |
-| hm | 16 | sampled difference of p0 and p1, prefilter, order-3 postfilter; IF at the limiter 4.8 mV (tt, f_LO 1.32 GHz), 0.7–1.4 mV at ss, 10–14 mV at ff; image 21–28 dB below the IF (R9 asks 35) | bench `model` (front end: the taps from `vco`, the LO through kit inverters) |
+| hm | 16 | sampled difference of p0 and p1, prefilter, order-3 postfilter; IF at the limiter 4.8 mV (tt, f_LO 1.32 GHz), 0.7–1.4 mV at ss, 10–14 mV at ff; image 18–31 dB below the IF (R9 asks 35) | bench `model` (front end: the taps from `vco`, the LO through kit inverters) |
 | lim | 12 | self-biased, AC-coupled; τ of hm+lim 0.56–1.58 ns over corners and LO ends | bench `model` |
 | pfd | 30 | tri-state, reset loop of five gates, no dead zone (linear through ±5 ps); with the pump at code 12, 12.98 µA, UP/DN asymmetry 0.36 %, offset 0.34 ps | `benches/blocks/pfd_tb.sp` (`make blocks`, tt) |
 | cp | 40 | current steering, 1 µA steps, dump node buffered; 0.98–1.13 µA a code at tt (ss 1.00–1.19, ff 1.07–1.24) at codes 8 and 24 over vctl 0.2–0.5 V, UP/DN mismatch −3.24 to +0.04 % | bench `pump` (bias from `vbias`) |
 | lf | 6 | R1 2.8 kΩ, C1 38 pF, C2 1.52 pF (C1/C2 = 25), as fitted from its impedance | bench `model` |
 | vbias | 11 | beta multiplier, I = ΔV_GS/R with R of R1's kind: 1.04 µA; I·R holds over the R spread but follows absolute temperature: 53.9–55.3 mV at ff −20 °C, 63.4–65.6 mV tt, 81.9–84.7 mV ss 105 °C; start-up 12.6 ns (ss 14.9, ff 9.7) | `benches/blocks/vbias_tb.sp` (`make blocks`) |
 | dac | 28 | 8-bit R-2R and buffer, 0.1402–0.5877 V at tt, 1.755 mV a code (ss 0.1328 V + 1.664 mV a code, ff 0.1476 V + 1.844 mV a code: the step follows vdd), INL 0.24, DNL 0.20 code; into the real filter through its switches, to 1 code in 38 ns at tt | `benches/blocks/dac_tb.sp` (`make blocks`, tt); ss and ff from bench `model` |
-| cmp | 23 | StrongARM and latch, 0 wrong decisions, worst decision 411 ps, 1.39 µW; offset worst of 5 seeds 8.3–10.5 mV (σ_Vt 25 mV/√nfin), captured and subtracted by the logic after each preset | `benches/blocks/cmp_tb.sp` (`make blocks`, tt); offsets from bench `model` |
+| cmp | 23 | StrongARM and latch, 0 wrong decisions, worst decision 411 ps, 1.39 µW; offset worst of 5 seeds 8.3–10.5 mV (σ_Vt 25 mV/√nfin), not cancelled: the relock row holds with the preset shifted by the worst seed's offset (bench model) | `benches/blocks/cmp_tb.sp` (`make blocks`, tt); offsets from bench `model` |
 
 ## Closed loop
 

@@ -234,7 +234,7 @@ Each failure met while building papyx, with its cause and fix. Newest last.
 - **The whole CI took 45.4 min on 8 cores**, over its 45: the spec check's longest point, the tt
   loop, waited 2 min for free cores and then 3.2 min for block figures that only its model
   decks need, and each fault's copy gets 2 of the 8 cores, so the filter slip ran the model
-  bench's six points in three rounds of 5.5 min. Fix: the loop bench is listed first; it
-  measures the codes, starts the whole transistor deck and then measures the rest beside it;
-  the front end, ring ISF, wake and comparator-offset decks run side by side, and so do the
-  spur, relock and injection runs of the model bench.
+  bench's six points in three rounds of 5.5 min. Fix: the loop bench measures the codes,
+  starts the whole transistor deck and then measures the rest beside it; the front end, ring ISF, wake and comparator-offset decks run side by side, and so do the
+  spur, relock and injection runs of the model bench: 38.1 min. Listing the loop bench first in
+  `signoff/papyx.toml` did not help: signoff still started its points after osc's and model's.
