@@ -124,11 +124,12 @@ proc stimulus {run changes} {
     return $name
 }
 
-# Write a deck for a run through the loop deck writer
-proc deck {run core table} {
-    global root dir blocks_file
+# Write a deck for a run through the loop deck writer, from a table of stimulus and the block
+# figures (codes.json is enough for a transistor core)
+proc deck {run core table figures} {
+    global root dir
     if {[catch {exec tclsh [file join $root scripts loopdeck.tcl] --core $core --stimulus $table \
-            --blocks $blocks_file --out [file join $dir $run] --header $::env(SIGNOFF_HEADER) \
+            --blocks $figures --out [file join $dir $run] --header $::env(SIGNOFF_HEADER) \
             --netlist $::env(SIGNOFF_NETLIST) 2>@1} out]} {
         fail "loopdeck.tcl for run $run: $out"
     }
@@ -228,8 +229,7 @@ set whole_stop [expr {$corner eq "tt" ? $lock_stop : $release + $first_edge + ($
 set table [stimulus whole [list preset $word vctl_start_v [expr {$zero + $lsb * $word}] \
     t_bias_on 0.5e-9 t_dac_on 0.5e-9 t_ring_on 3e-9 t_preset_open $release t_pump_on $release \
     t_div_release $release t_stop $whole_stop t_step $whole_step]]
-set blocks_file $codes_file
-deck whole transistor $table
+deck whole transistor $table $codes_file
 set whole_table $table
 set whole [file join $dir whole loop.sp]
 set text [power_up [read_text $whole]]
@@ -254,9 +254,9 @@ foreach key {kvco_hz_per_v div_delay_s} {
 # with the model of its own stimulus instead, so no fitted run is needed there.
 set fitted_runs [expr {$corner ne "tt"}]
 set wake [stimulus model [list t_stop $wake_stop t_step $model_step]]
-deck model behavioural $wake
+deck model behavioural $wake $blocks_file
 if {$fitted_runs} {
-    deck fitted transistor [stimulus fitted [list t_stop $wake_stop t_step $fitted_step]]
+    deck fitted transistor [stimulus fitted [list t_stop $wake_stop t_step $fitted_step]] $blocks_file
 
     # Swap the ring and dividers of the fitted deck for their models, from the model's own band
     # table and divider states. The phase step comes from releasing the divider on an IF edge, so
@@ -274,7 +274,7 @@ if {$fitted_runs} {
 # Write the model of the whole deck's own stimulus, for the comparison at tt
 if {!$fitted_runs} {
     set same [stimulus model_lock [dict merge [read_text $whole_table] [list t_step $model_step]]]
-    deck model_lock behavioural $same
+    deck model_lock behavioural $same $blocks_file
 }
 
 # Run the model decks beside the whole deck, one thread each

@@ -79,11 +79,13 @@ if {[catch {exec $python [file join $root model plot_noise.py] $table [file join
 proc launch {args} {
     return [list [open |[concat $args [list 2>@stderr]] r] [clock milliseconds] [lrange $args 1 end]]
 }
-proc collect {run} {
+# Wait for one run; a failure stops the others too
+proc collect {run others} {
     lassign $run chan t0 what
     set text [read $chan]
     if {[catch {close $chan} why]} {
         puts stderr "model.tcl: [lindex $what 0] failed: $why"
+        foreach other $others { catch {exec kill {*}[pid [lindex $other 0]]} }
         exit 1
     }
     puts "model: [file tail [lindex $what 0]] [lrange $what 2 end] had ended by [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s (run beside the others)"
@@ -93,7 +95,7 @@ set runs [list [launch $python [file join $root model spur.py] $blocks --words l
     [launch $python [file join $root model spur.py] $blocks --words high] \
     [launch $python [file join $root model relock.py] $blocks --seed 1] \
     [launch $python [file join $root model injection.py] $blocks]]
-lassign [lmap run $runs { collect $run }] low high relock injection
+lassign [lmap run $runs { collect $run $runs }] low high relock injection
 relay $low
 relay $high {spur_dbc spur_high_dbc}
 relay $relock
