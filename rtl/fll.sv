@@ -15,6 +15,7 @@ module fll #(
     input  logic        measure,        // one count at band_fixed
     input  logic        band_fixed_en,
     input  logic [4:0]  band_fixed,
+    input  logic [4:0]  band_max,
     input  logic [15:0] frac,
     output logic [4:0]  band,
     output logic        done,
@@ -122,8 +123,16 @@ module fll #(
     logic [2:0]    bit_index;
     logic [15:0]   count_lower;
     logic          search_count;
+    logic          allowed, below, decided;
+    logic [4:0]    next_trial;
 
     assign count_request = search_count || count_start;
+
+    // Take a band above the divider's limit as too fast, without counting it
+    assign allowed    = trial <= band_max;
+    assign below      = allowed && {count, 4'd0} <= target;
+    assign decided    = count_ready || !allowed;
+    assign next_trial = (below ? trial : result) | (5'd1 << (bit_index - 1'b1));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -160,27 +169,27 @@ module fll #(
                     target       <= target_quotient[19:0];
                     result       <= 5'd0;
                     bit_index    <= 3'd4;
-                    search_count <= 1'b1;
+                    search_count <= allowed;
                     state        <= S_SEARCH;
                 end
 
                 // Keep a bit while the band stays at or below the target
-                S_SEARCH: if (count_ready) begin
-                    if ({count, 4'd0} <= target) result <= trial;
+                S_SEARCH: if (decided) begin
+                    if (below) result <= trial;
                     if (bit_index == 0) begin
-                        trial        <= ({count, 4'd0} <= target) ? trial : result;
+                        trial        <= below ? trial : result;
                         search_count <= 1'b1;
                         state        <= S_LOWER;
                     end else begin
                         bit_index    <= bit_index - 1'b1;
-                        trial        <= (({count, 4'd0} <= target) ? trial : result) | (5'd1 << (bit_index - 1'b1));
-                        search_count <= 1'b1;
+                        trial        <= next_trial;
+                        search_count <= next_trial <= band_max;
                     end
                 end
 
                 S_LOWER: if (count_ready) begin
                     count_lower <= count;
-                    if (result == 5'd31 || {count, 4'd0} > target) begin
+                    if (result >= band_max || {count, 4'd0} > target) begin
                         done  <= 1'b1;
                         state <= S_IDLE;
                     end else begin
@@ -206,5 +215,7 @@ module fll #(
         end
     end
 
-    assign band = (state == S_TARGET || state == S_SEARCH || state == S_LOWER || state == S_UPPER) ? trial : result;
+    // Show the limit instead of a band above it while that band is skipped
+    assign band = (state == S_TARGET || state == S_SEARCH || state == S_LOWER || state == S_UPPER)
+                ? (allowed ? trial : band_max) : result;
 endmodule

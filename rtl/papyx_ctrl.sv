@@ -16,6 +16,7 @@ module papyx_ctrl (
     output logic [5:0]  icp,
     output logic [7:0]  d,
     output logic [1:0]  m,
+    output logic [11:0] track,
 
     // from the core
     input  logic        clk_div,
@@ -63,10 +64,10 @@ module papyx_ctrl (
 
     // Registers
     logic        enable, recal, measure, band_override_en, icp_override_en, preset_override_en;
-    logic        rerun_enable, word_changed;
-    logic [15:0] frac, frac_div, gain_target, kvco_mhz_per_v, count;
+    logic        rerun_enable, word_changed, track_enable;
+    logic [15:0] frac, frac_div, gain_target, kvco_mhz_per_v, count, track_period;
     logic [10:0] flo_mhz;
-    logic [4:0]  band_override, fll_band;
+    logic [4:0]  band_override, band_max, fll_band;
     logic [5:0]  icp_override, trim_icp;
     logic [7:0]  preset_override, trim_word, trim_preset, saved_word, dac_word;
     logic [11:0] dac_lsb_uv;
@@ -75,11 +76,11 @@ module papyx_ctrl (
     regs registers (
         .pclk, .rst_p_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
         .clk_lo4, .clk_core, .rst_lo4_n, .enable, .recal, .measure, .band_override_en, .icp_override_en,
-        .preset_override_en, .rerun_enable, .frac, .flo_mhz, .band_override, .icp_override,
-        .preset_override, .gain_target, .dac_lsb_uv,
+        .preset_override_en, .rerun_enable, .track_enable, .track_period, .frac, .flo_mhz,
+        .band_override, .band_max, .icp_override, .preset_override, .gain_target, .dac_lsb_uv,
         .clk_div(clk_div_gated), .rst_div_n, .frac_div, .word_changed,
         .lock, .lol, .cal_valid, .busy, .asleep, .lol_event, .fail_event, .rerun_event,
-        .band, .icp, .preset_word(saved_word), .kvco_mhz_per_v, .count
+        .band, .icp, .preset_word(saved_word), .kvco_mhz_per_v, .count, .track_word(track)
     );
 
     // Band search and trim
@@ -89,7 +90,7 @@ module papyx_ctrl (
     fll band_search (
         .clk(clk_core), .rst_n(rst_lo4_n), .clk_div(clk_div_gated), .rst_div_n,
         .start(fll_start), .measure(fll_measure), .band_fixed_en(band_override_en),
-        .band_fixed(band_override), .frac, .band(fll_band), .done(fll_done),
+        .band_fixed(band_override), .band_max, .frac, .band(fll_band), .done(fll_done),
         .count_start, .count_long, .count_done, .count
     );
 
@@ -131,16 +132,29 @@ module papyx_ctrl (
     assign rst_div = !(released || div_free);
 
     // Sequencer
+    logic seq_cmpclk, tracking, track_center, track_cmpclk;
+
     seq sequencer (
         .clk(clk_lo4), .rst_n(rst_lo4_n), .standby(standby_lo4), .enable, .recal,
         .measure_request(measure), .rerun_enable, .preset_override_en, .preset_override,
-        .cmpq(cmpq_lo4), .core_enable, .fll_start, .fll_measure, .fll_done, .trim_start,
-        .trim_done, .trim_fail, .trim_word, .trim_preset, .check_start, .check_pass,
+        .track_enable, .cmpq(cmpq_lo4), .core_enable, .fll_start, .fll_measure, .fll_done,
+        .trim_start, .trim_done, .trim_fail, .trim_word, .trim_preset, .check_start, .check_pass,
         .check_fail, .monitor, .loss, .div_release, .div_free, .div_gate, .div_released,
-        .closed, .en_obuf, .en_bias, .en_vco, .en_hm, .en_cp, .en_dac, .preset, .cmpclk,
-        .dac_word, .lock, .lol, .cal_valid, .busy, .asleep, .lol_event, .fail_event,
-        .rerun_event, .saved_word
+        .closed, .en_obuf, .en_bias, .en_vco, .en_hm, .en_cp, .en_dac, .preset,
+        .cmpclk(seq_cmpclk), .dac_word, .tracking, .track_center, .lock, .lol, .cal_valid,
+        .busy, .asleep, .lol_event, .fail_event, .rerun_event, .saved_word
     );
+
+    // Tracking word, back at mid before every band search
+    track tracker (
+        .clk(clk_core), .rst_n(rst_lo4_n), .center(track_center), .run(tracking),
+        .period(track_period), .cmpq(cmpq_lo4), .cmpclk(track_cmpclk), .word(track)
+    );
+
+    // The sequencer clocks the comparator only in its captures and the tracker only while
+    // locked. The tracker's pulse ends on the first edge out of lock, three cycles before a
+    // capture's first pulse, so this OR never merges two pulses.
+    assign cmpclk = seq_cmpclk || track_cmpclk;
 
     assign d      = dac_word;
     assign en_lo4 = 1'b1;

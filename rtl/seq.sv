@@ -16,6 +16,7 @@ module seq #(
     input  logic       rerun_enable,
     input  logic       preset_override_en,
     input  logic [7:0] preset_override,
+    input  logic       track_enable,
     input  logic       cmpq,            // synchronised
 
     // core machines
@@ -51,6 +52,8 @@ module seq #(
     output logic       preset,
     output logic       cmpclk,
     output logic [7:0] dac_word,
+    output logic       tracking,
+    output logic       track_center,
 
     // status
     output logic       lock,
@@ -252,15 +255,19 @@ module seq #(
                     end
                 end
 
-                S_LOCKED: if (loss) begin
-                    lock      <= 1'b0;
-                    lol       <= 1'b1;
-                    lol_event <= 1'b1;
-                    monitor   <= 1'b0;
-                    if (rerun_enable) begin
-                        rerun_event <= 1'b1;
-                        retried     <= 1'b1;
-                        state       <= S_REOPEN;
+                // Hold the DAC at mid-window for the tracking comparisons
+                S_LOCKED: begin
+                    dac_word <= track_enable ? WORD_MID : saved_word;
+                    if (loss) begin
+                        lock      <= 1'b0;
+                        lol       <= 1'b1;
+                        lol_event <= 1'b1;
+                        monitor   <= 1'b0;
+                        if (rerun_enable) begin
+                            rerun_event <= 1'b1;
+                            retried     <= 1'b1;
+                            state       <= S_REOPEN;
+                        end
                     end
                 end
 
@@ -361,7 +368,9 @@ module seq #(
         else if (state == S_OFF) failed <= 1'b0;
     end
 
-    assign en_obuf = closed;
+    assign tracking     = state == S_LOCKED && track_enable && !standby;
+    assign track_center = state == S_RING && full_run;
+    assign en_obuf  = closed;
     assign busy   = (running && state != S_LOCKED) || (state == S_SAR && sar_offset);
     assign asleep = (state == S_SLEEP);
 endmodule

@@ -55,6 +55,7 @@ int main(int argc, char** argv) {
     sim.plant.cmp_offset = offset(sim.plant.random);
 
     // Program the word, f_LO, the DAC step and the gain target in the pump's own steps
+    // Tracking stays off, so the codes printed are those of the search and trim at the mid word.
     std::fprintf(stderr, "calibrate: f_LO %.4f GHz, frac %ld, tuning %s\n", flo_ghz, frac, tuning_path.c_str());
     sim.write(0x04, static_cast<uint32_t>(frac));
     sim.write(0x08, static_cast<uint32_t>(std::lround(flo_ghz * 1000.0)));
@@ -80,10 +81,12 @@ int main(int argc, char** argv) {
 
     uint32_t result = sim.read(0x24);
     uint32_t kvco = sim.read(0x28);
+    uint32_t track = sim.read(0x38);
     std::printf("band = %u\n", result & 0x1F);
     std::printf("icp = %u\n", (result >> 8) & 0x3F);
     std::printf("preset = %u\n", (result >> 16) & 0xFF);
     std::printf("kvco_ghz_per_v = %.3f\n", kvco / 1000.0);
+    std::printf("track = %u\n", track & 0xFFF);
     std::printf("cal_ok = %d\n", locked ? 1 : 0);
     std::fprintf(stderr, "calibrate: %s after %.1f us\n", locked ? "locked" : "no lock", sim.now * 1e6);
     return locked ? 0 : 1;

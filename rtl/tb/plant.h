@@ -1,5 +1,6 @@
 // Analog model around papyx_ctrl
 #pragma once
+#include <algorithm>
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -86,7 +87,9 @@ struct Plant {
     double forced_f = 0.0;          // open-loop override of the ring, 0 = tuning
     double window_low = 0.2, window_high = 0.5;
     int fail_closes = 0;            // closings that will not lock
-    double drift = 1.0;             // multiplies the ring after the next standby
+    double drift = 1.0;             // multiplies the ring
+    double drift_rate = 0.0;        // change of drift a second
+    double track_lsb = 0.4e6;       // Hz a code of the tracking word, added to the ring
 
     // state
     double vctl = 0.35;
@@ -97,6 +100,7 @@ struct Plant {
     bool div_running = false, div_high = false, if_high = false;
     bool last_rst_div = true, last_cmpclk = false, last_en_vco = false, last_en_cp = false;
     bool cmpq = false;
+    int last_track = 2048;
     std::string missing;            // a band the tuning lacks
     std::mt19937 random{1};
 
@@ -105,13 +109,15 @@ struct Plant {
         return 4.0 * flo * n / (n - 1.0);
     }
 
-    double ring(int band, double v) {
+    double track_offset(int word) const { return (word - 2048) * track_lsb; }
+
+    double ring(int band, double v, int word) {
         if (forced_f > 0) return forced_f;
         if (!tuning->has(band)) {
             if (missing.empty()) missing = std::to_string(band);
             return 4.0 * flo;
         }
-        return drift * tuning->frequency(band, v);
+        return drift * tuning->frequency(band, v) + track_offset(word);
     }
 
     double dac_volts(int word) const { return dac_zero + dac_lsb * word; }

@@ -1,5 +1,7 @@
 // Event loop of papyx_ctrl and its analog model
 #pragma once
+#include <functional>
+
 #include "plant.h"
 
 struct Sim {
@@ -18,6 +20,9 @@ struct Sim {
     bool lock_seen = false, lol_seen = false, lock_in_standby = false, outputs_on_in_standby = false;
     double lock_time = -1, standby_since = -1;
     std::vector<int> bands_visited;
+    int track_last = 2048, track_moves = 0, track_moves_unlocked = 0, track_jumps = 0, cmp_clocks = 0;
+    bool lock_last = false, cmpclk_last = false;
+    std::function<void()> observer;
 
     Sim(VerilatedContext* ctx, const Tuning* tuning, double flo_hz, uint32_t seed = 1)
         : context(ctx), dut(new Vpapyx_ctrl{ctx}) {
@@ -34,13 +39,17 @@ struct Sim {
         dut->eval();
 
         // Reset with an edge, so the asynchronous branches of the unclocked domains run
-        run(1e-9);
+        // Let the reset synchronisers release first, or their outputs start low and the
+        // flops behind them never see an edge.
+        run(30e-9);
         dut->rst_n = 0;
         dut->eval();
         run(100e-9);
         dut->rst_n = 1;
         dut->eval();
         run(now + 200e-9);
+        track_last = dut->track;
+        track_moves = track_moves_unlocked = track_jumps = cmp_clocks = 0;
     }
 
     ~Sim() { dut->final(); }
@@ -49,7 +58,7 @@ struct Sim {
 
     double f_vco() {
         if (!dut->en_vco) return 0.0;
-        return plant.ring(dut->band, plant.vctl);
+        return plant.ring(dut->band, plant.vctl, dut->track);
     }
 
     // Model state at time t, before any edge there
@@ -63,20 +72,26 @@ struct Sim {
             if (dut->en_hm) plant.phase_if += std::fabs(f - 4.0 * plant.flo) * dt;
         }
         now = t;
+        plant.drift += plant.drift_rate * dt;
 
         // Loop filter voltage
         if (plant.closed) {
-            double decay = std::exp(-(now - plant.t_close) / plant.tau);
-            if (plant.reachable) {
-                double target = plant.target();
-                double fnow = target + (plant.f_start - target) * decay;
-                plant.vctl = plant.forced_f > 0 ? plant.vctl
-                           : plant.tuning->vctl_for(dut->band, fnow / plant.drift);
-            } else {
-                plant.vctl = plant.rail + (plant.vctl_start - plant.rail) * decay;
-            }
+            loop_vctl();
         } else if (dut->preset && dut->en_dac) {
             plant.vctl = plant.dac_volts(dut->d);
+        }
+    }
+
+    void loop_vctl() {
+        double decay = std::exp(-(now - plant.t_close) / plant.tau);
+        if (plant.reachable) {
+            double target = plant.target();
+            double fnow = target + (plant.f_start - target) * decay;
+            double ring = fnow - plant.track_offset(dut->track);
+            plant.vctl = plant.forced_f > 0 ? plant.vctl
+                       : plant.tuning->vctl_for(dut->band, ring / plant.drift);
+        } else {
+            plant.vctl = plant.rail + (plant.vctl_start - plant.rail) * decay;
         }
     }
 
@@ -96,13 +111,17 @@ struct Sim {
             plant.vctl_start = plant.vctl;
             plant.f_start = f_vco();
             double target = plant.target();
-            plant.reachable = plant.ring(dut->band, plant.window_low) <= target &&
-                              plant.ring(dut->band, plant.window_high) >= target;
+            plant.reachable = plant.ring(dut->band, plant.window_low, dut->track) <= target &&
+                              plant.ring(dut->band, plant.window_high, dut->track) >= target;
             if (plant.fail_closes > 0) { plant.reachable = false; --plant.fail_closes; }
-            plant.rail = plant.ring(dut->band, 0.35) < target ? 0.65 : 0.05;
+            plant.rail = plant.ring(dut->band, 0.35, dut->track) < target ? 0.65 : 0.05;
         }
         if (!dut->en_cp) plant.closed = false;
         plant.last_en_cp = dut->en_cp;
+
+        // The loop takes up a step of the tracking word at once, so it never slips for it
+        if (plant.closed && dut->track != plant.last_track) loop_vctl();
+        plant.last_track = dut->track;
 
         // divider start and stop
         bool rst_div = dut->rst_div;
@@ -182,7 +201,8 @@ struct Sim {
 
     // One extra limiter pulse of 100 ps between two IF edges
     void inject_if_edge() {
-        while (dut->ifd || time_of_if() - now < 0.5e-9) run(now + 50e-12);
+        double end = now + 1e-6;
+        while ((dut->ifd || time_of_if() - now < 0.5e-9) && now < end) run(now + 50e-12);
         glitch = true;
         drive();
         run(now + 100e-12);
@@ -191,6 +211,21 @@ struct Sim {
     }
 
     void watch() {
+        // Count moves of the tracking word, other than its return to mid before a search
+        if (dut->track != track_last) {
+            bool centering = (dut->track == 2048 && !lock_last) || !dut->rst_n;
+            if (!centering) {
+                ++track_moves;
+                if (!lock_last) ++track_moves_unlocked;
+                if (std::abs(int(dut->track) - track_last) != 1) ++track_jumps;
+            }
+            track_last = dut->track;
+        }
+        lock_last = dut->lock;
+        if (dut->cmpclk && !cmpclk_last) ++cmp_clocks;
+        cmpclk_last = dut->cmpclk;
+        if (observer) observer();
+
         if (dut->lock && !lock_seen) { lock_seen = true; lock_time = now; }
         if (dut->lol) lol_seen = true;
         if (dut->standby) {

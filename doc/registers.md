@@ -13,11 +13,12 @@ divider edges. Two writes should therefore be at least two `clk_lo4` periods apa
 |---|---|---|---|---|---|
 | 0x00 | CTRL | 0 | 0 | RW | `enable`: 1 calibrates and closes the loop, 0 turns the core off and drops the calibration |
 | | | 1 | 0 | W1 | `recal`: runs the band search and the trim again |
-| | | 2 | 0 | W1 | `measure`: with `enable` low, one count of the divider in band BAND at word 120, or PRESET when `preset_override` is set (result in COUNT) |
+| | | 2 | 0 | W1 | `measure`: with `enable` low, one count of the divider in band BAND at word 120, or PRESET when `preset_override` is set, with the tracking word at 2048 (result in COUNT) |
 | | | 3 | 0 | RW | `band_override`: use BAND and skip the band search |
 | | | 4 | 0 | RW | `icp_override`: drive `icp` from ICP instead of the trim |
 | | | 5 | 0 | RW | `preset_override`: use PRESET as the preset word, at power-up and every wake |
 | | | 6 | 1 | RW | `rerun`: a loss of lock runs the band search again |
+| | | 7 | 1 | RW | `track`: while locked, the tracking word holds vctl at mid-window |
 | 0x04 | FRAC | 15:0 | 0x8000 | RW | fractional word F, N = 16 + F/2^16 |
 | 0x08 | FLO | 10:0 | 1460 | RW | f_LO in MHz, 1320 to 1600 |
 | 0x0C | BAND | 4:0 | 16 | RW | band override, 0 to 31 |
@@ -39,9 +40,13 @@ divider edges. Two writes should therefore be at least two `clk_lo4` periods apa
 | 0x28 | KVCO | 15:0 | 0 | RO | the trim's estimate of K_vco in MHz/V |
 | 0x2C | COUNT | 15:0 | 0 | RO | last divider count of the band search, the trim or `measure` |
 | 0x30 | RERUNS | 7:0 | 0 | RO | band searches started by a loss of lock or a failed wake, since reset |
+| 0x34 | TRACK_PERIOD | 15:0 | 64 | RW | `clk_lo4` cycles from one tracking comparison to the next, 8 to 65535 |
+| 0x38 | TRACK | 11:0 | 2048 | RO | tracking word on `track[11:0]` |
+| 0x3C | BAND_MAX | 4:0 | 31 | RW | highest band the band search may switch the ring to |
 
 RESULT, KVCO, COUNT and RERUNS read 0 until the logic first publishes them, a few cycles
-after `enable` or `measure` is set.
+after `enable` or `measure` is set. TRACK follows the word a few cycles late, so a read while
+tracking may be one code behind the pin.
 
 ## Refused writes
 
@@ -50,15 +55,16 @@ nothing but the `bad_write` flag, and `pslverr` is asserted for that transfer. T
 
 | Register | Refused values |
 |---|---|
-| CTRL | any bit above bit 6 |
+| CTRL | any bit above bit 7 |
 | FRAC | 0 (an integer ratio) and anything above 0xFFFF |
 | FLO | below 1320 or above 1600 |
-| BAND | above 31 |
+| BAND, BAND_MAX | above 31 |
 | ICP | above 63 |
 | PRESET | above 255 |
 | GAIN, DAC_LSB | 0, or a value wider than the field |
 | STATUS | a 1 in any bit other than 1, 3 and 4 |
-| RESULT, KVCO, COUNT, RERUNS | every write |
+| TRACK_PERIOD | below 8 or above 0xFFFF |
+| RESULT, KVCO, COUNT, RERUNS, TRACK | every write |
 | any other address | every write |
 
 A read of an unmapped address returns 0 with `pslverr` asserted and sets no flag.
@@ -66,10 +72,10 @@ A read of an unmapped address returns 0 with `pslverr` asserted and sets no flag
 ## Start-up
 
 After reset the core is off. Write FRAC and FLO (and DAC_LSB and GAIN if they differ from
-the defaults), then set `enable` together with `rerun`. The logic turns on the bias and the
-ring with vctl preset to 0.35 V (word 120). It searches the 32 bands for a divider count of
-2048·N/(N−1) over 2048 `clk_lo4` cycles at ratio 16, and trims the pump from two counts of
-8192 cycles at words 92 and 148. It then presets vctl to the trimmed word and captures it
+the defaults), then set `enable` together with `rerun` and `track` (0xC1). The logic turns on
+the bias and the ring with vctl preset to 0.35 V (word 120) and the tracking word at 2048. It
+searches bands 0 to BAND_MAX for a divider count of 2048·N/(N−1) over 2048 `clk_lo4` cycles at
+ratio 16, and trims the pump from two counts of 8192 cycles at words 92 and 148. It then presets vctl to the trimmed word and captures it
 back through the comparator with the preset switch open. The difference between the two
 words is the comparator's offset, which is subtracted from every later standby capture.
 Finally the divider is restarted on an IF edge and the loop is closed. `lock` is raised when
@@ -80,6 +86,43 @@ When the target lies outside every band, or the loop fails to lock after closing
 `cal_fail` is set, the loop is left open and the core turned off. Write `recal`, or clear and
 set `enable`, to try again.
 
+Lower BAND_MAX when the divider cannot count the top bands' frequency at your corner. The
+search then takes every band above BAND_MAX as too fast without switching the ring to it, and
+a target that only those bands reach gives `cal_fail`. The BAND override is not limited.
+
+## Tracking
+
+The ring has a second, slow tuning input driven by the 12-bit word `track[11:0]` through its
+own DAC. A higher word gives a higher frequency. The word is 2048 from reset and is set back to
+2048 before every band search, so the search, the trim and `measure` always see the ring at
+the middle of its tracking range.
+
+While `lock` is high and `track` is set, the preset DAC is held at word 120 (0.35 V at
+1.755 mV a code, the same word the band search presets) with the preset switch open. Every
+TRACK_PERIOD `clk_lo4` cycles the comparator is clocked once. When vctl is above the DAC's
+level the word steps up by one, so the ring speeds up and the loop pulls vctl down. When vctl
+is below it steps down. The word saturates at 0 and 4095 and never wraps. Nothing else moves
+it, so it is kept through standby, a loss of lock until the next band search, and a cleared
+`track` bit. While `track` is clear the DAC is held at the preset word as before.
+
+The comparator decides four `clk_lo4` cycles after its clock, through a two-flop
+synchroniser, because with tracking active vctl sits on the DAC's level and the latch can take
+long to resolve.
+
+TRACK_PERIOD sets the tracking speed. The default of 64 gives one step every 160 ns at f_LO
+1.60 GHz and every 194 ns at 1.32 GHz. With a step of 0.3 to 0.5 MHz of the ring this slews
+1.5 to 3.1 MHz/µs, above the 1.1 MHz/µs of a 125 °C ramp in 1 ms at 6.2 GHz, even at the
+smallest step and the slowest `clk_lo4`. At the fastest slew, moving the ring across the
+130 mV drift budget (about 260 MHz at 2 GHz/V) takes at least 84 µs, which is more than 160
+times the loop's settling time of about 0.5 µs, so the loop sees each step as a slow ramp.
+A larger TRACK_PERIOD slows the path further but must keep the step rate above the
+temperature ramp, which for a 0.3 MHz step means a period of at most 0.27 µs.
+
+Steady tracking holds vctl within one step (about 0.2 mV) of the comparator's threshold, so
+vctl settles at the DAC's level for word 120 plus the comparator's offset. The word is fixed
+and is not corrected for the DAC's own spread, so by the DAC's figures in the datasheet the
+centre is 0.351 V at tt, 0.333 V at ss and 0.369 V at ff.
+
 ## Standby
 
 The `standby` pin is asynchronous. When it is raised while the loop is locked, `lock` falls
@@ -88,6 +131,10 @@ comparator steps, turns off the pump, stops and gates the divider, and turns off
 bias, mixer, DAC and output buffer.
 Every counter and state machine stops, except the sequencer and the configuration handshake,
 which keep `clk_lo4`.
+
+The tracking word stops with the loop and drives the ring unchanged at the wake. A standby
+raised in the middle of a tracking comparison abandons it before the capture starts, so the
+capture always has the comparator to itself.
 
 On release the logic turns on the bias and DAC at the saved word, turns on the ring, restarts
 the divider on an IF edge and closes the loop. The same slip check then raises `lock` about
