@@ -2,11 +2,11 @@
 #   make          the main job: the typical closed transistor loop and its results
 #   make test     every test, ending in `signoff run signoff/papyx.toml`
 SHELL := /bin/bash
-CELLS := vbias vco obuf mmd hm lim pfd cp lf dac cmp lodiv
+CELLS := vbias trk vco obuf mmd hm lim pfd cp lf dac cmp lodiv
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIG := signoff/papyx.toml
 
-.PHONY: all setup netlist osdi loop model sim rtl calibrate model-tests plots signoff test clean
+.PHONY: all setup netlist osdi loop model sim rtl calibrate model-tests plots signoff test clean wire-table tuning-plot track trim-temp crossings
 
 all: setup loop plots
 
@@ -49,9 +49,29 @@ calibrate:
 model-tests: osdi
 	$(MAKE) -C model test
 	python3 tests/model/test_budget.py
+	python3 tests/model/test_track.py
 
 # Each block's own testbench at its corners, logs in build/blocks (make -j blocks).
 include benches/blocks/blocks.mk
+
+# Each block's shortest bench at the crossings of the ranges, outside CI (make -j2 crossings).
+include benches/crossings.mk
+
+# Drift of the locked loop, outside CI, with its logs kept in build/drift. Target track runs the
+# tracking path under a temperature ramp after a calibration at 25 C, on the blocks measured at
+# tt; TRACK_ARGS carries the track DAC's measured step, drift and authority. Target trim-temp
+# runs the gain trim made at -20 C and used at 105 C, and the reverse, at every corner and LO end.
+DRIFT := build/drift
+TRACK_ARGS ?=
+track: netlist calibrate
+	@mkdir -p $(DRIFT)
+	set -o pipefail; tclsh benches/trim_temp.tcl --temps 25 --flo 1.46 $(DRIFT)/blocks 2>&1 | tee $(DRIFT)/track.log
+	set -o pipefail; python3 model/track.py $(DRIFT)/blocks/tt_1.46_25/blocks/blocks.json $(TRACK_ARGS) \
+	    --out $(DRIFT)/track 2>&1 | tee -a $(DRIFT)/track.log
+
+trim-temp: netlist calibrate
+	@mkdir -p $(DRIFT)
+	set -o pipefail; tclsh benches/trim_temp.tcl --corners "tt ss ff" $(DRIFT)/trim_temp 2>&1 | tee $(DRIFT)/trim_temp.log
 
 # The lock transient of the last `make loop` run, to build/lock_tt.png (doc/lock_tt.png is the
 # same plot of the CI run named in the README).
@@ -60,6 +80,28 @@ plots:
 	python3 model/plot_lock.py $(LOOP_RUN)/whole/loop_wave.txt build/lock_tt.png --flo 1.46e9 --frac 24123 \
 	    --title "whole transistor loop woken at tt (bench loop)"
 	@echo "lock transient: build/lock_tt.png" 
+
+# The table of margins at the specification's 0.15 fF against the locked corners' 0.30 fF: every
+# bench with corners at 0.15 fF (make -j4 wire-table, logs in build/wire), then the table in
+# doc/datasheet.md from those runs and the values.csv of a whole signoff run of the same commit.
+WIRE_REF ?= build/signoff/papyx/spec/values.csv
+WIRE_BENCHES = $(shell tclsh scripts/wiretable.tcl --benches)
+wire-table: netlist osdi calibrate
+	@test -f $(WIRE_REF) || { echo "wire-table: no $(WIRE_REF); run make test first or set WIRE_REF"; exit 1; }
+	rm -rf build/wire
+	$(MAKE) $(patsubst %,build/wire/%.log,$(WIRE_BENCHES))
+	tclsh scripts/wiretable.tcl $(WIRE_REF) build/wire doc/datasheet.md 2>&1 | tee build/wire/table.log; exit $${PIPESTATUS[0]}
+
+build/wire/%.log:
+	@mkdir -p build/wire
+	@echo "wire-table: $* at 0.15 fF started"
+	signoff sim $(CONFIG) $* --at cwire=0.15e-15 --out build/wire/$* -j 2 > $@.tmp 2>&1 || { mv $@.tmp build/wire/$*.failed.log; echo "wire-table: $* FAILED, see build/wire/$*.failed.log"; exit 1; }
+	@mv $@.tmp $@ && echo "wire-table: $* at 0.15 fF done"
+
+# Every band's tuning curve at tt, ss and ff from bench osc of a whole signoff run.
+OSC_RUNS ?= build/signoff/papyx/spec/osc
+tuning-plot:
+	python3 model/plot_tuning.py $(OSC_RUNS) doc/tuning.png
 
 signoff: netlist osdi calibrate
 	signoff run $(CONFIG)

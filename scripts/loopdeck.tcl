@@ -44,7 +44,7 @@ foreach key $keys {
     if {![dict exists $stimulus $key]} { fail "$opt(--stimulus) has no key $key" }
 }
 dict for {key value} $stimulus {
-    if {$key ni [concat $keys preset_offset_v lo_pm save_pfd]} { fail "$opt(--stimulus): unknown key $key" }
+    if {$key ni [concat $keys preset_offset_v lo_pm save_pfd track]} { fail "$opt(--stimulus): unknown key $key" }
 }
 
 # Take "blocks" entries from the block figures
@@ -70,7 +70,11 @@ if {$preset eq "blocks"} {
     set preset [expr {int(round(([dict get $blocks vctl_lock_v] + $offset - $zero) / $lsb))}]
 }
 lassign [dict get $stimulus mash] acc1 acc2
-foreach {name value low high} [list frac $frac 0 65535 band $band 0 31 icp $icp 0 63 preset $preset 0 255 acc1 $acc1 0 65535 acc2 $acc2 0 65535] {
+
+# Hold the track word at the calibration's mid word unless the table gives one
+set track 2048
+if {[dict exists $stimulus track]} { set track [dict get $stimulus track] }
+foreach {name value low high} [list frac $frac 0 65535 band $band 0 31 icp $icp 0 63 preset $preset 0 255 track $track 0 4095 acc1 $acc1 0 65535 acc2 $acc2 0 65535] {
     if {![string is integer -strict $value] || $value < $low || $value > $high} { fail "$name = $value is outside $low..$high" }
 }
 foreach key {t_bias_on t_dac_on t_ring_on t_preset_open t_pump_on t_div_release t_stop t_step vctl_start_v} {
@@ -292,10 +296,11 @@ Rlo lo_s lo 100
 Ven_lo4 en_lo4 0 {vdd}
 Vcmpclk cmpclk 0 0
 
-* saved codes: band $band, pump $icp, preset word $preset
+* saved codes: band $band, pump $icp, preset word $preset, track word $track
 [bits $band 5 b]
 [bits $icp 6 i]
 [bits $preset 8 d]
+[bits $track 12 t]
 
 * divider released on the first IF edge after t_div_release
 .model bsl adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
@@ -319,7 +324,8 @@ am \[m1d m0d\] \[m1 m0\] bout
 
 xcore lo clk_out clk_div lo4 cmpq vctl ifd
 + en_bias en_vco en_hm en_cp en_obuf en_dac en_lo4 preset rst_div cmpclk
-+ b0 b1 b2 b3 b4 i0 i1 i2 i3 i4 i5 d0 d1 d2 d3 d4 d5 d6 d7 m0 m1 vdd 0
++ b0 b1 b2 b3 b4 i0 i1 i2 i3 i4 i5 d0 d1 d2 d3 d4 d5 d6 d7 m0 m1
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vdd 0
 +$instance
 
 * the ADC's clock load

@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
 # Runs a plain ngspice deck of the project at one corner, outside signoff, while designing:
-#   tclsh scripts/spice.tcl CORNER DECK [RUNDIR] [temp=T]
+#   tclsh scripts/spice.tcl CORNER DECK [RUNDIR] [temp=T] [vdd=V] [rspread=X] [cspread=X] [process=tt|ss|ff]
 # It writes RUNDIR/header.spice (the kit's models of the corner, the corner's supply,
 # temperature and parameters, and every netlisted leaf cell) and runs ngspice on one thread
 # with the kit's BSIM-CMG and the project's compiled Verilog-A loaded. The deck is written as
 # signoff takes it (a title line, no models, no cells); the header goes in after its title.
-# Exit status 1 when ngspice reports an error.
+# Each option replaces one value of the corner (process picks the model card), so a crossing
+# of the ranges is a corner plus overrides. Exit status 1 when ngspice reports an error.
 # Read the corners from the specification's limits file, so they are stated once.
 proc corners {file} {
     set fh [open $file]; set text [read $fh]; close $fh
@@ -20,19 +21,53 @@ proc corners {file} {
     }
     return $table
 }
-if {[llength $argv] < 2} { puts stderr "usage: spice.tcl CORNER DECK \[RUNDIR\] \[temp=T\]"; exit 2 }
+set usage "usage: spice.tcl CORNER DECK \[RUNDIR\] \[temp=T\] \[vdd=V\] \[rspread=X\] \[cspread=X\] \[process=tt|ss|ff\]"
+if {[llength $argv] < 2} { puts stderr $usage; exit 2 }
 lassign $argv name deck dir
+set options [lrange $argv 3 end]
+if {[string match *=* $dir]} { set options [lrange $argv 2 end]; set dir "" }
+
+# Check the overrides
+set overrides {}
+foreach arg $options {
+    if {![regexp {^(temp|vdd|rspread|cspread|process)=(.+)$} $arg -> key value]} {
+        puts stderr "spice.tcl: unknown option $arg\n$usage"; exit 2
+    }
+    if {$key eq "process"} {
+        if {$value ni {tt ss ff}} { puts stderr "spice.tcl: process must be tt, ss or ff, not $value"; exit 2 }
+    } elseif {![string is double -strict $value]} {
+        puts stderr "spice.tcl: $key=$value is not a number"; exit 2
+    }
+    dict set overrides $key $value
+}
 set root [file dirname [file dirname [file normalize [info script]]]]
 array set corner [corners [file join $root signoff papyx.limits.toml]]
 if {![info exists corner($name)]} { puts stderr "spice.tcl: unknown corner $name ([array names corner])"; exit 2 }
 if {![file exists $deck]} { puts stderr "spice.tcl: no deck $deck"; exit 2 }
-if {$dir eq ""} { set dir [file join $root build run [file rootname [file tail $deck]]_$name] }
+if {$dir eq ""} {
+    set dir [file join $root build run [file rootname [file tail $deck]]_$name]
+    dict for {key value} $overrides { append dir _$key$value }
+}
 file mkdir $dir
 lassign $corner($name) models vdd temp rs cs cw
-foreach arg [lrange $argv 3 end] { if {[regexp {^temp=(.*)$} $arg -> t]} { set temp $t } }
+
+# Apply the overrides to the corner
+dict for {key value} $overrides {
+    switch $key {
+        temp { set temp $value }
+        vdd { set vdd $value }
+        rspread { set rs $value }
+        cspread { set cs $value }
+        process { set models [string toupper $value] }
+    }
+}
 set pdk $::env(PDK_ROOT)
 set h [open [file join $dir header.spice] w]
-puts $h "* corner $name (written by scripts/spice.tcl)"
+if {[dict size $overrides] == 0} {
+    puts $h "* corner $name (written by scripts/spice.tcl)"
+} else {
+    puts $h "* corner $name with [join [lmap {key value} $overrides {string cat $key = $value}]] (written by scripts/spice.tcl)"
+}
 puts $h ".include $pdk/asap7/models/ngspice/7nm_$models.pm"
 puts $h ".temp $temp\n.param vdd=$vdd rspread=$rs cspread=$cs cwire=$cw"
 foreach f [lsort [glob -nocomplain [file join $root build netlist *.spice]]] { puts $h ".include $f" }

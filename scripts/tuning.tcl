@@ -80,8 +80,10 @@ set deck {ring tuning, bands @BANDS@ at vctl @LEVELS@ V (written by scripts/tuni
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* Start from uic with en low for 100 ps. With every band switch off the bank nodes float and
-* there is no operating point.
+* Start from an operating point with en low for 100 ps. The bank nodes float when every band
+* switch is off, so rshunt gives them a path to ground, and the track DAC's own operating point
+* (the .ic line) lets the solver converge. From uic the DAC's reference node would take several
+* ns to settle.
 Ven en 0 pwl(0 0 100p 0 120p {vdd})
 Vctl vctl 0 pwl(@PWL@)
 Vb0 b0 0 {bb0*vdd}
@@ -89,7 +91,8 @@ Vb1 b1 0 {bb1*vdd}
 Vb2 b2 0 {bb2*vdd}
 Vb3 b3 0 {bb3*vdd}
 Vb4 b4 0 {bb4*vdd}
-Xvco en vctl b0 b1 b2 b3 b4 p0 p1 p2 vdd vss vco
+@TRACK@
+Xvco en vctl track b0 b1 b2 b3 b4 p0 p1 p2 vdd vss vco
 
 * The taps carry passive equivalents of their loads in spice/papyx_core.sp. Against the real hm
 * (tracking), mmd and obuf the frequency agrees within 0.15 % (bands 0, 20 and 31 at tt) and
@@ -126,14 +129,14 @@ Cwh5 hcm vss {cwire}
 Cmmd p2 vss 0.8f
 Cobuf p2 vss 2.5f
 
-.options method=trap
+.options method=trap rshunt=1e12
 .control
 set noaskquit
 @VECTORS@
 let vh = @vdd[dc]/2
 let freq = vector(n)*0
 let fwindow = vector(n)*0
-let start = 0.5n
+let start = @START@
 let ramp = 20p
 let points = 50
 let window = 7.7
@@ -145,7 +148,7 @@ let settle = 1
 * nominal frequency at tt, 25 C, for a ring up to 1.5 times faster or 0.55 times as fast. Its step
 * is kept at 50 points a cycle of the fast ring: at 20 points a cycle of it the low bands
 * stopped at tt with a timestep too small on the ring's nodes.
-let pilotstart = 0.3n
+let pilotstart = @PILOT@
 let fast = 1.5
 let slow = 0.55
 * The step is set 3 % finer than the pilot reads, which covers the pilot's error after one
@@ -184,7 +187,7 @@ while k lt count
   let step = 1/(points*fast*nominal[k])
   let tstop = pilotstart + 3.5/(slow*nominal[k])
   reset
-  tran $&step $&tstop 0 $&step uic
+  tran $&step $&tstop 0 $&step @UIC@
   let fpilot = -1
   let tfirst = -1
   let tlast = -1
@@ -232,7 +235,7 @@ while k lt count
     end
     let tstop = tw + tail*window/fwindow[n-1]
     reset
-    tran $&step $&tstop 0 $&step uic
+    tran $&step $&tstop 0 $&step @UIC@
 
     * time five periods of p2 in each window
     * p2 swings rail to rail; p0 and p1 drive the hm prefilters and swing a little less.
@@ -305,50 +308,111 @@ end
 echo tuning: bands not measured: $&failures
 .endc
 .end}
-# Fill the deck's vectors
+# Fill the deck for some bands, from an operating point or from zero
 # A vector of one element is a scalar to ngspice and cannot be indexed, so each vector carries
 # one spare element and the band count is given on its own.
-set nominal [lmap band $bands { expr {[lindex $nominal_ghz $band] * 1e9} }]
-set vectors "let count = [llength $bands]\nlet n = [llength $levels]"
-foreach name {bands levels nominal} {
-    append vectors "\nlet $name = vector([expr {[llength [set $name]] + 1}])"
-    set i 0
-    foreach value [set $name] { append vectors "\nlet $name\[$i\] = $value"; incr i }
+proc fill {bands start} {
+    global deck nominal_ghz levels includes ramps pwl track
+    set nominal [lmap band $bands { expr {[lindex $nominal_ghz $band] * 1e9} }]
+    set vectors "let count = [llength $bands]\nlet n = [llength $levels]"
+    foreach name {bands levels nominal} {
+        append vectors "\nlet $name = vector([expr {[llength [set $name]] + 1}])"
+        set i 0
+        foreach value [set $name] { append vectors "\nlet $name\[$i\] = $value"; incr i }
+    }
+    if {$start eq "op"} {
+        set map [list @UIC@ "" @START@ 0.5n @PILOT@ 0.3n @TRACK@ $track]
+    } else {
+        set map [list @UIC@ uic @START@ 8.5n @PILOT@ 8.3n @TRACK@ [lindex [split $track \n] 0]]
+    }
+    return [string map [concat $map [list @VECTORS@ $vectors @BANDS@ $bands @LEVELS@ $levels @INCLUDES@ $includes @RAMPS@ $ramps @PWL@ $pwl]] $deck]
 }
-set deck [string map [list @VECTORS@ $vectors @BANDS@ $bands @LEVELS@ $levels @INCLUDES@ $includes @RAMPS@ $ramps @PWL@ $pwl] $deck]
-set fh [open [file join $work tuning.sp] w]; puts $fh $deck; close $fh
+
+# Run one deck in its own folder and return its log
+# A deck whose operating point failed is returned as it is: its bands are run again.
+proc run_deck {dir deck} {
+    global corner temp root
+    file mkdir $dir
+    set fh [open [file join $dir deck.sp] w]; puts $fh $deck; close $fh
+    if {$corner ne ""} {
+        set command [list tclsh [file join $root scripts spice.tcl] $corner [file join $dir deck.sp] $dir]
+        if {$temp ne ""} { lappend command temp=$temp }
+        set failed [catch {exec {*}$command > /dev/null 2>@stderr} why]
+    } else {
+        set failed [catch {exec ngspice -b [file join $dir deck.sp] > [file join $dir run.log] 2>@1} why]
+    }
+    set log [file join $dir run.log]
+    if {![file exists $log]} { puts stderr "tuning.tcl: ngspice wrote no log in $dir ($why)"; exit 1 }
+    set fh [open $log]; set text [read $fh]; close $fh
+    if {[regexp -line -nocase {Transient op failed} $text]} { return $text }
+    if {$failed || [regexp -line -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
+        puts stderr "tuning.tcl: ngspice failed, see $log"
+        exit 1
+    }
+    return $text
+}
+
+# Find the track DAC's operating point at the mid word
+set track "Xtrk vdd 0 0 0 0 0 0 0 0 0 0 0 vdd track vdd vss trk"
+set nodes [list track xtrk.pg xtrk.dio]
+for {set k 0} {$k < 12} {incr k} { lappend nodes xtrk.d$k }
+set text [run_deck [file join $work trk] "track DAC at word 2048, operating point (written by scripts/tuning.tcl)
+$includes
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+$track
+.control
+op
+[join [lmap node $nodes {string cat "print v($node)"}] \n]
+.endc
+.end"]
+set start {}
+foreach node $nodes {
+    if {![regexp -line "^v\\($node\\) = (\\S+)" $text -> value]} { puts stderr "tuning.tcl: no operating point of $node"; exit 1 }
+    lappend start "v($node)=$value"
+}
+puts "tuning: track DAC at word 2048 settles at [format %.4f [lindex [split [lindex $start 0] =] 1]] V"
+set track "$track\n.ic [join $start]"
 
 # Run ngspice
 set started [clock milliseconds]
 set where [expr {$corner ne "" ? "corner $corner[expr {$temp ne "" ? ", $temp C" : ""}]" : "corner $::env(SIGNOFF_CORNER), $::env(SIGNOFF_TEMP) C"}]
 puts "tuning: [llength $bands] bands at vctl $levels V, $where, started"
-if {$corner ne ""} {
-    set command [list tclsh [file join $root scripts spice.tcl] $corner [file join $work tuning.sp] $work]
-    if {$temp ne ""} { lappend command temp=$temp }
-    set failed [catch {exec {*}$command > /dev/null 2>@stderr} why]
-} else {
-    set failed [catch {exec ngspice -b [file join $work tuning.sp] > [file join $work run.log] 2>@1} why]
-}
-set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+set text [run_deck $work [fill $bands op]]
 set log [file join $work run.log]
-if {![file exists $log]} { puts stderr "tuning.tcl: ngspice wrote no log ($why)"; exit 1 }
-set fh [open $log]; set text [read $fh]; close $fh
-puts "tuning: ngspice ended after [format %.1f $seconds] s ([format %.1f [children_cpu]] s of CPU)"
-if {$failed || [regexp -line -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
-    puts stderr "tuning.tcl: ngspice failed, see $log"
-    exit 1
-}
 
 # Collect the table
-set table {}
-set lost 0
-foreach {-> band i f} [regexp -all -inline -line {^tuning (\d+) (\d+) (\S+)$} $text] {
-    if {![string is double -strict $f] || $f <= 0} { incr lost; continue }
-    dict lappend table $band [lindex $levels $i] $f
+proc collect {text} {
+    global levels
+    set table {}
+    foreach {-> band i f} [regexp -all -inline -line {^tuning (\d+) (\d+) (\S+)$} $text] {
+        if {![string is double -strict $f] || $f <= 0} continue
+        dict lappend table $band [lindex $levels $i] $f
+    }
+    return $table
 }
+set table [collect $text]
+
+# Run the bands whose operating point failed again from zero
+# The solver fails on some bands at some corners. From zero, the track DAC settles within about
+# 6 ns, so those runs start timing after 8.3 ns.
+set again {}
+foreach band $bands {
+    if {![dict exists $table $band] || [llength [dict get $table $band]] != 2 * [llength $levels]} { lappend again $band }
+}
+if {$again ne ""} {
+    puts "tuning: bands $again again from zero"
+    set retry [collect [run_deck [file join $work again] [fill $again zero]]]
+    foreach band $again {
+        if {[dict exists $retry $band]} { dict set table $band [dict get $retry $band] }
+    }
+    set log "$log and [file join $work again run.log]"
+}
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+puts "tuning: ngspice ended after [format %.1f $seconds] s ([format %.1f [children_cpu]] s of CPU)"
 set expected [expr {[llength $bands] * [llength $levels]}]
 set measured [expr {[llength [concat {*}[dict values $table]]] / 2}]
-if {$measured != $expected || $lost > 0} {
+if {$measured != $expected} {
     puts stderr "tuning.tcl: $measured of $expected points measured, see $log"
     exit 1
 }

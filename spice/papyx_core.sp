@@ -9,13 +9,15 @@
 *   cmp: vctl against the dac, for the preset word's capture; lodiv: the logic's LO/4 clock
 *
 * Ports: LO in, clock out, divider clock and LO/4 to the logic, the comparator's decision;
-* enables; band, pump code, preset word and divider ratio bits from the logic; vctl and ifd
+* enables; band, pump code, preset word, divider ratio and track word bits from the logic; vctl and ifd
 * brought out for the benches; supplies last.
 .subckt papyx_core lo clk_out clk_div lo4 cmpq vctl ifd
 + en_bias en_vco en_hm en_cp en_obuf en_dac en_lo4 preset rst_div cmpclk
-+ b0 b1 b2 b3 b4 i0 i1 i2 i3 i4 i5 d0 d1 d2 d3 d4 d5 d6 d7 m0 m1 vdd vss
++ b0 b1 b2 b3 b4 i0 i1 i2 i3 i4 i5 d0 d1 d2 d3 d4 d5 d6 d7 m0 m1
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vdd vss
 xbias  en_bias nbias pbias vdd vss vbias
-xvco   en_vco vctl b0 b1 b2 b3 b4 p0 p1 p2 vdd vss vco
+xtrk   en_vco t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 track vdd vss trk
+xvco   en_vco vctl track b0 b1 b2 b3 b4 p0 p1 p2 vdd vss vco
 xobuf  en_obuf p2 clk_out vdd vss obuf
 xmmd   p2 rst_div m0 m1 div_ref clk_div vdd vss mmd
 xhm    en_hm lo p0 p1 ifa vdd vss hm
@@ -47,4 +49,5 @@ Cw15 cmpq vss {cwire}
 Cw16 vctl vss {cwire}
 Cw17 ifd vss {cwire}
 Cw18 div_ref vss {cwire}
+Cw19 track vss {cwire}
 .ends papyx_core

@@ -7,6 +7,7 @@ BLOCK_CORNERS_hm_tb := tt ss ff
 BLOCK_CORNERS_cp_tb := tt ss ff
 BLOCK_CORNERS_ringtop_tb := tt ss ff
 BLOCK_CORNERS_vbias_tb := tt ss ff
+BLOCK_CORNERS_lf_tb := tt ss ff
 block_corners = $(or $(BLOCK_CORNERS_$(1)),tt)
 BLOCK_LOGS := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(call block_corners,$(bench)),build/blocks/$(bench)_$(corner).log))
 BLOCK_KIT_CELLS := DFFHQNx1_ASAP7_75t_R AND2x2_ASAP7_75t_R XOR2xp5_ASAP7_75t_R

@@ -1,23 +1,23 @@
-* hm_tb: harmonic mixer and limiter fed by the ring's taps, LO through a kit-sized buffer
-* The ring runs in band 20 at vctl 0.3 V (about 6.2 GHz at tt). A first short run measures its
-* frequency f_o, and the LO is then set to f_o (N-1)/(4 N) with N = 16.368 (F 0x5E3B), so the IF
-* is f_o/N (380 MHz at tt) with the sampler's products where the loop puts them. The LO comes
-* from a 50 ohm generator with 30 ps edges through INVx1 and INVx2-sized inverters. The ring's p2
-* carries the divider's and the clock buffer's inputs as the oscillator bench loads them.
-* Lines of ifa and of the limiter's input are Hann-windowed DFTs over 200 ns, in dBc of the IF.
-.param flo=1.46e9 nratio=16.368
+* hm_tb: harmonic mixer and limiter fed by the ring's taps
+.param flo=1.46e9 duty=0.48 enable=1
+.param bit0=1 bit1=0 bit2=0 bit3=1 bit4=1
 .param tl={1/flo} tlo=30p
-.param ic_mid={vdd/2}
-.csparam rs={rspread}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vring vdd_ring 0 {vdd}
-Ven en 0 {vdd}
+Ven en 0 {enable*vdd}
 
-* ring in band 20 on its own supply
+* ring on its own supply
+* The band bits are set from the control section to the band nearest 6.2 GHz at the corner.
 Vrn en_vco 0 pwl(0 0 100p 0 120p {vdd})
-Vctl vctl 0 0.3
-Xvco en_vco vctl 0 0 vdd 0 vdd p0 p1 p2 vdd_ring vss vco
+Vctl vctl 0 0.35
+Vb0 b0 0 {bit0*vdd}
+Vb1 b1 0 {bit1*vdd}
+Vb2 b2 0 {bit2*vdd}
+Vb3 b3 0 {bit3*vdd}
+Vb4 b4 0 {bit4*vdd}
+Xtrk vdd_ring 0 0 0 0 0 0 0 0 0 0 0 vdd_ring track vdd_ring vss trk
+Xvco en_vco vctl track b0 b1 b2 b3 b4 p0 p1 p2 vdd_ring vss vco
 Cw0 p0 vss {cwire}
 Cw1 p1 vss {cwire}
 Cw2 p2 vss {cwire}
@@ -25,7 +25,8 @@ Cmmd p2 vss 0.8f
 Cobuf p2 vss 2.5f
 
 * LO through the buffer
-Vlo glo 0 PULSE(0 {vdd} 0 {tlo} {tlo} {tl/2-tlo} {tl})
+* A 50 ohm generator with 30 ps edges drives INVx1- and INVx2-sized inverters.
+Vlo glo 0 PULSE(0 {vdd} 0 {tlo} {tlo} {duty*tl-tlo} {tl})
 Rgen glo g1 50
 Nl1p g2 g1 vdd vdd pmos_rvt nfin=3 l=20n
 Nl1n g2 g1 vss vss nmos_rvt nfin=3 l=20n
@@ -40,156 +41,189 @@ Xlim en ifa ifd vdd vss lim
 Cwa ifa vss {cwire}
 Cwd ifd vss {cwire}
 Cpfd ifd vss 0.5f
-.ic v(xhm.cm)={ic_mid} v(xhm.h)={ic_mid}
+.ic v(xhm.cm)={vdd/2} v(xhm.h)={vdd/2}
 .options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6
 
 .control
 set noaskquit
 let vdc = @vdd[dc]
 let vh = vdc/2
+echo "hm_tb: ring alone in band 25, 16 ns"
 
-* Measure the ring alone, then set the LO for the IF
-tran 1p 5n 0 1p uic
-meas tran tp20 trig v(p2) val=$&vh rise=3 targ v(p2) val=$&vh rise=23
-let fo = 20/tp20
-let nr = 16.368
-let fl = fo*(nr-1)/(4*nr)
-let fif = fo - 4*fl
-let delta = 4*fif - fl
-set s_fl = "$&fl"
-alterparam flo = $&fl
+* Move to the band nearest 6.2 GHz (about 0.34 GHz a band) and measure the settled ring there
+tran 3p 16n 0 3p uic
+meas tran tp30 trig v(p2) val=$&vh rise=50 targ v(p2) val=$&vh rise=80
+let fo = 30/tp30
+let band = 25 + floor((6.2e9 - fo)/0.34e9 + 0.5)
+if band > 31
+  let band = 31
+end
+if band < 0
+  let band = 0
+end
+let rest = band
+let bit = 0
+while bit < 5
+  let level = rest - 2*floor(rest/2)
+  alterparam bit$&bit = $&level
+  let rest = floor(rest/2)
+  let bit = bit + 1
+end
+echo "RESULT band = $&band"
 reset
 destroy all
+echo "hm_tb: ring alone in its band, 16 ns"
+tran 3p 16n 0 3p uic
+let vdc = @vdd[dc]
+let vh = vdc/2
+meas tran tp30 trig v(p2) val=$&vh rise=50 targ v(p2) val=$&vh rise=80
+let fo = 30/tp30
+* Set the LO to f_o (N-1)/(4 N) with N = 16.368 (F 0x5E3B), where the loop puts the products
+let nr = 16.368
+let flon = fo*(nr-1)/(4*nr)
+set s_fl = "$&flon"
+alterparam flo = $&flon
+let fo_ghz = fo/1e9
+echo "RESULT ring_ghz = $&fo_ghz"
 
-* Run 30 ns to settle and 200 ns to measure
-tran 1p 232n 0 1p uic
-let ta = 30n
-let tb = 230n
-let fl = $s_fl
-meas tran tp100 trig v(p2) val=$&vh rise=200 targ v(p2) val=$&vh rise=1200
-let fo_run = 1000/tp100
-let fif = fo_run - 4*fl
-let delta = 4*fif - fl
-let fo_ghz = fo_run/1e9
-let flo_ghz = fl/1e9
-let fif_mhz = fif/1e6
-echo "RESULT fo_ghz = $&fo_ghz  flo_ghz = $&flo_ghz  fif_mhz = $&fif_mhz"
+* One run a duty: 30 ns to settle (the limiter starts late at ss), 60 ns to measure
+foreach dpct 48 52
+  alterparam duty = 0.$dpct
+  reset
+  destroy all
+  echo "hm_tb: LO duty $dpct %, 90 ns"
+  tran 3p 90n 0 3p uic
+  let ta = 30n
+  let tb = 90n
+  let flv = $s_fl
+  let vdc = @vdd[dc]
+  let vh = vdc/2
+  meas tran tpr trig v(p2) val=$&vh rise=150 targ v(p2) val=$&vh rise=450
+  let fring = 300/tpr
+  let fif = fring - 4*flv
+  let delta = 4*fif - flv
+  let flo_ghz = flv/1e9
+  let fif_mhz = fif/1e6
+  echo "RESULT duty $dpct flo_ghz = $&flo_ghz  fif_mhz = $&fif_mhz"
 
-* Power and levels over the window
-meas tran idd avg i(vdd) from=$&ta to=$&tb
-let p_uw = -idd*vdc*1e6
-meas tran ifa_max max v(ifa) from=$&ta to=$&tb
-meas tran ifa_min min v(ifa) from=$&ta to=$&tb
-let ifa_pp_mv = (ifa_max-ifa_min)*1e3
-meas tran a_max max v(xlim.a) from=$&ta to=$&tb
-meas tran a_min min v(xlim.a) from=$&ta to=$&tb
-let a_pp_mv = (a_max-a_min)*1e3
-meas tran ifd_avg avg v(ifd) from=$&ta to=$&tb
-let duty_pct = ifd_avg/vdc*100
-meas tran vsf avg v(xhm.sf) from=$&ta to=$&tb
-meas tran vfs avg v(xhm.fs) from=$&ta to=$&tb
-let isf_ua = (vsf - vfs)/(500*rs)*1e6
-echo "RESULT p_hm_lim_uw = $&p_uw"
-echo "RESULT ifa_pp_mv = $&ifa_pp_mv  lim_in_pp_mv = $&a_pp_mv  duty_pct = $&duty_pct"
-echo "RESULT follower_current_ua = $&isf_ua"
+  meas tran idd avg i(vdd) from=$&ta to=$&tb
+  let p_uw = -idd*vdc*1e6
+  meas tran lo_avg avg v(lo) from=$&ta to=$&tb
+  let lo_duty = lo_avg/vdc*100
+  meas tran ifd_avg avg v(ifd) from=$&ta to=$&tb
+  let ifd_duty = ifd_avg/vdc*100
+  echo "RESULT duty $dpct p_hm_lim_uw = $&p_uw  lo_duty_pct = $&lo_duty  ifd_duty_pct = $&ifd_duty"
 
-* Edges of ifd in the window against a fitted straight line
-let te = vector(120)*0
-let nedge = 0
-let k = 1
-let go = 1
-while go > 0
-  let tk = -1
-  meas tran tk when v(ifd)=$&vh rise=$&k from=$&ta to=$&tb
-  if tk > 0
+  * Edges of ifd against a fitted parabola
+  * Only the edges that the window must hold are asked for, so no measure runs off its end.
+  let nwant = floor((tb-ta)*fif) - 1
+  let te = vector(nwant)*0
+  let nedge = 0
+  while nedge < nwant
+    let k = nedge + 1
+    meas tran tk when v(ifd)=$&vh rise=$&k from=$&ta to=$&tb
     let te[nedge] = tk
     let nedge = nedge + 1
-    let k = k + 1
-  else
-    let go = 0
   end
-  if k > 119
-    let go = 0
-  end
-end
-let tv = te[0,nedge-1]
-let kv = vector(nedge)
-let km = mean(kv)
-let tm = mean(tv)
-let slope = mean((kv-km)*(tv-tm))/mean((kv-km)*(kv-km))
-let res = tv - tm - slope*(kv-km)
-let wob_pp_ps = (maximum(res)-minimum(res))*1e12
-let f_ifd_mhz = 1e-6/slope
-let per = tv[1,nedge-1] - tv[0,nedge-2]
-let jit_rms_ps = sqrt(mean((per-slope)*(per-slope)))*1e12
-let wob_rad = (maximum(res)-minimum(res))/2*2*pi*fif
-let wob_dbc = 20*log10(wob_rad/2)
-echo "RESULT edges = $&nedge  f_ifd_mhz = $&f_ifd_mhz  period_jitter_rms_ps = $&jit_rms_ps"
-echo "RESULT edge_wobble_pp_ps = $&wob_pp_ps  spur_equiv_dbc = $&wob_dbc"
+  let tv = te[0,nedge-1]
+  * A parabola, not a line, is taken out, because the ring is still drifting slowly
+  let kv = vector(nedge)
+  let xv = (kv - mean(kv))/nedge
+  let s2 = mean(xv*xv)
+  let s3 = mean(xv*xv*xv)
+  let s4 = mean(xv*xv*xv*xv)
+  let t0 = mean(tv)
+  let t1 = mean(tv*xv)
+  let t2 = mean(tv*xv*xv)
+  let det = (s2*s4 - s3*s3) - s2*(s2*s2)
+  let ca = (t0*(s2*s4 - s3*s3) + t1*s2*s3 - t2*s2*s2)/det
+  let cb = (t1*s4 - t2*s3 + t0*s2*s3 - s2*s2*t1)/det
+  let cc = (s2*t2 - s3*t1 - t0*s2*s2)/det
+  let res = tv - ca - cb*xv - cc*xv*xv
+  let wob_pp_ps = (maximum(res)-minimum(res))*1e12
+  let f_ifd_mhz = 1e-6*nedge/cb
+  echo "RESULT duty $dpct edges = $&nedge  f_ifd_mhz = $&f_ifd_mhz  edge_wobble_pp_ps = $&wob_pp_ps"
 
-* Lines of ifa and of the limiter input, Hann window over the measuring window
-set s_fif = "$&fif"
-set s_delta = "$&delta"
-linearize v(ifa) v(xlim.a)
-let tw = time
-let ta = 30n
-let tb = 230n
-let fif = $s_fif
-let delta = $s_delta
-let fl = $s_fl
-let sel = (tw ge ta) * (tw le tb)
-let hann = sel*(1 - cos(2*pi*(tw-ta)/(tb-ta)))
-foreach nd ifa xlim.a
-  let ww = v($nd)
-  let wm = mean(ww*sel)/mean(sel)
-  let ww = (ww - wm)*hann
-  let c0 = mean(ww*cos(2*pi*fif*tw))
-  let s0 = mean(ww*sin(2*pi*fif*tw))
-  let a0 = sqrt(c0*c0+s0*s0)
-  let a0mv = 2*a0/mean(hann)*1e3
-  echo "RESULT line $nd f_IF amplitude_mv = $&a0mv"
-  let m = 0
-  foreach name delta if-delta if+delta 2if-delta 2if+delta image 3if+delta lo 2if 3if
-    let fx = delta
-    if m = 1
-      let fx = fif - delta
+  * Lines at the hold node, the mixer's output and the limiter's input
+  * Each is a Hann-windowed DFT over the 60 ns, in dBc of the IF, taken after the IF and its
+  * harmonics 2 and 3 have been fitted and removed, so their leakage does not mask the products.
+  set s_fif = "$&fif"
+  set s_delta = "$&delta"
+  linearize v(xhm.h) v(ifa) v(xlim.a)
+  let tw = time
+  let ta = 30n
+  let tb = 90n
+  let fif = $s_fif
+  let delta = $s_delta
+  let flv = $s_fl
+  let fring = 4*flv + fif
+  let sel = (tw ge ta) * (tw le tb)
+  let hann = sel*(1 - cos(2*pi*(tw-ta)/(tb-ta)))
+  let wsum = mean(hann)
+  foreach nd xhm.h ifa xlim.a
+    let ww = v($nd)
+    let wm = mean(ww*hann)/wsum
+    let ww = (ww - wm)*sel
+    * Fit the IF and its harmonics 2 and 3, and take them out
+    let rest = ww
+    let a0 = 0
+    foreach hn 1 2 3
+      let fh = $hn*fif
+      let ch = 2*mean(ww*hann*cos(2*pi*fh*tw))/wsum
+      let sh = 2*mean(ww*hann*sin(2*pi*fh*tw))/wsum
+      let rest = rest - sel*(ch*cos(2*pi*fh*tw) + sh*sin(2*pi*fh*tw))
+      if $hn = 1
+        let a0 = sqrt(ch*ch + sh*sh)
+      end
     end
-    if m = 2
-      let fx = fif + delta
+    let a0mv = a0*1e3
+    echo "RESULT duty $dpct line $nd if amplitude_mv = $&a0mv"
+    * Products: the image, LO feedthrough, ring harmonics 2, 3 and 5 folded by the LO, and the
+    * lines a multiple of delta from the IF and its harmonic 3
+    let m = 0
+    foreach name image lo ring_h2_alias ring_h3_alias ring_h5_alias delta if-2delta if+2delta 3if+delta
+      let fx = flv - fif
+      if m = 1
+        let fx = flv
+      end
+      if m = 2
+        let fx = abs(flv - 2*fif)
+      end
+      if m = 3
+        let fx = abs(flv - 3*fif)
+      end
+      if m = 4
+        let fx = abs(5*fif - flv)
+      end
+      if m = 5
+        let fx = delta
+      end
+      if m = 6
+        let fx = fif - 2*delta
+      end
+      if m = 7
+        let fx = fif + 2*delta
+      end
+      if m = 8
+        let fx = 3*fif + delta
+      end
+      let ci = 2*mean(rest*hann*cos(2*pi*fx*tw))/wsum
+      let si = 2*mean(rest*hann*sin(2*pi*fx*tw))/wsum
+      let rel = 20*log10(sqrt(ci*ci+si*si)/a0 + 1e-12)
+      let fxm = fx/1e6
+      echo "RESULT duty $dpct line $nd $name at $&fxm MHz: dbc = $&rel"
+      let m = m + 1
     end
-    if m = 3
-      let fx = 2*fif - delta
-    end
-    if m = 4
-      let fx = 2*fif + delta
-    end
-    if m = 5
-      let fx = 3*fif - delta
-    end
-    if m = 6
-      let fx = 3*fif + delta
-    end
-    if m = 7
-      let fx = fl
-    end
-    if m = 8
-      let fx = 2*fif
-    end
-    if m = 9
-      let fx = 3*fif
-    end
-    let ci = mean(ww*cos(2*pi*fx*tw))
-    let si = mean(ww*sin(2*pi*fx*tw))
-    let rel = 20*log10(sqrt(ci*ci+si*si)/a0)
-    let fxm = fx/1e6
-    echo "RESULT line $nd $name at $&fxm MHz: dbc = $&rel"
-    let m = m + 1
   end
 end
 
 * Standby: en low, LO and ring running
-alter Ven dc = 0
-tran 1p 6n 0 1p uic
+alterparam enable = 0
+reset
+destroy all
+echo "hm_tb: standby, 6 ns"
+tran 3p 6n 0 3p uic
+let vdc = @vdd[dc]
 meas tran idd_off avg i(vdd) from=3n to=6n
 let p_off_nw = -idd_off*vdc*1e9
 echo "RESULT standby_p_nw = $&p_off_nw"

@@ -5,8 +5,13 @@ lf_tb: loop filter preset from the real DAC through its switches, release, hold 
 *     the other sign of leakage, the worst voltage across the switches.
 * The codes and the preset come through INVx1 and INVx2-sized inverters. The generators drive the
 * first gates directly, because 50 ohm onto a bare gate is a femtosecond pole that stalls the 0.1 ns steps.
+* X3-X5: preset low, vctl held at vdd/2 and the DAC at codes 42, 120 and 198 (130 mV below vctl
+*     at ss, level with it and 130 mV above it): the leak of the open switches with a constant vctl,
+*     and X4's own supply (follower on).
 * Figures: t_set1/t_set2 (ns from the preset edge to within 1 mV of the DAC, vctl and mid,
-* the later of the two), q_inj1/2 (vctl step at release, mV), drift1/2 (vctl over 1 us, mV).
+* the later of the two), q_inj1/2 (vctl step at release, mV), drift1/2 (vctl over 1 us, mV),
+* across_above_mv/across_below_mv (vctl less the DAC at X3 and X5), leak_above_na/leak_zero_na/
+* leak_below_na (current out of the cell into the held vctl at X3-X5, nA), p_open_uw (X4's supply).
 .options method=trap reltol=1e-4 rshunt=1e12
 Vdd vdd 0 {vdd}
 Vpre gpre 0 PULSE(0 {vdd} 10n 100p 100p 140n 2u)
@@ -59,11 +64,52 @@ X1 vctl1 preset dac1 vdd 0 lf
 X2 vctl2 preset dac2 vdd 0 lf
 Xc1 0 vctl1 dac1 q1 vdd 0 cmp
 Xc2 0 vctl2 dac2 q2 vdd 0 cmp
+* X3-X5: preset low, vctl held at vdd/2, the DAC at codes 42, 120 and 198
+Xk30 0 c30 vdrv drive
+Xk31 vdrv c31 vdrv drive
+Xk32 0 c32 vdrv drive
+Xk33 vdrv c33 vdrv drive
+Xk34 0 c34 vdrv drive
+Xk35 vdrv c35 vdrv drive
+Xk36 0 c36 vdrv drive
+Xk37 0 c37 vdrv drive
+Xk40 0 c40 vdrv drive
+Xk41 0 c41 vdrv drive
+Xk42 0 c42 vdrv drive
+Xk43 vdrv c43 vdrv drive
+Xk44 vdrv c44 vdrv drive
+Xk45 vdrv c45 vdrv drive
+Xk46 vdrv c46 vdrv drive
+Xk47 0 c47 vdrv drive
+Xk50 0 c50 vdrv drive
+Xk51 vdrv c51 vdrv drive
+Xk52 vdrv c52 vdrv drive
+Xk53 0 c53 vdrv drive
+Xk54 0 c54 vdrv drive
+Xk55 0 c55 vdrv drive
+Xk56 vdrv c56 vdrv drive
+Xk57 vdrv c57 vdrv drive
+Xd3 vdd c30 c31 c32 c33 c34 c35 c36 c37 dac3 vdd 0 dac
+Xd4 vdd c40 c41 c42 c43 c44 c45 c46 c47 dac4 vdd 0 dac
+Xd5 vdd c50 c51 c52 c53 c54 c55 c56 c57 dac5 vdd 0 dac
+Xbp3 0 preset3 vdrv drive
+Vh3 vctl3 0 {0.5*vdd}
+Vh4 vctl4 0 {0.5*vdd}
+Vh5 vctl5 0 {0.5*vdd}
+Vdd4 vdd4 0 {vdd}
+X3 vctl3 preset3 dac3 vdd 0 lf
+X4 vctl4 preset3 dac4 vdd4 0 lf
+X5 vctl5 preset3 dac5 vdd 0 lf
+Cw5 dac3 0 {cwire}
+Cw6 dac4 0 {cwire}
+Cw7 dac5 0 {cwire}
 Cw1 dac1 0 {cwire}
 Cw2 dac2 0 {cwire}
 Cw3 vctl1 0 {cwire}
 Cw4 vctl2 0 {cwire}
-.ic v(vctl1)=0.2 v(x1.mid)=0.2 v(vctl2)=0.45 v(x2.mid)=0.45
+* Start each comparator's output latch in a state. From its balanced point the latch resolved in
+* the transient with trap ringing, and the run stopped with a time step too small.
+.ic v(vctl1)=0.2 v(x1.mid)=0.2 v(vctl2)=0.45 v(x2.mid)=0.45 v(q1)=0 v(xc1.qb)={vdd} v(q2)=0 v(xc2.qb)={vdd}
 .control
 set noaskquit
 tran 0.1n 1.3u 0 0.1n
@@ -95,5 +141,23 @@ echo "RESULT dac1_v = $&d1  dac2_v = $&d2"
 echo "RESULT t_set1_ns = $&t_set1  t_set2_ns = $&t_set2"
 echo "RESULT q_inj1_mv = $&q_inj1  q_inj2_mv = $&q_inj2"
 echo "RESULT drift1_mv = $&drift1  drift2_mv = $&drift2"
+
+* Leak of the open switches at X3-X5 and X4's supply, late in the run
+* Take out the rshunt current of the filter's two nodes.
+meas tran ih3 avg i(Vh3) from=1.2u to=1.3u
+meas tran ih4 avg i(Vh4) from=1.2u to=1.3u
+meas tran ih5 avg i(Vh5) from=1.2u to=1.3u
+meas tran id4 avg i(Vdd4) from=1.2u to=1.3u
+meas tran dv3 avg v(dac3) from=1.2u to=1.3u
+meas tran dv5 avg v(dac5) from=1.2u to=1.3u
+let vh = 0.5*@vdd[dc]
+let across3 = (vh - dv3)/1m
+let across5 = (vh - dv5)/1m
+let leak_above = (ih3 + 2*vh/1e12)/1n
+let leak_zero = (ih4 + 2*vh/1e12)/1n
+let leak_below = (ih5 + 2*vh/1e12)/1n
+let p_open = -id4*@vdd4[dc]/1u
+echo "RESULT across_above_mv = $&across3  across_below_mv = $&across5"
+echo "RESULT leak_above_na = $&leak_above  leak_zero_na = $&leak_zero  leak_below_na = $&leak_below  p_open_uw = $&p_open"
 .endc
 .end

@@ -3,14 +3,16 @@ obuf_tb: output buffer fed by the ring at about 6.8 GHz, into 20 fF plus 2 fF of
 * p0 and p1 and the divider's input on p2. Figures: 20-80 % rise and fall at out (ps), duty
 * at vdd/2 at out and at the ring's tap p2 (%), delay from p2 (ps), power from the buffer's own
 * supply, then en low (out must stay low), then one duty a seed with Vt mismatch in the buffer
-* (sigma 25 mV/sqrt(nfin), BSIM-CMG delvtrand, seeds 1-8).
+* (sigma 25 mV/sqrt(nfin), BSIM-CMG delvtrand, seeds 1-8). The duty loop settles in about 4 ns,
+* so every figure is taken after 5 ns.
 .options method=trap reltol=1e-4
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vdd1 vdd1 0 {vdd}
 Vrn en_vco 0 pwl(0 0 100p 0 120p {vdd})
 Vctl vctl 0 0.4
-Xvco en_vco vctl 0 0 0 vdd vdd p0 p1 p2 vdd vss vco
+Xtrk vdd 0 0 0 0 0 0 0 0 0 0 0 vdd track vdd vss trk
+Xvco en_vco vctl track 0 0 0 vdd vdd p0 p1 p2 vdd vss vco
 * wire of the taps at the core level (papyx_core Cw3..Cw5)
 Cw0 p0 vss {cwire}
 Cw1 p1 vss {cwire}
@@ -51,19 +53,19 @@ let vdv = @vdd[dc]
 let v2 = 0.2*@vdd[dc]
 let v5 = 0.5*@vdd[dc]
 let v8 = 0.8*@vdd[dc]
-tran 0.25p 4n 0 0.25p uic
+tran 0.25p 7n 0 0.25p uic
 
-* Edges, duty and delay over cycles 12 to 22
-meas tran tr1 WHEN v(out)=$&v2 RISE=12
-meas tran tr2 WHEN v(out)=$&v8 RISE=12
-meas tran tf1 WHEN v(out)=$&v8 FALL=12
-meas tran tf2 WHEN v(out)=$&v2 FALL=12
-meas tran th1 WHEN v(out)=$&v5 RISE=12
-meas tran th2 WHEN v(out)=$&v5 FALL=12
-meas tran th3 WHEN v(out)=$&v5 RISE=22
-meas tran ti1 WHEN v(p2)=$&v5 RISE=12
-meas tran ti2 WHEN v(p2)=$&v5 FALL=12
-meas tran ti3 WHEN v(p2)=$&v5 RISE=22
+* Edges, duty and delay over cycles 35 to 45
+meas tran tr1 WHEN v(out)=$&v2 RISE=35
+meas tran tr2 WHEN v(out)=$&v8 RISE=35
+meas tran tf1 WHEN v(out)=$&v8 FALL=35
+meas tran tf2 WHEN v(out)=$&v2 FALL=35
+meas tran th1 WHEN v(out)=$&v5 RISE=35
+meas tran th2 WHEN v(out)=$&v5 FALL=35
+meas tran th3 WHEN v(out)=$&v5 RISE=45
+meas tran ti1 WHEN v(p2)=$&v5 RISE=35
+meas tran ti2 WHEN v(p2)=$&v5 FALL=35
+meas tran ti3 WHEN v(p2)=$&v5 RISE=45
 meas tran hi_out AVG v(out) FROM=th1 TO=th3
 meas tran i1 AVG i(Vdd1) FROM=th1 TO=th3
 let f_ghz = 10/(th3-th1)/1e9
@@ -86,7 +88,7 @@ meas tran vmax_off MAX v(out) FROM=0.5n TO=2n
 echo "RESULT out_max_disabled_v = $&vmax_off"
 alter Ven dc = $&vdv
 
-* Duty a seed with mismatch; nfin of N1..N6 as in the cell (12 1 16 16 42 36)
+* Duty a seed with mismatch; nfin of N1..N10 as in the cell (12 1 16 16 42 36 16 16 16 16)
 set vh = "$&v5"
 foreach s 1 2 3 4 5 6 7 8
   setseed $s
@@ -102,11 +104,19 @@ foreach s 1 2 3 4 5 6 7 8
   alter @n.x1.n4[delvtrand] = $&dv4
   alter @n.x1.n5[delvtrand] = $&dv5
   alter @n.x1.n6[delvtrand] = $&dv6
-  tran 0.25p 3n 0 0.25p uic
-  meas tran h1 WHEN v(out)=$vh RISE=8
-  meas tran h2 WHEN v(out)=$vh FALL=8
-  meas tran h3 WHEN v(out)=$vh RISE=16
-  let dty = 100*(h2-h1)/((h3-h1)/8)
+  let dv7 = 0.025*sgauss(0)/sqrt(16)
+  let dv8 = 0.025*sgauss(0)/sqrt(16)
+  let dv9 = 0.025*sgauss(0)/sqrt(16)
+  let dv10 = 0.025*sgauss(0)/sqrt(16)
+  alter @n.x1.n7[delvtrand] = $&dv7
+  alter @n.x1.n8[delvtrand] = $&dv8
+  alter @n.x1.n9[delvtrand] = $&dv9
+  alter @n.x1.n10[delvtrand] = $&dv10
+  tran 0.5p 6n 0 0.5p uic
+  meas tran h1 WHEN v(out)=$vh RISE=35
+  meas tran h2 WHEN v(out)=$vh FALL=35
+  meas tran h3 WHEN v(out)=$vh RISE=39
+  let dty = 100*(h2-h1)/((h3-h1)/4)
   echo "RESULT duty_s$s = $&dty"
 end
 .endc

@@ -3,7 +3,9 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 pwl(0 0 100p 0 120p {vdd})
 Vctl vctl 0 0.5
-Xvco en vctl vdd vdd vdd vdd vdd p0 p1 p2 vdd vss vco
+* track DAC at the mid word 2048, on from the start
+Xtrk vdd 0 0 0 0 0 0 0 0 0 0 0 vdd track vdd vss trk
+Xvco en vctl track vdd vdd vdd vdd vdd p0 p1 p2 vdd vss vco
 * wire of the taps at the core level (papyx_core Cw3..Cw5)
 Cw0 p0 vss {cwire}
 Cw1 p1 vss {cwire}
@@ -37,9 +39,10 @@ Cobuf p2 vss 2.5f
 .options method=trap
 .control
 let vh = @vdd[dc]/2
-tran 1p 4n 0 1p uic
+* Start timing after 12 ns, when the track DAC has settled from zero.
+tran 1p 15.5n 0 1p uic
 let tper = -1
-meas tran tper trig v(p2) val=$&vh rise=3 td=0.5n targ v(p2) val=$&vh rise=23 td=0.5n
+meas tran tper trig v(p2) val=$&vh rise=3 td=12n targ v(p2) val=$&vh rise=23 td=12n
 if tper < 0
   echo "error: the ring is not running"
 end

@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {vco: 3-stage ring, lightly starved by vctl on a shared NMOS footer; 5-bit PMOS-switched C bank on each node, every bit weighted as 2^k unit branches (switch fins, cap and branch wire all scale with the weight); two-inverter tapered tap buffers p0..p2 (non-inverting: p_i follows n_i)} -400 -560 0 0 0.3 0.3 {}
+T {vco: 3-stage ring starved on a shared NMOS footer, by vctl (fast path) and by the track DAC (slow path); 5-bit PMOS-switched C bank on each node, every bit weighted as 2^k unit branches (switch fins, cap and branch wire all scale with the weight); two-inverter tapered tap buffers p0..p2 (non-inverting: p_i follows n_i)} -400 -560 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=en}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=vctl}
+C {ipin.sym} -400 -340 0 0 {name=p13 lab=track}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=b0}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=b1}
 C {ipin.sym} -400 -240 0 0 {name=p5 lab=b2}
@@ -293,12 +294,12 @@ C {lab_pin.sym} 1660 230 0 0 {name=l208 lab=vss}
 C {cap.sym} 1660 300 0 0 {name=C27 value=\{15*cwire*cspread\} why="wire of the 15 other unit branches merged into b4 (the netlister adds one cwire): the branch wire scales with the weight, so b4 outweighs b0-b3 at every corner"}
 C {lab_pin.sym} 1660 270 0 0 {name=l209 lab=s24}
 C {lab_pin.sym} 1660 330 0 0 {name=l210 lab=vss}
-C {nfet.sym} 2200 -100 0 0 {name=N40 model=nmos_slvt nfin=8 l=40n why="fixed footer: most of the pull-down current, keeps the starving light (as vco)"}
+C {nfet.sym} 2200 -100 0 0 {name=N40 model=nmos_slvt nfin=3 l=40n why="fixed footer: keeps the ring running with the track word at 0; the track footer N46 carries most of the pull-down current at mid-word"}
 C {lab_pin.sym} 2220 -130 0 0 {name=l211 lab=vsn}
 C {lab_pin.sym} 2180 -100 0 0 {name=l212 lab=en}
 C {lab_pin.sym} 2220 -70 0 0 {name=l213 lab=vss}
 C {lab_pin.sym} 2220 -100 0 0 {name=l214 lab=vss}
-C {nfet.sym} 2300 -100 0 0 {name=N41 model=nmos_slvt nfin=6 l=40n why="vctl footer: K_vco; frequency rises with vctl over 0.2-0.5 V (as vco)"}
+C {nfet.sym} 2300 -100 0 0 {name=N41 model=nmos_slvt nfin=4 l=40n why="vctl footer: sets K_vco, about 1.7 GHz/V at band 20 and tt with the track word at 2048; frequency rises with vctl over 0.2-0.5 V"}
 C {lab_pin.sym} 2320 -130 0 0 {name=l215 lab=vsn}
 C {lab_pin.sym} 2280 -100 0 0 {name=l216 lab=vctl}
 C {lab_pin.sym} 2320 -70 0 0 {name=l217 lab=vss}
@@ -323,3 +324,8 @@ C {lab_pin.sym} 2520 -130 0 0 {name=l231 lab=n1}
 C {lab_pin.sym} 2480 -100 0 0 {name=l232 lab=enb}
 C {lab_pin.sym} 2520 -70 0 0 {name=l233 lab=vss}
 C {lab_pin.sym} 2520 -100 0 0 {name=l234 lab=vss}
+C {nfet.sym} 2600 -100 0 0 {name=N46 model=nmos_slvt nfin=82 l=40n why="track footer, a mirror of the track DAC's diode (210 fins of the same kind and length): carries most of the pull-down current from word 2048 up"}
+C {lab_pin.sym} 2620 -130 0 0 {name=l235 lab=vsn}
+C {lab_pin.sym} 2580 -100 0 0 {name=l236 lab=track}
+C {lab_pin.sym} 2620 -70 0 0 {name=l237 lab=vss}
+C {lab_pin.sym} 2620 -100 0 0 {name=l238 lab=vss}

@@ -58,6 +58,26 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   (bands 1, 3 and 9 at tt). Fix: the pilot runs at 50 points a cycle of that frequency.
 - **One band could not be tuned alone**, because a vector of one element is a scalar in ngspice
   and cannot be indexed. Fix: every vector in the tuning deck carries a spare element.
+- **The tracking path cannot hold the ring over every calibration condition.** With the word at
+  2048 the ring moves about 33 % between 0.735 V, −20 °C and 0.665 V, 105 °C (−1753 ppm/°C and
+  5.40 GHz/V at band 22, tt). A 12-bit word with steps of at most 0.5 MHz spans at most 33 % in
+  all, and the built one spans 21.5–22.3 % with steps of 0.38 MHz on average and 0.79 MHz at
+  most, so a calibration at one extreme cannot be tracked at the other (bench drift: vctl
+  needed 0.21–2.9 V, extrapolated where the word saturates). Four references for the track
+  current were tried: a resistor (dropped, about twice the pushing by estimate); the constant-gm
+  bias (drift at word 2048 fell to 4.3 % over temperature, but K_vco collapsed at 105 °C, with
+  band 22 moving 5.825 to 5.903 GHz over vctl 0.28–0.42 V); half of each (bands 30 and 31 stop
+  overlapping at tt 105 °C); and a temperature-flat reference, which is kept. Starving the ring
+  harder when hot pushes it towards its unstarved speed, where K_vco collapses. The supply term
+  was not reduced (5.40 GHz/V against 4.36 before); a regulated rail was not tried.
+- **The track DAC's noise reaches the ring.** The mirror into the ring's footer carries the
+  DAC's current noise, so the ring's share of the jitter estimate rose from 2.62 to 3.47 ps at
+  tt, f_LO 1.60 GHz (bench model). The phase-domain model also shows the tracking rule's
+  one-step dither as a −32.6 dBc line at 2.86 MHz at constant temperature. A low-pass of 2–10 µs
+  between the DAC and the ring brings the steps to 0.1–0.15 ps rms and the line to −49 to
+  −53 dBc in the model, but its capacitor must stay charged through standby for the wake.
+- **The ring's operating point fails at some bands and corners** once the track DAC is beside
+  it. Fix: the tuning and drift decks run those points again from zero, timed after 8.3 ns.
 
 ## pfd and cp
 - **No code current.** The code bank fed an NMOS diode directly, so both sides sank current.
@@ -82,6 +102,20 @@ Each failure met while building papyx, with its cause and fix. Newest last.
 - **Preset switch far weaker than assumed.** Transmission-gate resistance in the 0.15–0.55 V
   window is 10–47 kΩ a fin at ss. Fix: 200 LVT fins for the C1 switch (SLVT leaks 6× more for
   the same resistance; RVT would need about 550 fins).
+- **The filter's block bench never ran to its end.** At every corner it stopped with "timestep
+  too small" at `xbp.g2` before the preset: the comparators' output latches started from their
+  balanced operating point and resolved in the transient with trap ringing (q1 alternating
+  0.30–0.44 V from step to step). Fix: `.ic` on each latch's q and qb; `lf_tb` completes at tt,
+  ss and ff in under 3 min each.
+- **The output duty followed the ring's tap.** The buffer repeated p2's 57 % (56.4 % at tt), and
+  over 20 mismatch seeds of the ring and buffer it gave 54.4–58.6 %, because p2 itself spreads
+  over 54.9–58.9 %. No sizing of the buffer fixes both. Fix: a duty loop in `obuf` (input
+  AC-coupled, its level set by an inverter amplifier from the output's average): 48.59–50.29 %
+  (bench duty).
+- **The open preset switches leaked with vctl's distance from the DAC.** At ss 105 °C with
+  130 mV across they leaked −0.52 to +0.90 nA. Fix: T-switches whose middle node follows vctl
+  while open. The part of the leak that depends on the DAC's level is under 0.3 pA, and 0.10 nA
+  stays at ss.
 
 ## Behavioural loop and MASH
 - **Icarus and Verilator d_cosim in one deck crash ngspice** (exit 139, empty log). Fix: the
@@ -129,6 +163,27 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   f_LO − f_IF by about 9 dB, and three real RC poles add at most about 29 dB between f_IF and
   3 f_IF. Not fixed yet: it needs complex postfilter poles or sampling at 2 f_LO (listed in
   signoff/pending).
+- **The image came back 18–31 dB below the IF** at the limiter (R9), so `frac_spur_high` missed
+  at −20.2 dBc. Three rebuilds of the cell, each with non-overlapping sampling clocks made in the
+  cell from `lo`, one S/H at f_LO and the old prefilter, were run through bench model's front end
+  (the analysis settings of the first differ from the other two, so their ranking is approximate):
+  1. Five AC-coupled inverter band-pass stages (20 kΩ/47 fF in, 70 kΩ ∥ 14 fF feedback), 4-fin
+     track gates: −32.1 dBc at ff, f_LO 1.32 GHz (image −34.9, the ring's second harmonic's alias
+     −32.8 dB), −30.1 dBc at ff 1.60 GHz.
+  2. Six stages, the first two at a gain of 1.75: −34.18 dBc at ff 1.32 GHz (image −39.7 dB),
+     the best figure, but its gain at ss is 6–8 dB lower than the first's.
+  3. The first with 8-fin track gates and an output pole: −38.6 dBc at tt 1.32 GHz (image
+     −49.8 dB) and −32.5 dBc at tt 1.60 GHz, −32.8 dBc at ff 1.32 GHz, −23.3 dBc at ss 1.32 GHz,
+     and at ss 1.60 GHz the limiter saw about 1 mV and the front end found too few edges.
+
+  A fixed RC filter under the ±44 % time-constant spread between ss and ff cannot hold 45 dB of
+  rejection together with a flat IF and a quiet low end: at ss the IF fell to 1–3 mV and the
+  line at f_IF ± δ rose to −16 dBc, and the active stages put 2.1–2.7 mV rms of noise on the
+  limiter's input. The line at f_LO − 2 f_IF sat at −23 dBc on the hold node in every attempt,
+  because the taps are 120° apart, so even harmonics do not cancel in their difference. The
+  first cell is kept, and `frac_spur_high` stays open with these three records. The next attempt
+  needs a filter whose corner follows the corner (a trimmed or replica-tuned pole) or a higher
+  IF so that the image lies further from it.
 
 ## vbias, dac and cmp
 - **The comparator remembered its last decision** (over 2 mV of hysteresis): the set-reset latch
@@ -195,6 +250,14 @@ Each failure met while building papyx, with its cause and fix. Newest last.
 - **Coverage read garbage** when each case's model was freed before the coverage was written.
   Fix: every model is kept until the end, and the reset has an edge so the asynchronous
   branches run.
+- **The bench's reset never reached flops with a non-zero reset value** (the tracking word read 0
+  until the first band search set it). The bench dropped rst_n 1 ns after start, before the reset
+  synchronisers had released, so their outputs never fell. Fix: 30 ns of running clocks first.
+- **The bench's model slipped one edge after about 2000 tracking steps.** Each step changed the
+  ring's frequency until the next event re-solved vctl, always in the same direction. Fix: the
+  model re-solves vctl at every step of the word.
+- **The bench hung under the planted fault.** Waits for a comparator clock and for an IF edge had
+  no bound, and the loop never locked. Fix: every wait is bounded.
 
 ## The model's block measurements
 - **A copied cell carried every later cell.** Tcl's regexp takes its greediness from the first
@@ -216,6 +279,28 @@ Each failure met while building papyx, with its cause and fix. Newest last.
 - **The front end's windows cannot start earlier**: with the line fit at 18–32 ns and the step
   at 32 ns, τ moved from 1.12 to −0.07 ns at ss and from 0.86 to 1.53 ns at tt, f_LO 1.60 GHz.
   The windows stay at 24–38 ns.
+
+## Power bench
+- **Yosys's abc crashed** ("ABC failed with status B") when the flops' Liberty came first in the
+  list: the library that abc merges and caches in TMPDIR then has no inverter, and its `&nf`
+  mapper crashes. A cache left in a shared `/tmp` breaks later runs even with the right order.
+  Fix: the AO library first, the kit flow's abc script, and a private TMPDIR for each run.
+- **Kit cells tied still find no operating point** in ngspice (gmin and source stepping fail).
+  Fix: the logic decks start with `uic` and `.ic`, the leakage deck ramps its supplies from
+  zero, and inputs that hold still are held by kit tie cells, never wired to a rail, because a
+  device with drain and source on one node leaves BSIM-CMG singular.
+- **`m=` on a subcircuit instance does not scale BSIM-CMG (OSDI) devices** in ngspice 45. Fix:
+  merged logic gets its own supply, and the bench multiplies the measured current by the count.
+- **The whole synthesised papyx_ctrl (about 110k devices) cannot run a transient in CI**: 3 ns
+  had not finished after 12 min of CPU. Fix: cells whose pins all hold still are merged by kind
+  and pin levels, held flops keep their real clock with the charge into their clock pins
+  scaled, and only about 250 cells are simulated one by one.
+
+## Crossings of the ranges
+- **The bias, pump and PFD benches find no operating point at ss_cold** (and the pump's at
+  ff_slow_rc), trouble at `nbias`. The cell itself starts from a supply ramp (0.707 µA), so the
+  benches need a start for the bias lines. Open.
+- **The pump's UP/DN mismatch reaches −8.57 % at ss_fast_rc** (code 24, vctl 0.5 V). Open.
 
 ## Planted faults
 - **The two circuit faults were not caught** in the first whole run: signoff patches the cell's
