@@ -124,8 +124,9 @@ Second reading of the plan
      - a band chosen once does not hold 6.22 GHz within 0.2–0.5 V over supply and temperature
      - high
      - the slow tracking path (R10, R15, R16)
-     - bench ``drift`` (rows ``drift_vctl_low``, ``drift_vctl_high``)
-     - open: the drift rows print −9 and 9
+     - bench ``drift`` (rows ``drift_vctl_low``, ``drift_vctl_high``, ``drift_vctl_span``)
+     - open: the tracking word spans about 22 % against about 33 % of drift; vctl needed
+       0.21–2.9 V (extrapolated where the word saturates)
    * - 4
      - a relock measured against a clock fitted in period and phase lets a wrong frequency pass
      - medium
@@ -168,15 +169,19 @@ Review of the first loop
        at least 35 dB down at every corner, a larger IF
      - ``benches/blocks/hm_tb.sp`` at every corner with the taps from ``vco``; bench
        ``model`` (``spur_high_dbc``)
-     - open: image 18–31 dB below the IF at the limiter (bench ``model``, ``block_product_image_dbc``)
+     - open after three recorded rebuilds (best ``spur_high_dbc`` −34.2 dBc at ff, f_LO
+       1.32 GHz; each lost the IF at ss); the first cell is kept, image 18–31 dB below the IF
+       (bench ``model``), −24.9 dB at tt in ``hm_tb``
    * - R10
      - band 20 at tt reaches the top of the vctl window after about 38 °C of warming, and
        ±35 mV of supply moves vctl by ±70 mV
      - high
      - a slow second tuning path holding vctl at mid-window, and a regulated rail or a
        supply-compensated bias
-     - bench ``drift``; the model's temperature ramp
-     - open: the tracking path is pending
+     - bench ``drift``; the model's temperature ramp (``make track``)
+     - open: the track DAC and word are built, but the word spans about 22 % of the ring's
+       frequency against 33 % of drift; the model holds lock through 125 °C in 1 ms from
+       25 °C only with a span of 23.1 % or more; the supply term was not reduced (5.40 GHz/V)
    * - R11
      - a weak-inversion constant-gm bias makes I_cp·R1 follow absolute temperature (54 mV at
        ff −20 °C to 85 mV at ss 105 °C), so a trim at −20 °C leaves the bandwidth 1.5 times
@@ -185,7 +190,9 @@ Review of the first loop
      - a temperature-flat voltage over a resistor of R1's kind, or a trim run again on a
        temperature change
      - the model after a trim at −20 °C run at 105 °C and the reverse
-     - open: I·R measured 54–85 mV over corners (``vbias_tb``); the model runs are pending
+     - open: ``make trim-temp`` gives 4.58–12.20 MHz with the trim from the other end of the
+       range (2 of 18 points outside 5–12 MHz), phase margin 54° or more; a trim run again on a
+       temperature change keeps 5.60–10.24 MHz
    * - R12
      - block benches join blocks through ideal sources and switches, so the preset through the
        real DAC and switches and the mixer's real tap swing are never simulated
@@ -193,7 +200,8 @@ Review of the first loop
      - every block bench drives its block from its neighbouring cells, and every LO through a
        buffer of kit inverters with a stated source impedance
      - ``make blocks`` (logs under ``build/blocks/``)
-     - partial: every bench rewired; ``hm_tb`` and ``lf_tb`` do not complete yet
+     - partial: every bench rewired; ``lf_tb`` completes at tt, ss and ff, ``hm_tb`` at tt
+       (not yet run at ss and ff on the kept mixer)
    * - R13
      - clk_div is the divider's own 3-fin output, which also clocks the logic: a clock tree of
        30–50 fF slows the edge that the divider's own counter reads
@@ -222,21 +230,25 @@ Review of the revised plan
      - high
      - keep one sample and hold at f_LO; reject the image with the postfilter
      - ``benches/blocks/hm_tb.sp`` with the LO at 48 % and 52 % duty
-     - pending with the mixer's rebuild
+     - met in part: one sample and hold at f_LO is kept in every rebuild; in ``hm_tb`` at tt
+       the image moves by at most 0.7 dB between 48 % and 52 % duty on the rebuilt cells;
+       the image itself stays open (R9)
    * - R15
      - a drift budget stated in frequency allowed 278 mV of vctl against 130 mV left
      - high
      - state the budget in vctl: at most 130 mV peak to peak over every condition after a
        calibration at any
-     - bench ``drift`` restated in vctl
-     - pending with the tracking path
+     - bench ``drift`` restated in vctl (calibration at each of five conditions, the vctl
+       needed at every other with the word settled; row ``drift_vctl_span``)
+     - open: span 1.48–2.70 V over corners
    * - R16
      - neither a compensated starving current nor a regulated rail can flatten a ring that moves
        17.5 % over temperature
      - high
      - a slow tracking path with at least 20 % of authority
-     - bench ``drift``; the model's temperature ramp
-     - pending with the tracking path
+     - bench ``drift`` (rows ``track_authority``, ``track_step``); the model's temperature ramp
+     - partial: 21.5–22.3 % of authority, mean step 0.38 MHz but 0.70–0.79 MHz at the top of
+       the word; four references for the track current recorded
    * - R17
      - a transistor wake run with a late fit window takes 32–40 min a corner
      - medium
@@ -249,5 +261,7 @@ Review of the revised plan
        word
      - medium
      - a T-switch whose middle node follows vctl
-     - ``benches/blocks/lf_tb.sp`` leakage at 105 °C
-     - pending
+     - ``benches/blocks/lf_tb.sp`` leakage at ss 105 °C with the DAC 130 mV either side of
+       vctl
+     - met: the leak that follows the voltage across the switch fell from about 1 nA to under
+       0.3 pA; 0.10 nA stays whatever the DAC's level

@@ -461,7 +461,8 @@ Vdd vdd 0 {vdd}
 [join $wires \n]
 
 .ic [join $ics "\n+ "]
-.options method=trap rshunt=1e12 klu
+* Gear, because trapezoidal steps found no start from the flops' initial conditions on some windows
+.options method=gear rshunt=1e12 klu
 .save i(vdd) [join [lmap row $table {expr {[lindex $row 4] eq "tran" ? "i(vdd_[lindex $row 0])" : [continue]}}]] [join [lmap name $meters {expr {"i(vclk_$name)"}}]] [join $saves]
 .control
 set wr_singlescale

@@ -15,9 +15,10 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
   ▲   │                 └─► buffer ─► clk_div (the logic's clock, 40 fF)                 ▼
   │   └─► p2 ─► obuf ─► clk_out (20 fF)                                  cp ─► lf ─► vctl
   └──── vctl ◄────────────────────────────────────────────────────────────────────────┘
-        vbias ─► cp (I_cp over a resistor of R1's kind)   dac ─► lf preset   cmp: vctl vs dac
-        lodiv: LO/4 ─► papyx_ctrl (regs, fll, trim, mash2, lockdet, seq) ─► band, icp,
-        preset word, ratio m[1:0], enables
+        trk (12-bit track DAC) ─► vco.track   vbias ─► cp (I_cp over a resistor of R1's kind)
+        dac ─► lf preset (T-switches)   cmp: vctl vs dac, for the capture and the tracking
+        lodiv: LO/4 ─► papyx_ctrl (regs, fll, trim, mash2, lockdet, seq, track) ─► band, icp,
+        preset word, tracking word, ratio m[1:0], enables
 ```
 
 ## Results
@@ -111,6 +112,11 @@ and the MASH's Icarus images), `make rtl` (lint, the MASH's unit test, bench rtl
 calibration tool `build/rtl/calibrate`), `make model-tests` (tests of the model's measurement
 code), `make sim` (the behavioural loop woken at tt), `make -j4 blocks` (every cell's own
 testbench at its corners, logs in `build/blocks/`, about an hour of CPU), `make signoff`.
+Outside CI: `make -j2 crossings` (each cell's shortest bench at four crossings of the ranges,
+logs in `build/crossings/`), `make track` and `make trim-temp` (the model's temperature ramp
+and the gain trim against temperature, logs in `build/drift/`), `make -j4 wire-table` (every
+bench at 0.15 fF and the table of margins in `doc/datasheet.md`, from the `values.csv` of a
+whole signoff run of the same commit, logs in `build/wire/`) and `make tuning-plot`.
 
 ## Layout of the project
 
@@ -119,10 +125,10 @@ testbench at its corners, logs in `build/blocks/`, about an hour of CPU), `make 
 | `xschem/cells/*.sch` | the leaf cells, one xschem schematic each, with the reason for each size beside the device (`why`) |
 | `xschem/sym/` | the device symbols (BSIM-CMG devices, R and C with their ±20 % spread) |
 | `spice/papyx_core.sp` | the loop above the cells: every cell connected |
-| `rtl/` | `papyx_ctrl` (`regs`, `fll`, `trim`, `mash2`, `lockdet`, `seq`), its Verilator bench and the calibration tool (`rtl/tb/`), the Icarus reset test; registers in `doc/registers.md` |
-| `model/` | the ring and filter in Verilog-A, the behavioural core `papyx_core_beh.sp`, the noise budget `budget.py`, `spur.py`, `relock.py`, `injection.py`, `edges.py` |
-| `scripts/` | `netlist.tcl`, `spice.tcl` (a deck at a corner while designing), `tuning.tcl` (every band's tuning), `measure.tcl` (every block's figures at a corner, `blocks.json`), `loopdeck.tcl` (either core's loop deck from one stimulus table) |
-| `benches/` | `osc.tcl`, `model.tcl`, `loop.tcl` (with `loop_fitted.sp`), `rtl.tcl`, `drift.sp`; `blocks/` each cell's own testbench |
+| `rtl/` | `papyx_ctrl` (`regs`, `fll`, `trim`, `mash2`, `lockdet`, `seq`, `track`), its Verilator bench and the calibration tool (`rtl/tb/`), the Icarus reset test; registers in `doc/registers.md` |
+| `model/` | the ring and filter in Verilog-A, the behavioural core `papyx_core_beh.sp`, the noise budget `budget.py`, `spur.py`, `relock.py`, `injection.py`, `edges.py`, the tracking path's phase-domain model `track.py`, plots |
+| `scripts/` | `netlist.tcl`, `spice.tcl` (a deck at a corner or a crossing while designing), `tuning.tcl` (every band's tuning), `measure.tcl` (every block's figures at a corner, `blocks.json`), `loopdeck.tcl` (either core's loop deck from one stimulus table), `synth.tcl` (papyx_ctrl to ASAP7 cells), `wiretable.tcl` (the table of margins) |
+| `benches/` | `osc.tcl`, `model.tcl`, `loop.tcl` (with `loop_fitted.sp`), `rtl.tcl`, `drift.tcl`, `power.tcl` (with `power/`), `duty.tcl` (with `duty/`), `trim_temp.tcl`; `blocks/` each cell's own testbench; `crossings.*` the crossings' table and rules |
 | `signoff/` | `papyx.toml` (cells, benches, faults), the locked `papyx.limits.toml`, `pending` |
 | `tests/` | `cases/` (stimulus tables and typed-in tuning curves, each with the run that made it), `model/` (tests of the measurement code), `faults/` (planted bugs, each applied to a copy by a `[[fault]]`) |
 | `doc/` | `datasheet.md`, `registers.md`, `design_review.rst`, `failures.md`, `conventions.md`, plots |

@@ -34,20 +34,22 @@ simulated from their schematics with 0.30 fF on every local net.
 | i0..i5 | in | pump current, 1 µA a code |
 | d0..d7 | in | preset DAC word |
 | m0, m1 | in | divider ratio − 15, from the MASH |
+| t0..t11 | in | tracking word, binary, higher code faster; 2048 from reset and during the band search and trim |
 
 ## Cells
 
 | Cell | Devices | Figures (tt unless stated) | Bench |
 |---|---|---|---|
-| vco | 45 | 3 slvt stages, l 40 nm, pull-down starved by vctl; 32 bands, each bit 2^k merged unit branches; tapered taps (8, 32 LVT fins); 2.90–9.37 GHz over bands at vctl 0.2–0.5 V (tt, 25 °C), 1.84–7.59 GHz (ss, 105 °C), 4.18–10.75 GHz (ff, −20 °C); band 22 reaches 6.22 GHz at 0.377 V (tt) | bench `osc` |
-| obuf | 6 | 11.2/10.0 ps edges into 22 fF, 96 µW at 6.8 GHz; fed from the ring (band 24, 6.81 GHz) the duty is 56.4 % (the ring's tap p2 is 57.0 %), 56.0–56.8 % over 8 mismatch seeds | `benches/blocks/obuf_tb.sp` (`make blocks`, tt) |
+| vco | 46 | 3 slvt stages, l 40 nm, pull-down starved by vctl (4 fins) beside a fixed footer (3 fins) and the track footer (82 fins, mirrored from `trk`); 32 bands, each bit 2^k merged unit branches; tapered taps (8, 32 LVT fins); 2.91–9.37 GHz over bands at vctl 0.2–0.5 V (tt, 25 °C), 1.78–7.45 GHz (ss, 105 °C), 4.50–11.04 GHz (ff, −20 °C) with the track word at 2048; K_vco about 1.7 GHz/V at band 20 (tt); −1753 ppm/°C and 5.40 GHz/V of supply at band 22 (tt) | bench `osc`; bench `drift` |
+| trk | 29 | 12-bit binary current DAC of one-fin PMOS units (monotonic by construction), temperature-flat reference, 2048 offset units, diode mirrored into the ring's track footer; 21.5–22.3 % of the ring's frequency over the word at 6.22 GHz, mean step 0.38 MHz, largest 0.70–0.79 MHz at the top of the word; 58 µW at tt (word 2048), enabled by en_vco | bench `drift`; bench `power` |
+| obuf | 10 | NAND2 and inverter behind a duty loop (input AC-coupled through 25 fF, its level set by a stacked-inverter amplifier from the output's average, settles in about 4 ns); 12.2/10.0 ps edges into 22 fF (ss 17.8/14.4 ps), 117 µW at 6.8 GHz; fed from the ring (band 24, p2 at 56.9 %) the duty is 49.7 % | `benches/blocks/obuf_tb.sp` (`make blocks`, tt); bench `duty` |
 | mmd | 93 | TSPC ÷15..18, ratio captured at the start of S3 on a static clock; its own buffer drives clk_div into the logic's 40 fF; 0 wrong ratios of 34 at the ring's top at every corner (ss 7.6, tt 9.4, ff 10.8 GHz) with the ratio from kit flip-flops on clk_div; clk_div 59 ps after the output at ss | `benches/blocks/mmd_tb.sp` (`make blocks`) |
 | lodiv | 26 | ÷4 of the LO, held high when disabled | `benches/blocks/lodiv_tb.sp` (`make blocks`, tt) |
 | hm | 16 | sampled difference of p0 and p1, prefilter, order-3 postfilter; IF at the limiter 4.8 mV (tt, f_LO 1.32 GHz), 0.7–1.4 mV at ss, 10–14 mV at ff; image 18–31 dB below the IF (R9 asks 35) | bench `model` (front end: the taps from `vco`, the LO through kit inverters) |
 | lim | 12 | self-biased, AC-coupled; τ of hm+lim 0.56–1.58 ns over corners and LO ends | bench `model` |
 | pfd | 30 | tri-state, reset loop of five gates, no dead zone (linear through ±5 ps); with the pump at code 12, 12.98 µA, UP/DN asymmetry 0.36 %, offset 0.34 ps | `benches/blocks/pfd_tb.sp` (`make blocks`, tt) |
 | cp | 40 | current steering, 1 µA steps, dump node buffered; 0.98–1.13 µA a code at tt (ss 1.00–1.19, ff 1.07–1.24) at codes 8 and 24 over vctl 0.2–0.5 V, UP/DN mismatch −3.24 to +0.04 % | bench `pump` (bias from `vbias`) |
-| lf | 6 | R1 2.8 kΩ, C1 38 pF, C2 1.52 pF (C1/C2 = 25), as fitted from its impedance | bench `model` |
+| lf | 16 | R1 2.8 kΩ, C1 38 pF, C2 1.52 pF (C1/C2 = 25), as fitted from its impedance; preset through T-switches (S0 600 fins from the DAC to the middle node, S1 16 and S2 300 fins from it to vctl and C1), the middle node held by a follower of vctl while open (3.3–6.0 µW); with 130 mV between vctl and the DAC at ss 105 °C the leak changes by under 0.3 pA (was 1.4 nA), and 0.10 nA (tt 0.14, ff 0.24) leaks out of vctl whatever the DAC's level; preset to 1 mV in 51.6–57.4 ns at ss | `benches/blocks/lf_tb.sp` (`make blocks`, tt ss ff); bench `model` |
 | vbias | 11 | beta multiplier, I = ΔV_GS/R with R of R1's kind: 1.04 µA; I·R holds over the R spread but follows absolute temperature: 53.9–55.3 mV at ff −20 °C, 63.4–65.6 mV tt, 81.9–84.7 mV ss 105 °C; start-up 12.6 ns (ss 14.9, ff 9.7) | `benches/blocks/vbias_tb.sp` (`make blocks`) |
 | dac | 28 | 8-bit R-2R and buffer, 0.1402–0.5877 V at tt, 1.755 mV a code (ss 0.1328 V + 1.664 mV a code, ff 0.1476 V + 1.844 mV a code: the step follows vdd), INL 0.24, DNL 0.20 code; into the real filter through its switches, to 1 code in 38 ns at tt | `benches/blocks/dac_tb.sp` (`make blocks`, tt); ss and ff from bench `model` |
 | cmp | 23 | StrongARM and latch, 0 wrong decisions, worst decision 411 ps, 1.39 µW; offset worst of 5 seeds 8.3–10.5 mV (σ_Vt 25 mV/√nfin), not cancelled: the relock row holds with the preset shifted by the worst seed's offset (bench model) | `benches/blocks/cmp_tb.sp` (`make blocks`, tt); offsets from bench `model` |
@@ -58,6 +60,79 @@ See the README's table of results; `doc/lock_tt.png` is the lock transient of th
 transistor loop woken at tt (bench `loop`, run whole), and `doc/phase_noise.png` the model's
 phase noise by source at tt (bench `model`, an estimate). The registers are in
 `doc/registers.md`.
+
+## Tracking
+
+While locked, the logic holds the DAC at word 120 (0.351 V at tt, 0.333 V at ss, 0.369 V at
+ff) with the preset switch open, and steps the 12-bit tracking word one code towards it every
+TRACK_PERIOD cycles of clk_lo4 (64 by default, 160–194 ns), on the comparator's decision. The
+word saturates at 0 and 4095, is kept through standby, and is 2048 for every band search and
+trim. With 0.3–0.5 MHz a code it slews 1.5–3.1 MHz/µs, above the 1.1 MHz/µs of a 125 °C ramp
+in 1 ms at 6.2 GHz, and walking the 130 mV drift budget takes at least 84 µs, 168 times the
+loop's settling. BAND_MAX keeps the band search below a divider limit (default 31). The
+registers are in `doc/registers.md`.
+
+The tracking path does not yet cover the drift. The ring moves about 33 % between 0.735 V,
+−20 °C and 0.665 V, 105 °C, while the word spans about 22 %, so after a calibration at one
+extreme the word saturates at the other (bench `drift`, rows in `signoff/pending`). In the
+phase-domain model (`make track`, tt, f_LO 1.46 GHz) the loop holds lock through a ramp of
+125 °C in 1 ms after a calibration at 25 °C, with vctl inside 0.36–0.38 V and the phase error
+under 0.015 reference cycles, provided the word spans at least 23.1 % (the ring drifts +7.9 %
+to −20 °C and −11.0 % to 105 °C at band 22). The steps as built cost 1.05 ps rms over the
+ramp, and at constant temperature the one-step dither gives a −32.6 dBc line at 2.86 MHz; a
+2–10 µs low-pass between the DAC and the ring would bring them to 0.1–0.15 ps rms and −49 to
+−53 dBc in the model.
+
+A gain trim made at one end of the temperature range and used at the other gives bandwidths of
+4.58–12.20 MHz (`make trim-temp`, tt, ss and ff at both LO ends), because I_cp·R1 at a fixed
+code rises 55–60 % from −20 to 105 °C. With the trim made at the temperature of use the
+bandwidth is 5.60–10.24 MHz, and the phase margin is 54° or more in every case.
+
+## Power
+
+Bench `power` runs the whole transistor deck at tt, f_LO 1.60 GHz, woken in lock and averaged
+over ten reference cycles, and in standby with every enable low but the LO divider's, each
+block on its own metered supply. papyx_ctrl is synthesised by Yosys to 10,605 ASAP7 RVT cells
+(1,188 flops) and run in transistors over windows of an RTL run to lock and into standby; cells
+whose pins hold still are merged by kind and pin levels and their current multiplied by their
+count. The ASAP7 cards leave their junction sections empty, so BSIM-CMG's defaults set the
+leakage and junction loads in these figures.
+
+| Mode | Analog | Logic | Total | Limit |
+|---|---|---|---|---|
+| active, locked | @AN_ACT@ mW | @LG_ACT@ mW | @ACT@ mW | 30 mW |
+| standby | @AN_SBY@ mW | @LG_SBY@ mW | @SBY@ mW | 0.5 mW |
+
+## Crossings of the ranges
+
+The locked corners pair slow devices with low supply, heat and high R and C, and fast devices
+with the opposite. Each block's shortest bench is also run once, outside CI, at four crossings
+of the specification's ranges (`make -j2 crossings`, about 100 min on two threads; logs in
+`build/crossings/`, the table in `benches/crossings.txt`). The wire load stays at 0.30 fF.
+
+| Crossing | Devices | Supply (V) | Temperature (°C) | R and C |
+|---|---|---|---|---|
+| ss_cold | ss | 0.665 | −20 | ×1.2 |
+| ff_hot_lowvdd | ff | 0.665 | 105 | ×0.8 |
+| ss_fast_rc | ss | 0.665 | 105 | ×0.8 |
+| ff_slow_rc | ff | 0.735 | −20 | ×1.2 |
+
+The figures below come from one pass run while the cells changed (each run's log lists the
+netlists it used): obuf and dac ran against an earlier vco, and hm against a rebuilt cell that
+was not kept. Every miss is listed in `signoff/pending`.
+
+| Block | ss_cold | ff_hot_lowvdd | ss_fast_rc | ff_slow_rc |
+|---|---|---|---|---|
+| vbias | no operating point in the bench; starts from a supply ramp, 0.71 µA | 1.67 µA | 1.71 µA | 0.73 µA |
+| cp, UP/DN mismatch | no operating point | −3.7 % | −8.6 % (code 24, 0.5 V) | no operating point |
+| pfd, gain at code 12 | no operating point | 20.8 µA | 20.2 µA | 9.7 µA |
+| mmd, wrong ratios | 0 at 8.85 GHz (the ring's top) | 0 at 7.6 GHz (top 8.90) | 0 at 7.6 GHz | 0 at 11.46 GHz (the ring's top) |
+| obuf, rise and fall | 15.1 and 12.7 ps | 11.9 and 9.3 ps | 18.8 and 14.6 ps | 8.7 and 7.2 ps |
+| dac, zero and full scale | 0.133 and 0.558 V | 0.134 and 0.558 V | 0.132 and 0.555 V | 0.148 and 0.619 V |
+| lf, drift over 1 µs | ≤ 0.006 mV | bench aborts | ≤ 0.034 mV | ≤ 0.015 mV |
+| cmp, decision delay | 1315 ps | 160 ps | 274 ps | 609 ps |
+| lodiv | ÷4 | ÷4 | ÷4 | ÷4 |
+| vco, top band | 8.85 GHz | 8.90 GHz | 7.31 GHz | 11.46 GHz |
 
 ## Margins under doubled wire loads
 

@@ -295,6 +295,10 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   had not finished after 12 min of CPU. Fix: cells whose pins all hold still are merged by kind
   and pin levels, held flops keep their real clock with the charge into their clock pins
   scaled, and only about 250 cells are simulated one by one.
+- **The locked logic window found no start in the first whole CI run** ("timestep too small" at
+  3.2 ps, singular internal nodes of an OA21 and an AND3) once the locked state had tracking on.
+  Trapezoidal steps could not start from the flops' initial conditions. Fix: the logic decks run
+  with Gear integration; the power bench at tt then gives 1.223 mW active and 0.104 mW standby.
 
 ## Crossings of the ranges
 - **The bias, pump and PFD benches find no operating point at ss_cold** (and the pump's at
