@@ -327,3 +327,9 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   starts the whole transistor deck and then measures the rest beside it; the front end, ring ISF, wake and comparator-offset decks run side by side, and so do the
   spur, relock and injection runs of the model bench: 38.1 min. Listing the loop bench first in
   `signoff/papyx.toml` did not help: signoff still started its points after osc's and model's.
+- **Three oscillator points timed out in a whole run** (ff at 25 and 105 °C, ss at −20 °C, each
+  past the bench's 10 minutes). With the tracking path beside the ring, bench osc starts each
+  band from an operating point and runs failed bands again from zero, and the run added benches
+  power, duty and the longer drift, so on 8 cores a point took 8–10 min of wall time for 4–5 of
+  CPU. Fix: the time-outs of osc, model, drift, duty and power are set to about three times a
+  point's time under that load (signoff/papyx.toml `minutes`).
