@@ -92,11 +92,14 @@ wire-table: netlist osdi calibrate
 	$(MAKE) $(patsubst %,build/wire/%.log,$(WIRE_BENCHES))
 	tclsh scripts/wiretable.tcl $(WIRE_REF) build/wire doc/datasheet.md 2>&1 | tee build/wire/table.log; exit $${PIPESTATUS[0]}
 
+# signoff sim exits 1 when a row misses, so its status is logged; a run that gave no figure
+# leaves no values.csv and shows as "not run" in the table.
 build/wire/%.log:
 	@mkdir -p build/wire
 	@echo "wire-table: $* at 0.15 fF started"
-	signoff sim $(CONFIG) $* --at cwire=0.15e-15 --out build/wire/$* -j 2 > $@.tmp 2>&1 || { mv $@.tmp build/wire/$*.failed.log; echo "wire-table: $* FAILED, see build/wire/$*.failed.log"; exit 1; }
-	@mv $@.tmp $@ && echo "wire-table: $* at 0.15 fF done"
+	@signoff sim $(CONFIG) $* --at cwire=0.15e-15 --out build/wire/$* -j 2 > $@.tmp 2>&1; \
+	    echo "signoff sim exit status $$?" >> $@.tmp; mv $@.tmp $@
+	@echo "wire-table: $* at 0.15 fF done"
 
 # Every band's tuning curve at tt, ss and ff from bench osc of a whole signoff run.
 OSC_RUNS ?= build/signoff/papyx/spec/osc

@@ -23,71 +23,72 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/papyx.toml` inside `.ci/run` on a
-clean clone of commit d44f764 (20 December 2026), with an empty HOME, on 8 cores: SIGNOFF OPEN
-(everything that failed is on `signoff/pending`), 16 of the spec check's 26 items met and the
-three planted faults caught. The whole `.ci/run` took 38.1 min (the spec check 26.5 min, the
-faults 9.8 min, the rest set-up and builds) and 167 min of CPU (164 user, 2.4 system). The
-limits are the specification's (`signoff/papyx.limits.toml`). Figures marked *model* come from
-bench `model` (the blocks measured in transistors at the corner, then the behavioural loop and
-the noise budget), *transistors* from transistor benches of the schematics with 0.30 fF on every
-local net; nothing is extracted. Everything not met is in `signoff/pending` with its reason.
+The whole `.ci/run` was started on a clean clone of commit dc952d1 (21 December 2026) with an
+empty HOME on 8 cores; @CIRESULT@ The figures below name the run that made each one. The
+circuits changed in this commit (the ring's track input and the `trk` DAC, the T-switches in
+`lf`, the duty loop in `obuf`), so rows that only the CI run of d44f764 measured (before those
+changes) say so. The limits are the specification's (`signoff/papyx.limits.toml`). Figures
+marked *model* come from bench `model` (the blocks measured in transistors at the corner, then
+the behavioural loop and the noise budget), *transistors* from transistor benches of the
+schematics with 0.30 fF on every local net; nothing is extracted. Everything not met is in
+`signoff/pending` with its reason and best figure.
 
 | Check | Row | Limit | Worst figure (corner) | From | Status | Run |
 |---|---|---|---|---|---|---|
-| 1 | cover_low | ≤ 5.6 GHz | 4.184 GHz (ff, −20 °C) | transistors | met | bench osc, 9 points |
-| 1 | cover_high | ≥ 6.8 GHz | 7.586 GHz (ss, 105 °C) | transistors | met | bench osc, 9 points |
-| 1 | band_overlap | ≥ 0.25 band | 0.279 (ss, 105 °C) | transistors | met | bench osc, 9 points |
-| 2 | bandwidth | 5–12 MHz | 5.61 and 10.28 MHz (ff 1.32, ss 1.60) | model | met | bench model, 6 points |
-| 2 | phase_margin | ≥ 50° | 53.9° (ss, f_LO 1.32 GHz) | model | met | bench model |
-| 3 | jitter | ≤ 5 ps | 10.1 ps (ss, 1.60 GHz), estimate | model | missed at ss | bench model |
-| 4 | dsm_suppression | ≥ 20 dB | 23.7 dB | model | met | bench model |
-| 5 | frac_spur | ≤ −35 dBc | −45.6 dBc (ss, 1.32 GHz) | model | met | bench model |
-| project | frac_spur_high | ≤ −35 dBc | −20.2 dBc (ff, 1.32 GHz) | model | missed | bench model |
-| 6 | relock | ≤ 1 µs | 0.594 µs (ss, 1.60 GHz) | model | met | bench model |
-| 7 | active_power | ≤ 30 mW | — | — | not built | — |
-| 8 | standby_power | ≤ 0.5 mW | — | — | not built | — |
-| stretch | jitter_stretch | ≤ 4 ps | 10.1 ps (ss, 1.60 GHz) | model | missed | bench model |
-| stretch | duty_stretch | 48–52 % a seed | — | — | not built (the buffer fed from the ring gives 56.4 % at tt, `make blocks`) | — |
-| project | lock | ≤ 20 ppm | 7.40 ppm (tt) | transistors, whole deck | met | bench loop, tt |
-| project | lock_corners | ≤ 20 ppm | 7.40 ppm (tt, whole deck), 6.80 (ss), 3.37 (ff) | transistors: whole deck at tt, fitted run at ss and ff | met | bench loop, 3 corners |
-| project | model_vctrl | ≤ 20 mV | 3.32 mV (tt, whole deck) | transistors against model | met | bench loop |
-| project | model_settle | ≤ 20 % | 23.05 % (tt); 1.87 % (ss), 1.66 % (ff) | transistors against model | missed at tt | bench loop |
-| project | rtl_bench, rtl_coverage, rtl_reset | 0, ≥ 90 %, 0 | 0 failures, 97.3 %, 0 | RTL | met | bench rtl (146 passed, 0 failed) |
-| project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met | bench pump |
+| 1 | cover_low | ≤ 5.6 GHz | 4.498 GHz (ff, −20 °C) | transistors | met | `signoff sim ... osc` at each of the 9 points on these cells |
+| 1 | cover_high | ≥ 6.8 GHz | 7.447 GHz (ss, 105 °C) | transistors | met | as cover_low |
+| 1 | band_overlap | ≥ 0.25 band | 0.321 (tt, 105 °C) | transistors | met | as cover_low |
+| 2 | bandwidth | 5–12 MHz | 6.06 (tt), 5.50 MHz (ff), f_LO 1.60 GHz; 5.61–10.28 MHz over the 6 points before | model | met | `signoff sim ... model` at tt and ff, 1.60 GHz, on these cells; CI run of d44f764 |
+| 2 | phase_margin | ≥ 50° | 63.2° (tt), 58.3° (ff) at 1.60 GHz; 53.9° (ss, 1.32 GHz) before | model | met | as bandwidth |
+| 3 | jitter | ≤ 5 ps | 3.91 ps (tt), 2.82 ps (ff) at 1.60 GHz; 10.1 ps (ss, 1.60 GHz) before, estimate | model | missed at ss | as bandwidth |
+| 4 | dsm_suppression | ≥ 20 dB | 23.7 dB | model | met | as bandwidth |
+| 5 | frac_spur | ≤ −35 dBc | −58.0 (tt), −64.1 dBc (ff) at 1.60 GHz; −45.6 dBc (ss, 1.32 GHz) before | model | met | as bandwidth |
+| project | frac_spur_high | ≤ −35 dBc | −25.8 (tt), −21.5 dBc (ff) at 1.60 GHz; −20.2 dBc (ff, 1.32 GHz) before; best of three mixer rebuilds −34.2 dBc | model | missed | as bandwidth; `doc/failures.md` |
+| 6 | relock | ≤ 1 µs | 0.446 (tt), 0.374 µs (ff) at 1.60 GHz; 0.594 µs (ss, 1.60 GHz) before | model | met | as bandwidth |
+| 7 | active_power | ≤ 30 mW | 1.223 mW (tt: analog 0.657, logic 0.566) | transistors | met | `signoff sim ... power` on 64868a7 (same cells) |
+| 8 | standby_power | ≤ 0.5 mW | 0.104 mW (tt: analog 0.027, logic 0.078) | transistors | met | as active_power |
+| stretch | jitter_stretch | ≤ 4 ps | as jitter | model | missed at ss | as jitter |
+| stretch | duty_stretch | 48–52 % a seed | 48.59–50.29 % (tt, 20 seeds) | transistors | met | bench duty in the CI run of 70fff0b (same cells) |
+| project | lock | ≤ 20 ppm | 7.40 ppm (tt) before | transistors, whole deck | met before | CI run of d44f764 |
+| project | lock_corners | ≤ 20 ppm | 7.40 (tt), 6.80 (ss), 3.37 ppm (ff) before | transistors | met before | CI run of d44f764 |
+| project | model_vctrl | ≤ 20 mV | 3.32 mV (tt) before | transistors against model | met before | CI run of d44f764 |
+| project | model_settle | ≤ 20 % | 23.05 % (tt) before; 1.87 % (ss), 1.66 % (ff) | transistors against model | missed at tt | CI run of d44f764 |
+| project | rtl_bench, rtl_coverage, rtl_reset | 0, ≥ 90 %, 0 | 0 failures (195 passed), 97.4 %, 0 | RTL | met | `signoff sim ... rtl` on the RTL of this commit |
+| project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met | CI run of d44f764 (cp and vbias unchanged) |
+| project | drift_vctl_low, drift_vctl_high, drift_vctl_span | ≥ 0.2 V, ≤ 0.5 V, ≤ 0.130 V | 0.212, 2.909 and 2.697 V (ff) | transistors | low met, high and span missed | bench drift in the CI run of 70fff0b (same cells) |
+| project | track_step, track_authority | ≤ 0.5 MHz, ≥ 20 % | 0.790 MHz, 21.5 % (ff) | transistors | step missed, authority met | as the drift rows |
 | project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | — | — | not built | — |
-| project | drift_vctl_low, drift_vctl_high | ≥ 0.2 V, ≤ 0.5 V | −9 and 9 (outside the 0.1–0.6 V sweep) | transistors | missed | bench drift |
-| fault | cp_up_down_swapped | pump_gain fails | −1.243 to −0.977 µA a code (42 values, all outside) | transistors | caught | signoff's fault check in the CI run |
-| fault | lf_c2_slip | phase_margin fails | 19.96–30.49° at the six points (53.9–62.4° without it) | model | caught | signoff's fault check in the CI run |
-| fault | fll_counts_in_lo4 | rtl_bench fails | 87 failures | RTL | caught | signoff's fault check in the CI run |
+| fault | cp_up_down_swapped | pump_gain fails | −1.243 to −0.977 µA a code | transistors | caught | CI run of d44f764 |
+| fault | lf_c2_slip | phase_margin fails | 19.96–30.49° at the six points | model | caught | CI run of d44f764 |
+| fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures | RTL | caught | bench rtl on a patched copy of this commit's RTL |
 
 The whole transistor loop at tt (bench loop, run whole) is woken from standby with the codes
-that papyx_ctrl's own calibration found on the corner's measured tuning (band 22, pump code 9),
-the preset at the locked vctl, and the divider released on an IF edge at 40 ns. It settles to
-5 ps against an ideal clock of the fixed period (N−1)/(4·N·f_LO) 105.8 ns after the release,
-against 137.5 ns for the model of the same stimulus, and its deterministic timing error over
-the last 100 ns is 0.33 ps rms (no noise sources in the transient). At ss and ff the whole
-deck would take longer than 30 minutes, so two runs stand in: the wake with the ring and
-dividers fitted to the corner's tuning (every other block in transistors) and ten reference
+that papyx_ctrl's own calibration found on the corner's measured tuning, the preset at the
+locked vctl, and the divider released on an IF edge at 40 ns, and is compared with the model
+of the same stimulus against an ideal clock of the fixed period (N−1)/(4·N·f_LO). At ss and ff
+the whole deck would take longer than 30 minutes, so two runs stand in: the wake with the ring
+and dividers fitted to the corner's tuning (every other block in transistors) and ten reference
 cycles of the whole deck started 15 mV above lock, which count 15 + m ring edges in every
 divider period and must pull the filter down.
 
-Each bench's time in that run, a point beside the others on 8 cores (minutes of wall time; the
-model bench prints its CPU too):
+The tracking path (the `trk` DAC on the ring's second input and papyx_ctrl's tracking word)
+is built and holds vctl at mid-window while the drift stays within its range, but its word
+spans about 22 % of the ring's frequency against about 33 % of drift between the supply and
+temperature extremes, so the drift rows stay open (`doc/datasheet.md`, Tracking). The mixer
+was rebuilt three times for the image (R9); none held the IF at ss, so the first cell is kept
+and `frac_spur_high` stays open with the three records (`doc/failures.md`, hm and lim). The
+table of margins at 0.15 and 0.30 fF, the crossings of the ranges and the power by block are in
+`doc/datasheet.md`; `doc/tuning.png` shows every band's tuning curve at tt, ss and ff.
 
-| Bench | Points | Minutes a point |
-|---|---|---|
-| osc | 9 (3 corners × 3 temperatures) | 1.6–2.6 |
-| model | 6 (3 corners × 2 LO ends) | 5.9–6.4 (5.7–6.1 of CPU; the four block decks after the calibration run side by side, and so do the spur, relock and injection runs; 2.9 alone on an idle machine, tt 1.60 GHz) |
-| loop, tt | 1 | 24.6: the codes 0.3, then the whole deck 23.7 for 340 ns, with the other block figures (3.7) and the model runs (1.3 each) beside it |
-| loop, ss | 1 | 15.7: the whole deck 15.1 for ten cycles; beside it the blocks 4.0, the model 0.7, the fitted run 11.6 |
-| loop, ff | 1 | 16.9: the whole deck 16.2 at 2 ps; beside it the blocks 2.8, the model 0.6, the fitted run 14.0 |
-| drift, pump, rtl | 3, 3, 1 | about 1, under 0.1, 0.5 |
-| faults | lf_c2_slip reruns model at 6 points on the 2 cores of its copy; the others their short benches | 9.8 in all |
+The lock transient is the whole transistor loop woken at tt in the CI run of d44f764 (before the
+tracking path); the phase noise is the model's estimate by source at tt from the same run; the
+tuning curves are bench osc's on the cells of this commit.
 
 ![lock transient](doc/lock_tt.png)
 
 ![phase noise by source](doc/phase_noise.png)
+
+![tuning curves](doc/tuning.png)
 
 
 ## Set-up and use
