@@ -23,14 +23,16 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
 
 ## Results
 
-The whole `.ci/run` was started on a clean clone of commit dc952d1 (21 December 2026) with an
-empty HOME on 8 cores; @CIRESULT@ The figures below name the run that made each one. The
-circuits changed in this commit (the ring's track input and the `trk` DAC, the T-switches in
-`lf`, the duty loop in `obuf`), so rows that only the CI run of d44f764 measured (before those
-changes) say so. The limits are the specification's (`signoff/papyx.limits.toml`). Figures
-marked *model* come from bench `model` (the blocks measured in transistors at the corner, then
-the behavioural loop and the noise budget), *transistors* from transistor benches of the
-schematics with 0.30 fF on every local net; nothing is extracted. Everything not met is in
+Each figure below names the run that made it: `signoff sim` runs of single benches on the
+cells of this commit, bench drift and duty as they ran inside a whole CI run of 70fff0b (the
+same cells), and the CI run of d44f764 for rows not run again since. The circuits changed in
+this work (the ring's track input and the `trk` DAC, the T-switches in `lf`, the duty loop in
+`obuf`), so rows that only the CI run of d44f764 measured say so. No whole CI run of this
+commit had finished when this table was written; `doc/failures.md` (CI time) says why. The
+limits are the specification's (`signoff/papyx.limits.toml`). Figures marked *model* come
+from bench `model` (the blocks measured in transistors at the corner, then the behavioural loop
+and the noise budget), *transistors* from transistor benches of the schematics with 0.30 fF on
+every local net; nothing is extracted. Everything not met is in
 `signoff/pending` with its reason and best figure.
 
 | Check | Row | Limit | Worst figure (corner) | From | Status | Run |

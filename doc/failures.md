@@ -333,3 +333,9 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   power, duty and the longer drift, so on 8 cores a point took 8–10 min of wall time for 4–5 of
   CPU. Fix: the time-outs of osc, model, drift, duty and power are set to about three times a
   point's time under that load (signoff/papyx.toml `minutes`).
+- **No whole CI run of this work finished in its session.** The run of 70fff0b was stopped once
+  bench power had failed (its locked logic window found no start). The run of 64868a7 was
+  stopped once three osc points had timed out. The run of dc952d1 carried a pending row for
+  `drift_vctl_low`, which bench drift meets (0.212 V at ff), and signoff fails a pending row
+  under which nothing fails; the next commit removes it. Each whole run now takes over 45 min
+  on 8 cores, because benches power, duty and the longer drift share the machine with the loop.
