@@ -7,10 +7,11 @@
 *        └─► p2 ─► obuf ─► clk_out (20 fF)                               ▼
 *   vctl ◄── lf (R1–C1 ∥ C2, preset from dac) ◄── cp (nbias from vbias) ◄── up/dn
 *   cmp: vctl against the dac, for the preset word's capture; lodiv: the logic's LO/4 clock
+*   trk: the track word to the ring's second input (a mirror into its footer)
 *
 * Ports: LO in, clock out, divider clock and LO/4 to the logic, the comparator's decision;
-* enables; band, pump code, preset word, divider ratio and track word bits from the logic; vctl and ifd
-* brought out for the benches; supplies last.
+* enables; band, pump code, preset word, divider ratio and track word bits from the logic;
+* vctl and ifd brought out for the benches; supplies last.
 .subckt papyx_core lo clk_out clk_div lo4 cmpq vctl ifd
 + en_bias en_vco en_hm en_cp en_obuf en_dac en_lo4 preset rst_div cmpclk
 + b0 b1 b2 b3 b4 i0 i1 i2 i3 i4 i5 d0 d1 d2 d3 d4 d5 d6 d7 m0 m1
