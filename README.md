@@ -52,9 +52,9 @@ every local net; nothing is extracted. Everything not met is in
 | stretch | jitter_stretch | ≤ 4 ps | as jitter | model | missed at ss | as jitter |
 | stretch | duty_stretch | 48–52 % a seed | 48.59–50.29 % (tt, 20 seeds) | transistors | met | bench duty in the CI run of 70fff0b (same cells) |
 | project | lock | ≤ 20 ppm | 7.40 ppm (tt) before | transistors, whole deck | met before | CI run of d44f764 |
-| project | lock_corners | ≤ 20 ppm | 1.79 ppm (ss, fitted run, and ten cycles of the whole deck with 0 count errors and the right correction); 7.40 (tt), 3.37 ppm (ff) before | transistors | met | `signoff sim ... loop` at ss on these cells; CI run of d44f764 |
-| project | model_vctrl | ≤ 20 mV | 0.001 mV (ss) on these cells; 3.32 mV (tt) before | transistors against model | met | `signoff sim ... loop` at ss on these cells; CI run of d44f764 |
-| project | model_settle | ≤ 20 % | 29.16 % (ss) on these cells; 23.05 % (tt) and 1.66 % (ff) before | transistors against model | missed at ss and tt | `signoff sim ... loop` at ss on these cells; CI run of d44f764 |
+| project | lock_corners | ≤ 20 ppm | 1.79 ppm (ss), 1.64 ppm (ff) (fitted runs, and ten cycles of the whole deck with the right count and correction); 7.40 ppm (tt) before | transistors | met | `signoff sim ... loop` at ss and ff on these cells; CI run of d44f764 |
+| project | model_vctrl | ≤ 20 mV | 0.001 mV (ss), 0.014 mV (ff) on these cells; 3.32 mV (tt) before | transistors against model | met | `signoff sim ... loop` at ss and ff on these cells; CI run of d44f764 |
+| project | model_settle | ≤ 20 % | 29.16 % (ss), 9.36 % (ff) on these cells; 23.05 % (tt) before | transistors against model | missed at ss and tt | `signoff sim ... loop` at ss and ff on these cells; CI run of d44f764 |
 | project | rtl_bench, rtl_coverage, rtl_reset | 0, ≥ 90 %, 0 | 0 failures (195 passed), 97.4 %, 0 | RTL | met | `signoff sim ... rtl` on the RTL of this commit |
 | project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met | CI run of d44f764 (cp and vbias unchanged) |
 | project | drift_vctl_low, drift_vctl_high, drift_vctl_span | ≥ 0.2 V, ≤ 0.5 V, ≤ 0.130 V | 0.212, 2.909 and 2.697 V (ff) | transistors | low met, high and span missed | bench drift in the CI run of 70fff0b (same cells) |
