@@ -127,7 +127,7 @@ proc run_calibrate {pump} {
 proc measure_frontend {band icp vctl kvco} {
     global vdd flo
     set dv [expr {100e6 / $kvco}]
-    set times [dict create t_en 0.1e-9 t_win0 24e-9 t_win1 38e-9 t_lag0 24e-9 t_step 38e-9 t_settle 2.5e-9 t_end 52e-9]
+    set times [dict create t_en 0.1e-9 t_win0 40e-9 t_win1 54e-9 t_lag0 40e-9 t_step 54e-9 t_settle 2.5e-9 t_end 68e-9]
     set map [list @BAND@ [bits b $band 5] @ICP@ [bits i $icp 6] @VCTL@ $vctl @VCTL2@ [expr {$vctl + $dv}] \
         @DV@ [format %.4f $dv] @TSTEP@ [dict get $times t_step] @FLO@ $flo @TSTOP@ [dict get $times t_end]]
     simulate frontend $map

@@ -279,6 +279,13 @@ Each failure met while building papyx, with its cause and fix. Newest last.
 - **The front end's windows cannot start earlier**: with the line fit at 18–32 ns and the step
   at 32 ns, τ moved from 1.12 to −0.07 ns at ss and from 0.86 to 1.53 ns at tt, f_LO 1.60 GHz.
   The windows stay at 24–38 ns.
+- **The front end gave no figures at ss, f_LO 1.60 GHz, on the cells with the track input**
+  ("too few edges"): with 0.67 mV of IF at the limiter, its input coupling (60 fF into 500 kΩ)
+  had not restored the trip point until 33 ns, so the limiter toggled only from there and the
+  group delay had fewer than three edges before the step at 38 ns. Fix: the windows start at
+  40 ns and the step comes at 54 ns (68 ns in all). At tt, f_LO 1.60 GHz, τ then read 1.49 ns
+  against 0.67 ns with the earlier windows, and the phase margin 61.4 against 63.2 deg: the
+  fit across the step still leans on where the windows sit.
 
 ## Power bench
 - **Yosys's abc crashed** ("ABC failed with status B") when the flops' Liberty came first in the
