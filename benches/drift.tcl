@@ -79,31 +79,12 @@ Vt11 t11 0 {c11*vsup}
 Xtrk vdd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 track vdd vss trk
 Xvco en vctl track b0 b1 b2 b3 b4 p0 p1 p2 vdd vss vco
 
-* tap loads as in scripts/tuning.tcl
-Cw0 p0 vss {cwire}
-Cw1 p1 vss {cwire}
-Cw2 p2 vss {cwire}
-Rh1 p0 hxp {1.5k*rspread}
-Ch1 hxp vss {45f*cspread}
-Rh2 hxp hyp {1.5k*rspread}
-Ch2 hyp vss {10f*cspread}
-Cwh1 hxp vss {cwire}
-Cwh2 hyp vss {cwire}
-Rh3 p1 hxn {1.5k*rspread}
-Ch3 hxn vss {45f*cspread}
-Rh4 hxn hyn {1.5k*rspread}
-Ch4 hyn vss {10f*cspread}
-Cwh3 hxn vss {cwire}
-Cwh4 hyn vss {cwire}
-Chs hyp hyn {10f*cspread}
-Rh5 hxp hcm {20k*rspread}
-Rh6 hxn hcm {20k*rspread}
-Chcm hcm vss {1p*cspread}
-Cwh5 hcm vss {cwire}
-Cmmd p2 vss 0.8f
-Cobuf p2 vss 2.5f
+* the taps' loads
+.include @TAPLOADS@
+Xloads p0 p1 p2 vss tap_loads
 .options method=trap rshunt=1e12
 }
+set circuit [string map [list @TAPLOADS@ [file join $root spice tap_loads.sp]] $circuit]
 
 # Write the control lines of one point
 # Option temp is set after each reset, since the header's .temp would hold otherwise. Four periods

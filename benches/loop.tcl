@@ -151,28 +151,7 @@ proc replace {text old new} {
     return [string map [list $old $new] $text]
 }
 
-# Find the vctl of the target in the model's band table, which is quadratic through the
-# band's points. The blocks' vctl_lock_v is a straight line between two points and lies up to
-# 13 mV off on the ring's curved tuning.
-proc model_vctl {tuning band target} {
-    set points [lsort -real -index 1 [lmap row $tuning { if {[lindex $row 0] != $band} continue; set row }]]
-    if {[llength $points] < 2} { fail "the tuning table has [llength $points] points in band $band" }
-    set low [lindex $points 0 1]
-    set high [lindex $points end 1]
-    for {set i 0} {$i < 60} {incr i} {
-        set v [expr {($low + $high) / 2}]
-        set f 0.0
-        foreach p $points {
-            set term [lindex $p 2]
-            foreach q $points {
-                if {$q ne $p} { set term [expr {$term * ($v - [lindex $q 1]) / ([lindex $p 1] - [lindex $q 1])}] }
-            }
-            set f [expr {$f + $term}]
-        }
-        if {$f < $target} { set low $v } else { set high $v }
-    }
-    return $v
-}
+source [file join $root scripts band_vctl.tcl]
 
 # Start a transistor deck from power-up instead of an operating point, with both filter
 # capacitors at the held voltage. The operating point of the whole deck does not converge at
@@ -222,7 +201,7 @@ puts "preset_word = $preset"
 set zero [dict get $codes dac_zero_v]
 set lsb [dict get $codes dac_lsb_v]
 set target [expr {4 * $flo * $nratio / ($nratio - 1)}]
-set locked [model_vctl [dict get $codes tuning] $band $target]
+set locked [band_vctl [dict get $codes tuning] $band $target]
 puts "loop: the model's band table reaches [format %.6f [expr {$target / 1e9}]] GHz at vctl [format %.4f $locked] V"
 set word [expr {int(round(($locked + $lock_offset - $zero) / $lsb))}]
 set whole_stop [expr {$corner eq "tt" ? $lock_stop : $release + $first_edge + ($cycles + 2) * $tref}]

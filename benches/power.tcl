@@ -108,28 +108,10 @@ set zero [dict get $codes dac_zero_v]
 set lsb [dict get $codes dac_lsb_v]
 set band [dict get $codes band]
 
-# Find the locked vctl in the band's table (quadratic through its points)
-proc locked_vctl {tuning band target} {
-    set points [lsort -real -index 1 [lmap row $tuning { if {[lindex $row 0] != $band} continue; set row }]]
-    if {[llength $points] < 2} { fail "the tuning table has [llength $points] points in band $band" }
-    set low [lindex $points 0 1]
-    set high [lindex $points end 1]
-    for {set i 0} {$i < 60} {incr i} {
-        set v [expr {($low + $high) / 2}]
-        set f 0.0
-        foreach p $points {
-            set term [lindex $p 2]
-            foreach q $points {
-                if {$q ne $p} { set term [expr {$term * ($v - [lindex $q 1]) / ([lindex $p 1] - [lindex $q 1])}] }
-            }
-            set f [expr {$f + $term}]
-        }
-        if {$f < $target} { set low $v } else { set high $v }
-    }
-    return $v
-}
+# Find the locked vctl in the band's table
+source [file join $root scripts band_vctl.tcl]
 set target [expr {4 * $flo * $nratio / ($nratio - 1)}]
-set vctl [locked_vctl [dict get $codes tuning] $band $target]
+set vctl [band_vctl [dict get $codes tuning] $band $target]
 set word [expr {int(round(($vctl - $zero) / $lsb))}]
 puts "power: band $band, locked vctl [format %.4f $vctl] V, preset word $word"
 

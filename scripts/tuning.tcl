@@ -94,40 +94,13 @@ Vb4 b4 0 {bb4*vdd}
 @TRACK@
 Xvco en vctl track b0 b1 b2 b3 b4 p0 p1 p2 vdd vss vco
 
-* The taps carry passive equivalents of their loads in spice/papyx_core.sp. Against the real hm
+* The taps carry passive equivalents of their loads (spice/tap_loads.sp). Against the real hm
 * (tracking), mmd and obuf the frequency agrees within 0.15 % (bands 0, 20 and 31 at tt) and
 * the run takes four times longer.
 
-* core wire of the taps
-Cw0 p0 vss {cwire}
-Cw1 p1 vss {cwire}
-Cw2 p2 vss {cwire}
-
-* hm prefilters on p0 and p1
-Rh1 p0 hxp {1.5k*rspread}
-Ch1 hxp vss {45f*cspread}
-Rh2 hxp hyp {1.5k*rspread}
-Ch2 hyp vss {10f*cspread}
-Cwh1 hxp vss {cwire}
-Cwh2 hyp vss {cwire}
-Rh3 p1 hxn {1.5k*rspread}
-Ch3 hxn vss {45f*cspread}
-Rh4 hxn hyn {1.5k*rspread}
-Ch4 hyn vss {10f*cspread}
-Cwh3 hxn vss {cwire}
-Cwh4 hyn vss {cwire}
-
-* hm sampler in track, and its common mode
-Chs hyp hyn {10f*cspread}
-Rh5 hxp hcm {20k*rspread}
-Rh6 hxn hcm {20k*rspread}
-Chcm hcm vss {1p*cspread}
-Cwh5 hcm vss {cwire}
-.ic v(hcm)={vdd/2}
-
-* mmd input (8 TSPC gates of 2 lvt fins) and obuf input (12p + 16n rvt fins) on p2
-Cmmd p2 vss 0.8f
-Cobuf p2 vss 2.5f
+.include @TAPLOADS@
+Xloads p0 p1 p2 vss tap_loads
+.ic v(xloads.hcm)={vdd/2}
 
 .options method=trap rshunt=1e12
 .control
@@ -312,7 +285,7 @@ echo tuning: bands not measured: $&failures
 # A vector of one element is a scalar to ngspice and cannot be indexed, so each vector carries
 # one spare element and the band count is given on its own.
 proc fill {bands start} {
-    global deck nominal_ghz levels includes ramps pwl track
+    global deck nominal_ghz levels includes ramps pwl track root
     set nominal [lmap band $bands { expr {[lindex $nominal_ghz $band] * 1e9} }]
     set vectors "let count = [llength $bands]\nlet n = [llength $levels]"
     foreach name {bands levels nominal} {
@@ -325,7 +298,7 @@ proc fill {bands start} {
     } else {
         set map [list @UIC@ uic @START@ 8.5n @PILOT@ 8.3n @TRACK@ [lindex [split $track \n] 0]]
     }
-    return [string map [concat $map [list @VECTORS@ $vectors @BANDS@ $bands @LEVELS@ $levels @INCLUDES@ $includes @RAMPS@ $ramps @PWL@ $pwl]] $deck]
+    return [string map [concat $map [list @VECTORS@ $vectors @BANDS@ $bands @LEVELS@ $levels @INCLUDES@ $includes @TAPLOADS@ [file join $root spice tap_loads.sp] @RAMPS@ $ramps @PWL@ $pwl]] $deck]
 }
 
 # Run one deck in its own folder and return its log

@@ -1,6 +1,7 @@
 # Digests of measurement decks, for the cache of scripts/measure.tcl
 #   deck_digest TEXT HEADER NETLIST ?EXTRA?: the digest of a deck's text with HEADER's and every
-#   local include's text in full, and of NETLIST only the cells that the deck places (and theirs)
+#   other include's text in full, and of NETLIST only the cells that the deck places (and theirs);
+#   the folders of the included files do not count
 
 proc slurp {path} {
     set fh [open $path]; set text [string map {\r {}} [read $fh]]; close $fh
@@ -27,13 +28,15 @@ proc subckts {text} {
 proc deck_digest {text header netlist {extra ""}} {
     set whole [slurp $netlist]
     set local ""
+    set paths [list $header HEADER $netlist NETLIST]
     foreach {-> path} [regexp -all -inline -nocase -line {^\.include\s+(\S+)} $text] {
         if {$path in [list $header $netlist]} continue
         append local [slurp $path] \n
+        lappend paths $path "INCLUDE [file tail $path]"
     }
     set cells [dict merge [subckts $whole] [subckts $local]]
     set key "measure cache 1\n$extra\n[slurp $header]\n"
-    append key [string map [list $header HEADER $netlist NETLIST] $text] \n $local \n
+    append key [string map $paths $text] \n $local \n
     set wanted {}
     set todo [list $text $local]
     while {[llength $todo]} {

@@ -2,6 +2,7 @@ papyx ring sensitivity: charge kicks into one ring against an unkicked twin
 .include @HEADER@
 .include @NETLIST@
 .include vco_nodes.spice
+.include @TAPLOADS@
 * Rings A and B are the vco cell with its inner nodes n0, n1, n2 brought out, each with the
 * passive equivalents of its tap loads. Both run identically until a kick of @QKICK@ C into A's n1;
 * the shift of A's edges against B's after each kick gives the ring's sensitivity at that phase.

@@ -159,26 +159,9 @@ proc ring_with_nodes {} {
     close $fh
 }
 
-# Passive equivalents of a ring's tap loads, as the oscillator bench takes them
+# The tap loads of the ring with prefix PREFIX (spice/tap_loads.sp), its common mode set
 proc tap_loads {prefix} {
-    return [string map [list @ $prefix] {C@w0 @p0 0 {cwire}
-C@w1 @p1 0 {cwire}
-C@w2 @p2 0 {cwire}
-R@h1 @p0 @hxp {1.5k*rspread}
-C@h1 @hxp 0 {45f*cspread}
-R@h2 @hxp @hyp {1.5k*rspread}
-C@h2 @hyp 0 {10f*cspread}
-R@h3 @p1 @hxn {1.5k*rspread}
-C@h3 @hxn 0 {45f*cspread}
-R@h4 @hxn @hyn {1.5k*rspread}
-C@h4 @hyn 0 {10f*cspread}
-C@hs @hyp @hyn {10f*cspread}
-R@h5 @hxp @hcm {20k*rspread}
-R@h6 @hxn @hcm {20k*rspread}
-C@hcm @hcm 0 {1p*cspread}
-C@mmd @p2 0 0.8f
-C@obuf @p2 0 2.5f
-.ic v(@hcm)={vdd/2}}]
+    return "Xl$prefix ${prefix}p0 ${prefix}p1 ${prefix}p2 0 tap_loads\n.ic v(xl$prefix.hcm)={vdd/2}"
 }
 
 # Ring sensitivity from charge kicks, its bias points and its supply pushing
@@ -203,7 +186,7 @@ proc measure_isf {band vctl f_ring} {
     set v_push 0.005
     ring_with_nodes
     set map [list @QKICK@ $charge @TPUSH@ $t_push @VPUSH@ $v_push @VCTL@ $vctl @BAND@ [bits b $band 5] \
-        @LOADS@ "[tap_loads a]\n[tap_loads b]" @KICKS@ $pwl @TSTOP@ [expr {$t_push + 3e-9}]]
+        @TAPLOADS@ [file join $::root spice tap_loads.sp] @LOADS@ "[tap_loads a]\n[tap_loads b]" @KICKS@ $pwl @TSTOP@ [expr {$t_push + 3e-9}]]
     simulate isf $map
     set fh [open isf.json w]
     puts $fh "{\"vdd\": $vdd, \"t_kick0\": $t0, \"t_kick_end\": $t_end, \"kick_width\": $width, \"q_kick\": $charge, \"kicks\": \[[join $kicks {, }]\], \"t_push\": $t_push, \"v_push\": $v_push}"

@@ -57,6 +57,13 @@ set d4 [deck_digest $deck4 $header $netlist]
 write cells.spice [string map {38p 3.8p} $cells]
 check "an instance of no known cell puts the whole netlist in the digest" [expr {[deck_digest $deck4 $header $netlist] ne $d4}]
 
+# A local include at another path, with the same text, keeps the digest
+write cells.spice $cells
+write extra.spice ".subckt two a y vdd vss\nX1 a y vdd vss buf\n.ends\n"
+set extra2 [write copy/extra.spice ".subckt two a y vdd vss\nX1 a y vdd vss buf\n.ends\n"]
+check "the same local include at another path keeps the digest" \
+    [expr {[deck_digest [string map [list $extra $extra2] $deck3] $header $netlist] eq $d3}]
+
 # A missing file fails
 check "a missing netlist fails" [catch {deck_digest $deck $header [file join $work none.spice]}]
 

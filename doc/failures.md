@@ -268,6 +268,11 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   each time, and only numeric fields are parsed.
 - **No operating point for the front-end deck.** The ring's MOS load capacitors leave an internal
   node singular. Fix: the deck starts with `uic` and sets the mixer and limiter nodes with `.ic`.
+- **No operating point for the limiter-noise deck** at ff, f_LO 1.32 GHz with 0.15 fF of wire
+  load, and at tt −20 °C, f_LO 1.32 GHz (trouble at xhm.ca, the mixer's clock inverter, with the
+  LO held high). Fix: a `.nodeset` of the clock inverters' static state (ca low, cb high). At
+  tt −20 °C the deck then gives a gain of 17.5 and 6.0 mV of noise; at tt 25 °C, f_LO 1.60 GHz,
+  where it converged before, the figures are unchanged (17.28, 6.58 mV).
 - **τ of the mixer and limiter read anywhere from 0.5 to 2.1 ns** from a 10 MHz frequency step,
   because the sampler's products move the limiter's edges by about ±0.015 cycles while the
   mixer is still settling. Fix: a 100 MHz step, windows after the limiter starts (24 ns at ss),
