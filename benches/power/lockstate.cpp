@@ -23,32 +23,14 @@ static double record(Sim& sim, VerilatedVcdC& vcd, double window) {
 
 int main(int argc, char** argv) {
     std::string tuning_path, vcd_path;
-    double flo_ghz = 0, window = 0, dac_zero = 0.1402, dac_lsb = 0.001755;
-    long frac = -1;
-    unsigned seed = 1;
-
-    // Read the options
-    for (int i = 1; i < argc; ++i) {
-        std::string option = argv[i];
-        if (i + 1 >= argc) usage();
-        std::string value = argv[++i];
-        char* end = nullptr;
-        double number = std::strtod(value.c_str(), &end);
-        bool text = option == "--tuning" || option == "--vcd";
-        if (!text && (end == value.c_str() || *end)) {
-            std::fprintf(stderr, "lockstate: %s takes a number, not '%s'\n", option.c_str(), value.c_str());
-            return 2;
-        }
-        if (option == "--tuning") tuning_path = value;
-        else if (option == "--vcd") vcd_path = value;
-        else if (option == "--flo-ghz") flo_ghz = number;
-        else if (option == "--frac") frac = static_cast<long>(number);
-        else if (option == "--window") window = number;
-        else if (option == "--dac-zero-v") dac_zero = number;
-        else if (option == "--dac-lsb-v") dac_lsb = number;
-        else if (option == "--seed") seed = static_cast<unsigned>(number);
-        else usage();
-    }
+    double flo_ghz = 0, window = 0, dac_zero = 0.1402, dac_lsb = 0.001755, frac_in = -1, seed_in = 1;
+    if (!read_options("lockstate", argc, argv, {
+            {"--tuning", nullptr, &tuning_path}, {"--vcd", nullptr, &vcd_path}, {"--flo-ghz", &flo_ghz, nullptr},
+            {"--frac", &frac_in, nullptr}, {"--window", &window, nullptr}, {"--dac-zero-v", &dac_zero, nullptr},
+            {"--dac-lsb-v", &dac_lsb, nullptr}, {"--seed", &seed_in, nullptr}}))
+        usage();
+    long frac = static_cast<long>(frac_in);
+    unsigned seed = static_cast<unsigned>(seed_in);
     if (tuning_path.empty() || vcd_path.empty() || flo_ghz <= 0 || frac < 1 || frac > 65535 ||
         window <= 0 || window > 1e-6)
         usage();

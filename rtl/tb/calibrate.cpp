@@ -10,30 +10,14 @@ static void usage() {
 
 int main(int argc, char** argv) {
     std::string tuning_path;
-    double flo_ghz = 0, dac_zero = 0.1402, dac_lsb = 0.001755, icp_per_code = 1.0;
-    long frac = -1;
-    unsigned seed = 1;
-
-    // Read the options
-    for (int i = 1; i < argc; ++i) {
-        std::string option = argv[i];
-        if (i + 1 >= argc) usage();
-        std::string value = argv[++i];
-        char* end = nullptr;
-        double number = std::strtod(value.c_str(), &end);
-        if (option != "--tuning" && (end == value.c_str() || *end)) {
-            std::fprintf(stderr, "calibrate: %s takes a number, not '%s'\n", option.c_str(), value.c_str());
-            return 2;
-        }
-        if (option == "--tuning") tuning_path = value;
-        else if (option == "--flo-ghz") flo_ghz = number;
-        else if (option == "--frac") frac = static_cast<long>(number);
-        else if (option == "--dac-zero-v") dac_zero = number;
-        else if (option == "--dac-lsb-v") dac_lsb = number;
-        else if (option == "--icp-ua-per-code") icp_per_code = number;
-        else if (option == "--seed") seed = static_cast<unsigned>(number);
-        else usage();
-    }
+    double flo_ghz = 0, dac_zero = 0.1402, dac_lsb = 0.001755, icp_per_code = 1.0, frac_in = -1, seed_in = 1;
+    if (!read_options("calibrate", argc, argv, {
+            {"--tuning", nullptr, &tuning_path}, {"--flo-ghz", &flo_ghz, nullptr}, {"--frac", &frac_in, nullptr},
+            {"--dac-zero-v", &dac_zero, nullptr}, {"--dac-lsb-v", &dac_lsb, nullptr},
+            {"--icp-ua-per-code", &icp_per_code, nullptr}, {"--seed", &seed_in, nullptr}}))
+        usage();
+    long frac = static_cast<long>(frac_in);
+    unsigned seed = static_cast<unsigned>(seed_in);
     if (tuning_path.empty() || flo_ghz <= 0 || frac < 0) usage();
     if (frac < 1 || frac > 65535 || flo_ghz < 1.32 || flo_ghz > 1.60 || dac_lsb <= 0 || icp_per_code <= 0) {
         std::fprintf(stderr, "calibrate: frac 1..65535, f_LO 1.32..1.60 GHz, positive DAC step and pump step\n");

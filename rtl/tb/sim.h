@@ -1,8 +1,47 @@
 // Event loop of papyx_ctrl and its analog model
 #pragma once
+#include <cstdio>
+#include <cstdlib>
 #include <functional>
+#include <initializer_list>
+#include <string>
 
 #include "plant.h"
+
+// One --name value option of a tool: its value goes to a number or to a text
+struct Option {
+    const char* name;
+    double* number;
+    std::string* text;
+};
+
+// Read the command line as --name value pairs; an unknown name, a missing value or a number that
+// does not parse prints why and returns false
+inline bool read_options(const char* tool, int argc, char** argv, std::initializer_list<Option> options) {
+    for (int i = 1; i < argc; i += 2) {
+        std::string name = argv[i];
+        const Option* found = nullptr;
+        for (const Option& option : options)
+            if (name == option.name) found = &option;
+        if (!found || i + 1 >= argc) {
+            std::fprintf(stderr, "%s: %s\n", tool, found ? "a value is missing" : ("unknown option " + name).c_str());
+            return false;
+        }
+        std::string value = argv[i + 1];
+        if (found->text) {
+            *found->text = value;
+            continue;
+        }
+        char* end = nullptr;
+        double number = std::strtod(value.c_str(), &end);
+        if (end == value.c_str() || *end) {
+            std::fprintf(stderr, "%s: %s takes a number, not '%s'\n", tool, name.c_str(), value.c_str());
+            return false;
+        }
+        *found->number = number;
+    }
+    return true;
+}
 
 struct Sim {
     VerilatedContext* context;
