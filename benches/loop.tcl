@@ -42,7 +42,7 @@ proc fail {message} {
     exit 1
 }
 
-proc minutes {since} { format %.2f [expr {([clock milliseconds] - $since) / 60000.0}] }
+source [file join $root scripts decks.tcl]
 
 # Read "name = value" lines into a dict
 proc figures {text} {
@@ -135,23 +135,6 @@ proc deck {run core table figures} {
     }
     puts $out
 }
-
-proc read_text {name} {
-    set fh [open $name]; set text [read $fh]; close $fh
-    return $text
-}
-
-proc write_text {name text} {
-    set fh [open $name w]; puts -nonewline $fh $text; close $fh
-}
-
-# Replace one exact piece of a deck, and fail if it is not there
-proc replace {text old new} {
-    if {[string first $old $text] < 0} { fail "the deck has no \"$old\"" }
-    return [string map [list $old $new] $text]
-}
-
-source [file join $root scripts band_vctl.tcl]
 
 # Start a transistor deck from power-up instead of an operating point, with both filter
 # capacitors at the held voltage. The operating point of the whole deck does not converge at

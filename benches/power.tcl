@@ -37,22 +37,7 @@ proc fail {message} {
     exit 1
 }
 
-proc minutes {since} { format %.2f [expr {([clock milliseconds] - $since) / 60000.0}] }
-
-proc read_text {name} {
-    if {![file exists $name]} { fail "no file $name" }
-    set fh [open $name]; set text [read $fh]; close $fh
-    return $text
-}
-
-proc write_text {name text} {
-    set fh [open $name w]; puts -nonewline $fh $text; close $fh
-}
-
-proc replace {text old new} {
-    if {[string first $old $text] < 0} { fail "the deck has no \"$old\"" }
-    return [string map [list $old $new] $text]
-}
+source [file join $root scripts decks.tcl]
 
 # Run a tool to its end, or fail with its output
 proc tool {what args} {
@@ -109,7 +94,6 @@ set lsb [dict get $codes dac_lsb_v]
 set band [dict get $codes band]
 
 # Find the locked vctl in the band's table
-source [file join $root scripts band_vctl.tcl]
 set target [expr {4 * $flo * $nratio / ($nratio - 1)}]
 set vctl [band_vctl [dict get $codes tuning] $band $target]
 set word [expr {int(round(($vctl - $zero) / $lsb))}]

@@ -1,0 +1,35 @@
+#!/usr/bin/env tclsh
+# Tests of the deck procedures of benches loop and power (scripts/decks.tcl)
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root scripts decks.tcl]
+proc fail {message} { error $message }
+
+set passed 0
+set failed 0
+proc check {what ok} {
+    puts "[expr {$ok ? "pass" : "FAIL"}]: $what"
+    if {$ok} { incr ::passed } else { incr ::failed }
+}
+
+# A band on f = 5 + 2 v + 4 v^2 GHz at 0.2, 0.35 and 0.5 V reaches 6 GHz at v = 0.309 V; the
+# other band must not count
+set table {}
+foreach v {0.2 0.35 0.5} {
+    lappend table [list 7 $v [expr {(5 + 2 * $v + 4 * $v * $v) * 1e9}]]
+    lappend table [list 8 $v [expr {(7 + $v) * 1e9}]]
+}
+set v [band_vctl $table 7 6e9]
+set exact [expr {(-2 + sqrt(4 + 16)) / 8}]
+check "the quadratic through the band's points ([format %.5f $v] V, exact [format %.5f $exact] V)" \
+    [expr {abs($v - $exact) < 1e-6}]
+check "the points come in any order" [expr {abs([band_vctl [lreverse $table] 7 6e9] - $exact) < 1e-6}]
+check "a band with one point fails" [catch {band_vctl {{7 0.2 5.2e9}} 7 6e9}]
+check "a band not in the table fails" [catch {band_vctl $table 9 6e9}]
+
+# replace takes exactly the piece asked for, and fails where it is missing
+check "replace swaps the piece" [expr {[replace "tran 1p 2n" "2n" "3n"] eq "tran 1p 3n"}]
+check "replace fails where the piece is missing" [catch {replace "tran 1p 2n" "uic" "x"}]
+check "read_text fails on a missing file" [catch {read_text [file join $root build no_such_file]}]
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
