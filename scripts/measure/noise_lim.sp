@@ -11,8 +11,9 @@ Xhm en vdd tp tn ifa vdd 0 hm
 Vser ifa ifb dc 0 ac 1
 Xlim en ifb ifd vdd 0 lim
 .options rshunt=1e12
-* The clock inverters' static state with the LO high: without it the operating point fails at
-* some corners (trouble at xhm.ca); where it converges anyway the figures are the same.
+* Start from the clock inverters' static state, with a small gmin. With the LO held high the
+* hold node floats between gates, and the operating point fails at some corners otherwise.
+.options gmin=1e-10
 .nodeset v(xhm.ca)=0 v(xhm.cb)={vdd}
 .control
 set noaskquit

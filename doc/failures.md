@@ -268,11 +268,13 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   each time, and only numeric fields are parsed.
 - **No operating point for the front-end deck.** The ring's MOS load capacitors leave an internal
   node singular. Fix: the deck starts with `uic` and sets the mixer and limiter nodes with `.ic`.
-- **No operating point for the limiter-noise deck** at ff, f_LO 1.32 GHz with 0.15 fF of wire
-  load, and at tt −20 °C, f_LO 1.32 GHz (trouble at xhm.ca, the mixer's clock inverter, with the
-  LO held high). Fix: a `.nodeset` of the clock inverters' static state (ca low, cb high). At
-  tt −20 °C the deck then gives a gain of 17.5 and 6.0 mV of noise; at tt 25 °C, f_LO 1.60 GHz,
-  where it converged before, the figures are unchanged (17.28, 6.58 mV).
+- **No operating point for the limiter-noise deck** at some points (ff with 0.15 fF of wire load,
+  tt at −20 °C, both at f_LO 1.32 GHz; trouble at xhm.ca). With the LO held high, the sampler's
+  hold node sits between gates and capacitors only, so the operating point is ill-conditioned,
+  and a `.nodeset` of the clock inverters alone moved the failure to other points. Fix: the
+  nodeset and gmin 1e-10 together, which found it at all 14 points tried (the six of a whole run
+  at 0.30 and at 0.15 fF, and tt at −20 °C twice), with the gain and noise unchanged within
+  0.01 % wherever the deck had converged before.
 - **τ of the mixer and limiter read anywhere from 0.5 to 2.1 ns** from a 10 MHz frequency step,
   because the sampler's products move the limiter's edges by about ±0.015 cycles while the
   mixer is still settling. Fix: a 100 MHz step, windows after the limiter starts (24 ns at ss),
@@ -287,7 +289,8 @@ Each failure met while building papyx, with its cause and fix. Newest last.
 - **The front end gave no figures at ss, f_LO 1.60 GHz, on the cells with the track input**
   ("too few edges"): with 0.67 mV of IF at the limiter, its input coupling (60 fF into 500 kΩ)
   had not restored the trip point until 33 ns, so the limiter toggled only from there and the
-  group delay had fewer than three edges before the step at 38 ns. Fix: the windows start at
+  group delay had fewer than three edges before the step at 38 ns. With no phase margin at
+  that point, the whole run also judged the filter-slip fault unable to catch anything. Fix: the windows start at
   40 ns and the step comes at 54 ns (68 ns in all). At tt, f_LO 1.60 GHz, τ then read 1.49 ns
   against 0.67 ns with the earlier windows, and the phase margin 61.4 against 63.2 deg: the
   fit across the step still leans on where the windows sit.
@@ -345,6 +348,16 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   power, duty and the longer drift, so on 8 cores a point took 8–10 min of wall time for 4–5 of
   CPU. Fix: the time-outs of osc, model, drift, duty and power are set to about three times a
   point's time under that load (signoff/papyx.toml `minutes`).
+- **The faults' copies ran the model bench again from scratch** (11 CPU-min a point, six points
+  for the filter slip), although the slip touches no block but the filter. Fix: scripts/measure.tcl
+  keeps each block deck's log and waveforms in build/cache under the digest of the deck, its
+  corner header and the cells it places, and the copy, which carries the build folder, takes the
+  decks that the slip leaves alone: 4.4-4.8 CPU-min a point in the run of 299f2d5.
+- **The whole CI run of 299f2d5 took 79 min and 326 CPU-min**, still over the 45 min and 200
+  CPU-min. signoff starts benches in the order of the locked rows, so bench loop, whose tt point
+  runs the whole deck for 30-47 min, starts only after osc, model, power and duty, 17-19 min in.
+  The front end's longer windows (68 ns) raised a model point to 11 CPU-min. Not fixed; the row
+  ci-time in signoff/pending keeps the figures.
 - **No whole CI run of this work finished in its session.** The run of 70fff0b was stopped once
   bench power had failed (its locked logic window found no start). The run of 64868a7 was
   stopped once three osc points had timed out. The run of dc952d1 carried a pending row for
