@@ -4,7 +4,8 @@ obuf_tb: output buffer fed by the ring at about 6.8 GHz, into 20 fF plus 2 fF of
 * at vdd/2 at out and at the ring's tap p2 (%), delay from p2 (ps), power from the buffer's own
 * supply, then en low (out must stay low), then one duty a seed with Vt mismatch in the buffer
 * (sigma 25 mV/sqrt(nfin), BSIM-CMG delvtrand, seeds 1-8). The duty loop settles in about 4 ns,
-* so every figure is taken after 5 ns.
+* so every figure is taken after 5 ns. The windows count edges from 5 ns on, not from time zero,
+* because the ring's rate varies by corner (5.0 GHz at ss).
 .options method=trap reltol=1e-4
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -53,19 +54,20 @@ let vdv = @vdd[dc]
 let v2 = 0.2*@vdd[dc]
 let v5 = 0.5*@vdd[dc]
 let v8 = 0.8*@vdd[dc]
-tran 0.25p 7n 0 0.25p uic
+* Leave room for 10 cycles after 5 ns at the slowest crossing
+tran 0.25p 8n 0 0.25p uic
 
-* Edges, duty and delay over cycles 35 to 45
-meas tran tr1 WHEN v(out)=$&v2 RISE=35
-meas tran tr2 WHEN v(out)=$&v8 RISE=35
-meas tran tf1 WHEN v(out)=$&v8 FALL=35
-meas tran tf2 WHEN v(out)=$&v2 FALL=35
-meas tran th1 WHEN v(out)=$&v5 RISE=35
-meas tran th2 WHEN v(out)=$&v5 FALL=35
-meas tran th3 WHEN v(out)=$&v5 RISE=45
-meas tran ti1 WHEN v(p2)=$&v5 RISE=35
-meas tran ti2 WHEN v(p2)=$&v5 FALL=35
-meas tran ti3 WHEN v(p2)=$&v5 RISE=45
+* Edges, duty and delay over the 10 cycles after 5 ns
+meas tran ti1 WHEN v(p2)=$&v5 TD=5n RISE=1
+meas tran ti2 WHEN v(p2)=$&v5 TD=ti1 FALL=1
+meas tran ti3 WHEN v(p2)=$&v5 TD=5n RISE=11
+meas tran tr1 WHEN v(out)=$&v2 TD=ti1 RISE=1
+meas tran tr2 WHEN v(out)=$&v8 TD=ti1 RISE=1
+meas tran th1 WHEN v(out)=$&v5 TD=ti1 RISE=1
+meas tran tf1 WHEN v(out)=$&v8 TD=th1 FALL=1
+meas tran tf2 WHEN v(out)=$&v2 TD=th1 FALL=1
+meas tran th2 WHEN v(out)=$&v5 TD=th1 FALL=1
+meas tran th3 WHEN v(out)=$&v5 TD=ti1 RISE=11
 meas tran hi_out AVG v(out) FROM=th1 TO=th3
 meas tran i1 AVG i(Vdd1) FROM=th1 TO=th3
 let f_ghz = 10/(th3-th1)/1e9
@@ -112,10 +114,10 @@ foreach s 1 2 3 4 5 6 7 8
   alter @n.x1.n8[delvtrand] = $&dv8
   alter @n.x1.n9[delvtrand] = $&dv9
   alter @n.x1.n10[delvtrand] = $&dv10
-  tran 0.5p 6n 0 0.5p uic
-  meas tran h1 WHEN v(out)=$vh RISE=35
-  meas tran h2 WHEN v(out)=$vh FALL=35
-  meas tran h3 WHEN v(out)=$vh RISE=39
+  tran 0.5p 6.5n 0 0.5p uic
+  meas tran h1 WHEN v(out)=$vh TD=5n RISE=1
+  meas tran h2 WHEN v(out)=$vh TD=h1 FALL=1
+  meas tran h3 WHEN v(out)=$vh TD=5n RISE=5
   let dty = 100*(h2-h1)/((h3-h1)/4)
   echo "RESULT duty_s$s = $&dty"
 end

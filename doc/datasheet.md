@@ -122,17 +122,19 @@ of the specification's ranges (`make -j2 crossings`, about 100 min on two thread
 | ss_fast_rc | ss | 0.665 | 105 | ×0.8 |
 | ff_slow_rc | ff | 0.735 | −20 | ×1.2 |
 
-The figures below come from one pass run while the cells changed (each run's log lists the
-netlists it used): obuf and dac ran against an earlier vco, and hm against a rebuilt cell that
-was not kept. Every miss is listed in `signoff/pending`.
+The figures below come from the logs in `build/crossings/`, most of them from one pass run while
+the cells changed (each run's log lists the netlists it used): dac ran against an earlier vco,
+and hm against a rebuilt cell that was not kept. vbias at every crossing, pfd at ss_cold and
+obuf at ss_cold and ss_fast_rc ran again on these cells after their benches were given a
+supply ramp and windows that follow the ring. Every miss is listed in `signoff/pending`.
 
 | Block | ss_cold | ff_hot_lowvdd | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|
-| vbias | no operating point in the bench; starts from a supply ramp, 0.71 µA | 1.67 µA | 1.71 µA | 0.73 µA |
-| cp, UP/DN mismatch | no operating point | −3.7 % | −8.6 % (code 24, 0.5 V) | no operating point |
-| pfd, gain at code 12 | no operating point | 20.8 µA | 20.2 µA | 9.7 µA |
+| vbias, reference | 0.707 µA, starts in 19.9 ns | 1.67 µA | 1.71 µA | 0.73 µA |
+| cp, UP/DN mismatch | no operating point (a transient from a supply ramp gives 0.65–0.74 µA a code) | −3.7 % | −8.6 % (code 24, 0.5 V) | no operating point (0.72–0.83 µA a code with a nodeset) |
+| pfd, gain at code 12 | 8.3 µA | 20.8 µA | 20.2 µA | 9.7 µA |
 | mmd, wrong ratios | 0 at 8.85 GHz (the ring's top) | 0 at 7.6 GHz (top 8.90) | 0 at 7.6 GHz | 0 at 11.46 GHz (the ring's top) |
-| obuf, rise and fall | 15.1 and 12.7 ps | 11.9 and 9.3 ps | 18.8 and 14.6 ps | 8.7 and 7.2 ps |
+| obuf, rise and fall, duty | 15.1 and 12.7 ps, 50.1 % | 11.9 and 9.3 ps | 18.8 and 14.6 ps, 50.9 % | 8.7 and 7.2 ps |
 | dac, zero and full scale | 0.133 and 0.558 V | 0.134 and 0.558 V | 0.132 and 0.555 V | 0.148 and 0.619 V |
 | lf, drift over 1 µs | ≤ 0.006 mV | bench aborts | ≤ 0.034 mV | ≤ 0.015 mV |
 | cmp, decision delay | 1315 ps | 160 ps | 274 ps | 609 ps |

@@ -3,6 +3,17 @@
 Each failure met while building papyx, with its cause and fix. Newest last.
 
 ## Frame and benches
+- **No operating point at ss, −20 °C in the bias and PFD benches.** Newton ended in NaN before
+  the transients of `vbias_tb` (en low, on the cell's floating start-up node) and `pfd_tb`. Fix:
+  the supplies ramp over 1 ns and the transients start from the ramp (`uic`); pfd_tb's pump
+  loop and bias lines start near their working values and its first edge comes at 20.5 ns. At
+  ss, −20 °C the reference then starts in 19.9 ns at 0.707 µA, and the PFD gain at code 12 is
+  8.3 µA. The pump bench `cp_tb` still finds no operating point there (four pumps end in NaN even
+  with an ideal bias, one pump alone converges); it is listed in signoff/pending.
+- **The output buffer bench counted edges from time zero.** Cycles 35 to 45 of a 7 ns run were
+  never reached where the ring is slow (6.2 GHz at ss, −20 °C; 5.0 GHz at ss). Fix: every window
+  counts 10 cycles from the first edge after 5 ns, in an 8 ns run (4 cycles and 6.5 ns for the
+  mismatch seeds).
 - **A deck error passed as success.** `scripts/spice.tcl` looked for `error` with Tcl's `\b`,
   which is a backspace in Tcl, not a word boundary, and it ignored ngspice's exit status, so a
   run with `Error:` lines or a crashed ngspice (empty log) exited 0. Fix: `\y`, and the exit
