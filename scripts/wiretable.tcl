@@ -2,7 +2,8 @@
 # Table of margins at 0.15 and 0.30 fF
 #   tclsh scripts/wiretable.tcl REF_VALUES.csv HALF_DIR DATASHEET
 # REF_VALUES.csv is spec/values.csv of a whole `signoff run` (the locked corners, 0.30 fF);
-# HALF_DIR holds one folder a bench of `signoff sim ... --at cwire=0.15e-15 --out HALF_DIR/BENCH`.
+# HALF_DIR holds one folder a run of `signoff sim ... --at cwire=0.15e-15 --out HALF_DIR/NAME`; the points
+# of every folder are joined, so a bench may be run in parts.
 # The table between the datasheet's two marker lines is replaced; the rest is kept.
 #   tclsh scripts/wiretable.tcl --benches
 # lists the benches that carry a wire load (every bench with corners).
@@ -76,7 +77,7 @@ proc worst {limit points} {
 set ref [values $refcsv]
 set half {}
 foreach csv [lsort [glob -nocomplain [file join $halfdir * spec values.csv]]] {
-    set half [dict merge $half [values $csv]]
+    dict for {row points} [values $csv] { dict lappend half $row {*}$points }
 }
 if {[dict size $half] == 0} { puts stderr "wiretable.tcl: no runs at 0.15 fF under $halfdir"; exit 1 }
 

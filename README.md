@@ -23,46 +23,47 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
 
 ## Results
 
-Each figure below names the run that made it: `signoff sim` runs of single benches on the
-cells of this commit, bench drift and duty as they ran inside a whole CI run of 70fff0b (the
-same cells), and the CI run of d44f764 for rows not run again since. The circuits changed in
-this work (the ring's track input and the `trk` DAC, the T-switches in `lf`, the duty loop in
-`obuf`), so rows that only the CI run of d44f764 measured say so. No whole CI run of this
-commit had finished when this table was written; `doc/failures.md` (CI time) says why. The
-limits are the specification's (`signoff/papyx.limits.toml`). Figures marked *model* come
-from bench `model` (the blocks measured in transistors at the corner, then the behavioural loop
-and the noise budget), *transistors* from transistor benches of the schematics with 0.30 fF on
-every local net; nothing is extracted. Everything not met is in
+Every figure below comes from the whole CI run of 81c16c6 (`.ci/run` on a clean clone with an
+empty HOME: SIGNOFF OPEN, 20 of 29 rows met, every fault caught), unless the row says
+otherwise. The limits are the specification's (`signoff/papyx.limits.toml`). Figures marked
+*model* come from bench `model` (the blocks measured in transistors at the corner, then the
+behavioural loop and the noise budget), *transistors* from transistor benches of the schematics
+with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 `signoff/pending` with its reason and best figure.
 
-| Check | Row | Limit | Worst figure (corner) | From | Status | Run |
-|---|---|---|---|---|---|---|
-| 1 | cover_low | ≤ 5.6 GHz | 4.498 GHz (ff, −20 °C) | transistors | met | `signoff sim ... osc` at each of the 9 points on these cells |
-| 1 | cover_high | ≥ 6.8 GHz | 7.447 GHz (ss, 105 °C) | transistors | met | as cover_low |
-| 1 | band_overlap | ≥ 0.25 band | 0.321 (tt, 105 °C) | transistors | met | as cover_low |
-| 2 | bandwidth | 5–12 MHz | 6.06 (tt), 5.50 MHz (ff), f_LO 1.60 GHz; 5.61–10.28 MHz over the 6 points before | model | met | `signoff sim ... model` at tt and ff, 1.60 GHz, on these cells; CI run of d44f764 |
-| 2 | phase_margin | ≥ 50° | 63.2° (tt), 58.3° (ff) at 1.60 GHz; 53.9° (ss, 1.32 GHz) before | model | met | as bandwidth |
-| 3 | jitter | ≤ 5 ps | 3.91 ps (tt), 2.82 ps (ff) at 1.60 GHz; 10.1 ps (ss, 1.60 GHz) before, estimate | model | missed at ss | as bandwidth |
-| 4 | dsm_suppression | ≥ 20 dB | 23.7 dB | model | met | as bandwidth |
-| 5 | frac_spur | ≤ −35 dBc | −58.0 (tt), −64.1 dBc (ff) at 1.60 GHz; −45.6 dBc (ss, 1.32 GHz) before | model | met | as bandwidth |
-| project | frac_spur_high | ≤ −35 dBc | −25.8 (tt), −21.5 dBc (ff) at 1.60 GHz; −20.2 dBc (ff, 1.32 GHz) before; best of three mixer rebuilds −34.2 dBc | model | missed | as bandwidth; `doc/failures.md` |
-| 6 | relock | ≤ 1 µs | 0.446 (tt), 0.374 µs (ff) at 1.60 GHz; 0.594 µs (ss, 1.60 GHz) before | model | met | as bandwidth |
-| 7 | active_power | ≤ 30 mW | 1.223 mW (tt: analog 0.657, logic 0.566) | transistors | met | `signoff sim ... power` on 64868a7 (same cells) |
-| 8 | standby_power | ≤ 0.5 mW | 0.104 mW (tt: analog 0.027, logic 0.078) | transistors | met | as active_power |
-| stretch | jitter_stretch | ≤ 4 ps | as jitter | model | missed at ss | as jitter |
-| stretch | duty_stretch | 48–52 % a seed | 48.59–50.29 % (tt, 20 seeds) | transistors | met | bench duty in the CI run of 70fff0b (same cells) |
-| project | lock | ≤ 20 ppm | 7.40 ppm (tt) before | transistors, whole deck | met before | CI run of d44f764 |
-| project | lock_corners | ≤ 20 ppm | 1.79 ppm (ss), 1.64 ppm (ff) (fitted runs, and ten cycles of the whole deck with the right count and correction); 7.40 ppm (tt) before | transistors | met | `signoff sim ... loop` at ss and ff on these cells; CI run of d44f764 |
-| project | model_vctrl | ≤ 20 mV | 0.001 mV (ss), 0.014 mV (ff) on these cells; 3.32 mV (tt) before | transistors against model | met | `signoff sim ... loop` at ss and ff on these cells; CI run of d44f764 |
-| project | model_settle | ≤ 20 % | 29.16 % (ss), 9.36 % (ff) on these cells; 23.05 % (tt) before | transistors against model | missed at ss and tt | `signoff sim ... loop` at ss and ff on these cells; CI run of d44f764 |
-| project | rtl_bench, rtl_coverage, rtl_reset | 0, ≥ 90 %, 0 | 0 failures (195 passed), 97.4 %, 0 | RTL | met | `signoff sim ... rtl` on the RTL of this commit |
-| project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met | CI run of d44f764 (cp and vbias unchanged) |
-| project | drift_vctl_low, drift_vctl_high, drift_vctl_span | ≥ 0.2 V, ≤ 0.5 V, ≤ 0.130 V | 0.212, 2.909 and 2.697 V (ff) | transistors | low met, high and span missed | bench drift in the CI run of 70fff0b (same cells) |
-| project | track_step, track_authority | ≤ 0.5 MHz, ≥ 20 % | 0.790 MHz, 21.5 % (ff) | transistors | step missed, authority met | as the drift rows |
-| project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | — | — | not built | — |
-| fault | cp_up_down_swapped | pump_gain fails | −1.243 to −0.977 µA a code | transistors | caught | CI run of d44f764 |
-| fault | lf_c2_slip | phase_margin fails | 19.96–30.49° at the six points | model | caught | CI run of d44f764 |
-| fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures | RTL | caught | bench rtl on a patched copy of this commit's RTL |
+| Check | Row | Limit | Worst figure (corner) | From | Status |
+|---|---|---|---|---|---|
+| 1 | cover_low | ≤ 5.6 GHz | 4.498 GHz (ff, −20 °C) | transistors | met |
+| 1 | cover_high | ≥ 6.8 GHz | 7.447 GHz (ss, 105 °C) | transistors | met |
+| 1 | band_overlap | ≥ 0.25 band | 0.321 (tt, 105 °C) | transistors | met |
+| 2 | bandwidth | 5–12 MHz | 5.46 MHz (ff, f_LO 1.32 GHz); 10.32 MHz at most (ss) | model | met |
+| 2 | phase_margin | ≥ 50° | 52.9° (ss, 1.32 GHz) | model | met |
+| 3 | jitter | ≤ 5 ps | 10.66 ps (ss, 1.60 GHz); 4.10 ps (tt), 2.86 ps (ff), estimate | model | missed at ss |
+| 4 | dsm_suppression | ≥ 20 dB | 23.7 dB | model | met |
+| 5 | frac_spur | ≤ −35 dBc | −44.7 dBc (ss, 1.32 GHz) | model | met |
+| project | frac_spur_high | ≤ −35 dBc | −19.9 dBc (ff, 1.32 GHz); best of three mixer rebuilds −34.2 dBc (`doc/failures.md`) | model | missed |
+| 6 | relock | ≤ 1 µs | 0.665 µs (ss, 1.32 GHz) | model | met |
+| 7 | active_power | ≤ 30 mW | 1.223 mW (tt: analog 0.657, logic 0.566) | transistors | met |
+| 8 | standby_power | ≤ 0.5 mW | 0.104 mW (tt: analog 0.027, logic 0.078) | transistors | met |
+| stretch | jitter_stretch | ≤ 4 ps | as jitter | model | missed at ss |
+| stretch | duty_stretch | 48–52 % a seed | 48.59–50.29 % (tt, 20 seeds) | transistors | met |
+| project | lock | ≤ 20 ppm | 7.41 ppm (tt, whole deck) | transistors | met |
+| project | lock_corners | ≤ 20 ppm | 7.41 ppm (tt); 1.95 ppm (ss), 0.74 ppm (ff) in the fitted runs, whose ten cycles of the whole deck give the right count and correction | transistors | met |
+| project | model_vctrl | ≤ 20 mV | 3.90 mV (tt) | transistors against model | met |
+| project | model_settle | ≤ 20 % | 59.04 % (ss), 30.85 % (tt), 9.51 % (ff) | transistors against model | missed at ss and tt |
+| project | rtl_bench, rtl_coverage, rtl_reset | 0, ≥ 90 %, 0 | 0 failures, 97.4 %, 0 | RTL | met |
+| project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met |
+| project | drift_vctl_low, drift_vctl_high, drift_vctl_span | ≥ 0.2 V, ≤ 0.5 V, ≤ 0.130 V | 0.212, 2.909 and 2.697 V (ff) | transistors | low met, high and span missed |
+| project | track_step, track_authority | ≤ 0.5 MHz, ≥ 20 % | 0.790 MHz, 21.5 % (ff) | transistors | step missed, authority met |
+| project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | — | — | not built |
+| fault | cp_up_down_swapped | pump_gain fails | −1.243 to −0.977 µA a code | transistors | caught |
+| fault | lf_c2_slip | phase_margin fails | 19.5–31.2° at the six points | model | caught |
+| fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures | RTL | caught |
+
+That run took 62 min and 263 CPU-min on 8 cores, over the 45 min and 200 CPU-min that the
+project keeps to, with two loop runs of the wire table beside it for its first 40 minutes (row
+`ci-time` in `signoff/pending`). The doubled wire load, the crossings of the ranges and the
+power by block are in `doc/datasheet.md`.
 
 The whole transistor loop at tt (bench loop, run whole) is woken from standby with the codes
 that papyx_ctrl's own calibration found on the corner's measured tuning, the preset at the
@@ -78,13 +79,12 @@ is built and holds vctl at mid-window while the drift stays within its range, bu
 spans about 22 % of the ring's frequency against about 33 % of drift between the supply and
 temperature extremes, so the drift rows stay open (`doc/datasheet.md`, Tracking). The mixer
 was rebuilt three times for the image (R9); none held the IF at ss, so the first cell is kept
-and `frac_spur_high` stays open with the three records (`doc/failures.md`, hm and lim). The
-table of margins at 0.15 and 0.30 fF, the crossings of the ranges and the power by block are in
-`doc/datasheet.md`; `doc/tuning.png` shows every band's tuning curve at tt, ss and ff.
+and `frac_spur_high` stays open with the three records (`doc/failures.md`, hm and lim).
 
-The lock transient is the whole transistor loop woken at tt in the CI run of d44f764 (before the
-tracking path); the phase noise is the model's estimate by source at tt from the same run; the
-tuning curves are bench osc's on the cells of this commit.
+The three plots come from the CI run of 81c16c6: the lock transient of the whole transistor loop
+woken at tt (bench loop), the model's phase noise estimate by source at tt and f_LO 1.60 GHz
+(bench model), and every band's tuning curve at tt, ss and ff (bench osc, through
+`make tuning-plot`).
 
 ![lock transient](doc/lock_tt.png)
 

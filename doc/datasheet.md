@@ -45,8 +45,8 @@ simulated from their schematics with 0.30 fF on every local net.
 | obuf | 10 | NAND2 and inverter behind a duty loop (input AC-coupled through 25 fF, its level set by a stacked-inverter amplifier from the output's average, settles in about 4 ns); 12.2/10.0 ps edges into 22 fF (ss 17.8/14.4 ps), 117 µW at 6.8 GHz; fed from the ring (band 24, p2 at 56.9 %) the duty is 49.7 % | `benches/blocks/obuf_tb.sp` (`make blocks`, tt); bench `duty` |
 | mmd | 93 | TSPC ÷15..18, ratio captured at the start of S3 on a static clock; its own buffer drives clk_div into the logic's 40 fF; 0 wrong ratios of 34 at the ring's top at every corner (ss 7.6, tt 9.4, ff 10.8 GHz) with the ratio from kit flip-flops on clk_div; clk_div 59 ps after the output at ss | `benches/blocks/mmd_tb.sp` (`make blocks`) |
 | lodiv | 26 | ÷4 of the LO, held high when disabled | `benches/blocks/lodiv_tb.sp` (`make blocks`, tt) |
-| hm | 16 | sampled difference of p0 and p1, prefilter, order-3 postfilter; IF at the limiter 4.8 mV (tt, f_LO 1.32 GHz), 0.7–1.4 mV at ss, 10–14 mV at ff; image 18–31 dB below the IF (R9 asks 35) | bench `model` (front end: the taps from `vco`, the LO through kit inverters) |
-| lim | 12 | self-biased, AC-coupled; τ of hm+lim 0.56–1.58 ns over corners and LO ends | bench `model` |
+| hm | 16 | sampled difference of p0 and p1, prefilter, order-3 postfilter; IF at the limiter 4.8 mV (tt, f_LO 1.32 GHz; 2.6 mV at 1.60 GHz), 0.67–1.36 mV at ss, 9.4–14.7 mV at ff; image 18–31 dB below the IF (R9 asks 35) | bench `model` (front end: the taps from `vco`, the LO through kit inverters) |
+| lim | 12 | self-biased, AC-coupled; τ of hm+lim 0.51–1.49 ns over corners and LO ends (the fit moves with where its windows sit, `doc/failures.md`) | bench `model` |
 | pfd | 30 | tri-state, reset loop of five gates, no dead zone (linear through ±5 ps); with the pump at code 12, 12.98 µA, UP/DN asymmetry 0.36 %, offset 0.34 ps | `benches/blocks/pfd_tb.sp` (`make blocks`, tt) |
 | cp | 40 | current steering, 1 µA steps, dump node buffered; 0.98–1.13 µA a code at tt (ss 1.00–1.19, ff 1.07–1.24) at codes 8 and 24 over vctl 0.2–0.5 V, UP/DN mismatch −3.24 to +0.04 % | bench `pump` (bias from `vbias`) |
 | lf | 16 | R1 2.8 kΩ, C1 38 pF, C2 1.52 pF (C1/C2 = 25), as fitted from its impedance; preset through T-switches (S0 600 fins from the DAC to the middle node, S1 16 and S2 300 fins from it to vctl and C1), the middle node held by a follower of vctl while open (3.3–6.0 µW); with 130 mV between vctl and the DAC at ss 105 °C the leak changes by under 0.3 pA (was 1.4 nA), and 0.10 nA (tt 0.14, ff 0.24) leaks out of vctl whatever the DAC's level; preset to 1 mV in 51.6–57.4 ns at ss | `benches/blocks/lf_tb.sp` (`make blocks`, tt ss ff); bench `model` |
@@ -103,8 +103,7 @@ leakage and junction loads in these figures.
 | active, locked | 0.657 mW | 0.566 mW | 1.223 mW | 30 mW |
 | standby | 0.027 mW | 0.078 mW | 0.104 mW | 0.5 mW |
 
-The figures come from `signoff sim signoff/papyx.toml power --corner tt --at flo_ghz=1.6` on
-commit 64868a7, whose circuits and benches are those of the CI run named in the README. In the
+The figures come from bench power in the CI run of 81c16c6. In the
 locked window the vco draws 0.299 mW, obuf 0.112 mW, hm 0.089 mW, trk 0.058 mW, dac 0.033 mW
 and cp 0.030 mW; in standby the vco leaks 0.014 mW, mmd 0.007 mW and lf's follower 0.004 mW.
 
@@ -145,13 +144,68 @@ supply ramp and windows that follow the ring. Every miss is listed in `signoff/p
 
 No analog block is drawn on ASAP7, so the locked corners carry 0.30 fF on every local net, twice
 the specification's 0.15 fF estimate, as the stand-in for layout. The table gives each row's
-worst figure and its margin to the limit at both loads, over every corner and point of the row.
-The 0.30 fF figures are those of the whole `signoff run` named below, and the 0.15 fF figures
-come from `make wire-table` (each bench through `signoff sim ... --at cwire=0.15e-15`, logs in
-`build/wire/`) on the same commit. A negative margin is a miss. The table is not filled yet:
-on the commit named in the README only the 0.15 fF runs of pump, drift and duty finished (the
-others were stopped so that the whole CI run had the machine), and it is listed in
-`signoff/pending`.
+worst figure and its margin to the limit at both loads, over every corner and point of the row,
+and a negative margin is a miss. The 0.30 fF figures come from the whole CI run of 81c16c6. The
+0.15 fF figures come from `make wire-table` (each bench through `signoff sim ... --at
+cwire=0.15e-15`) on 66a236b, whose cells and benches are those of 81c16c6 apart from the
+limiter-noise deck and the block benches. Bench model at 0.15 fF ran again on 4836df7, which
+mended that deck, and bench loop at tt and ss ran on 81c16c6. Two 0.15 fF runs stopped, so their
+rows show no figure at that load: bench power (its standby leakage deck, "timestep too small"
+during the supply ramp) and the loop's fitted run at ff. Both are listed in `signoff/pending`.
 
 <!-- wire table: generated by scripts/wiretable.tcl, do not edit by hand -->
+| Row | Limit | 0.15 fF: worst (where) | margin | 0.30 fF: worst (where) | margin | moved |
+|---|---|---|---|---|---|---|
+| cover_low | ≤ 5.6 GHz | 5.297 (ff temp=-20) | 0.3029 | 4.498 (ff temp=-20) | 1.102 | more than a third |
+| cover_high | ≥ 6.8 GHz | 7.642 (ss temp=105) | 0.8421 | 7.447 (ss temp=105) | 0.6467 |  |
+| band_overlap | ≥ 0.25 | 0.5475 (ss temp=105) | 0.2975 | 0.3211 (tt temp=105) | 0.0711 | more than a third |
+| bandwidth | ≥ 5 and ≤ 12 MHz | 5.545 (ff flo_ghz=1.32) | 0.545 | 5.457 (ff flo_ghz=1.32) | 0.457 |  |
+| phase_margin | ≥ 50 deg | 57.23 (ff flo_ghz=1.32) | 7.23 | 52.89 (ss flo_ghz=1.32) | 2.89 | more than a third |
+| jitter | ≤ 5 ps | 9.201 (ss flo_ghz=1.6) | -4.201 | 10.66 (ss flo_ghz=1.6) | -5.662 |  |
+| jitter_stretch | ≤ 4 ps (stretch) | 9.201 (ss flo_ghz=1.6) | -5.201 | 10.66 (ss flo_ghz=1.6) | -6.662 |  |
+| dsm_suppression | ≥ 20 dB | 23.73 (tt flo_ghz=1.32) | 3.73 | 23.73 (tt flo_ghz=1.32) | 3.73 |  |
+| frac_spur | ≤ -35 dBc | -56.1 (ss flo_ghz=1.32) | 21.1 | -44.7 (ss flo_ghz=1.32) | 9.7 | more than a third |
+| frac_spur_high | ≤ -35 dBc | -20.06 (ff flo_ghz=1.32) | -14.94 | -19.94 (ff flo_ghz=1.32) | -15.06 |  |
+| relock | ≤ 1.0 us | 0.9803 (ss flo_ghz=1.6) | 0.0197 | 0.6654 (ss flo_ghz=1.32) | 0.3346 | more than a third |
+| active_power | ≤ 30 mW | not run |  | 1.223 (tt flo_ghz=1.6) | 28.78 |  |
+| standby_power | ≤ 0.5 mW | not run |  | 0.1043 (tt flo_ghz=1.6) | 0.3957 |  |
+| duty_stretch | ≥ 48 and ≤ 52 % (stretch) | 48.6 (tt flo_ghz=1.6) | 0.602 | 48.59 (tt flo_ghz=1.6) | 0.592 |  |
+| lock | ≤ 20 ppm | 20.66 (tt flo_ghz=1.46) | -0.664 | 7.41 (tt flo_ghz=1.46) | 12.59 | more than a third |
+| lock_corners | ≤ 20 ppm | 20.66 (tt flo_ghz=1.46) | -0.664 | 7.41 (tt flo_ghz=1.46) | 12.59 | more than a third |
+| model_vctrl | ≤ 20 mV | 6.302 (tt flo_ghz=1.46) | 13.7 | 3.898 (tt flo_ghz=1.46) | 16.1 |  |
+| model_settle | ≤ 20 % | 8.31 (tt flo_ghz=1.46) | 11.69 | 59.04 (ss flo_ghz=1.46) | -39.04 | more than a third |
+| rtl_bench | ≤ 0 | logic, no cwire | | | | |
+| rtl_coverage | ≥ 90 % | logic, no cwire | | | | |
+| rtl_reset | ≤ 0 | logic, no cwire | | | | |
+| flow_setup | ≥ 0 ns | not run |  | not run |  |  |
+| flow_hold | ≥ 0 ns | not run |  | not run |  |  |
+| flow_drc | ≤ 0 | not run |  | not run |  |  |
+| pump_gain | ≥ 0.8 and ≤ 1.4 uA | 1.243 (ff) | 0.1568 | 1.243 (ff) | 0.1568 |  |
+| pump_mismatch | ≥ -5 and ≤ 5 % | -3.244 (ss) | 1.756 | -3.244 (ss) | 1.756 |  |
+| drift_vctl_low | ≥ 0.2 V | 0.2166 (ff) | 0.0166 | 0.2123 (ff) | 0.0123 |  |
+| drift_vctl_high | ≤ 0.5 V | 2.704 (ff) | -2.204 | 2.909 (ff) | -2.409 |  |
+| drift_vctl_span | ≤ 0.130 V | 2.487 (ff) | -2.357 | 2.697 (ff) | -2.567 |  |
+| track_step | ≤ 0.5 MHz | 0.767 (ff) | -0.267 | 0.79 (ff) | -0.29 |  |
+| track_authority | ≥ 20 % | 20.3 (ff) | 0.3 | 21.5 (ff) | 1.5 | more than a third |
 <!-- end of wire table -->
+
+Nine rows move by more than a third of their margin between the two loads:
+
+- cover_low and band_overlap: every band branch carries wire in proportion to its weight (1 to
+  15 times cwire beside its 0.2 to 3.2 fF capacitor), so at 0.15 fF the switched capacitance
+  falls by about a third. Band 0 then runs faster (5.30 against 4.50 GHz at ff, −20 °C) and the
+  bands sit closer together, so they overlap by 0.55 instead of 0.32 of a band.
+- phase_margin, frac_spur and relock: at ss the lighter ring needs more switched capacitance,
+  so the calibration lands one or two bands lower (25 and 29 against 27 and 30) and the gain trim gives
+  7.2 and 6.9 MHz of bandwidth against 10.3 and 10.2 MHz. The narrower loop gains phase margin
+  (60.5 against 52.9° at f_LO 1.32 GHz) and filters the fractional spur more (−56.1 against
+  −44.7 dBc), but relocks more slowly (0.98 against 0.55 µs at 1.60 GHz, 20 ns inside its row).
+- lock and lock_corners: the whole deck at tt gives 20.66 ppm at 0.15 fF against 7.41 ppm at
+  0.30 fF, and the model of the same stimulus gives 26.9 and 33.9 ppm at the same point, so the
+  340 ns run ends before the loop has settled to a few ppm and the figure is the residue of the
+  settling. At 0.15 fF the row misses by 0.66 ppm.
+- model_settle: 8.31 % at tt and 0.85 % at ss at 0.15 fF against 30.85 and 59.04 % at 0.30 fF.
+  The comparison depends on the phase step at release, which is not matched between the
+  transistor and model cores (`signoff/pending`).
+- track_authority: 6.22 GHz falls in band 12 to 13 at 0.15 fF instead of 17, where the track
+  footer moves the ring by 20.3 % instead of 21.5 %, 0.3 % above the row.
