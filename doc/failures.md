@@ -328,9 +328,20 @@ Each failure met while building papyx, with its cause and fix. Newest last.
 
 ## Crossings of the ranges
 - **The bias, pump and PFD benches find no operating point at ss_cold** (and the pump's at
-  ff_slow_rc), trouble at `nbias`. The cell itself starts from a supply ramp (0.707 µA), so the
-  benches need a start for the bias lines. Open.
+  ff_slow_rc), trouble at `nbias`. The bias and PFD benches now start from a supply ramp (Frame
+  and benches); the pump's stays open.
 - **The pump's UP/DN mismatch reaches −8.57 % at ss_fast_rc** (code 24, vctl 0.5 V). Open.
+
+## Runs at 0.15 fF
+- **The loop's fitted run stopped at ff with 0.15 fF** ("timestep too small" at 115.6 ns). The
+  fitted core keeps the transistor core's trapezoidal integration while its ring dividers are
+  XSPICE events, the hazard for which the behavioural core runs Gear. Open: Gear would change
+  the fitted figures at the locked corners, so it waits for a whole run.
+- **The power bench's leakage deck stopped with 0.15 fF** ("timestep too small" at 77 ps on the
+  supply ramp, at the first cell's output). Gear, as the logic decks use, lets it finish, but
+  the locked logic deck then stops at 273 ps (clk_lo4_in), and at 0.30 fF Gear moves the
+  figures to 1.2224 and 0.1038 mW (from 1.2230 and 0.1043). Open: the bench is kept as the CI
+  ran it.
 
 ## Planted faults
 - **The two circuit faults were not caught** in the first whole run: signoff patches the cell's
