@@ -60,9 +60,10 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 | fault | lf_c2_slip | phase_margin fails | 19.5–31.2° at the six points | model | caught |
 | fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures | RTL | caught |
 
-That run took 62 min and 263 CPU-min on 8 cores, over the 45 min and 200 CPU-min that the
-project keeps to, with two loop runs of the wire table beside it for its first 40 minutes (row
-`ci-time` in `signoff/pending`). The doubled wire load, the crossings of the ranges and the
+That run took 62 min and 263 CPU-min on 8 cores, with two loop runs of the wire table beside it
+for its first 40 minutes. The whole CI run of d639a7b, whose benches and cells are the same and
+which had the machine to itself, gave the same figures in 51 min and 245 CPU-min. Both are over
+the 45 min and 200 CPU-min that the project keeps to (row `ci-time` in `signoff/pending`). The doubled wire load, the crossings of the ranges and the
 power by block are in `doc/datasheet.md`.
 
 The whole transistor loop at tt (bench loop, run whole) is woken from standby with the codes
