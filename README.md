@@ -62,7 +62,7 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 
 That run took 62 min and 263 CPU-min on 8 cores, with two loop runs of the wire table beside it
 for its first 40 minutes. The whole CI run of d639a7b, whose benches and cells are the same and
-which had the machine to itself, gave the same figures in 51 min and 245 CPU-min. Both are over
+which had the machine to itself, gave the same worst figure in every row in 51 min and 245 CPU-min. Both are over
 the 45 min and 200 CPU-min that the project keeps to (row `ci-time` in `signoff/pending`). The doubled wire load, the crossings of the ranges and the
 power by block are in `doc/datasheet.md`.
 
