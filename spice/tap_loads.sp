@@ -29,7 +29,8 @@ Rh6 hxn hcm {20k*rspread}
 Chcm hcm vss {1p*cspread}
 Cwh5 hcm vss {cwire}
 
-* mmd input (8 TSPC gates of 2 lvt fins) and obuf input (12p + 16n rvt fins) on p2
+* mmd input (8 TSPC gates of 2 lvt fins) and obuf input (12p + 16n rvt fins) on p2; gate
+* capacitance, so no passive spread
 Cmmd p2 vss 0.8f
 Cobuf p2 vss 2.5f
 .ends

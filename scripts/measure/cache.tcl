@@ -1,7 +1,8 @@
 # Digests of measurement decks, for the cache of scripts/measure.tcl
 #   deck_digest TEXT HEADER NETLIST ?EXTRA?: the digest of a deck's text with HEADER's and every
 #   other include's text in full, and of NETLIST only the cells that the deck places (and theirs);
-#   the folders of the included files do not count
+#   the folders of the included files do not count. The kit's model files, which the header
+#   names by path, count by their path only.
 
 proc slurp {path} {
     set fh [open $path]; set text [string map {\r {}} [read $fh]]; close $fh

@@ -301,8 +301,8 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   ("too few edges"): with 0.67 mV of IF at the limiter, its input coupling (60 fF into 500 kΩ)
   had not restored the trip point until 33 ns, so the limiter toggled only from there and the
   group delay had fewer than three edges before the step at 38 ns. With no phase margin at
-  that point, the whole run also judged the filter-slip fault unable to catch anything. Fix: the windows start at
-  40 ns and the step comes at 54 ns (68 ns in all). At tt, f_LO 1.60 GHz, τ then read 1.49 ns
+  that point, the whole run also judged the filter-slip fault unable to catch anything. Fix:
+  the windows start at 40 ns and the step comes at 54 ns (68 ns in all). At tt, f_LO 1.60 GHz, τ then read 1.49 ns
   against 0.67 ns with the earlier windows, and the phase margin 61.4 against 63.2 deg: the
   fit across the step still leans on where the windows sit.
 
