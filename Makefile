@@ -112,7 +112,10 @@ tuning-plot:
 signoff: netlist osdi calibrate
 	signoff run $(CONFIG)
 
-test: setup netlist osdi rtl model-tests sim signoff
+# The tests before sign-off run side by side (one log per target); signoff starts when all pass.
+test:
+	$(MAKE) -j4 -O setup netlist osdi rtl model-tests sim
+	$(MAKE) signoff
 
 clean:
 	rm -rf build spec

@@ -13,20 +13,25 @@ set frac 24123 ;# F = 0x5E3B, alpha = 0.3681: not a simple fraction
 set nratio [expr {16 + $frac / 65536.0}]
 set tref [expr {($nratio - 1) / (4 * $flo)}]
 
-# Set run lengths and steps
-set wake_stop 650e-9
+# Set run lengths and steps. The ten cycles count ring edges and the filter's direction, which
+# the ring's shift of about 950 ppm at a 3 ps step (against 1 ps, at ff) leaves unchanged.
 set window 100e-9
 set model_step 2e-12
 set fitted_step 6e-12
-set whole_step [dict get {tt 3e-12 ss 3e-12 ff 2e-12} $corner]
+set whole_step 3e-12
 set lock_stop 340e-9
 
-# Release the whole deck's loop 37 ns after its ring starts: at ss the limiter's output takes
+# Release every deck's loop 37 ns after its ring starts: at ss the limiter's output takes
 # about 25 ns to settle, and a divider released before it sees too few IF edges and runs away.
 # Its first steady IF edge can come 20 ns after that, so the ten cycles get 40 ns to start.
+# The wake runs 440 ns past the release: the fitted core at ff reads 1.5 ppm there, and 22 ppm
+# 290 ns past the release, where its loop is still settling.
 set release 40e-9
 set first_edge 40e-9
 set cycles 10
+set wake_stop [expr {$release + 440e-9}]
+set wake_times [list t_bias_on 0.5e-9 t_dac_on 0.5e-9 t_ring_on 3e-9 t_preset_open $release \
+    t_pump_on $release t_div_release $release]
 
 # Preset the ten-cycle runs 15 mV above the model's locked vctl (the comparator's 3-sigma
 # offset), so the first cycles must pull vctl down. The lock run at tt starts at the locked
@@ -188,9 +193,8 @@ set locked [band_vctl [dict get $codes tuning] $band $target]
 puts "loop: the model's band table reaches [format %.6f [expr {$target / 1e9}]] GHz at vctl [format %.4f $locked] V"
 set word [expr {int(round(($locked + $lock_offset - $zero) / $lsb))}]
 set whole_stop [expr {$corner eq "tt" ? $lock_stop : $release + $first_edge + ($cycles + 2) * $tref}]
-set table [stimulus whole [list preset $word vctl_start_v [expr {$zero + $lsb * $word}] \
-    t_bias_on 0.5e-9 t_dac_on 0.5e-9 t_ring_on 3e-9 t_preset_open $release t_pump_on $release \
-    t_div_release $release t_stop $whole_stop t_step $whole_step]]
+set table [stimulus whole [concat [list preset $word vctl_start_v [expr {$zero + $lsb * $word}]] \
+    $wake_times [list t_stop $whole_stop t_step $whole_step]]]
 deck whole transistor $table $codes_file
 set whole_table $table
 set whole [file join $dir whole loop.sp]
@@ -201,8 +205,8 @@ set text [replace $text "wrdata loop_wave.txt v(clk_out) v(vctl)" \
 write_text $whole $text
 set whole_run [start whole]
 
-# The rest of the blocks, for the model's decks
-measure blocks
+# The rest of the blocks that the model's decks read
+measure loop
 set measure_minutes [minutes $t0]
 puts "loop: block measurements ended after $measure_minutes min"
 set blocks_file [file join $blocks_dir blocks.json]
@@ -215,10 +219,10 @@ foreach key {kvco_hz_per_v div_delay_s} {
 # Write the wake decks for the model and the fitted core. At tt the whole deck is compared
 # with the model of its own stimulus instead, so no fitted run is needed there.
 set fitted_runs [expr {$corner ne "tt"}]
-set wake [stimulus model [list t_stop $wake_stop t_step $model_step]]
+set wake [stimulus model [concat $wake_times [list t_stop $wake_stop t_step $model_step]]]
 deck model behavioural $wake $blocks_file
 if {$fitted_runs} {
-    deck fitted transistor [stimulus fitted [list t_stop $wake_stop t_step $fitted_step]] $blocks_file
+    deck fitted transistor [stimulus fitted [concat $wake_times [list t_stop $wake_stop t_step $fitted_step]]] $blocks_file
 
     # Swap the ring and dividers of the fitted deck for their models, from the model's own band
     # table and divider states. The phase step comes from releasing the divider on an IF edge, so
@@ -229,6 +233,10 @@ if {$fitted_runs} {
         ".include $root/spice/papyx_core.sp\n.include $root/benches/loop_fitted.sp\n.include [file join $dir model tables.sp]"]
     set text [replace $text "\n+ papyx_core\n" \
         "\n+ papyx_core_fitted vdd_v={vdd} div_delay=[dict get $blocks div_delay_s]\n"]
+    # Keep the standard time-step tolerance, which ngspice lowers from 7 to 1 for the whole
+    # circuit once its dividers are XSPICE devices: at ss this moves ring edges by under 0.4 ps
+    # and vctl by under 0.05 mV, and runs the deck 15 % faster.
+    set text [replace $text "\n.control\n" "\n.control\nset xtrtol=7\n"]
     write_text $fitted [power_up $text]
     file copy -force [file join $dir model mmd_state.txt] [file join $dir fitted mmd_state.txt]
 }

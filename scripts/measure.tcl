@@ -7,13 +7,15 @@ foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_T
 }
 # Stage codes: the pump, the visited bands and the calibration (codes.json, for a transistor deck).
 # Stage blocks: the rest, from the codes that stage codes left in OUTDIR. With no stage, both.
+# Stage loop: of the rest, only what the loop decks read (the front end, the wake and the pump's
+# sweep), without the noise budget's ISF, noise decks and comparator offsets.
 set stage all
 if {[lindex $argv 0] eq "--stage"} {
     set stage [lindex $argv 1]
     set argv [lrange $argv 2 end]
 }
-if {[llength $argv] != 1 || $stage ni {all codes blocks}} {
-    puts stderr "usage: measure.tcl \[--stage codes|blocks\] OUTDIR"
+if {[llength $argv] != 1 || $stage ni {all codes blocks loop}} {
+    puts stderr "usage: measure.tcl \[--stage codes|blocks|loop\] OUTDIR"
     exit 2
 }
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -225,19 +227,27 @@ if {$stage eq "codes"} {
     exit 0
 }
 
-# Measure the loop's blocks at the locked point, the four independent runs side by side
-together [list frontend {measure_frontend $band $icp $vctl_lock $kvco} \
-    isf {measure_isf $band $vctl_lock $f_target} \
-    wake {measure_wake $icp $preset [dict get $pump dac_lsb] $vctl_lock} \
-    offsets {measure_offset $vctl_lock}]
-set points [exec $python -c "import json,sys; print(' '.join('{' + ' '.join(map(str, p)) + '}' for p in json.load(sys.stdin)\['bias_points'\]))" << $isf]
-set f_if [exec $python -c "import json,sys; print(json.load(sys.stdin)\['f_if_hz'\])" << $frontend]
-set noise [measure_noise $band $icp $vctl_lock $f_if $points]
+# Measure the loop's blocks at the locked point, the independent runs side by side
+if {$stage eq "loop"} {
+    together [list frontend {measure_frontend $band $icp $vctl_lock $kvco} \
+        wake {measure_wake $icp $preset [dict get $pump dac_lsb] $vctl_lock}]
+    set noise [measure_pump_sweep $icp $vctl_lock]
+} else {
+    together [list frontend {measure_frontend $band $icp $vctl_lock $kvco} \
+        isf {measure_isf $band $vctl_lock $f_target} \
+        wake {measure_wake $icp $preset [dict get $pump dac_lsb] $vctl_lock} \
+        offsets {measure_offset $vctl_lock}]
+    set points [exec $python -c "import json,sys; print(' '.join('{' + ' '.join(map(str, p)) + '}' for p in json.load(sys.stdin)\['bias_points'\]))" << $isf]
+    set f_if [exec $python -c "import json,sys; print(json.load(sys.stdin)\['f_if_hz'\])" << $frontend]
+    set noise [measure_noise $band $icp $vctl_lock $f_if $points]
+}
 
 # Read the mixer's sampling capacitor, for its kT/C
-lassign [cell hm] ports body
-if {![regexp -line {^Cs \S+ \S+ \{([0-9.]+)f\*cspread\}} $body -> cs_ff]} { fail "no sampling capacitor Cs in the hm cell" }
-set sample_cap [expr {$cs_ff * 1e-15 * $::env(SIGNOFF_CSPREAD)}]
+if {$stage ne "loop"} {
+    lassign [cell hm] ports body
+    if {![regexp -line {^Cs \S+ \S+ \{([0-9.]+)f\*cspread\}} $body -> cs_ff]} { fail "no sampling capacitor Cs in the hm cell" }
+    set sample_cap [expr {$cs_ff * 1e-15 * $::env(SIGNOFF_CSPREAD)}]
+}
 
 # Pump current and mismatch at the chosen code
 set mismatch {}
@@ -251,7 +261,9 @@ foreach row [dict get $noise pump] {
 set worst_mismatch 0
 foreach row $mismatch { if {abs([lindex $row 1]) > abs($worst_mismatch)} { set worst_mismatch [lindex $row 1] } }
 set worst_offset 0
-foreach value $offsets { if {abs($value) > abs($worst_offset)} { set worst_offset $value } }
+if {$stage ne "loop"} {
+    foreach value $offsets { if {abs($value) > abs($worst_offset)} { set worst_offset $value } }
+}
 
 # Write blocks.json
 set fh [open [file join $out blocks.json] w]
@@ -263,13 +275,18 @@ puts $fh "  \"r1_ohm\": [dict get $pump r1], \"c1_f\": [dict get $pump c1], \"c2
 puts $fh "  \"t_pfd_s\": [expr {($nratio - 1) / (4 * $flo)}],"
 puts $fh "  \"frontend\": $frontend,"
 puts $fh "  \"dac_settle_s\": [dict get $wake dac_settle_s],"
-puts $fh "  \"bias_startup_s\": [dict get $wake bias_startup_s],"
-puts $fh "  \"cmp_offset_worst_v\": $worst_offset, \"cmp_offsets_v\": [json_list $offsets],"
-puts $fh "  \"noise\": {\"isf\": $isf, \"cp_a2_per_hz\": [json_list [dict get $noise cp]], \"ring_stage_a2_per_hz\": [json_list [dict get $noise stage]],"
-puts $fh "            \"lim_gain\": [dict get $noise lim_gain], \"lim_out_noise_v\": [dict get $noise lim_out_noise_v], \"sample_cap_f\": $sample_cap}"
+if {$stage eq "loop"} {
+    puts $fh "  \"bias_startup_s\": [dict get $wake bias_startup_s]"
+} else {
+    puts $fh "  \"bias_startup_s\": [dict get $wake bias_startup_s],"
+    puts $fh "  \"cmp_offset_worst_v\": $worst_offset, \"cmp_offsets_v\": [json_list $offsets],"
+    puts $fh "  \"noise\": {\"isf\": $isf, \"cp_a2_per_hz\": [json_list [dict get $noise cp]], \"ring_stage_a2_per_hz\": [json_list [dict get $noise stage]],"
+    puts $fh "            \"lim_gain\": [dict get $noise lim_gain], \"lim_out_noise_v\": [dict get $noise lim_out_noise_v], \"sample_cap_f\": $sample_cap}"
+}
 puts $fh "}"
 close $fh
 
 # Lift the front end's figures to the top level and check every key
-if {[catch {exec $python [file join $root scripts measure analyse.py] finish [file join $out blocks.json] 2>@1} why]} { fail "blocks.json: $why" }
+if {[catch {exec $python [file join $root scripts measure analyse.py] finish [file join $out blocks.json] \
+        {*}[expr {$stage eq "loop" ? "loop" : ""}] 2>@1} why]} { fail "blocks.json: $why" }
 puts "measure: blocks.json written after [format %.1f [expr {([clock milliseconds] - $started) / 60000.0}]] min ([format %.1f [expr {[children_cpu] / 60.0}]] min of CPU)"

@@ -116,11 +116,13 @@ let window = 7.7
 let tail = 1.3
 let settle = 1
 
-* Every band sizes its own run from a short pilot at the last vctl level, so its step and windows
-* never depend on which bands ran before it. The pilot's step and length come from the band's
-* nominal frequency at tt, 25 C, for a ring up to 1.5 times faster or 0.55 times as fast. Its step
-* is kept at 50 points a cycle of the fast ring: at 20 points a cycle of it the low bands
-* stopped at tt with a timestep too small on the ring's nodes.
+* A band sizes its run from a short pilot at the last vctl level, or, below a band measured just
+* before it, from that band's frequency at the last level scaled by their nominal ratio and set
+* 1 % high: adjacent bands keep their nominal ratio within 2 % at every corner and temperature,
+* and the step check below accepts a sizing 2.9 % low to 14 % high. The pilot's step and length
+* come from the band's nominal frequency at tt, 25 C, for a ring up to 1.5 times faster or 0.55
+* times as fast. Its step is kept at 50 points a cycle of the fast ring: at 20 points a cycle of
+* it the low bands stopped at tt with a timestep too small on the ring's nodes.
 let pilotstart = @PILOT@
 let fast = 1.5
 let slow = 0.55
@@ -145,35 +147,48 @@ let tfirst = -1
 let tlast = -1
 let f = 0
 let fpilot = 0
+let fprev = -1
+let predict = 1.01
 let fstep = 0
 while k lt count
   let band = bands[k]
   alterparam band=$&band
 
-  * time the pilot
-  let i = 1
-  while i lt n
-    let tw = i*25p
-    alterparam w$&i=$&tw
-    let i = i + 1
-  end
-  let step = 1/(points*fast*nominal[k])
-  let tstop = pilotstart + 3.5/(slow*nominal[k])
-  reset
-  tran $&step $&tstop 0 $&step @UIC@
+  * predict the band from the one above, or time its pilot
   let fpilot = -1
-  let tfirst = -1
-  let tlast = -1
-  meas tran tfirst when v(p2)=$&vh rise=2 td=$&pilotstart > /dev/null
-  meas tran tlast when v(p2)=$&vh rise=3 td=$&pilotstart > /dev/null
-  if tlast gt tfirst
-    if tfirst gt 0
-      let fpilot = 1/(tlast - tfirst)
+  if k gt 0
+    if fprev gt 0
+      if bands[k-1] eq band + 1
+        let fpilot = predict*fprev*nominal[k]/nominal[k-1]
+      end
     end
   end
-  destroy all
   if fpilot lt 0
-    echo tuning: band $&band ran slower than its pilot allows
+    * time the pilot
+    let i = 1
+    while i lt n
+      let tw = i*25p
+      alterparam w$&i=$&tw
+      let i = i + 1
+    end
+    let step = 1/(points*fast*nominal[k])
+    let tstop = pilotstart + 3.5/(slow*nominal[k])
+    reset
+    tran $&step $&tstop 0 $&step @UIC@
+    let fpilot = -1
+    let tfirst = -1
+    let tlast = -1
+    meas tran tfirst when v(p2)=$&vh rise=2 td=$&pilotstart > /dev/null
+    meas tran tlast when v(p2)=$&vh rise=3 td=$&pilotstart > /dev/null
+    if tlast gt tfirst
+      if tfirst gt 0
+        let fpilot = 1/(tlast - tfirst)
+      end
+    end
+    destroy all
+    if fpilot lt 0
+      echo tuning: band $&band ran slower than its pilot allows
+    end
   end
 
   * size the windows and the step
@@ -269,13 +284,14 @@ while k lt count
 
   * report the band
   let density = 1/(step*vecmax(freq))
-  echo tuning: band $&band from a pilot at $&fpilot Hz, $&density points a cycle, $&tries runs
+  echo tuning: band $&band sized at $&fpilot Hz, $&density points a cycle, $&tries runs
   let i = 0
   while i lt n
     let f = freq[i]/1e9
     echo tuning $&band $&i $&f
     let i = i + 1
   end
+  let fprev = freq[n-1]
   let k = k + 1
 end
 echo tuning: bands not measured: $&failures
@@ -302,25 +318,45 @@ proc fill {bands start} {
 }
 
 # Run one deck in its own folder and return its log
-# A deck whose operating point failed is returned as it is: its bands are run again.
+# A deck whose operating point failed is returned as it is: its bands are run again. Under
+# signoff, a deck equal to one run before (the same text, corner header and cells) takes that
+# run's log from the block decks' cache.
 proc run_deck {dir deck} {
     global corner temp root
     file mkdir $dir
     set fh [open [file join $dir deck.sp] w]; puts $fh $deck; close $fh
+    set log [file join $dir run.log]
+    set kept ""
     if {$corner ne ""} {
         set command [list tclsh [file join $root scripts spice.tcl] $corner [file join $dir deck.sp] $dir]
         if {$temp ne ""} { lappend command temp=$temp }
         set failed [catch {exec {*}$command > /dev/null 2>@stderr} why]
     } else {
-        set failed [catch {exec ngspice -b [file join $dir deck.sp] > [file join $dir run.log] 2>@1} why]
+        source [file join $root scripts measure cache.tcl]
+        catch {exec ngspice -v 2>@1} version
+        set init [file join [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? $::env(SPICE_USERINIT_DIR) : $dir}] .spiceinit]
+        if {[file exists $init]} { append version \n [slurp $init] }
+        set kept [file join $root build cache measure \
+            [deck_digest $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) "tuning\n$version"]]
+        if {[file exists [file join $kept run.log]]} {
+            file copy -force [file join $kept run.log] $log
+            puts "tuning: taken from an equal deck run before ([file tail $kept])"
+            return [slurp $log]
+        }
+        set failed [catch {exec ngspice -b [file join $dir deck.sp] > $log 2>@1} why]
     }
-    set log [file join $dir run.log]
     if {![file exists $log]} { puts stderr "tuning.tcl: ngspice wrote no log in $dir ($why)"; exit 1 }
     set fh [open $log]; set text [read $fh]; close $fh
     if {[regexp -line -nocase {Transient op failed} $text]} { return $text }
     if {$failed || [regexp -line -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
         puts stderr "tuning.tcl: ngspice failed, see $log"
         exit 1
+    }
+    if {$kept ne ""} {
+        set fresh $kept.[pid]
+        file mkdir $fresh
+        file copy -force $log $fresh
+        if {[catch {file rename $fresh $kept}]} { file delete -force $fresh }
     }
     return $text
 }

@@ -167,15 +167,23 @@ REQUIRED = ["corner", "vdd", "temp", "flo_hz", "frac", "tuning", "band", "icp_co
             "ring_startup_s", "cmp_offset_worst_v", "noise"]
 
 
-def finish(path):
+# Of those, what a loop deck leaves out (scripts/measure.tcl --stage loop): the noise budget's parts
+NOISE_ONLY = ["cmp_offset_worst_v", "noise"]
+
+
+def finish(path, stage="blocks"):
     blocks = json.load(open(path))
     frontend = blocks.pop("frontend")
     for key in ("td_s", "if_amp_v", "products", "div_delay_s", "ring_startup_s"):
         blocks[key] = frontend[key]
-    blocks["noise"]["pfd_reset_s"] = frontend["pfd_reset_s"]
-    blocks["noise"]["f_ring_hz"] = frontend["f_ring_hz"]
-    blocks["noise"]["f_if_hz"] = frontend["f_if_hz"]
-    missing = [key for key in REQUIRED if key not in blocks]
+    required = REQUIRED
+    if stage == "loop":
+        required = [key for key in REQUIRED if key not in NOISE_ONLY]
+    else:
+        blocks["noise"]["pfd_reset_s"] = frontend["pfd_reset_s"]
+        blocks["noise"]["f_ring_hz"] = frontend["f_ring_hz"]
+        blocks["noise"]["f_if_hz"] = frontend["f_if_hz"]
+    missing = [key for key in required if key not in blocks]
     if missing:
         sys.exit(f"analyse.py: blocks.json lacks {', '.join(missing)}")
     bad = [key for key, value in blocks.items() if isinstance(value, float) and not np.isfinite(value)]
@@ -186,13 +194,15 @@ def finish(path):
 
 if __name__ == "__main__":
     if len(sys.argv) < 3:
-        sys.exit("usage: analyse.py frontend|isf WAVE PARAMS, or finish BLOCKS")
+        sys.exit("usage: analyse.py frontend|isf WAVE PARAMS, or finish BLOCKS [loop]")
     command = sys.argv[1]
     if command == "frontend":
         frontend(sys.argv[2], sys.argv[3])
     elif command == "isf":
         isf(sys.argv[2], sys.argv[3])
     elif command == "finish":
-        finish(sys.argv[2])
+        if len(sys.argv) > 3 and sys.argv[3] != "loop":
+            sys.exit(f"analyse.py: unknown stage {sys.argv[3]}")
+        finish(sys.argv[2], *sys.argv[3:4])
     else:
         sys.exit(f"analyse.py: unknown command {command}")

@@ -195,12 +195,21 @@ proc measure_isf {band vctl f_ring} {
 }
 
 # Noise of the pump, the mixer and limiter, and the ring stage at its bias points
-proc measure_noise {band icp vctl f_if points} {
+# The pump's currents over the vctl window and its noise at the locked vctl
+proc measure_pump_sweep {icp vctl} {
     set log [simulate noise_pump [list @ICP@ [bits i $icp 6] @VCTL@ $vctl]]
     set pump {}
     foreach {-> v up down} [regexp -all -line -inline {^PUMP (\S+) (\S+) ([-+0-9.eE]+)$} $log] { lappend pump [list $v $up $down] }
     set cp {}
     foreach {-> f s} [regexp -all -line -inline {^CPNOISE (\S+) ([-+0-9.eE]+)$} $log] { lappend cp [list $f [expr {$s * $s}]] }
+    if {[llength $pump] != 7 || [llength $cp] < 10} { fail "noise: results missing from the pump's noise deck log" }
+    return [dict create pump $pump cp $cp]
+}
+
+proc measure_noise {band icp vctl f_if points} {
+    set sweep [measure_pump_sweep $icp $vctl]
+    set pump [dict get $sweep pump]
+    set cp [dict get $sweep cp]
 
     set fig [figures [simulate noise_lim [list @VCTL@ $vctl @FIF@ $f_if]]]
     need $fig lim_gain lim_out_noise_v
@@ -219,7 +228,7 @@ proc measure_noise {band icp vctl f_if points} {
     set log [simulate noise_ring [list @BAND@ [bits b $band 5] @VCTL@ $vctl @RINGPOINTS@ $ring]]
     set stage {}
     foreach {-> x f s} [regexp -all -line -inline {^RING (\S+) (\S+) ([-+0-9.eE]+)$} $log] { lappend stage [list $x $f [expr {$s * $s}]] }
-    if {[llength $pump] != 7 || [llength $cp] < 10 || [llength $stage] < 10 * [llength $points]} { fail "noise: results missing from the noise decks' logs" }
+    if {[llength $stage] < 10 * [llength $points]} { fail "noise: results missing from the ring's noise deck log" }
     return [dict create pump $pump cp $cp stage $stage lim_gain [dict get $fig lim_gain] lim_out_noise_v [dict get $fig lim_out_noise_v]]
 }
 
