@@ -152,6 +152,17 @@ proc power_up {text} {
     return [replace $text $line "$line uic"]
 }
 
+# Solve a transistor deck with KLU, which gives the same waveforms (C1 within 0.1 uV over the
+# whole deck's first 120 ns at tt) 4 % faster, and keep the standard time-step tolerance, which
+# ngspice lowers from 7 to 1 for the whole circuit once a deck holds XSPICE devices (the release,
+# the MASH playback, the fitted dividers). The tolerance moves C1 by 0.03 mV and the edges by
+# 0.02 ps over those 120 ns, and the fitted core's edges at ss by under 0.4 ps; the whole deck
+# runs 4 % and the fitted core 15 % faster.
+proc solver {text} {
+    set text [replace $text "\n.options method=trap rshunt=1e10\n" "\n.options method=trap rshunt=1e10 klu\n"]
+    return [replace $text "\n.control\n" "\n.control\nset xtrtol=7\n"]
+}
+
 set started [clock milliseconds]
 puts "loop: corner $corner, f_LO [expr {$flo / 1e9}] GHz, F $frac"
 
@@ -198,7 +209,7 @@ set table [stimulus whole [concat [list preset $word vctl_start_v [expr {$zero +
 deck whole transistor $table $codes_file
 set whole_table $table
 set whole [file join $dir whole loop.sp]
-set text [power_up [read_text $whole]]
+set text [solver [power_up [read_text $whole]]]
 set text [replace $text ".save v(clk_out) v(vctl)" ".save v(clk_out) v(vctl) v(xcore.div_ref) v(m1) v(m0) v(xcore.xlf.mid)"]
 set text [replace $text "wrdata loop_wave.txt v(clk_out) v(vctl)" \
     "wrdata loop_wave.txt v(clk_out) v(vctl)\nwrdata cycles_wave.txt v(clk_out) v(xcore.div_ref) v(m1) v(m0) v(xcore.xlf.mid)"]
@@ -233,11 +244,7 @@ if {$fitted_runs} {
         ".include $root/spice/papyx_core.sp\n.include $root/benches/loop_fitted.sp\n.include [file join $dir model tables.sp]"]
     set text [replace $text "\n+ papyx_core\n" \
         "\n+ papyx_core_fitted vdd_v={vdd} div_delay=[dict get $blocks div_delay_s]\n"]
-    # Keep the standard time-step tolerance, which ngspice lowers from 7 to 1 for the whole
-    # circuit once its dividers are XSPICE devices: at ss this moves ring edges by under 0.4 ps
-    # and vctl by under 0.05 mV, and runs the deck 15 % faster.
-    set text [replace $text "\n.control\n" "\n.control\nset xtrtol=7\n"]
-    write_text $fitted [power_up $text]
+    write_text $fitted [solver [power_up $text]]
     file copy -force [file join $dir model mmd_state.txt] [file join $dir fitted mmd_state.txt]
 }
 

@@ -75,7 +75,8 @@ if {[catch {exec $python [file join $root model plot_noise.py] $table [file join
     puts stderr "model.tcl: no phase noise plot: $why"
 }
 
-# Spurs, relock and injection from the behavioural loop, side by side, one thread each
+# Relock from the behavioural loop beside the spurs and injection, which run in turn: two threads,
+# so that the relock run, the longest, keeps a core on a loaded machine
 proc launch {args} {
     return [list [open |[concat $args [list 2>@stderr]] r] [clock milliseconds] [lrange $args 1 end]]
 }
@@ -91,11 +92,11 @@ proc collect {run others} {
     puts "model: [file tail [lindex $what 0]] [lrange $what 2 end] had ended by [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s (run beside the others)"
     return $text
 }
-set runs [list [launch $python [file join $root model spur.py] $blocks --words low] \
-    [launch $python [file join $root model spur.py] $blocks --words high] \
-    [launch $python [file join $root model relock.py] $blocks --seed 1] \
-    [launch $python [file join $root model injection.py] $blocks]]
-lassign [lmap run $runs { collect $run $runs }] low high relock injection
+set relock_run [launch $python [file join $root model relock.py] $blocks --seed 1]
+set low [collect [launch $python [file join $root model spur.py] $blocks --words low] [list $relock_run]]
+set high [collect [launch $python [file join $root model spur.py] $blocks --words high] [list $relock_run]]
+set injection [collect [launch $python [file join $root model injection.py] $blocks] [list $relock_run]]
+set relock [collect $relock_run {}]
 relay $low
 relay $high {spur_dbc spur_high_dbc}
 relay $relock

@@ -233,10 +233,13 @@ if {$stage eq "loop"} {
         wake {measure_wake $icp $preset [dict get $pump dac_lsb] $vctl_lock}]
     set noise [measure_pump_sweep $icp $vctl_lock]
 } else {
+    # the front end, the longest, beside the other three in turn
     together [list frontend {measure_frontend $band $icp $vctl_lock $kvco} \
-        isf {measure_isf $band $vctl_lock $f_target} \
-        wake {measure_wake $icp $preset [dict get $pump dac_lsb] $vctl_lock} \
-        offsets {measure_offset $vctl_lock}]
+        offsets {
+            set ::isf [measure_isf $band $vctl_lock $f_target]
+            set ::wake [measure_wake $icp $preset [dict get $pump dac_lsb] $vctl_lock]
+            measure_offset $vctl_lock
+        }]
     set points [exec $python -c "import json,sys; print(' '.join('{' + ' '.join(map(str, p)) + '}' for p in json.load(sys.stdin)\['bias_points'\]))" << $isf]
     set f_if [exec $python -c "import json,sys; print(json.load(sys.stdin)\['f_if_hz'\])" << $frontend]
     set noise [measure_noise $band $icp $vctl_lock $f_if $points]

@@ -386,3 +386,31 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   `drift_vctl_low`, which bench drift meets (0.212 V at ff), and signoff fails a pending row
   under which nothing fails; the next commit removes it. Each whole run now takes over 45 min
   on 8 cores, because benches power, duty and the longer drift share the machine with the loop.
+- **The whole CI took 51-62 min and 245-288 CPU-min** (runs of d639a7b and 617366c, the same
+  benches; the machine's speed differed between the days). The CPU of every process of the run
+  of 617366c, sampled every 3 s: bench loop 120 CPU-min (its fitted runs at ss and ff 37, the
+  whole deck at tt 33.5, the ten-cycle runs 26, its block measurements 20), model 44, osc 38,
+  power 22, the faults 20, drift 16.5, duty 7.5. Fixes, each checked at its corners:
+  - the loop's wake decks (the model and the fitted core) start in lock as the whole deck does
+    (bias at 0.5 ns, ring at 3 ns, release at 40 ns) and stop 440 ns past the release, against
+    a wake from 2 ns to a release at 110 ns and a stop at 650 ns; at ss the settling gap fell
+    from 59 to 7.6 %, because the model and the fitted core now start from the same state;
+  - the ten cycles at 3 ps at ff too (2 ps served the lock figure, which they no longer give);
+  - the fitted core and the whole deck solve with KLU and keep the standard time-step tolerance
+    (ngspice lowers it from 7 to 1 for a deck with XSPICE devices): 15 % faster for the fitted
+    core, 8 % for the whole deck over its first 120 ns;
+  - the loop measures only what its decks read (no ISF, noise decks or comparator offsets);
+  - tuning decks and the MASH's sequences are kept in build/cache like the block decks, so the
+    faults' copies and the benches that visit the same bands do not run them again;
+  - bench osc sizes each band from the band above (16 % less CPU over eight bands);
+  - the model bench runs the front end beside the ISF, wake and offset decks in turn, and the
+    relock run beside the spurs and injection in turn: two threads a point instead of four;
+  - every bench but loop runs under nice, so the whole deck at tt keeps a core once it starts;
+  - the tests before sign-off run side by side.
+- **The whole deck at tt needs its 340 ns**: its filter's integrating node starts 3.1 mV above
+  the transistor loop's lock (378.8 against 375.7 mV; the preset comes from the ring's tuning
+  with passive tap loads) and relaxes with a time constant of about 65 ns, so the frequency
+  error over the last 100 ns reads 44 ppm at a stop of 240 ns, 27 at 290 and 7.4 at 340. The
+  front end's ring, with the mixer, divider and PFD on its taps, reads 6.2374 GHz at 385.7 mV,
+  which with its K_vco of 1.434 GHz/V puts the lock at 373.5 mV, 2 mV below where the whole
+  deck settles, so it cannot set the preset closer. The deck takes 30-35 min of one thread.
