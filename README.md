@@ -23,7 +23,7 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
 
 ## Results
 
-Every figure below comes from the whole CI run of 81c16c6 (`.ci/run` on a clean clone with an
+Every figure below comes from the whole CI run of e1fb453 (`.ci/run` on a clean clone with an
 empty HOME: SIGNOFF OPEN, 20 of 29 rows met, every fault caught), unless the row says
 otherwise. The limits are the specification's (`signoff/papyx.limits.toml`). Figures marked
 *model* come from bench `model` (the blocks measured in transistors at the corner, then the
@@ -33,9 +33,9 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 
 | Check | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|---|
-| 1 | cover_low | ≤ 5.6 GHz | 4.498 GHz (ff, −20 °C) | transistors | met |
+| 1 | cover_low | ≤ 5.6 GHz | 4.496 GHz (ff, −20 °C) | transistors | met |
 | 1 | cover_high | ≥ 6.8 GHz | 7.447 GHz (ss, 105 °C) | transistors | met |
-| 1 | band_overlap | ≥ 0.25 band | 0.321 (tt, 105 °C) | transistors | met |
+| 1 | band_overlap | ≥ 0.25 band | 0.323 (tt, 105 °C) | transistors | met |
 | 2 | bandwidth | 5–12 MHz | 5.46 MHz (ff, f_LO 1.32 GHz); 10.32 MHz at most (ss) | model | met |
 | 2 | phase_margin | ≥ 50° | 52.9° (ss, 1.32 GHz) | model | met |
 | 3 | jitter | ≤ 5 ps | 10.66 ps (ss, 1.60 GHz); 4.10 ps (tt), 2.86 ps (ff), estimate | model | missed at ss |
@@ -47,10 +47,10 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 | 8 | standby_power | ≤ 0.5 mW | 0.104 mW (tt: analog 0.027, logic 0.078) | transistors | met |
 | stretch | jitter_stretch | ≤ 4 ps | as jitter | model | missed at ss |
 | stretch | duty_stretch | 48–52 % a seed | 48.59–50.29 % (tt, 20 seeds) | transistors | met |
-| project | lock | ≤ 20 ppm | 7.41 ppm (tt, whole deck) | transistors | met |
-| project | lock_corners | ≤ 20 ppm | 7.41 ppm (tt); 1.95 ppm (ss), 0.74 ppm (ff) in the fitted runs, whose ten cycles of the whole deck give the right count and correction | transistors | met |
-| project | model_vctrl | ≤ 20 mV | 3.90 mV (tt) | transistors against model | met |
-| project | model_settle | ≤ 20 % | 59.04 % (ss), 30.85 % (tt), 9.51 % (ff) | transistors against model | missed at ss and tt |
+| project | lock | ≤ 20 ppm | 7.51 ppm (tt, whole deck) | transistors | met |
+| project | lock_corners | ≤ 20 ppm | 7.51 ppm (tt); 0.22 ppm (ss), 1.67 ppm (ff) in the fitted runs, whose ten cycles of the whole deck give the right count and correction | transistors | met |
+| project | model_vctrl | ≤ 20 mV | 3.86 mV (tt) | transistors against model | met |
+| project | model_settle | ≤ 20 % | 31.16 % (tt), 7.55 % (ss), 2.35 % (ff) | transistors against model | missed at tt |
 | project | rtl_bench, rtl_coverage, rtl_reset | 0, ≥ 90 %, 0 | 0 failures, 97.4 %, 0 | RTL | met |
 | project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met |
 | project | drift_vctl_low, drift_vctl_high, drift_vctl_span | ≥ 0.2 V, ≤ 0.5 V, ≤ 0.130 V | 0.212, 2.909 and 2.697 V (ff) | transistors | low met, high and span missed |
@@ -60,11 +60,12 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 | fault | lf_c2_slip | phase_margin fails | 19.5–31.2° at the six points | model | caught |
 | fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures | RTL | caught |
 
-That run took 62 min and 263 CPU-min on 8 cores, with two loop runs of the wire table beside it
-for its first 40 minutes. The whole CI run of d639a7b, whose benches and cells are the same and
-which had the machine to itself, gave the same worst figure in every row in 51 min and 245 CPU-min. Both are over
-the 45 min and 200 CPU-min that the project keeps to (row `ci-time` in `signoff/pending`). The doubled wire load, the crossings of the ranges and the
-power by block are in `doc/datasheet.md`.
+That run took 54 min and 239 CPU-min on 8 cores (spec 2830 s, faults 347 s), alone on the
+machine: over the 45 min and 200 CPU-min that the project keeps to (row `ci-time` in
+`signoff/pending`). Its longest run, the whole deck at tt, took 35.3 min there, with the other
+benches beside it for 24 min, and 23.9 min in `signoff sim` with nothing else running;
+`doc/failures.md` (CI time) gives the CPU by bench. The doubled
+wire load, the crossings of the ranges and the power by block are in `doc/datasheet.md`.
 
 The whole transistor loop at tt (bench loop, run whole) is woken from standby with the codes
 that papyx_ctrl's own calibration found on the corner's measured tuning, the preset at the
@@ -82,7 +83,7 @@ temperature extremes, so the drift rows stay open (`doc/datasheet.md`, Tracking)
 was rebuilt three times for the image (R9); none held the IF at ss, so the first cell is kept
 and `frac_spur_high` stays open with the three records (`doc/failures.md`, hm and lim).
 
-The three plots come from the CI run of 81c16c6: the lock transient of the whole transistor loop
+The three plots come from the CI run of 81c16c6, whose whole deck at tt read 7.41 ppm: the lock transient of the whole transistor loop
 woken at tt (bench loop), the model's phase noise estimate by source at tt and f_LO 1.60 GHz
 (bench model), and every band's tuning curve at tt, ss and ff (bench osc, through
 `make tuning-plot`).
@@ -131,7 +132,7 @@ whole signoff run of the same commit, logs in `build/wire/`) and `make tuning-pl
 | `spice/papyx_core.sp` | the loop above the cells: every cell connected; `spice/tap_loads.sp`, the passive equivalents of the ring taps' loads for the decks that run the ring alone |
 | `rtl/` | `papyx_ctrl` (`regs`, `fll`, `trim`, `mash2`, `lockdet`, `seq`, `track`), its Verilator bench and the calibration tool (`rtl/tb/`), the Icarus reset test; registers in `doc/registers.md` |
 | `model/` | the ring and filter in Verilog-A, the behavioural core `papyx_core_beh.sp`, the noise budget `budget.py`, `spur.py`, `relock.py`, `injection.py`, `edges.py`, the tracking path's phase-domain model `track.py`, plots |
-| `scripts/` | `netlist.tcl`, `spice.tcl` (a deck at a corner or a crossing while designing), `tuning.tcl` (every band's tuning), `measure.tcl` (every block's figures at a corner, `blocks.json`; each deck's results are kept in `build/cache` under the digest of what the deck reads, so an equal deck is not run twice), `loopdeck.tcl` (either core's loop deck from one stimulus table), `synth.tcl` (papyx_ctrl to ASAP7 cells), `wiretable.tcl` (the table of margins), `decks.tcl` (procedures shared by benches loop and power) |
+| `scripts/` | `netlist.tcl`, `spice.tcl` (a deck at a corner or a crossing while designing), `tuning.tcl` (every band's tuning; under signoff its decks share that cache), `measure.tcl` (every block's figures at a corner, `blocks.json`; each deck's results are kept in `build/cache` under the digest of what the deck reads, so an equal deck is not run twice), `loopdeck.tcl` (either core's loop deck from one stimulus table), `synth.tcl` (papyx_ctrl to ASAP7 cells), `wiretable.tcl` (the table of margins), `decks.tcl` (procedures shared by benches loop and power) |
 | `benches/` | `osc.tcl`, `model.tcl`, `loop.tcl` (with `loop_fitted.sp`), `rtl.tcl`, `drift.tcl`, `power.tcl` (with `power/`), `duty.tcl` (with `duty/`), `trim_temp.tcl`; `blocks/` each cell's own testbench; `crossings.*` the crossings' table and rules |
 | `signoff/` | `papyx.toml` (cells, benches, faults), the locked `papyx.limits.toml`, `pending` |
 | `tests/` | `cases/` (stimulus tables and typed-in tuning curves, each with the run that made it), `model/` and `measure/` (tests of the measurement code, the block decks' cache and the deck procedures), `faults/` (planted bugs, each applied to a copy by a `[[fault]]`) |

@@ -414,3 +414,10 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   front end's ring, with the mixer, divider and PFD on its taps, reads 6.2374 GHz at 385.7 mV,
   which with its K_vco of 1.434 GHz/V puts the lock at 373.5 mV, 2 mV below where the whole
   deck settles, so it cannot set the preset closer. The deck takes 30-35 min of one thread.
+- **The whole CI run of e1fb453 still took 54 min and 239 CPU-min** (spec 2830 s, faults 347 s,
+  alone on the machine; 62 min and 292 CPU-min for 617366c on the same day). By bench: loop 97
+  CPU-min, model 46, osc 26, power 20.5, drift 17.5, the faults 13.4, duty 5.5. Its whole deck
+  at tt started 10.8 min into the spec check and took 35.3 min, with the other benches (under
+  nice) beside it for its first 24 min, against 23.9 min for the same deck in `signoff sim` an
+  hour earlier with nothing else running. Not fixed; the row ci-time in signoff/pending keeps
+  the figures.
