@@ -194,7 +194,6 @@ proc measure_isf {band vctl f_ring} {
     return [analyse isf isf_wave.txt isf.json]
 }
 
-# Noise of the pump, the mixer and limiter, and the ring stage at its bias points
 # The pump's currents over the vctl window and its noise at the locked vctl
 proc measure_pump_sweep {icp vctl} {
     set log [simulate noise_pump [list @ICP@ [bits i $icp 6] @VCTL@ $vctl]]
@@ -206,6 +205,7 @@ proc measure_pump_sweep {icp vctl} {
     return [dict create pump $pump cp $cp]
 }
 
+# Noise of the pump, the mixer and limiter, and the ring stage at its bias points
 proc measure_noise {band icp vctl f_if points} {
     set sweep [measure_pump_sweep $icp $vctl]
     set pump [dict get $sweep pump]
