@@ -336,7 +336,10 @@ Each failure met while building papyx, with its cause and fix. Newest last.
 - **The loop's fitted run stopped at ff with 0.15 fF** ("timestep too small" at 115.6 ns). The
   fitted core keeps the transistor core's trapezoidal integration while its ring dividers are
   XSPICE events, the hazard for which the behavioural core runs Gear. Open: Gear would change
-  the fitted figures at the locked corners, so it waits for a whole run.
+  the fitted figures at the locked corners, so it waits for a whole run. With the wake in lock
+  and the standard time-step tolerance (bench loop of e1fb453) it stops at 14.7 ps, during its
+  start from zero; with ngspice's own tolerance of 1 for XSPICE decks it passes that and stops
+  at 3.01 ns, where its ring starts.
 - **The power bench's leakage deck stopped with 0.15 fF** ("timestep too small" at 77 ps on the
   supply ramp, at the first cell's output). Gear, as the logic decks use, lets it finish, but
   the locked logic deck then stops at 273 ps (clk_lo4_in), and at 0.30 fF Gear moves the
