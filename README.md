@@ -64,8 +64,8 @@ That run took 54 min and 239 CPU-min on 8 cores (spec 2830 s, faults 347 s), alo
 machine: over the 45 min and 200 CPU-min that the project keeps to (row `ci-time` in
 `signoff/pending`). Its longest run, the whole deck at tt, took 35.3 min there, with the other
 benches beside it for 24 min, and 23.9 min in `signoff sim` with nothing else running;
-`doc/failures.md` (CI time) gives the CPU by bench. The doubled
-wire load, the crossings of the ranges and the power by block are in `doc/datasheet.md`.
+`doc/failures.md` (CI time) gives the CPU by bench. The doubled wire load, the crossings of
+the ranges and the power by block are in `doc/datasheet.md`.
 
 The whole transistor loop at tt (bench loop, run whole) is woken from standby with the codes
 that papyx_ctrl's own calibration found on the corner's measured tuning, the preset at the
@@ -83,10 +83,10 @@ temperature extremes, so the drift rows stay open (`doc/datasheet.md`, Tracking)
 was rebuilt three times for the image (R9); none held the IF at ss, so the first cell is kept
 and `frac_spur_high` stays open with the three records (`doc/failures.md`, hm and lim).
 
-The three plots come from the CI run of 81c16c6, whose whole deck at tt read 7.41 ppm: the lock transient of the whole transistor loop
-woken at tt (bench loop), the model's phase noise estimate by source at tt and f_LO 1.60 GHz
-(bench model), and every band's tuning curve at tt, ss and ff (bench osc, through
-`make tuning-plot`).
+The three plots come from the CI run of 81c16c6, whose whole deck at tt read 7.41 ppm: the
+lock transient of the whole transistor loop woken at tt (bench loop), the model's phase noise
+estimate by source at tt and f_LO 1.60 GHz (bench model), and every band's tuning curve at tt,
+ss and ff (bench osc, through `make tuning-plot`).
 
 ![lock transient](doc/lock_tt.png)
 
