@@ -140,7 +140,8 @@ Second reading of the plan
      - the transistor loop starts in standby with the saved codes and is woken through the real
        bias, DAC and preset switches at every corner
      - bench ``loop`` at tt, ss and ff
-     - met: woken at every corner (ss and ff with the fitted ring and dividers)
+     - met: woken at every corner (ss and ff with the fitted ring and dividers): bias and DAC
+       on at 0.5 ns, ring at 3 ns, preset switches open at 40 ns
    * - 6
      - an oscillator bench sweeping vctl from 0 to vdd claims range the loop cannot reach
      - medium
@@ -255,7 +256,8 @@ Review of the revised plan
      - where a corner exceeds 30 min, the settling run with a behavioural ring and dividers and
        ten reference cycles of the whole deck started in lock
      - bench ``loop`` (``sim_minutes`` of each run)
-     - met: bench ``loop`` uses the two runs at ss and ff
+     - met: bench ``loop`` uses the two runs at ss and ff; the settling run stops 440 ns past the
+       release (11.7 and 12.5 min at ss and ff in the CI run of e1fb453)
    * - R18
      - the open preset switch leaks 0.2–0.6 µA at 105 °C once vctl drifts from the captured
        word

@@ -389,15 +389,15 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   `drift_vctl_low`, which bench drift meets (0.212 V at ff), and signoff fails a pending row
   under which nothing fails; the next commit removes it. Each whole run now takes over 45 min
   on 8 cores, because benches power, duty and the longer drift share the machine with the loop.
-- **The whole CI took 51-62 min and 245-288 CPU-min** (runs of d639a7b and 617366c, the same
-  benches; the machine's speed differed between the days). The CPU of every process of the run
+- **The whole CI took 51-62 min and 245-292 CPU-min** (runs of d639a7b and 617366c, the same
+  benches on different days). The CPU of every process of the run
   of 617366c, sampled every 3 s: bench loop 120 CPU-min (its fitted runs at ss and ff 37, the
   whole deck at tt 33.5, the ten-cycle runs 26, its block measurements 20), model 44, osc 38,
-  power 22, the faults 20, drift 16.5, duty 7.5. Fixes, each checked at its corners:
+  power 22, the faults 20, drift 16.5, duty 7.5. Fixes, all run in the whole CI run of e1fb453:
   - the loop's wake decks (the model and the fitted core) start in lock as the whole deck does
     (bias at 0.5 ns, ring at 3 ns, release at 40 ns) and stop 440 ns past the release, against
     a wake from 2 ns to a release at 110 ns and a stop at 650 ns; at ss the settling gap fell
-    from 59 to 7.6 %, because the model and the fitted core now start from the same state;
+    from 59 to 7.6 %;
   - the ten cycles at 3 ps at ff too (2 ps served the lock figure, which they no longer give);
   - the fitted core and the whole deck solve with KLU and keep the standard time-step tolerance
     (ngspice lowers it from 7 to 1 for a deck with XSPICE devices): 15 % faster for the fitted
