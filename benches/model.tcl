@@ -89,7 +89,7 @@ proc collect {run others} {
         foreach other $others { catch {exec kill {*}[pid [lindex $other 0]]} }
         exit 1
     }
-    puts "model: [file tail [lindex $what 0]] [lrange $what 2 end] had ended by [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s (run beside the others)"
+    puts "model: [file tail [lindex $what 0]] [lrange $what 2 end] had ended by [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s (two runs at a time)"
     return $text
 }
 set relock_run [launch $python [file join $root model relock.py] $blocks --seed 1]

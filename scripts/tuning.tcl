@@ -332,12 +332,8 @@ proc run_deck {dir deck} {
         if {$temp ne ""} { lappend command temp=$temp }
         set failed [catch {exec {*}$command > /dev/null 2>@stderr} why]
     } else {
-        source [file join $root scripts measure cache.tcl]
-        catch {exec ngspice -v 2>@1} version
-        set init [file join [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? $::env(SPICE_USERINIT_DIR) : $dir}] .spiceinit]
-        if {[file exists $init]} { append version \n [slurp $init] }
         set kept [file join $root build cache measure \
-            [deck_digest $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) "tuning\n$version"]]
+            [deck_digest $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::run_key]]
         if {[file exists [file join $kept run.log]]} {
             file copy -force [file join $kept run.log] $log
             puts "tuning: taken from an equal deck run before ([file tail $kept])"
@@ -359,6 +355,16 @@ proc run_deck {dir deck} {
         if {[catch {file rename $fresh $kept}]} { file delete -force $fresh }
     }
     return $text
+}
+
+# Under signoff, what else a deck's cached log depends on: ngspice and its start-up file
+if {$corner eq ""} {
+    source [file join $root scripts measure cache.tcl]
+    catch {exec ngspice -v 2>@1} run_key
+    if {[info exists ::env(SPICE_USERINIT_DIR)] && [file exists [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
+        append run_key \n [slurp [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]
+    }
+    set run_key "tuning\n$run_key"
 }
 
 # Find the track DAC's operating point at the mid word
