@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """papyx fractional spurs, phase domain"""
 import argparse
-import hashlib
 import json
 import math
 import os
@@ -33,29 +32,15 @@ def load_blocks(path):
 
 
 def mash_digits(word):
-    """The MASH's ratio digits for a word from build/cosim/mash2_seq.vvp, kept in build/cache
-    under the image's digest, so that every corner reads one run of each word."""
+    """The MASH's ratio digits for a word, from a run of build/cosim/mash2_seq.vvp."""
     if not os.path.exists(SEQ):
         raise SystemExit(f"spur.py: no {SEQ} (make -C model builds it)")
     count = PERIOD + 2 * TRANSIENT
-    with open(SEQ, "rb") as fh:
-        image = hashlib.md5(fh.read()).hexdigest()
-    kept = os.path.join(ROOT, "build", "cache", "mash", f"{image}_{word}_{count}.txt")
-    if os.path.exists(kept):
-        with open(kept) as fh:
-            digits = fh.read()
-        if len(digits) == count:
-            return digits
     run = subprocess.run(["vvp", "-n", SEQ, f"+frac={word}", f"+count={count}"],
                          capture_output=True, text=True)
     digits = "".join(line for line in run.stdout.split() if line.strip("0123") == "")
     if run.returncode != 0 or len(digits) != count:
         raise SystemExit(f"spur.py: the MASH run failed for word {word}: {run.stdout[-300:]}")
-    os.makedirs(os.path.dirname(kept), exist_ok=True)
-    fresh = f"{kept}.{os.getpid()}"
-    with open(fresh, "w") as fh:
-        fh.write(digits)
-    os.replace(fresh, kept)
     return digits
 
 

@@ -53,29 +53,13 @@ proc fail {message} {
     exit 1
 }
 
-# Results of decks already run, by the digest of what each deck reads and the simulator's version
-set cache [file join $root build cache measure]
-catch {exec ngspice -v 2>@1} ngspice_version
-source [file join $decks cache.tcl]
-
 # Write a deck from its template and run it; a crash or an ngspice error fails the whole run.
-# A deck equal to one run before (the same text, corner and cells) takes that run's log and
-# waveform files from the cache instead. Inside a step of `together` it waits on the event loop,
-# so the other steps run meanwhile.
+# Inside a step of `together` it waits on the event loop, so the other steps run meanwhile.
 proc simulate {name map} {
-    global decks header netlist cache
+    global decks header netlist
     set fh [open [file join $decks $name.sp]]; set text [read $fh]; close $fh
     set text [string map [concat [list @HEADER@ $header @NETLIST@ $netlist] $map] $text]
     set fh [open $name.sp w]; puts -nonewline $fh $text; close $fh
-    set outputs [lmap {-> file} [regexp -all -inline -line {^\s*wrdata\s+(\S+)} $text] { set file }]
-    set digest [deck_digest $text $header $netlist "$::ngspice_version\n[slurp .spiceinit]"]
-    set kept [file join $cache $digest]
-    if {[file exists [file join $kept $name.log]]} {
-        foreach file $outputs { file copy -force [file join $kept $file] $file }
-        file copy -force [file join $kept $name.log] $name.log
-        puts "measure: $name taken from an equal deck run before ($digest)"
-        return [slurp $name.log]
-    }
     puts "measure: $name started"
     set t0 [clock milliseconds]
     set cpu0 [children_cpu]
@@ -107,11 +91,6 @@ proc simulate {name map} {
     if {$crashed || [regexp -line -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such vector|measure .* failed} $log]} {
         fail "$name: ngspice failed (see [file join [pwd] $name.log])"
     }
-    set fresh $kept.[pid].$name
-    file mkdir $fresh
-    foreach file $outputs { file copy -force $file $fresh }
-    file copy -force $name.log $fresh
-    if {[catch {file rename $fresh $kept}]} { file delete -force $fresh }
     return $log
 }
 

@@ -318,27 +318,17 @@ proc fill {bands start} {
 }
 
 # Run one deck in its own folder and return its log
-# A deck whose operating point failed is returned as it is: its bands are run again. Under
-# signoff, a deck equal to one run before (the same text, corner header and cells) takes that
-# run's log from the block decks' cache.
+# A deck whose operating point failed is returned as it is: its bands are run again.
 proc run_deck {dir deck} {
     global corner temp root
     file mkdir $dir
     set fh [open [file join $dir deck.sp] w]; puts $fh $deck; close $fh
     set log [file join $dir run.log]
-    set kept ""
     if {$corner ne ""} {
         set command [list tclsh [file join $root scripts spice.tcl] $corner [file join $dir deck.sp] $dir]
         if {$temp ne ""} { lappend command temp=$temp }
         set failed [catch {exec {*}$command > /dev/null 2>@stderr} why]
     } else {
-        set kept [file join $root build cache measure \
-            [deck_digest $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::run_key]]
-        if {[file exists [file join $kept run.log]]} {
-            file copy -force [file join $kept run.log] $log
-            puts "tuning: taken from an equal deck run before ([file tail $kept])"
-            return [slurp $log]
-        }
         set failed [catch {exec ngspice -b [file join $dir deck.sp] > $log 2>@1} why]
     }
     if {![file exists $log]} { puts stderr "tuning.tcl: ngspice wrote no log in $dir ($why)"; exit 1 }
@@ -348,23 +338,7 @@ proc run_deck {dir deck} {
         puts stderr "tuning.tcl: ngspice failed, see $log"
         exit 1
     }
-    if {$kept ne ""} {
-        set fresh $kept.[pid]
-        file mkdir $fresh
-        file copy -force $log $fresh
-        if {[catch {file rename $fresh $kept}]} { file delete -force $fresh }
-    }
     return $text
-}
-
-# Under signoff, what else a deck's cached log depends on: ngspice and its start-up file
-if {$corner eq ""} {
-    source [file join $root scripts measure cache.tcl]
-    catch {exec ngspice -v 2>@1} run_key
-    if {[info exists ::env(SPICE_USERINIT_DIR)] && [file exists [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
-        append run_key \n [slurp [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]
-    }
-    set run_key "tuning\n$run_key"
 }
 
 # Find the track DAC's operating point at the mid word
