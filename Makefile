@@ -27,11 +27,19 @@ osdi:
 	$(MAKE) -C model all
 
 # The whole transistor loop at the typical corner against the model, through signoff's own
-# runner (about 35 min of two threads). The job succeeds when the row lock is met; the log
+# runner (about 30 min of two threads). The job succeeds when the row lock is met; the log
 # build/loop_tt.txt keeps every figure, the rows model_vctrl and model_settle included.
+# signoff prints nothing until the bench ends, so the bench's own log is followed meanwhile.
+LOOP_SIM := build/signoff/papyx.sim.loop
+LOOP_RUN := $(LOOP_SIM)/spec/loop/tt_flo_ghz_1.46
 loop: netlist osdi calibrate
 	@mkdir -p build
-	signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt || true
+	@rm -rf $(LOOP_SIM)
+	@echo "make: bench loop at tt started; its log is $(LOOP_RUN)/command.log"
+	@signoff sim $(CONFIG) loop --corner tt > build/loop_tt.txt 2>&1 & sim=$$!; \
+	    until [ -f $(LOOP_RUN)/command.log ] || ! kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	    if [ -f $(LOOP_RUN)/command.log ]; then tail -n +1 -F --pid=$$sim $(LOOP_RUN)/command.log 2>/dev/null; fi; \
+	    wait $$sim; echo "make: bench loop at tt ended"; cat build/loop_tt.txt
 	@grep -q '^row lock, met' build/loop_tt.txt || { echo "make: the row lock is not met at tt"; exit 1; }
 
 # The behavioural loop (the seed of the model) at the typical corner.
@@ -77,7 +85,6 @@ trim-temp: netlist calibrate
 
 # The lock transient of the last `make loop` run, to build/lock_tt.png (doc/lock_tt.png is the
 # same plot of the CI run named in the README).
-LOOP_RUN := build/signoff/papyx.sim.loop/spec/loop/tt_flo_ghz_1.46
 plots:
 	python3 model/plot_lock.py $(LOOP_RUN)/whole/loop_wave.txt build/lock_tt.png --flo 1.46e9 --frac 24123 \
 	    --title "whole transistor loop woken at tt (bench loop)"
@@ -108,8 +115,13 @@ OSC_RUNS ?= build/signoff/papyx/spec/osc
 tuning-plot:
 	python3 model/plot_tuning.py $(OSC_RUNS) doc/tuning.png
 
+# signoff starts the points of the benches in the order of the locked rows, one a core unless
+# told otherwise, so the loop's whole deck at tt would wait for every osc, model, power and duty
+# point. At three points a core they all start at once, and the loop bench, the only one not
+# under nice, keeps a core for its whole deck.
+SIGNOFF_JOBS ?= $(shell echo $$(( 3 * $$(nproc) )))
 signoff: netlist osdi calibrate
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # The tests before sign-off run side by side (one log per target); signoff starts when all pass.
 test:

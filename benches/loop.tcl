@@ -19,7 +19,7 @@ set window 100e-9
 set model_step 2e-12
 set fitted_step 6e-12
 set whole_step 3e-12
-set lock_stop 340e-9
+set lock_stop 280e-9
 
 # Release every deck's loop 37 ns after its ring starts: at ss the limiter's output takes
 # about 25 ns to settle, and a divider released before it sees too few IF edges and runs away.
@@ -34,9 +34,11 @@ set wake_times [list t_bias_on 0.5e-9 t_dac_on 0.5e-9 t_ring_on 3e-9 t_preset_op
     t_pump_on $release t_div_release $release]
 
 # Preset the ten-cycle runs 15 mV above the model's locked vctl (the comparator's 3-sigma
-# offset), so the first cycles must pull vctl down. The lock run at tt starts at the locked
-# vctl, because a 15 mV start takes longer to settle than the run.
+# offset), so the first cycles must pull vctl down. The lock run at tt starts at its own locked
+# vctl, read from a short free-running run of the same deck, because a 15 mV start takes longer
+# to settle than the run.
 set lock_offset [expr {$corner eq "tt" ? 0.0 : 0.015}]
+set free_stop 16e-9
 
 # ngspice runs still going, by name, with their process ids; a failure stops them
 set running {}
@@ -108,7 +110,9 @@ proc edges {run args} {
         fail "edge analysis of run $run failed: $out"
     }
     set result [figures $out]
-    foreach key {freq_error_ppm vctl_mv settle_ns jitter_rms_ps} {
+    set keys {freq_error_ppm vctl_mv settle_ns jitter_rms_ps}
+    if {"--release" in $args} { lappend keys first_error_ps }
+    foreach key $keys {
         if {![dict exists $result $key]} { fail "edge analysis of run $run gave no $key" }
     }
     return $result
@@ -204,12 +208,46 @@ set locked [band_vctl [dict get $codes tuning] $band $target]
 puts "loop: the model's band table reaches [format %.6f [expr {$target / 1e9}]] GHz at vctl [format %.4f $locked] V"
 set word [expr {int(round(($locked + $lock_offset - $zero) / $lsb))}]
 set whole_stop [expr {$corner eq "tt" ? $lock_stop : $release + $first_edge + ($cycles + 2) * $tref}]
+
+# Keep the settled vctl of a transistor deck's run in its wave file
+proc whole_deck {run table} {
+    global dir codes_file
+    deck $run transistor $table $codes_file
+    set name [file join $dir $run loop.sp]
+    set text [solver [power_up [read_text $name]]]
+    write_text $name $text
+    return $name
+}
+
+# At tt, run the whole deck free (preset held, pump off, divider held) at the model's word, and
+# move the preset near the deck's own lock: the ring with its real loads and the deck's step runs
+# a few MHz from the band table, and a deck preset off its own lock must also remove a frequency
+# step, which takes longer than the run. The frequency and vctl are read over the last two IF
+# periods, because the mixer pulls the ring at the IF.
+if {$corner eq "tt"} {
+    set never 1.0
+    set free_table [stimulus free [concat [list preset $word vctl_start_v [expr {$zero + $lsb * $word}]] \
+        $wake_times [list t_preset_open $never t_pump_on $never t_div_release $never t_stop $free_stop t_step $whole_step]]]
+    whole_deck free $free_table
+    set took(free) [finish free [start free]]
+    set late [edges free --window [expr {2.0 / ($target - 4 * $flo)}]]
+    set f_free [expr {$target * (1 + 1e-6 * [dict get $late freq_error_ppm])}]
+    set v_free [expr {1e-3 * [dict get $late vctl_mv]}]
+    set kvco [expr {1e-3 * $target / ([band_vctl [dict get $codes tuning] $band [expr {1.001 * $target}]] - $locked)}]
+    set own [expr {$v_free + ($target - $f_free) / $kvco}]
+    if {abs($own - $locked) > 0.010} { fail "run free puts the whole deck's lock at [format %.4f $own] V, over 10 mV from the model's" }
+    set moved [expr {int(round(($own - $zero) / $lsb)) - $word}]
+    set word [expr {$word + $moved}]
+    puts "loop: run free reads [format %.6f [expr {$f_free / 1e9}]] GHz at vctl [format %.4f $v_free] V, so the whole deck locks near [format %.4f $own] V; its preset moves by $moved words"
+    puts "free_freq_error_ppm = [format %.1f [dict get $late freq_error_ppm]]"
+    puts "free_lock_estimate_v = [format %.5f $own]"
+    puts "free_sim_minutes = $took(free)"
+}
 set table [stimulus whole [concat [list preset $word vctl_start_v [expr {$zero + $lsb * $word}]] \
     $wake_times [list t_stop $whole_stop t_step $whole_step]]]
-deck whole transistor $table $codes_file
+set whole [whole_deck whole $table]
 set whole_table $table
-set whole [file join $dir whole loop.sp]
-set text [solver [power_up [read_text $whole]]]
+set text [read_text $whole]
 set text [replace $text ".save v(clk_out) v(vctl)" ".save v(clk_out) v(vctl) v(xcore.div_ref) v(m1) v(m0) v(xcore.xlf.mid)"]
 set text [replace $text "wrdata loop_wave.txt v(clk_out) v(vctl)" \
     "wrdata loop_wave.txt v(clk_out) v(vctl)\nwrdata cycles_wave.txt v(clk_out) v(xcore.div_ref) v(m1) v(m0) v(xcore.xlf.mid)"]
@@ -248,19 +286,40 @@ if {$fitted_runs} {
     file copy -force [file join $dir model mmd_state.txt] [file join $dir fitted mmd_state.txt]
 }
 
-# Write the model of the whole deck's own stimulus, for the comparison at tt
-if {!$fitted_runs} {
-    set same [stimulus model_lock [dict merge [read_text $whole_table] [list t_step $model_step]]]
-    deck model_lock behavioural $same $blocks_file
-}
-
 # Run the model decks beside the whole deck, one thread each
-set second [expr {$fitted_runs ? "fitted" : "model_lock"}]
 set model_run [start model]
-set second_run [start $second]
+if {$fitted_runs} {
+    set fitted_run [start fitted]
+    set took(fitted) [finish fitted $fitted_run]
+}
 set took(model) [finish model $model_run]
-set took($second) [finish $second $second_run]
 set took(whole) [finish whole $whole_run]
+
+# At tt, run the model of the whole deck's own stimulus once the whole deck has ended, preset at
+# the model's own lock plus the whole deck's own offset: its vctl before the release less its
+# settled vctl
+if {!$fitted_runs} {
+    set before 0.0
+    set count 0
+    foreach line [split [read_text [file join $dir whole loop_wave.txt]] \n] {
+        lassign $line t out v
+        if {[string is double -strict $t] && $t > $release - 2e-9 && $t <= $release} {
+            set before [expr {$before + $v}]
+            incr count
+        }
+    }
+    if {$count < 10} { fail "the whole deck's wave holds $count points in the 2 ns before its release" }
+    set before [expr {$before / $count}]
+    set settled [expr {1e-3 * [dict get [edges whole] vctl_mv]}]
+    set offset [expr {$before - $settled}]
+    set level [expr {$locked + $offset}]
+    puts "loop: run whole starts [format %+.2f [expr {1e3 * $offset}]] mV from its own lock ([format %.4f $before] V before the release, [format %.4f $settled] V settled); run model_lock starts as far from the model's"
+    puts "whole_preset_offset_mv = [format %.3f [expr {1e3 * $offset}]]"
+    set same [stimulus model_lock [dict merge [read_text $whole_table] [list t_step $model_step \
+        preset [expr {int(round(($level - $zero) / $lsb))}] preset_v $level vctl_start_v $level]]]
+    deck model_lock behavioural $same $blocks_file
+    set took(model_lock) [finish model_lock [start model_lock]]
+}
 
 # Check the first reference cycles of the whole deck: each divider period counts 15 + m ring
 # edges, with m the MASH's output of the period before (the divider captures the ratio one
@@ -366,14 +425,26 @@ if {$corner eq "tt"} {
     set source fitted
     set transistor $fit
 }
-# Time each response from its own phase step, the divider's release
+# Time each response from its own phase step, the divider's release. The phase error that each
+# core's release leaves differs (the transistor divider's first edge falls on its prescaler's
+# grid, 4 to 7 ring edges after the release, the model's 8 edges after it), so each decay is
+# normalised by its own first error: the model's is timed to 5 ps, the transistors' to the same
+# fraction of their own first error.
 if {$fitted_runs} {
-    lassign [list model $model fitted $fit [dict get [read_text $wake] t_div_release]] \
-        model_run reference step_run response release_time
+    lassign [list model fitted [dict get [read_text $wake] t_div_release]] model_run step_run release_time
 } else {
-    lassign [list model_lock $model_lock whole $lock [dict get [read_text $whole_table] t_div_release]] \
-        model_run reference step_run response release_time
+    lassign [list model_lock whole [dict get [read_text $whole_table] t_div_release]] model_run step_run release_time
 }
+set tol 5e-12
+set reference [edges $model_run --release $release_time --tol $tol]
+set first_model [dict get $reference first_error_ps]
+if {abs($first_model) < 2e12 * $tol} { fail "the model's phase step ([format %.1f $first_model] ps) is too small to time its settling to [expr {$tol * 1e12}] ps" }
+set first_step [dict get [edges $step_run --release $release_time] first_error_ps]
+set band_step [expr {$tol * abs($first_step / $first_model)}]
+set response [edges $step_run --release $release_time --tol $band_step]
+puts "${model_run}_first_error_ps = [format %.2f $first_model]"
+puts "${step_run}_first_error_ps = [format %.2f $first_step]"
+puts "${step_run}_settle_band_ps = [format %.3f [expr {1e12 * $band_step}]]"
 set settle_model [expr {[dict get $reference settle_ns] - $release_time * 1e9}]
 set settle_step [expr {[dict get $response settle_ns] - $release_time * 1e9}]
 if {$settle_model <= 0} { fail "the model settled before its phase step ($settle_model ns)" }

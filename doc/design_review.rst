@@ -1,11 +1,13 @@
 Design review
 =============
 
-Papyx was reviewed three times: the plan before any circuit (R1–R8, and six cases from a second
-reading of the plan), the first closed loop (R9–R13), and the plan as revised after that
-(R14–R18). Each row gives the failing case, its severity, the fix or the reason for none, and
-the test or run that covers it. A status of *pending* means the part comes later and the row is
-listed in ``signoff/pending``.
+Papyx was reviewed four times: the plan before any circuit (R1–R8, and six cases from a second
+reading of the plan), the first closed loop (R9–R13), the plan as revised after that (R14–R18),
+and the corners and margins (R19–R30: a clean clone's whole CI run, the netlists of hm, lim, vco
+and trk read device by device, the front-end waveforms, the phase noise by source and the noise
+budget's code; then the revised plan read against the specification). Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it. A status
+of *pending* means the part comes later and the row is listed in ``signoff/pending``.
 
 Severity: *high* breaks a row of the specification at some corner; *medium* eats a margin or
 hides a failure from a test; *low* costs time or power within the limits.
@@ -267,3 +269,144 @@ Review of the revised plan
        vctl
      - met: the leak that follows the voltage across the switch fell from about 1 nA to under
        0.3 pA; 0.10 nA stays whatever the DAC's level
+
+Review of the corners and margins
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R19
+     - ss, f_LO 1.60 GHz: the limiter gets 1.5 mV peak to peak of IF (5.6 mV at tt, 33 mV at
+       ff) against 0.47 mV rms of its own noise and the kT/C; mixer and limiter make 9.8 ps of
+       the 10.7 ps estimate, lost in the prefilter, the shared hold and the postfilter
+     - high
+     - prefilter poles well above f_out, the IF buffered where it is sampled, a postfilter whose
+       passband holds the IF, gain before the limiter where needed: IF at least 50 mV peak at
+       every corner and LO end, ``hm_lim`` share at most 0.5 ps, products no worse
+     - ``benches/blocks/hm_tb.sp`` at every corner (IF at the limiter); bench ``model``
+       (``jitter_ps``, ``jitter_hm_lim_ps``)
+     - pending: comes with the jitter work; row ``jitter`` (10.66 ps at ss, f_LO 1.60 GHz)
+   * - R20
+     - ss, f_LO 1.60 GHz: the budget sets the 0.66 mV rms kT/C of 12 fF against the 0.67 mV IF
+       at the limiter, though the sampled noise is filtered along with the IF; against the IF at
+       the hold node it is tens of times smaller in power
+     - medium
+     - kT/C against the IF where it is sampled; the limiter's and the postfilter's own noise
+       against the IF at the limiter
+     - ``model/budget.py`` and its tests, with a known answer (a factor of 2 in either
+       amplitude must show); bench ``model`` (``jitter_ps``)
+     - pending: comes with the jitter work; row ``jitter`` (10.66 ps at ss, f_LO 1.60 GHz)
+   * - R21
+     - ss, f_LO 1.32 GHz: the ring makes 6.0 ps of the 9.0 ps estimate, about −110 dBc/Hz at
+       100 MHz (figure of merit about −150 dB, against −158 to −165 dB for good rings); three
+       small footers carry every stage's current, and the budget adds their common noise as
+       independent
+     - high
+     - more of the 30 mW to the ring: wider stages, footers of large area and length, vctl
+       steering part of the current, a 2–10 µs low-pass from trk held through standby; shared
+       nodes counted once, coherently; ring share at most 2 ps at every corner
+     - bench ``model`` (``jitter_ring_ps`` at every point); ``model/budget.py`` and its tests
+     - pending: comes with the jitter work; rows ``jitter`` (9.0 ps at ss, f_LO 1.32 GHz) and
+       ``track-noise``
+   * - R22
+     - after trim the bandwidth spans 5.46 MHz (ff, f_LO 1.32 GHz) to 10.32 MHz (ss), 1.9 : 1:
+       the trim measures K_vco but takes I_cp·R1 as fixed, and it follows absolute
+       temperature (R11); the low end is 9 % from the limit, where the ring is least suppressed
+     - medium
+     - I_cp·R1 flat over temperature, so that the trim lands the bandwidth on its target at the
+       calibration's own temperature; the window narrowed by R27
+     - bench ``model`` (row ``bandwidth``); ``make trim-temp``
+     - pending: comes with the jitter work; row ``review-R11`` (4.58–12.20 MHz with the trim
+       from the other end of the range)
+   * - R23
+     - tt: ``model_settle`` read 3.0, 7.6, 23.05 and 31.16 % as the release moved; both cores
+       start at the model's lock (378.9 mV, 3.3 mV above the whole deck's: 4.7 MHz of error for
+       one only), release at unmatched ring phases, and the model's phase jumps about 90 ps
+     - medium
+     - each core preset at its own locked vctl plus the same offset; each core's decay
+       normalised to its own first measured timing error after the divider's release, and the
+       times to the same fraction compared
+     - bench ``loop`` at tt, ss and ff (row ``model_settle``)
+     - TO FILL
+   * - R24
+     - benches ``osc``, ``drift``, ``model``, ``loop`` and the faults' copies take each other's
+       decks from a cache keyed by a digest of their inputs: a figure names a run that did not
+       make it, and a fault's copy can pass on decks built without its patch
+     - medium
+     - no cache; every bench makes each figure it prints in its own run folder in that run (a
+       bench may reuse its own earlier steps)
+     - the whole CI run (every bench and every fault's copy runs its decks)
+     - TO FILL
+   * - R25
+     - the clean runs took 54 min and 239 CPU-min (e1fb453) and 27.7 min and 136 CPU-min on an
+       idle machine with the cache (2cd675c); at the upper figure a two-core machine passes
+       CI's 120 min, and dropping the cache (R24) adds the decks run again
+     - medium
+     - CPU found in the benches themselves, each bench's CPU printed and summed in the README
+       from one whole clean run
+     - the whole ``.ci/run`` on a clean clone (its closing ``times`` line and the README's
+       table of CPU by bench)
+     - TO FILL
+   * - R26
+     - ss, f_LO 1.32 GHz, α → 1: half a PFD period (1.52 ns), the hold (0.38 ns) and a 3rd- or
+       4th-order postfilter at 330 MHz (1.2–1.8 ns) make T_d 3.2–3.7 ns; at 11 MHz the delay
+       takes 12.5–14.8° of the filter's 62.2°, leaving 47–50°
+     - high
+     - T_d budgeted at 3.7 ns; bandwidth after trim 6.5–9.5 MHz (centre 8 MHz); phase margin
+       at least 55° at every corner; C1/C2 raised to about 40 where needed, the MASH share
+       checked again
+     - bench ``model`` (``pm_deg`` with the measured delay, ``td_ns``; rows ``phase_margin``
+       and ``bandwidth``)
+     - pending: comes with the jitter work; row ``phase_margin`` is met today with the present
+       postfilter, and the budget is not yet re-run
+   * - R27
+     - K_vco of 2.2–2.5 GHz/V asks 6.5–7.4 µA of pump, where a 1 µA code is 14–15 %, so
+       the nearest code lands 7 % low; a trim at 105 °C used at −20 °C then gives
+       7.5 × 0.93 × 0.67 = 4.7 MHz, under 5 MHz
+     - high
+     - I_cp·R1 flat over temperature; pump steps of 0.5 µA (one more icp bit); the trim aimed
+       at the window's centre
+     - ``make trim-temp`` (each end's trim used at the other); bench ``model`` (row
+       ``bandwidth``)
+     - pending: comes with the jitter work; row ``review-R11`` (4.58 MHz at ff 1.32 GHz with
+       the trim made at 105 °C)
+   * - R28
+     - image, LO and the aliases of harmonics 3 and 5 all fall within δ of f_IF and move the
+       output phase together: four at 35 dB each sum to about 23 dB below the IF (−28.5 dBc);
+       real poles reach about 30 dB, and gain ahead of the postfilter folds onto f_IF − δ
+     - high
+     - the sum of products within δ at least 35 dB below the IF (aim 45) at every corner and LO
+       end; a complex-pole postfilter whose corner follows the process; gain only after it; its
+       delay in T_d (R26)
+     - ``benches/blocks/hm_tb.sp`` at every corner and LO end; bench ``model``
+       (``spur_high_dbc``)
+     - pending: comes with the jitter work; row ``frac_spur_high`` (−19.94 dBc worst, ff,
+       f_LO 1.32 GHz)
+   * - R29
+     - calibrated at −20 °C, 0.735 V and run at 105 °C, 0.665 V, the ring slows about 22 %; the
+       ±130 mV of vctl left covers only 2.7–4.2 %, so the word needs 18–19 % each way from the
+       search's one start code, about 40 % in all, against about 20 %
+     - high
+     - track span ±20 % about the search's start code; steps at most 0.5 MHz after the
+       2–10 µs low-pass (a thirteenth bit, or the low-pass counted as the smoothing)
+     - bench ``drift`` (rows ``drift_vctl_high``, ``drift_vctl_span``, ``track_authority``,
+       ``track_step``); the model's temperature ramp (``make track``)
+     - pending: comes with the jitter work; rows ``drift_vctl_high``, ``drift_vctl_span``
+       (1.48–2.70 V against 0.13 V), ``track_step`` and ``track-ramp``
+   * - R30
+     - a step once both cores are locked adds at least the 0.4 µs of settling to 5 ps:
+       16–23 min of one thread a corner on the whole deck, 48–69 CPU-min on a CI run already
+       over budget
+     - low
+     - on transistors only the wake itself is compared (no second step); a locked step runs
+       only in the fitted and behavioural runs
+     - bench ``loop`` (``sim_minutes`` of each run)
+     - TO FILL

@@ -47,12 +47,14 @@ def read_columns(path, columns):
     return np.array(rows)
 
 
-def figures(edges, tv, vctl, flo, frac, window, tol):
+def figures(edges, tv, vctl, flo, frac, window, tol, release=None):
     """Frequency error, vctl, settling and jitter against the fixed reference period.
 
     The reference period is T0 = (N-1)/(4 N f_LO). Only a constant phase t_c is fitted, as the
     mean of t_k - k T0 over the late window, and e_k = t_k - (t_c + k T0) with k counting every
-    edge from the start. settle_ns is the first edge after which |e_k| <= tol for good.
+    edge from the start. settle_ns is the first edge after which |e_k| <= tol for good. With a
+    release time, first_error_ps is the mean e_k over the 2 ns before it: the phase step that
+    the loop has to remove.
     """
     n_div = 16.0 + frac / 65536.0
     f_target = 4.0 * flo * n_div / (n_div - 1.0)
@@ -73,7 +75,7 @@ def figures(edges, tv, vctl, flo, frac, window, tol):
         settle = edges[bad[-1] + 1]
     else:
         settle = t_end            # never settled
-    return {
+    result = {
         "f_target_ghz": f_target / 1e9,
         "f_out_ghz": 1.0 / slope / 1e9,
         "freq_error_ppm": freq_error_ppm,
@@ -83,6 +85,12 @@ def figures(edges, tv, vctl, flo, frac, window, tol):
         "jitter_pp_ps": 1e12 * np.ptp(err[late]),
         "edges_late": float(np.count_nonzero(late)),
     }
+    if release is not None:
+        before = (edges > release - 2e-9) & (edges <= release)
+        if np.count_nonzero(before) < 5:
+            raise SystemExit(f"edges.py: fewer than 5 edges in the 2 ns before the release at {release:g} s")
+        result["first_error_ps"] = 1e12 * np.mean(err[before])
+    return result
 
 
 def main(argv=None):
@@ -95,6 +103,7 @@ def main(argv=None):
     ap.add_argument("--frac", type=float, required=True, help="fractional word F (0..65535)")
     ap.add_argument("--window", type=float, default=100e-9, help="late window [s]")
     ap.add_argument("--tol", type=float, default=5e-12, help="settling band [s]")
+    ap.add_argument("--release", type=float, help="release time of the loop [s], for first_error_ps")
     ap.add_argument("--write-edges", help="also write the edge times to this file")
     a = ap.parse_args(argv)
 
@@ -114,7 +123,7 @@ def main(argv=None):
         ap.error("give --wave, or --edges with --vctl")
     if a.write_edges:
         np.savetxt(a.write_edges, edges, fmt="%.15e")
-    for name, value in figures(edges, tv, vctl, a.flo, a.frac, a.window, a.tol).items():
+    for name, value in figures(edges, tv, vctl, a.flo, a.frac, a.window, a.tol, a.release).items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -44,7 +44,7 @@ foreach key $keys {
     if {![dict exists $stimulus $key]} { fail "$opt(--stimulus) has no key $key" }
 }
 dict for {key value} $stimulus {
-    if {$key ni [concat $keys preset_offset_v lo_pm save_pfd track]} { fail "$opt(--stimulus): unknown key $key" }
+    if {$key ni [concat $keys preset_offset_v preset_v lo_pm save_pfd track]} { fail "$opt(--stimulus): unknown key $key" }
 }
 
 # Take "blocks" entries from the block figures
@@ -70,6 +70,18 @@ if {$preset eq "blocks"} {
     set preset [expr {int(round(([dict get $blocks vctl_lock_v] + $offset - $zero) / $lsb))}]
 }
 lassign [dict get $stimulus mash] acc1 acc2
+
+# The behavioural DAC can hold the preset word at a stated level, so that the model starts from
+# its own lock plus the same offset as a transistor core whose DAC sits between two model words
+set dac_zero $zero
+if {[dict exists $stimulus preset_v]} {
+    set level [dict get $stimulus preset_v]
+    if {$core ne "behavioural"} { fail "preset_v is for the behavioural core; a transistor DAC holds its own level" }
+    if {![string is double -strict $level] || abs($level - ($zero + $lsb * $preset)) > $lsb} {
+        fail "preset_v = $level is not within one step of word $preset ([expr {$zero + $lsb * $preset}] V)"
+    }
+    set dac_zero [expr {$level - $lsb * $preset}]
+}
 
 # Hold the track word at the calibration's mid word unless the table gives one
 set track 2048
@@ -246,13 +258,13 @@ if {$core eq "behavioural"} {
     set tlim [expr {max(1e-12, [dict get $blocks td_s] - $delay - $hold)}]
     set c1 [dict get $blocks c1_f]
     set c2 [dict get $blocks c2_f]
-    set vword [expr {$zero + $lsb * $preset}]
+    set vword [expr {$dac_zero + $lsb * $preset}]
     set rdac [expr {[dict get $blocks dac_settle_s] / (($c1 + $c2) * log($vword / $lsb))}]
     expr {srand([dict get $stimulus seed])}
     set ph0 [expr {rand()}]
     set instance " papyx_core_beh vdd_v=$vdd r1=[dict get $blocks r1_ohm] c1=$c1 c2=$c2
 + icp_per_code=[dict get $blocks icp_per_code_a] fpost=$fpost tlim=$tlim
-+ div_delay=[dict get $blocks div_delay_s] dac_zero=$zero dac_lsb=$lsb rdac=$rdac
++ div_delay=[dict get $blocks div_delay_s] dac_zero=$dac_zero dac_lsb=$lsb rdac=$rdac
 + bias_startup=[dict get $blocks bias_startup_s] ring_startup=[dict get $blocks ring_startup_s]
 + ph0=$ph0 fnom=[expr {4.0 * $flo * (16 + $frac / 65536.0) / (15 + $frac / 65536.0)}] lofeed=$lofeed flo=$flo"
     set includes ".include $root/model/papyx_core_beh.sp\n.include tables.sp"

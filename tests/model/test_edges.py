@@ -53,6 +53,21 @@ for sign in (+1, -1):
     check(f"settle of a {'+' if sign > 0 else '-'}20 ps error decaying in 50 ns",
           expected <= settle < expected + T0 + 1e-12, f"({settle * 1e9:.3f} ns, expected {expected * 1e9:.3f})")
 
+# Check the phase step before a release, either sign, and that too few edges before it fail
+for step in (+42e-12, -17e-12):
+    decay = np.exp(-np.clip(k * T0 - 60e-9, 0.0, None) / 20e-9)
+    times = k * T0 + step * decay
+    tv = np.linspace(0.0, times[-1], 1000)
+    first = edges.figures(times, tv, np.full(len(tv), 0.3), FLO, FRAC, 100e-9, 5e-12, release=60e-9)
+    check(f"a {step * 1e12:+.0f} ps step before the release reads as the first error",
+          abs(first["first_error_ps"] - step * 1e12) < 0.01, f"({first['first_error_ps']:.3f} ps)")
+try:
+    edges.figures(k * T0, np.linspace(0.0, k[-1] * T0, 1000), np.full(1000, 0.3), FLO, FRAC, 100e-9, 5e-12,
+                  release=0.5e-9)
+    check("a release before the fifth edge fails", False)
+except SystemExit:
+    check("a release before the fifth edge fails", True)
+
 # Check that a lasting error never settles
 times = k * T0 + 8e-12 * np.sin(2 * math.pi * k / 50)
 settle = figures_of(times)["settle_ns"] * 1e-9
