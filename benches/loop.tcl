@@ -19,19 +19,19 @@ set window 100e-9
 set model_step 2e-12
 set fitted_step 6e-12
 set whole_step 3e-12
-set lock_stop 280e-9
+set lock_stop 400e-9
 
 # Release every deck's loop 37 ns after its ring starts: at ss the limiter's output takes
 # about 25 ns to settle, and a divider released before it sees too few IF edges and runs away.
 # Its first steady IF edge can come 20 ns after that, so the ten cycles get 40 ns to start.
-# The wake runs 440 ns past the release: the fitted core at ff reads 1.5 ppm there, and 22 ppm
-# 290 ns past the release, where its loop is still settling.
+# The wake runs 360 ns past the release: the fitted core at ff reads 6.5 ppm there and 1.7 ppm
+# 440 ns past it, because a phase step leaves a tail of about 80 ns in the loop filter.
 set release 40e-9
 set first_edge 40e-9
 set cycles 10
-set wake_stop [expr {$release + 440e-9}]
+set wake_stop [expr {$release + 360e-9}]
 set wake_times [list t_bias_on 0.5e-9 t_dac_on 0.5e-9 t_ring_on 3e-9 t_preset_open $release \
-    t_pump_on $release t_div_release $release]
+    t_pump_on $release t_div_release $release save_pfd 1]
 
 # Preset the ten-cycle runs 15 mV above the model's locked vctl (the comparator's 3-sigma
 # offset), so the first cycles must pull vctl down. The lock run at tt starts at its own locked
@@ -86,6 +86,10 @@ proc finish {run pipe} {
         fail "run $run failed ($why); see [file join $folder loop.log]"
     }
     if {![file exists [file join $folder loop_wave.txt]]} { fail "run $run wrote no loop_wave.txt" }
+    if {[regexp {condition met: stop\s+when v\(cycles_done\)} $log]} {
+        puts "loop: run $run stopped after its reference cycles"
+        return $took
+    }
     if {[regexp {condition met: stop\s+when} $log]} {
         puts "loop: run $run stopped early: vctl left the DAC's window, so the loop ran away"
         return $took
@@ -251,6 +255,22 @@ set text [read_text $whole]
 set text [replace $text ".save v(clk_out) v(vctl)" ".save v(clk_out) v(vctl) v(xcore.div_ref) v(m1) v(m0) v(xcore.xlf.mid)"]
 set text [replace $text "wrdata loop_wave.txt v(clk_out) v(vctl)" \
     "wrdata loop_wave.txt v(clk_out) v(vctl)\nwrdata cycles_wave.txt v(clk_out) v(xcore.div_ref) v(m1) v(m0) v(xcore.xlf.mid)"]
+
+# Stop the ten-cycle runs at the divider's thirteenth edge after the release, which comes from
+# 2 to 24 ns after t_div_release as the limiter settles (ff and ss)
+if {$corner ne "tt"} {
+    set lines [list "* divider edges after the release: state, done, run -> next (written by benches/loop.tcl)"]
+    set last [expr {$cycles + 3}]
+    for {set k 0} {$k <= $last} {incr k} {
+        set done [expr {$k == $last ? "1s" : "0s"}]
+        lappend lines "$k $done 0 -> $k" "$k $done 1 -> [expr {min($k + 1, $last)}]"
+    }
+    write_text [file join $dir whole cycles_state.txt] "[join $lines \n]\n"
+    set text [replace $text "\nxcore " "\n* count the divider's edges once released\nacycles \[run\] clkd zero \[cycles_done_d\] cycles_m
+.model cycles_m d_state(clk_delay=1p reset_delay=1p state_file=\"cycles_state.txt\" reset_state=0)
+acycles_out \[cycles_done_d\] \[cycles_done\] bout\n\nxcore "]
+    set text [replace $text "\ntran " "\nstop when v(cycles_done) > 0.3\ntran "]
+}
 write_text $whole $text
 set whole_run [start whole]
 
@@ -265,13 +285,16 @@ foreach key {kvco_hz_per_v div_delay_s} {
     if {![dict exists $blocks $key]} { fail "blocks.json has no $key" }
 }
 
-# Write the wake decks for the model and the fitted core. At tt the whole deck is compared
-# with the model of its own stimulus instead, so no fitted run is needed there.
+# Write the wake decks for the model and the fitted core, both preset at the word nearest the
+# band table's lock, which is their own, as both run the ring from that table. At tt the whole
+# deck is compared with the model of its own stimulus instead, so no fitted run is needed there.
 set fitted_runs [expr {$corner ne "tt"}]
-set wake [stimulus model [concat $wake_times [list t_stop $wake_stop t_step $model_step]]]
+set word_lock [expr {int(round(($locked - $zero) / $lsb))}]
+set preset_lock [list preset $word_lock vctl_start_v [expr {$zero + $lsb * $word_lock}]]
+set wake [stimulus model [concat $wake_times $preset_lock [list t_stop $wake_stop t_step $model_step]]]
 deck model behavioural $wake $blocks_file
 if {$fitted_runs} {
-    deck fitted transistor [stimulus fitted [concat $wake_times [list t_stop $wake_stop t_step $fitted_step]]] $blocks_file
+    deck fitted transistor [stimulus fitted [concat $wake_times $preset_lock [list t_stop $wake_stop t_step $fitted_step]]] $blocks_file
 
     # Swap the ring and dividers of the fitted deck for their models, from the model's own band
     # table and divider states. The phase step comes from releasing the divider on an IF edge, so
@@ -425,28 +448,38 @@ if {$corner eq "tt"} {
     set source fitted
     set transistor $fit
 }
-# Time each response from its own phase step, the divider's release. The phase error that each
-# core's release leaves differs (the transistor divider's first edge falls on its prescaler's
-# grid, 4 to 7 ring edges after the release, the model's 8 edges after it), so each decay is
-# normalised by its own first error: the model's is timed to 5 ps, the transistors' to the same
-# fraction of their own first error.
+# Time each response from its own phase step. Each core's release is its first IF edge after
+# t_div_release (at ss the transistor limiter's first steady edge comes about 20 ns after the
+# model's). The phase error that each release leaves differs (the transistor divider's first
+# edge falls on its prescaler's grid, 4 to 7 ring edges after the release, the model's 8 edges
+# after it), so each decay is normalised by its own first error: the model's is timed to 5 ps,
+# the transistors' to the same fraction of their own first error.
 if {$fitted_runs} {
     lassign [list model fitted [dict get [read_text $wake] t_div_release]] model_run step_run release_time
 } else {
     lassign [list model_lock whole [dict get [read_text $whole_table] t_div_release]] model_run step_run release_time
 }
+proc response {run tol} {
+    global dir release_time
+    set figures [edges $run --release $release_time --release-edge [file join $dir $run pfd_wave.txt] --tol $tol]
+    if {![dict exists $figures release_ns]} { fail "edge analysis of run $run gave no release_ns" }
+    return $figures
+}
 set tol 5e-12
-set reference [edges $model_run --release $release_time --tol $tol]
+set reference [response $model_run $tol]
 set first_model [dict get $reference first_error_ps]
 if {abs($first_model) < 2e12 * $tol} { fail "the model's phase step ([format %.1f $first_model] ps) is too small to time its settling to [expr {$tol * 1e12}] ps" }
-set first_step [dict get [edges $step_run --release $release_time] first_error_ps]
+set first_step [dict get [response $step_run $tol] first_error_ps]
 set band_step [expr {$tol * abs($first_step / $first_model)}]
-set response [edges $step_run --release $release_time --tol $band_step]
+set response [response $step_run $band_step]
+foreach {run figures} [list $model_run $reference $step_run $response] {
+    puts "${run}_release_ns = [format %.3f [dict get $figures release_ns]]"
+}
 puts "${model_run}_first_error_ps = [format %.2f $first_model]"
 puts "${step_run}_first_error_ps = [format %.2f $first_step]"
 puts "${step_run}_settle_band_ps = [format %.3f [expr {1e12 * $band_step}]]"
-set settle_model [expr {[dict get $reference settle_ns] - $release_time * 1e9}]
-set settle_step [expr {[dict get $response settle_ns] - $release_time * 1e9}]
+set settle_model [expr {[dict get $reference settle_ns] - [dict get $reference release_ns]}]
+set settle_step [expr {[dict get $response settle_ns] - [dict get $response release_ns]}]
 if {$settle_model <= 0} { fail "the model settled before its phase step ($settle_model ns)" }
 puts "model_response_ns = [format %.2f $settle_model]"
 puts "${step_run}_response_ns = [format %.2f $settle_step]"

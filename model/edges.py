@@ -47,6 +47,20 @@ def read_columns(path, columns):
     return np.array(rows)
 
 
+def first_rise(path, after):
+    """The first rising edge after a time of the last column of a wrdata file (time, ..., x)."""
+    data = read_columns(path, 3)
+    t, x = data[:, 0], data[:, -1]
+    keep = t > after
+    if np.count_nonzero(keep) < 2:
+        raise SystemExit(f"edges.py: {path} ends before {after:g} s")
+    vth = 0.5 * (x.min() + x.max())
+    rises = rising_edges(t[keep], x[keep], vth)
+    if len(rises) == 0:
+        raise SystemExit(f"edges.py: {path} has no rising edge after {after:g} s")
+    return rises[0]
+
+
 def figures(edges, tv, vctl, flo, frac, window, tol, release=None):
     """Frequency error, vctl, settling and jitter against the fixed reference period.
 
@@ -104,6 +118,8 @@ def main(argv=None):
     ap.add_argument("--window", type=float, default=100e-9, help="late window [s]")
     ap.add_argument("--tol", type=float, default=5e-12, help="settling band [s]")
     ap.add_argument("--release", type=float, help="release time of the loop [s], for first_error_ps")
+    ap.add_argument("--release-edge", help="with --release: a wrdata file (time, clk_div, ifd) whose first "
+                    "ifd edge after that time is the release, printed as release_ns")
     ap.add_argument("--write-edges", help="also write the edge times to this file")
     a = ap.parse_args(argv)
 
@@ -121,6 +137,11 @@ def main(argv=None):
         tv, vctl = d[:, 0], d[:, 1]
     else:
         ap.error("give --wave, or --edges with --vctl")
+    if a.release_edge:
+        if a.release is None:
+            ap.error("--release-edge goes with --release")
+        a.release = first_rise(a.release_edge, a.release)
+        print(f"release_ns = {a.release * 1e9:.6g}")
     if a.write_edges:
         np.savetxt(a.write_edges, edges, fmt="%.15e")
     for name, value in figures(edges, tv, vctl, a.flo, a.frac, a.window, a.tol, a.release).items():

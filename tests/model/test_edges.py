@@ -94,6 +94,23 @@ with tempfile.TemporaryDirectory() as folder:
         check("wave file vctl", abs(float(values["vctl_mv"]) - 301.0) < 0.01, f"({values['vctl_mv']})")
         check("wave file frequency", abs(float(values["freq_error_ppm"])) < 0.1, f"({values['freq_error_ppm']})")
 
+    # Check the release at the first IF edge after the release time, and a file without one
+    pfd = os.path.join(folder, "pfd_wave.txt")
+    tp = np.arange(0, 80e-9, 5e-12)
+    ifd = np.where((tp > 61.3e-9) | ((tp > 12e-9) & (tp < 14e-9)), 0.7, 0.0)
+    with open(pfd, "w") as fh:
+        fh.write("time v(clk_div) v(ifd)\n")
+        np.savetxt(fh, np.column_stack([tp, np.zeros(len(tp)), ifd]))
+    out = run_edges("--wave", wave, "--flo", str(FLO), "--frac", str(FRAC), "--release", "40e-9", "--release-edge", pfd)
+    values = dict(line.split(" = ") for line in out.stdout.splitlines() if " = " in line)
+    check("release at the first IF edge after 40 ns", out.returncode == 0 and abs(float(values.get("release_ns", 0)) - 61.3025) < 0.003,
+          f"({values.get('release_ns')})")
+    flat = os.path.join(folder, "flat.txt")
+    with open(flat, "w") as fh:
+        np.savetxt(fh, np.column_stack([tp, np.zeros(len(tp)), np.where(tp < 30e-9, ifd, 0.7)]))
+    check("no IF edge after the release time fails",
+          run_edges("--wave", wave, "--flo", str(FLO), "--frac", str(FRAC), "--release", "40e-9", "--release-edge", flat).returncode != 0)
+
     # Check that a garbled or missing wave fails
     garbled = os.path.join(folder, "garbled.txt")
     with open(garbled, "w") as fh:

@@ -132,8 +132,8 @@ whole signoff run of the same commit, logs in `build/wire/`) and `make tuning-pl
 | `spice/papyx_core.sp` | the loop above the cells: every cell connected; `spice/tap_loads.sp`, the passive equivalents of the ring taps' loads for the decks that run the ring alone |
 | `rtl/` | `papyx_ctrl` (`regs`, `fll`, `trim`, `mash2`, `lockdet`, `seq`, `track`), its Verilator bench and the calibration tool (`rtl/tb/`), the Icarus reset test; registers in `doc/registers.md` |
 | `model/` | the ring and filter in Verilog-A, the behavioural core `papyx_core_beh.sp`, the noise budget `budget.py`, `spur.py`, `relock.py`, `injection.py`, `edges.py`, the tracking path's phase-domain model `track.py`, plots |
-| `scripts/` | `netlist.tcl`, `spice.tcl` (a deck at a corner or a crossing while designing), `tuning.tcl` (every band's tuning; under signoff its decks share that cache), `measure.tcl` (every block's figures at a corner, `blocks.json`; each deck's results are kept in `build/cache` under the digest of what the deck reads, so an equal deck is not run twice), `loopdeck.tcl` (either core's loop deck from one stimulus table), `synth.tcl` (papyx_ctrl to ASAP7 cells), `wiretable.tcl` (the table of margins), `decks.tcl` (procedures shared by benches loop and power) |
+| `scripts/` | `netlist.tcl`, `spice.tcl` (a deck at a corner or a crossing while designing), `tuning.tcl` (every band's tuning), `measure.tcl` (every block's figures at a corner, `blocks.json`, each deck run in the bench's own folder), `loopdeck.tcl` (either core's loop deck from one stimulus table), `synth.tcl` (papyx_ctrl to ASAP7 cells), `wiretable.tcl` (the table of margins), `decks.tcl` (procedures shared by benches loop and power) |
 | `benches/` | `osc.tcl`, `model.tcl`, `loop.tcl` (with `loop_fitted.sp`), `rtl.tcl`, `drift.tcl`, `power.tcl` (with `power/`), `duty.tcl` (with `duty/`), `trim_temp.tcl`; `blocks/` each cell's own testbench; `crossings.*` the crossings' table and rules |
 | `signoff/` | `papyx.toml` (cells, benches, faults), the locked `papyx.limits.toml`, `pending` |
-| `tests/` | `cases/` (stimulus tables and typed-in tuning curves, each with the run that made it), `model/` and `measure/` (tests of the measurement code, the block decks' cache and the deck procedures), `faults/` (planted bugs, each applied to a copy by a `[[fault]]`) |
+| `tests/` | `cases/` (stimulus tables and typed-in tuning curves, each with the run that made it), `model/` and `measure/` (tests of the measurement code and the deck procedures), `faults/` (planted bugs, each applied to a copy by a `[[fault]]`) |
 | `doc/` | `datasheet.md`, `registers.md`, `design_review.rst`, `failures.md`, `conventions.md`, plots |

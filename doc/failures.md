@@ -239,9 +239,24 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   its settled vctl matches the model's to a few microvolts (0.003 mV at ff). Fix: the bench
   lists them as right as printed.
 - **The settling comparison at tt moves with the release time** (3.0 %, 7.6 % and 23.05 % in
-  three runs): each core releases its divider on its own first IF edge, and the ring's phase at
-  that edge is not matched between the cores, so the two loops start from different phase
-  steps. Open: the comparison needs the decay from a matched phase error.
+  three runs, then 31.16 %): the two cores started from different states. Both were preset at
+  the model's lock (378.9 mV), 3.3 mV above the whole deck's own (375.6 mV), so the transistors
+  also had a frequency step to remove. Their phase steps differed too, because the transistor
+  divider's first edge after its reset falls on its prescaler's grid, 4 to 7 ring edges after
+  the release (a run by hand of the divider alone at tt, not kept in the project), where the
+  model's state machine leaves reset 8 edges before its first edge: first errors of −47 and −83 ps. At ss the transistor
+  limiter's first steady IF edge also comes about 15 ns after the model's, so timing both from
+  t_div_release gave the model a head start. Fix: a 16 ns free-running run of the whole deck
+  (pump off, preset held) reads its own lock, and its preset moves to the nearest word; the
+  model of its stimulus runs after it from the model's own lock plus the whole deck's measured
+  offset (its vctl before the release less its settled vctl); each run is timed from its own
+  release edge, and each decay is normalised by its own first error (5 ps for the model, the
+  same fraction of the transistors' own first error). At ss and ff both wake runs start at the
+  word nearest the band table's lock, which is the model's and the fitted core's own.
+- **The lock figure at tt read 23.6 ppm with the run stopped at 280 ns**, with the deck started
+  0.45 mV from its own lock: a phase step leaves a tail of about 80 ns in the loop filter (the
+  model of the same stimulus reads 57, 34 and 11 ppm at 280, 340 and 400 ns). Fix: the whole
+  deck runs 400 ns.
 
 ## Logic
 - **A lock check passed with the ring at its rail.** `4'(SPREAD)` of an int parameter stays
