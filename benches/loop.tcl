@@ -19,7 +19,7 @@ set window 100e-9
 set model_step 2e-12
 set fitted_step 6e-12
 set whole_step 3e-12
-set lock_stop 400e-9
+set lock_stop 380e-9
 
 # Release every deck's loop 37 ns after its ring starts: at ss the limiter's output takes
 # about 25 ns to settle, and a divider released before it sees too few IF edges and runs away.
@@ -270,6 +270,7 @@ if {$corner ne "tt"} {
 .model cycles_m d_state(clk_delay=1p reset_delay=1p state_file=\"cycles_state.txt\" reset_state=0)
 acycles_out \[cycles_done_d\] \[cycles_done\] bout\n\nxcore "]
     set text [replace $text "\ntran " "\nstop when v(cycles_done) > 0.3\ntran "]
+    set text [replace $text "\n.save " "\n.save v(cycles_done) "]
 }
 write_text $whole $text
 set whole_run [start whole]

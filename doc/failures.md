@@ -256,7 +256,7 @@ Each failure met while building papyx, with its cause and fix. Newest last.
 - **The lock figure at tt read 23.6 ppm with the run stopped at 280 ns**, with the deck started
   0.45 mV from its own lock: a phase step leaves a tail of about 80 ns in the loop filter (the
   model of the same stimulus reads 57, 34 and 11 ppm at 280, 340 and 400 ns). Fix: the whole
-  deck runs 400 ns.
+  deck runs 380 ns (6.2 ppm there, 18.6 ppm at 340 ns).
 
 ## Logic
 - **A lock check passed with the ring at its rail.** `4'(SPREAD)` of an int parameter stays
