@@ -21,8 +21,9 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/cells/%.sch xschem/sym/*.sym scripts/netlist.tcl xschemrc
 	tclsh scripts/netlist.tcl $<
 
-# Compiled Verilog-A (build/osdi) and the Icarus images of the MASH (build/cosim): the sequence
-# the loop decks and spur.py read, and the d_cosim image the playback test compares with.
+# Compiled Verilog-A (build/osdi) and the MASH's images (build/cosim): the Icarus sequence the
+# loop decks read, the d_cosim image the playback test compares with, and the Verilator build
+# that spur.py runs every word through.
 osdi:
 	$(MAKE) -C model all
 

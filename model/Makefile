@@ -6,7 +6,7 @@ CORNER ?= tt
 BLOCKS ?= $(ROOT)/tests/cases/blocks_tt_example.json
 RUN    := $(ROOT)/build/run/model_loop_$(CORNER)
 
-all: $(OSDI)/vco.osdi $(OSDI)/lf.osdi $(COSIM)/mash2_cosim.vvp $(COSIM)/mash2_seq.vvp
+all: $(OSDI)/vco.osdi $(OSDI)/lf.osdi $(COSIM)/mash2_cosim.vvp $(COSIM)/mash2_seq.vvp $(COSIM)/mash2_words
 
 $(OSDI)/%.osdi: $(ROOT)/model/%.va
 	mkdir -p $(OSDI)
@@ -19,6 +19,13 @@ $(COSIM)/mash2_cosim.vvp: $(ROOT)/model/mash2_cosim.sv $(ROOT)/rtl/mash2.sv
 $(COSIM)/mash2_seq.vvp: $(ROOT)/model/mash2_seq.sv $(ROOT)/rtl/mash2.sv
 	mkdir -p $(COSIM)
 	iverilog -g2012 -o $@ $^
+
+# spur.py runs every word of a list through this Verilator build of the same RTL in one process
+$(COSIM)/mash2_words: $(ROOT)/model/mash2_words.cpp $(ROOT)/rtl/mash2.sv
+	mkdir -p $(COSIM)
+	verilator --cc --exe --build -j 1 --top-module mash2 -CFLAGS -O1 --Mdir $(COSIM)/mash2_words_obj \
+	  -o mash2_words $(ROOT)/rtl/mash2.sv $(ROOT)/model/mash2_words.cpp > $(COSIM)/mash2_words_build.log
+	cp $(COSIM)/mash2_words_obj/mash2_words $@
 
 # Wake the behavioural core from standby with the saved codes and print its lock figures.
 # BLOCKS is the corner's block figures; the default is the hand-written example at tt.

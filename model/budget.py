@@ -119,8 +119,9 @@ def mash_output(f, loop, f_pfd):
 
 def mash_lines(blocks, loop, f_pfd):
     """Output phase lines of the MASH's own sequence (rtl/mash2.sv), one whole period, through the loop"""
-    from spur import mash_offsets
-    offsets = mash_offsets(blocks["frac"], 1 << 17).astype(float)
+    from spur import mash_digits, mash_offsets
+    word = blocks["frac"]
+    offsets = mash_offsets(mash_digits([word])[word], word, 1 << 17).astype(float)
     error = offsets - blocks["frac"] / 65536
     phase = 2 * np.pi / loop["n"] * np.cumsum(error)
     spectrum = np.fft.rfft(phase - phase.mean()) / len(phase)

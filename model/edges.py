@@ -2,6 +2,7 @@
 """papyx lock figures from output edges"""
 import argparse
 import sys
+import warnings
 
 import numpy as np
 
@@ -27,8 +28,25 @@ def read_columns(path, columns):
         fh = open(path)
     except OSError as error:
         raise SystemExit(f"edges.py: cannot read {path}: {error}")
-    rows = []
     with fh:
+        # read a clean table in one call, and any other line by line so that the bad line is named
+        header = 0
+        try:
+            [float(x) for x in fh.readline().split()]
+        except ValueError:
+            header = 1
+        fh.seek(0)
+        try:
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore", UserWarning)
+                table = np.loadtxt(fh, skiprows=header, comments=None, ndmin=2)
+        except ValueError:
+            table = None
+        if table is not None and table.shape[0] >= 2 and table.shape[1] >= columns and np.all(np.isfinite(table)):
+            return table[:, :columns]
+
+        fh.seek(0)
+        rows = []
         for number, line in enumerate(fh, 1):
             parts = line.split()
             if not parts:

@@ -13,6 +13,9 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOLERANCE_S = 5e-12
 WINDOW_S = 100e-9
+# 49 steps a cycle at 6.8 GHz. A coarser step moves the divider's and the limiter's edges by up
+# to a step each (adc_bridge), and at 4 ps the timing error at ss more than doubles.
+STEP_S = 3e-12
 
 
 def load_blocks(path):
@@ -59,7 +62,7 @@ def wake_stimulus(blocks, seed, stop):
         "mash": "{0 0}", "vctl_start_v": "blocks",
         "t_bias_on": bias, "t_dac_on": bias, "t_ring_on": ring,
         "t_preset_open": close, "t_pump_on": close, "t_div_release": release,
-        "t_stop": stop, "t_step": 2e-12, "seed": seed,
+        "t_stop": stop, "t_step": STEP_S, "seed": seed,
     }
 
 
@@ -144,25 +147,7 @@ def edge_figures(run_dir, flo, frac, window):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="relock of the papyx loop from standby")
-    parser.add_argument("blocks", help="block figures of one corner (blocks.json)")
-    parser.add_argument("--seed", type=int, default=1, help="seed of the ring's restart phase")
-    parser.add_argument("--stop", type=float, default=1.2e-6, help="run length [s]")
-    parser.add_argument("--out", help="run folder (default: under $SIGNOFF_DIR, else build/run)")
-    parser.add_argument("--stimulus", help="run this stimulus (tests/cases/loop_*.tcl) instead of the wake")
-    args = parser.parse_args(argv)
-    blocks = load_blocks(args.blocks)
-    run_dir = os.path.abspath(args.out or default_folder(blocks, f"relock_seed{args.seed}"))
-
-    if args.stimulus:
-        stimulus_text = read_stimulus(args.stimulus)
-    else:
-        stimulus = wake_stimulus(blocks, args.seed, args.stop)
-        stimulus_text = "".join(f"{key} {value}\n" for key, value in stimulus.items())
-    resolved = run_deck(os.path.abspath(args.blocks), blocks, stimulus_text, run_dir)
-    flo, frac = float(resolved["flo_hz"]), int(resolved["frac"])
-    figures = edge_figures(run_dir, flo, frac, WINDOW_S)
+def report(figures):
     for name in ("freq_error_ppm", "vctl_mv", "settle_ns"):
         print(f"{name} = {figures[name]:.6g}")
 
@@ -170,16 +155,49 @@ def main(argv=None):
     # (MASH pattern, spurs, settling), never random jitter.
     print("relock: timing_error_rms_ps is the deterministic timing error of a noiseless run, not random jitter")
     print(f"timing_error_rms_ps = {figures['jitter_rms_ps']:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="relock of the papyx loop from standby")
+    parser.add_argument("blocks", help="block figures of one corner (blocks.json)")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the ring's restart phase")
+    parser.add_argument("--stop", type=float, default=0.9e-6, help="length of the first run [s]")
+    parser.add_argument("--full", type=float, default=1.2e-6,
+                        help="length of the run made when the first has not settled before its fit window [s]")
+    parser.add_argument("--out", help="run folder (default: under $SIGNOFF_DIR, else build/run)")
+    parser.add_argument("--stimulus", help="run this stimulus (tests/cases/loop_*.tcl) instead of the wake")
+    args = parser.parse_args(argv)
+    blocks = load_blocks(args.blocks)
+    run_dir = os.path.abspath(args.out or default_folder(blocks, f"relock_seed{args.seed}"))
+
     if args.stimulus:
+        resolved = run_deck(os.path.abspath(args.blocks), blocks, read_stimulus(args.stimulus), run_dir)
+        report(edge_figures(run_dir, float(resolved["flo_hz"]), int(resolved["frac"]), WINDOW_S))
         return 0
 
+    # Run the wake for the first length. A run that has not settled before its fit window is made
+    # again at the full length, whose fit window starts after the 1 us limit of row relock, so
+    # that a late or missing lock cannot pass.
+    stops = [args.stop] + ([args.full] if args.full > args.stop else [])
+    for number, stop in enumerate(stops):
+        folder = run_dir if number == 0 else os.path.join(run_dir, "full")
+        stimulus = wake_stimulus(blocks, args.seed, stop)
+        stimulus_text = "".join(f"{key} {value}\n" for key, value in stimulus.items())
+        resolved = run_deck(os.path.abspath(args.blocks), blocks, stimulus_text, folder)
+        figures = edge_figures(folder, float(resolved["flo_hz"]), int(resolved["frac"]), WINDOW_S)
+        settled = figures["settle_ns"] * 1e-9 < stop - WINDOW_S
+        if settled or number == len(stops) - 1:
+            break
+        print(f"relock: not settled before the fit window of the {1e9 * stop:.0f} ns run, "
+              f"so the wake runs again for {1e9 * stops[-1]:.0f} ns", flush=True)
+    report(figures)
+
     # time from the release of standby to 5 ps for good
-    stop = float(stimulus["t_stop"])
     settle = figures["settle_ns"] * 1e-9
     print(f"relock: restart phase {360.0 * float(resolved['restart_phase_cycles']):.1f} deg (seed {args.seed}), "
           f"preset word {resolved['preset']} with the comparator's offset {blocks['cmp_offset_worst_v'] * 1e3:+.1f} mV, "
-          f"fit window {1e9 * (stop - WINDOW_S):.0f}-{1e9 * stop:.0f} ns")
-    if settle >= stop - WINDOW_S:
+          f"fit window {1e9 * (stop - WINDOW_S):.0f}-{1e9 * stop:.0f} ns, steps of {1e12 * stimulus['t_step']:g} ps")
+    if not settled:
         print("relock: not settled before the fit window")
     print(f"relock_us = {settle * 1e6:.4f}")
     print(f"restart_phase_deg = {360.0 * float(resolved['restart_phase_cycles']):.1f}")

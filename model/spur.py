@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SEQ = os.path.join(ROOT, "build", "cosim", "mash2_seq.vvp")
+MASH = os.path.join(ROOT, "build", "cosim", "mash2_words")
 PERIOD = 1 << 17
 TRANSIENT = 8
 ICP_RESET_CODE = 8
@@ -31,22 +31,39 @@ def load_blocks(path):
     return blocks
 
 
-def mash_digits(word):
-    """The MASH's ratio digits for a word, from a run of build/cosim/mash2_seq.vvp."""
-    if not os.path.exists(SEQ):
-        raise SystemExit(f"spur.py: no {SEQ} (make -C model builds it)")
+def mash_digits(words):
+    """The MASH's ratio digits of each word, from one run of build/cosim/mash2_words."""
+    if not os.path.exists(MASH):
+        raise SystemExit(f"spur.py: no {MASH} (make -C model builds it)")
     count = PERIOD + 2 * TRANSIENT
-    run = subprocess.run(["vvp", "-n", SEQ, f"+frac={word}", f"+count={count}"],
-                         capture_output=True, text=True)
-    digits = "".join(line for line in run.stdout.split() if line.strip("0123") == "")
-    if run.returncode != 0 or len(digits) != count:
-        raise SystemExit(f"spur.py: the MASH run failed for word {word}: {run.stdout[-300:]}")
+    run = subprocess.run([MASH, str(count)] + [str(word) for word in words], capture_output=True, text=True)
+    if run.returncode != 0:
+        raise SystemExit(f"spur.py: the MASH run failed (exit {run.returncode}): {run.stderr.strip()[-300:]}")
+
+    # one block a word: "word F", its digit lines, and "end" after the last
+    digits = {}
+    lines = iter(run.stdout.split("\n"))
+    for word in words:
+        if next(lines, "") != f"word {word}":
+            raise SystemExit(f"spur.py: the MASH run gave no sequence for word {word}")
+        block = []
+        size = 0
+        while size < count:
+            line = next(lines, "")
+            if not line or line.strip("0123") != "":
+                break
+            block.append(line)
+            size += len(line)
+        if size != count:
+            raise SystemExit(f"spur.py: the MASH run gave {size} digits for word {word}, not {count}")
+        digits[word] = "".join(block)
+    if next(lines, "") != "end":
+        raise SystemExit("spur.py: the MASH run did not end after the last word")
     return digits
 
 
-def mash_offsets(word, count):
-    """Offsets (ratio - 16) from rtl/mash2.sv, one period of 2^17 clocks tiled to count."""
-    digits = mash_digits(word)
+def mash_offsets(digits, word, count):
+    """Offsets (ratio - 16) of one word, one period of 2^17 clocks tiled to count."""
     offsets = np.frombuffer(digits.encode(), dtype=np.uint8).astype(np.int64) - ord("1")
     period = offsets[TRANSIENT:TRANSIENT + PERIOD]
 
@@ -121,34 +138,28 @@ class Loop:
         area_a = tau * (1.0 - decay_a)
         area_b = tau * (1.0 - decay_b)
         share = self.c1 / ctotal
-        gain = self.kvco
         scale = (self.n - 1.0) / self.f_out
 
-        theta = 0.0
-        v1 = v2 = 0.0
-        phase = np.empty(len(drive))
-        errors = np.empty(len(drive))
-        for index, value in enumerate(np.asarray(drive, dtype=float).tolist()):
-            error = value - scale * theta
+        # The filter's state is its total charge and c2 (v2 - v1); the pulse lands one delay into
+        # the cycle. The phase is kept as the lag it puts on the PFD's divider edge [s].
+        gain = self.kvco * scale
+        from_total = gain * period / ctotal
+        from_split = gain * share * (area_a + area_b * decay_a) / self.c2
+        from_kick = gain * ((period - delay) / ctotal + share * area_b / self.c2)
+        decay = decay_a * decay_b
+        lag = total = split = 0.0
+        drive = np.asarray(drive, dtype=float)
+        lags = [0.0] * len(drive)
+        for index, value in enumerate(drive.tolist()):
+            error = value - lag
             charge = (up if error > 0.0 else down) * error + fixed
-            mean = (self.c1 * v1 + self.c2 * v2) / ctotal
-
-            # before the kick: the pulse lands one delay into the cycle
-            split = (v2 - v1) * share
-            theta += gain * (mean * delay + split * area_a)
-            v2 = mean + split * decay_a
-            v1 = mean - (v2 - mean) * self.c2 / self.c1
-
-            # kick, then the rest of the cycle
-            v2 += charge / self.c2
-            mean = (self.c1 * v1 + self.c2 * v2) / ctotal
-            split = (v2 - v1) * share
-            theta += gain * (mean * (period - delay) + split * area_b)
-            v2 = mean + split * decay_b
-            v1 = mean - (v2 - mean) * self.c2 / self.c1
-            phase[index] = theta
-            errors[index] = error
-        return 2.0 * math.pi * phase, errors
+            lag += from_total * total + from_split * split + from_kick * charge
+            total += charge
+            split = decay * split + decay_b * charge
+            lags[index] = lag
+        lags = np.array(lags)
+        errors = drive - np.concatenate(([0.0], lags[:-1]))
+        return 2.0 * math.pi / scale * lags, errors
 
 
 def largest_line(phase, rate, low, high):
@@ -198,9 +209,11 @@ def main(argv=None):
     name = "spur_dbc" if args.words == "low" else "spur_high_dbc"
 
     results = []
-    for word in words(args.words, args.steps):
+    chosen = words(args.words, args.steps)
+    digits = mash_digits(chosen)
+    for word in chosen:
         loop = Loop(blocks, word, args.icp_code)
-        offsets = mash_offsets(word, args.cycles + args.settle)
+        offsets = mash_offsets(digits[word], word, args.cycles + args.settle)
         phase = loop.run(offsets, args.settle)
         dbc, offset = largest_line(phase, loop.f_pfd, 0.0, 2.0 * loop.f_c)
 

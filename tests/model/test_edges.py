@@ -106,5 +106,27 @@ with tempfile.TemporaryDirectory() as folder:
     missing = os.path.join(folder, "none.txt")
     check("missing wave fails", run_edges("--wave", missing, "--flo", str(FLO), "--frac", str(FRAC)).returncode != 0)
 
+    # Check the table reader: a header, blank lines and extra columns, then a bad line named
+    def read(name, text):
+        path = os.path.join(folder, name)
+        with open(path, "w") as fh:
+            fh.write(text)
+        try:
+            return edges.read_columns(path, 3)
+        except SystemExit as error:
+            return str(error)
+
+    table = read("clean.txt", " time a b c\n1e-12 0.1 0.3 9\n\n2e-12 -0.2 0.4 9\n")
+    check("a table with a header, a blank line and a fourth column reads as three columns",
+          isinstance(table, np.ndarray) and table.tolist() == [[1e-12, 0.1, 0.3], [2e-12, -0.2, 0.4]], f"({table})")
+    for name, text, line in (("nan.txt", "1 2 3\n4 5 6\n7 nan 9\n", "line 3 has not 3"),
+                             ("inf.txt", "1 2 3 inf\n4 5 6 7\n", "line 1 has not 3"),
+                             ("text.txt", "t a b\n1 2 3\nx y z\n4 5 6\n", "line 3 is not numeric"),
+                             ("ragged.txt", "1 2 3\n4 5\n6 7 8\n", "line 2 has not 3"),
+                             ("one.txt", "t a b\n1 2 3\n", "holds no data")):
+        message = read(name, text)
+        check(f"a table with {name[:-4]} fails at its line", isinstance(message, str) and line in message,
+              f"({message})")
+
 print(f"{results['passed']} passed, {results['failed']} failed")
 sys.exit(1 if results["failed"] else 0)

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """Tests of model/relock.py"""
+import contextlib
+import io
 import json
 import math
 import os
@@ -91,6 +93,42 @@ with tempfile.TemporaryDirectory() as folder:
     fpost, out = postfilter(deep, folder)
     check("an image out of reach keeps the poles above f_IF/4.5 and says so",
           fpost > fif / 4.5 * 0.999 and "image modelled" in out, f"(fpost {fpost / 1e6:.1f} MHz)")
+
+# Check that the full-length run is made only after a first run that has not settled before its
+# fit window, and that the figures come from the last run
+def wake(settles):
+    stops = []
+
+    def run_deck(blocks_path, blocks, text, folder):
+        stops.append(float(re.search(r"^t_stop (\S+)$", text, re.M).group(1)))
+        return {"flo_hz": str(blocks["flo_hz"]), "frac": str(blocks["frac"]), "preset": "160",
+                "restart_phase_cycles": "0.25"}
+
+    def edge_figures(folder, flo, frac, window):
+        return {"freq_error_ppm": 0.0, "vctl_mv": 400.0, "settle_ns": settles[len(stops) - 1], "jitter_rms_ps": 0.1}
+
+    saved = relock.run_deck, relock.edge_figures
+    relock.run_deck, relock.edge_figures = run_deck, edge_figures
+    out = io.StringIO()
+    try:
+        with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(out):
+            relock.main([EXAMPLE, "--out", folder])
+    finally:
+        relock.run_deck, relock.edge_figures = saved
+    return stops, out.getvalue()
+
+
+stops, out = wake([500.0])
+check("a wake settled at 500 ns runs once for 900 ns", stops == [0.9e-6] and "relock_us = 0.5000" in out
+      and "not settled" not in out, f"({stops})")
+stops, out = wake([820.0, 950.0])
+check("a wake settled at 820 ns of 900 runs again for 1200 ns and reads that run",
+      stops == [0.9e-6, 1.2e-6] and "relock_us = 0.9500" in out and "fit window 1100-1200 ns" in out
+      and "not settled before the fit window\n" not in out, f"({stops})")
+stops, out = wake([850.0, 1150.0])
+check("a wake that never settles says so after its full-length run",
+      stops == [0.9e-6, 1.2e-6] and "relock: not settled before the fit window\n" in out and "relock_us = 1.1500" in out,
+      f"({stops})")
 
 print(f"{results['passed']} passed, {results['failed']} failed")
 sys.exit(1 if results["failed"] else 0)

@@ -65,6 +65,76 @@ expected = 2 * math.pi * loop.f_out * 10e-12 / (loop.n - 1)
 check("IF edges 10 ps late advance the output", abs(phase[-1] / expected - 1) < 0.02 and abs(error[-1]) < 0.1e-12,
       f"(phase {phase[-1]:.4f} rad, expected {expected:.4f}, error {error[-1] * 1e12:.3f} ps)")
 
+# Check the recursion against the filter's capacitor voltages stepped as two half cycles
+def voltage_form(loop, drive):
+    ctotal = loop.c1 + loop.c2
+    tau = loop.r1 * loop.c1 * loop.c2 / ctotal
+    up = loop.icp * (1.0 + loop.mismatch / 2.0)
+    down = loop.icp * (1.0 - loop.mismatch / 2.0)
+    fixed = (up - down) * spur.RESET_OVERLAP_S + loop.leak * loop.period
+    scale = (loop.n - 1.0) / loop.f_out
+    theta = v1 = v2 = 0.0
+    phase, errors = [], []
+    for value in drive:
+        error = value - scale * theta
+        charge = (up if error > 0.0 else down) * error + fixed
+        for span, kick in ((loop.delay, charge), (loop.period - loop.delay, 0.0)):
+            mean = (loop.c1 * v1 + loop.c2 * v2) / ctotal
+            split = (v2 - v1) * loop.c1 / ctotal
+            theta += loop.kvco * (mean * span + split * tau * (1.0 - math.exp(-span / tau)))
+            v2 = mean + split * math.exp(-span / tau)
+            v1 = mean - (v2 - mean) * loop.c2 / loop.c1
+            v2 += kick / loop.c2
+        phase.append(2.0 * math.pi * theta)
+        errors.append(error)
+    return np.array(phase), np.array(errors)
+
+
+loop = spur.Loop(blocks, 24123, 8)
+loop.mismatch, loop.leak = 0.05, 2e-9
+rng = np.random.default_rng(7)
+count = 20000
+drive = -np.cumsum(rng.integers(-1, 3, count) - (loop.n - 16.0)) / loop.f_out + 3e-12 * np.sin(0.01 * np.arange(count))
+phase, error = loop.respond(drive)
+reference, reference_error = voltage_form(loop, drive)
+phase_gap = np.max(np.abs(phase - reference)) / np.max(np.abs(reference))
+error_gap = np.max(np.abs(error - reference_error)) / np.max(np.abs(reference_error))
+check("the recursion equals the capacitor voltages stepped in two half cycles within 1e-9",
+      phase_gap < 1e-9 and error_gap < 1e-9 and min(np.sum(error > 0), np.sum(error < 0)) > count // 10,
+      f"(phase {phase_gap:.1e}, error {error_gap:.1e} of full scale, {np.sum(error > 0)} UP cycles)")
+
+# Check the MASH sequences of the Verilator build against Icarus running model/mash2_seq.sv
+chosen = [1, 24123, 65535]
+digits = spur.mash_digits(chosen)
+clocks = spur.PERIOD + 2 * spur.TRANSIENT
+for word in chosen:
+    run = subprocess.run(["vvp", "-n", os.path.join(ROOT, "build", "cosim", "mash2_seq.vvp"), f"+frac={word}",
+                          f"+count={clocks}"], capture_output=True, text=True)
+    icarus = "".join(run.stdout.split())
+    check(f"word {word}: mash2_words gives Icarus's {clocks} digits", run.returncode == 0 and digits[word] == icarus,
+          f"({len(digits[word])} and {len(icarus)} digits)")
+    offsets = spur.mash_offsets(digits[word], word, 3 * spur.PERIOD)
+    check(f"word {word}: the offsets average the word", offsets.sum() == 6 * word, f"({offsets.sum() / 6})")
+
+# Check that a failed, short or garbled MASH run fails
+with tempfile.TemporaryDirectory() as folder:
+    real = spur.MASH
+    for name, script in (("a failed run", "exit 3"),
+                         ("a short run", "echo 'word 5'; echo 1111; echo end"),
+                         ("a run of another word", f"echo 'word 6'; {real} {clocks} 5 | tail -n +2"),
+                         ("a run with a stray digit", f"{real} {clocks} 5 | sed '3s/1/4/'"),
+                         ("a run without its end", f"{real} {clocks} 5 | head -n -1")):
+        spur.MASH = os.path.join(folder, "mash")
+        with open(spur.MASH, "w") as fh:
+            fh.write(f"#!/bin/sh\n{script}\n")
+        os.chmod(spur.MASH, 0o755)
+        try:
+            spur.mash_digits([5])
+            check(f"{name} fails", False)
+        except SystemExit as error:
+            check(f"{name} fails", True, f"({error})")
+    spur.MASH = real
+
 # Check the margin by injection against the loop's own formula, without delay
 blocks_no_delay = dict(blocks, td_s=0.0)
 loop = spur.Loop(blocks_no_delay, 24123, 8)

@@ -112,16 +112,17 @@ only SIGNOFF PASS is signed off. While papyx is being built the run ends in SIGN
 says that everything that failed is on the list `signoff/pending`, each row with its reason and
 best figure.
 
-Other targets: `make netlist` (xschem leaf cells to `build/netlist`), `make osdi` (Verilog-A
-and the MASH's Icarus images), `make rtl` (lint, the MASH's unit test, bench rtl and the
-calibration tool `build/rtl/calibrate`), `make model-tests` (tests of the model's measurement
-code), `make sim` (the behavioural loop woken at tt), `make -j4 blocks` (every cell's own
-testbench at its corners, logs in `build/blocks/`, about an hour of CPU), `make signoff`.
-Outside CI: `make -j2 crossings` (each cell's shortest bench at four crossings of the ranges,
-logs in `build/crossings/`), `make track` and `make trim-temp` (the model's temperature ramp
-and the gain trim against temperature, logs in `build/drift/`), `make -j4 wire-table` (every
-bench at 0.15 fF and the table of margins in `doc/datasheet.md`, from the `values.csv` of a
-whole signoff run of the same commit, logs in `build/wire/`) and `make tuning-plot`.
+Other targets: `make netlist` (xschem leaf cells to `build/netlist`), `make osdi` (Verilog-A and
+the MASH's Icarus and Verilator images), `make rtl` (lint, the MASH's unit test, bench rtl and
+the calibration tool `build/rtl/calibrate`), `make model-tests` (tests of the model's
+measurement code), `make sim` (the behavioural loop woken at tt), `make -j4 blocks` (every
+cell's own testbench at its corners, logs in `build/blocks/`, about an hour of CPU),
+`make signoff`. Outside CI: `make -j2 crossings` (each cell's shortest bench at four crossings
+of the ranges, logs in `build/crossings/`), `make track` and `make trim-temp` (the model's
+temperature ramp and the gain trim against temperature, logs in `build/drift/`),
+`make -j4 wire-table` (every bench at 0.15 fF and the table of margins in `doc/datasheet.md`,
+from the `values.csv` of a whole signoff run of the same commit, logs in `build/wire/`) and
+`make tuning-plot`.
 
 ## Layout of the project
 
