@@ -67,14 +67,20 @@ benches beside it for 24 min, and 23.9 min in `signoff sim` with nothing else ru
 `doc/failures.md` (CI time) gives the CPU by bench. The doubled wire load, the crossings of
 the ranges and the power by block are in `doc/datasheet.md`.
 
-The whole transistor loop at tt (bench loop, run whole) is woken from standby with the codes
-that papyx_ctrl's own calibration found on the corner's measured tuning, the preset at the
-locked vctl, and the divider released on an IF edge at 40 ns, and is compared with the model
-of the same stimulus against an ideal clock of the fixed period (N−1)/(4·N·f_LO). At ss and ff
-the whole deck would take longer than 30 minutes, so two runs stand in: the wake with the ring
-and dividers fitted to the corner's tuning (every other block in transistors) and ten reference
-cycles of the whole deck started 15 mV above lock, which count 15 + m ring edges in every
-divider period and must pull the filter down.
+The whole transistor loop at tt (bench loop, run whole) is woken with the codes that
+papyx_ctrl's own calibration found on the corner's measured tuning. A 16 ns free-running run
+of the same deck (pump off, preset held) first reads where the deck itself locks, and the
+preset moves to the DAC word nearest that lock. The divider is then released on the first IF
+edge after 40 ns, and the deck runs 380 ns. The model of the same stimulus runs after it, from
+the model's own lock plus the whole deck's measured offset, so both cores start from the same
+frequency state. Each response is timed from its own release edge against an ideal clock of
+the fixed period (N−1)/(4·N·f_LO), and each is normalised by its own first timing error: the
+model's decay is timed to 5 ps, the transistors' to the same fraction of their own first
+error. At ss and ff the whole deck would take longer than 30 minutes, so two runs stand in:
+the wake with the ring and dividers fitted to the corner's tuning (every other block in
+transistors), compared with the model in the same way, and ten reference cycles of the whole
+deck started 15 mV above lock, which count 15 + m ring edges in every divider period and must
+pull the filter down.
 
 The tracking path (the `trk` DAC on the ring's second input and papyx_ctrl's tracking word)
 is built and holds vctl at mid-window while the drift stays within its range, but its word
@@ -102,9 +108,10 @@ BSIM-CMG, xschem, OpenVAF, Icarus, Verilator and `signoff` on the PATH). Both fi
 the Python packages that the project imports (`requirements.txt`), and `.ci/run` also installs
 the Debian packages it uses (make, Tcl with tcllib, patch, g++).
 
-    make          # the main job: the typical closed loop, woken from standby, in transistors
-                  # against the model (bench loop at tt, about 25 min), its
-                  # figures in build/loop_tt.txt and its lock transient, build/lock_tt.png
+    make          # the main job: the typical closed loop in transistors against the model
+                  # (bench loop at tt, about 35 min); it prints the bench's progress as it
+                  # runs, its figures go to build/loop_tt.txt and its lock transient to
+                  # build/lock_tt.png
     make test     # every test, ending in `signoff run signoff/papyx.toml`
 
 The project needs the tool `signoff`, the project's sign-off. Its last line is the verdict, and
