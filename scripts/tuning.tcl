@@ -72,19 +72,21 @@ for {set i 1} {$i < [llength $levels]} {incr i} {
 }
 
 # Write the deck
-set deck {ring tuning, bands @BANDS@ at vctl @LEVELS@ V (written by scripts/tuning.tcl)
+set circuit {ring tuning, bands @BANDS@ at vctl @LEVELS@ V (written by scripts/tuning.tcl)
 @INCLUDES@
-.param band=31 @RAMPS@
+.param band=@BAND@ wake=120p @RAMPS@
 .param bb0={band-2*floor(band/2)} bb1={floor(band/2)-2*floor(band/4)} bb2={floor(band/4)-2*floor(band/8)}
 .param bb3={floor(band/8)-2*floor(band/16)} bb4={floor(band/16)}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* Start from an operating point with en low for 100 ps. The bank nodes float when every band
-* switch is off, so rshunt gives them a path to ground, and the track DAC's own operating point
-* (the .ic line) lets the solver converge. From uic the DAC's reference node would take several
-* ns to settle.
-Ven en 0 pwl(0 0 100p 0 120p {vdd})
+* Start from an operating point with en low for 100 ps. The track DAC's own operating point and
+* the bank nodes are held (the .ic lines), and the other nodes start from the ring's operating
+* point at band 0 (the .nodeset line). Behind an open band switch a bank node has no operating
+* point of its own (rshunt only gives it a path to ground), and left free it makes the solver
+* fail on some bands at ss and ff, so it keeps the value it had with every switch closed. From
+* uic the DAC's reference node would take several ns to settle.
+Ven en 0 pwl(0 0 100p 0 {wake} {vdd})
 Vctl vctl 0 pwl(@PWL@)
 Vb0 b0 0 {bb0*vdd}
 Vb1 b1 0 {bb1*vdd}
@@ -101,20 +103,30 @@ Xvco en vctl track b0 b1 b2 b3 b4 p0 p1 p2 vdd vss vco
 .include @TAPLOADS@
 Xloads p0 p1 p2 vss tap_loads
 .ic v(xloads.hcm)={vdd/2}
+@START_STATE@
 
 .options method=trap rshunt=1e12
-.control
+}
+set control {.control
 set noaskquit
 @VECTORS@
 let vh = @vdd[dc]/2
 let freq = vector(n)*0
 let fwindow = vector(n)*0
+let opens = vector(n)*0
+let closes = vector(n)*0
 let start = @START@
 let ramp = 20p
 let points = 50
-let window = 7.7
-let tail = 1.3
-let settle = 1
+
+* Each level is read in a window that opens half a cycle after start or 1.5 cycles after its vctl
+* step, and lasts 3.2 cycles of the window frequency. With the phase of the time step against the
+* ring, its period moves by up to 0.25 % from one cycle to the next, in a beat of 2 to 20 cycles,
+* so every whole period of the rising and falling edges of all three taps is timed. The reading
+* then moves by up to 0.05 % with the window's place in the beat.
+let lead = 0.5
+let settle = 1.5
+let span = 3.2
 
 * A band sizes its run from a short pilot at the last vctl level, or, below a band measured just
 * before it, from that band's frequency at the last level scaled by their nominal ratio and set
@@ -138,13 +150,23 @@ let band = 0
 let tries = 0
 let done = 0
 let short = 0
+let found = 0
+let ran = 0
+let slowed = 0
 let step = 0
 let tw = 0
 let tend = 0
+let tfrom = 0
 let tstop = 0
 let ratio = 0
 let tfirst = -1
 let tlast = -1
+let tnext = -1
+let first = 1
+let second = 2
+let whole = 0
+let spent = 0
+let cycles = 0
 let f = 0
 let fpilot = 0
 let fprev = -1
@@ -153,6 +175,10 @@ let fstep = 0
 while k lt count
   let band = bands[k]
   alterparam band=$&band
+  if slowed gt 0
+    alterparam wake=120p
+    let slowed = 0
+  end
 
   * predict the band from the one above, or time its pilot
   let fpilot = -1
@@ -173,19 +199,34 @@ while k lt count
     end
     let step = 1/(points*fast*nominal[k])
     let tstop = pilotstart + 3.5/(slow*nominal[k])
-    reset
-    tran $&step $&tstop 0 $&step @UIC@
-    let fpilot = -1
-    let tfirst = -1
-    let tlast = -1
-    meas tran tfirst when v(p2)=$&vh rise=2 td=$&pilotstart > /dev/null
-    meas tran tlast when v(p2)=$&vh rise=3 td=$&pilotstart > /dev/null
-    if tlast gt tfirst
-      if tfirst gt 0
-        let fpilot = 1/(tlast - tfirst)
+    let tries = 0
+    while tries lt 2
+      let tries = tries + 1
+      let ran = 0
+      reset
+      tran $&step $&tstop 0 $&step @UIC@
+      let ran = length(time)
+      let tfirst = -1
+      let tlast = -1
+      meas tran tfirst when v(p2)=$&vh rise=2 td=$&pilotstart > /dev/null
+      meas tran tlast when v(p2)=$&vh rise=3 td=$&pilotstart > /dev/null
+      if tlast gt tfirst
+        if tfirst gt 0
+          let fpilot = 1/(tlast - tfirst)
+        end
+      end
+      destroy all
+      let tries = 2
+      if fpilot lt 0
+        if ran gt 1
+          if slowed = 0
+            alterparam wake=130p
+            let slowed = 1
+            let tries = 1
+          end
+        end
       end
     end
-    destroy all
     if fpilot lt 0
       echo tuning: band $&band ran slower than its pilot allows
     end
@@ -211,65 +252,116 @@ while k lt count
   while done = 0
     let tries = tries + 1
 
-    * place the vctl steps
+    * place the windows and the vctl steps
     let step = 1/(points*fstep)
-    let tw = start
-    let i = 1
-    while i lt n
-      let tw = tw + window/fwindow[i-1]
-      alterparam w$&i=$&tw
-      let tw = tw + ramp + settle/fwindow[i]
-      let i = i + 1
-    end
-    let tstop = tw + tail*window/fwindow[n-1]
-    reset
-    tran $&step $&tstop 0 $&step @UIC@
-
-    * time five periods of p2 in each window
-    * p2 swings rail to rail; p0 and p1 drive the hm prefilters and swing a little less.
-    * Skip the first rise. ngspice times a crossing within one step after td from the point before td.
-    let short = 0
-    let tw = start
+    let tw = start + lead/fwindow[0]
     let i = 0
     while i lt n
-      let tend = tw + window/fwindow[i]
-      let tfirst = -1
-      let tlast = -1
-      meas tran tfirst when v(p2)=$&vh rise=2 td=$&tw > /dev/null
-      meas tran tlast when v(p2)=$&vh rise=7 td=$&tw > /dev/null
-      if tlast gt tend
-        let short = 1
-      end
-      if tlast le tfirst
-        let short = 1
-      end
-      let freq[i] = 5/(tlast - tfirst)
+      let opens[i] = tw
+      let closes[i] = tw + span/fwindow[i]
       let i = i + 1
       if i lt n
-        let tw = tend + ramp + settle/fwindow[i]
+        let tw = closes[i-1]
+        alterparam w$&i=$&tw
+        let tw = tw + ramp + settle/fwindow[i]
       end
+    end
+    let tstop = closes[n-1]
+    let ran = 0
+    reset
+    tran $&step $&tstop 0 $&step @UIC@
+    let ran = length(time)
+
+    * time the whole periods of each edge in each window
+    * ngspice may time the first crossing after "from" from the point before it, so the search
+    * opens two steps early and skips a crossing that falls before the window.
+    let short = 0
+    let found = 0
+    let i = 0
+    while i lt n
+      let tw = opens[i]
+      let tend = closes[i]
+      let tfrom = tw - 2*step
+      let spent = 0
+      let cycles = 0
+      foreach tap p0 p1 p2
+        foreach edge rise fall
+          let first = 1
+          let tfirst = -1
+          let tlast = -1
+          meas tran tfirst when v($tap)=$&vh $edge=1 from=$&tfrom to=$&tend > /dev/null
+          if tfirst lt tw
+            let first = 2
+            let tfirst = -1
+            meas tran tfirst when v($tap)=$&vh $edge=2 from=$&tfrom to=$&tend > /dev/null
+          end
+          meas tran tlast when v($tap)=$&vh $edge=last from=$&tfrom to=$&tend > /dev/null
+
+          * count the periods by the first one
+          let whole = 0
+          if tfirst gt 0
+            let found = found + 1
+            if tlast gt tfirst
+              let second = first + 1
+              let tnext = -1
+              meas tran tnext when v($tap)=$&vh $edge=$&second from=$&tfrom to=$&tend > /dev/null
+              let whole = floor((tlast - tfirst)/(tnext - tfirst) + 0.5)
+            end
+          end
+          if whole gt 0
+            let spent = spent + tlast - tfirst
+            let cycles = cycles + whole
+          else
+            let short = 1
+          end
+        end
+      end
+      if spent gt 0
+        let freq[i] = cycles/spent
+      else
+        let freq[i] = 1
+      end
+      let i = i + 1
     end
     destroy all
 
-    * lengthen short windows, match the step to the band
+    * retry a stop on the en edge, lengthen short windows, match the step to the band
+    * At ss, -20 C some bands stop on the en edge with a timestep too small on the DAC's nodes,
+    * and pass with a 30 ps edge. A run with no edge at all is left to a run from zero.
     * Every band runs at close to 50 points a cycle, so the step's small negative error cancels
     * in the overlap.
     let done = 1
-    if short gt 0
-      echo tuning: band $&band ran slower than its windows allow, again with longer ones
-      let fwindow = fwindow/2
-      let done = 0
-    else
-      let ratio = step*points*vecmax(freq)
-      if ratio gt 1.001
-        echo tuning: band $&band ran faster than its step allows, again with a finer one
-        let fstep = vecmax(freq)
-        let done = 0
+    if found = 0
+      if ran gt 1
+        if slowed = 0
+          echo tuning: band $&band stopped as en rose, again with a slower edge
+          alterparam wake=130p
+          let slowed = 1
+          let done = 0
+        end
       end
-      if ratio lt 0.9
-        echo tuning: band $&band again with a coarser step, as every other band has
-        let fstep = vecmax(freq)
+      if done gt 0
+        echo tuning: band $&band did not run
+        let failures = failures + 1
+        let freq = vector(n)*0 - 1
+      end
+    else
+      if short gt 0
+        echo tuning: band $&band ran slower than its windows allow, again with longer ones
+        let fwindow = fwindow/2
         let done = 0
+      else
+        let ratio = step*points*vecmax(freq)
+        if ratio gt 1.001
+          echo tuning: band $&band ran faster than its step allows, again with a finer one
+          let fstep = vecmax(freq)
+          let done = 0
+        end
+        if ratio lt 0.9
+          echo tuning: band $&band again with a coarser step, as every other band has
+          let fstep = vecmax(freq)
+          let done = 0
+        end
       end
     end
     if done = 0
@@ -297,11 +389,12 @@ end
 echo tuning: bands not measured: $&failures
 .endc
 .end}
+
 # Fill the deck for some bands, from an operating point or from zero
 # A vector of one element is a scalar to ngspice and cannot be indexed, so each vector carries
 # one spare element and the band count is given on its own.
 proc fill {bands start} {
-    global deck nominal_ghz levels includes ramps pwl track root
+    global circuit control nominal_ghz levels includes ramps pwl track start_state root
     set nominal [lmap band $bands { expr {[lindex $nominal_ghz $band] * 1e9} }]
     set vectors "let count = [llength $bands]\nlet n = [llength $levels]"
     foreach name {bands levels nominal} {
@@ -310,16 +403,19 @@ proc fill {bands start} {
         foreach value [set $name] { append vectors "\nlet $name\[$i\] = $value"; incr i }
     }
     if {$start eq "op"} {
-        set map [list @UIC@ "" @START@ 0.5n @PILOT@ 0.3n @TRACK@ $track]
+        set map [list @UIC@ "" @START@ 0.5n @PILOT@ 0.3n @TRACK@ $track @START_STATE@ $start_state]
     } else {
-        set map [list @UIC@ uic @START@ 8.5n @PILOT@ 8.3n @TRACK@ [lindex [split $track \n] 0]]
+        set map [list @UIC@ uic @START@ 8.5n @PILOT@ 8.3n @TRACK@ [lindex [split $track \n] 0] @START_STATE@ ""]
     }
-    return [string map [concat $map [list @VECTORS@ $vectors @BANDS@ $bands @LEVELS@ $levels @INCLUDES@ $includes @TAPLOADS@ [file join $root spice tap_loads.sp] @RAMPS@ $ramps @PWL@ $pwl]] $deck]
+    lappend map @VECTORS@ $vectors @BANDS@ $bands @BAND@ [lindex $bands 0] @LEVELS@ $levels @INCLUDES@ $includes
+    lappend map @TAPLOADS@ [file join $root spice tap_loads.sp] @RAMPS@ $ramps @PWL@ $pwl
+    return [string map $map $circuit$control]
 }
 
 # Run one deck in its own folder and return its log
-# A deck whose operating point failed is returned as it is: its bands are run again.
-proc run_deck {dir deck} {
+# A tuning deck goes on past a band that fails and reports it, so its log may hold that band's
+# errors: it only has to reach its last line. Any other deck must run without an error.
+proc run_deck {dir deck {tuning 0}} {
     global corner temp root
     file mkdir $dir
     set fh [open [file join $dir deck.sp] w]; puts $fh $deck; close $fh
@@ -333,8 +429,12 @@ proc run_deck {dir deck} {
     }
     if {![file exists $log]} { puts stderr "tuning.tcl: ngspice wrote no log in $dir ($why)"; exit 1 }
     set fh [open $log]; set text [read $fh]; close $fh
-    if {[regexp -line -nocase {Transient op failed} $text]} { return $text }
-    if {$failed || [regexp -line -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
+    if {$tuning} {
+        set failed [expr {![regexp -line {^tuning: bands not measured: \d+$} $text]}]
+    } elseif {[regexp -line -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
+        set failed 1
+    }
+    if {$failed} {
         puts stderr "tuning.tcl: ngspice failed, see $log"
         exit 1
     }
@@ -363,11 +463,33 @@ foreach node $nodes {
 puts "tuning: track DAC at word 2048 settles at [format %.4f [lindex [split [lindex $start 0] =] 1]] V"
 set track "$track\n.ic [join $start]"
 
+# Find the ring's operating point at band 0, where every bank switch is closed
+# The op command takes no .ic, so the DAC's values go in as a nodeset.
+set start_state ""
+set ring [string map [list "\n.ic v(track)" "\n.nodeset v(track)"] [fill 0 op]]
+set ring [string range $ring 0 [string first "\n.control" $ring]]
+set text [run_deck [file join $work ring] "ring at band 0 with en low, operating point (written by scripts/tuning.tcl)
+[join [lrange [split $ring \n] 1 end] \n]
+.control
+op
+print all
+.endc
+.end"]
+set fixed [list vdd vss en vctl b0 b1 b2 b3 b4 xloads.hcm {*}$nodes]
+set bank {}
+set free {}
+foreach {-> node value} [regexp -all -inline -line {^(\S+) = (\S+)$} $text] {
+    if {[string match *#* $node] || $node in $fixed} continue
+    if {[regexp {^xvco\.s\d+$} $node]} { lappend bank "v($node)=$value" } else { lappend free "v($node)=$value" }
+}
+if {[llength $bank] == 0 || [llength $free] == 0} { puts stderr "tuning.tcl: no operating point of the ring's nodes, see [file join $work ring run.log]"; exit 1 }
+set start_state ".ic [join $bank]\n.nodeset [join $free]"
+
 # Run ngspice
 set started [clock milliseconds]
 set where [expr {$corner ne "" ? "corner $corner[expr {$temp ne "" ? ", $temp C" : ""}]" : "corner $::env(SIGNOFF_CORNER), $::env(SIGNOFF_TEMP) C"}]
 puts "tuning: [llength $bands] bands at vctl $levels V, $where, started"
-set text [run_deck $work [fill $bands op]]
+set text [run_deck $work [fill $bands op] 1]
 set log [file join $work run.log]
 
 # Collect the table
@@ -382,7 +504,7 @@ proc collect {text} {
 }
 set table [collect $text]
 
-# Run the bands whose operating point failed again from zero
+# Run the bands that did not run again from zero
 # The solver fails on some bands at some corners. From zero, the track DAC settles within about
 # 6 ns, so those runs start timing after 8.3 ns.
 set again {}
@@ -391,7 +513,7 @@ foreach band $bands {
 }
 if {$again ne ""} {
     puts "tuning: bands $again again from zero"
-    set retry [collect [run_deck [file join $work again] [fill $again zero]]]
+    set retry [collect [run_deck [file join $work again] [fill $again zero] 1]]
     foreach band $again {
         if {[dict exists $retry $band]} { dict set table $band [dict get $retry $band] }
     }

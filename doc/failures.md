@@ -424,3 +424,33 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   nice) beside it for its first 24 min, against 23.9 min for the same deck in `signoff sim` an
   hour earlier with nothing else running. Not fixed; the row ci-time in signoff/pending keeps
   the figures.
+- **Bench osc took 21 CPU-min a run** (97–204 s a point). At tt, 25 °C a band ran about 1,750
+  time points (0.5 ns and 29 cycles of windows at 52 points a cycle, 3.7 Newton iterations a
+  point) after an operating point of 430–1,350 iterations of gmin stepping. At ss, −20 °C and ff,
+  25 °C the operating point failed on six and three bands, and each of them ran four failed
+  operating points of about 5,000 iterations and then a run from zero. Fix, in
+  `scripts/tuning.tcl`:
+  - each level is read over 3.2 cycles from 1.5 cycles after its vctl step (half a cycle after
+    0.5 ns for the first), timing every whole period of both edges of the three taps, and the
+    run stops with the last window: about 1,000 points a band;
+  - the bank nodes are held at the ring's operating point at band 0 and the other nodes start
+    from a nodeset of it: about 120 iterations, and no operating point failed at the nine points;
+  - a band whose run stops on the en edge runs again with a 30 ps edge (bands 2–6 at ss,
+    −20 °C, timestep too small on the DAC's node pg), and a band without an operating point goes
+    straight to the run from zero.
+
+  Run beside the previous script on the same machine, a point took 44–58 s of CPU against
+  90–159 s (50–72 % less, 454 s against 1,084 s for the nine points). f_min and f_max moved by
+  at most 0.025 % and overlap_min by at most 0.009 (0.3419 to 0.3509 at ff, −20 °C). Not kept:
+  a vctl ramp in place of the staircase (band 20 at tt read 0.15 % low at 0.35 V over a ramp of
+  10 cycles and 0.065 % over 20, from the ring's lag); the bank switches closed through the
+  operating point by a PWL source (f_max 0.025 % low at tt, and runs stopped on the en edge at
+  ss, −20 °C); reltol 2e-3 (3 % fewer iterations); a start from uic with every named node at
+  its operating point (the devices' inner nodes start at zero, and the ring ran 10–30 % slow
+  for 2.6 ns).
+- **overlap_min moves with the phase of the time step.** At 50 points a cycle the ring's period
+  moves by up to 0.25 % from one cycle to the next, in a beat of 2 to 20 cycles set by the phase
+  of the step against the ring. At ff, −20 °C overlap_min read 0.3373 to 0.3524 with the
+  previous script for step margins of 1.0300 to 1.0335 (0.3419 at 1.03), and 0.341 to 0.351
+  with the new one, so any change to the step or the windows can move that figure by about
+  ±0.008. Not fixed.
