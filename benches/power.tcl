@@ -15,16 +15,39 @@ set nratio [expr {16 + $frac / 65536.0}]
 set tref [expr {($nratio - 1) / (4 * $flo)}]
 
 # Set the windows. The locked deck is woken as the loop bench's ten-cycle runs are, with the
-# preset at the locked vctl, and averaged over ten reference cycles from 10 ns after release.
-set release 40e-9
+# preset at the locked vctl, but released at 10 ns, not 40 ns, and averaged over five reference
+# cycles, not ten, from 10 ns after release. Three slow nodes start where they settle, so that
+# every block has settled by the release: the mixer's common mode (1 pF behind 10 kohm, some
+# 50 ns from 0 V) at the ring taps' mean, 0.395 V at tt; the limiter's input (60 fF behind
+# 500 kohm, some 20 ns) at its self-bias, vdd/2; the DAC's output, which the preset switch puts
+# on the filter until the release, at the preset word's level, as the filter is. The bench
+# checks that each holds within 2 mV through the window (the mixer's current moves 0.6 % a mV of
+# its common mode, which still rises 1.3 mV through it). Against ten cycles from 50 ns after a
+# release at 40 ns, where the mixer had still not settled by 1 %, every block's figure is within
+# 1 % but the LO divider's, 2.6 % up (0.0013 mW: its 400 MHz output has 4.8 periods in the
+# window).
+set release 10e-9
 set locked_from [expr {$release + 10e-9}]
-set locked_to [expr {$locked_from + 10 * $tref}]
+set locked_to [expr {$locked_from + 5 * $tref}]
+set hm_cm_start 0.395
+set start_drift 2e-3
 set standby_from 8e-9
 set standby_to 28e-9
 set analog_step 3e-12
+# The standby deck has no ring running, so its step may be as long as the LO's 30 ps edges
+# allow: at 10 ps, against 3 ps, every block's figure is the same to 0.01 uW but the divider's,
+# which depends on the state its nodes reach from the power-up start (0.0061 to 0.0071 mW over
+# steps of 3, 5, 6 and 10 ps, and still falling through the window)
+set standby_step 10e-12
 # Cover whole periods of the 400 MHz and 50 MHz clocks where the run is cheap: the locked logic
-# window holds four clk_lo4 periods, the standby one a pclk period
-set logic_locked_window 10e-9
+# window holds two clk_lo4 periods, the standby one a pclk period. The locked deck runs half a
+# clk_lo4 period before its window, so that every clock has made an edge: the first edge after
+# the start charges the inner nodes of the merged flops, which read 8 % high over the first
+# clk_lo4 period and put 1.3 % on the logic over four periods from the start. The two periods
+# after the half read the logic 0.2 % below the four from the start, and the first two 2 %
+# above them.
+set logic_locked_warmup 1.25e-9
+set logic_locked_window 5e-9
 set logic_standby_window 20e-9
 
 # Keep the ngspice runs still going, by name, so a failure can stop them
@@ -38,12 +61,17 @@ proc fail {message} {
 }
 
 source [file join $root scripts decks.tcl]
+source [file join $root scripts cputime.tcl]
+
+# The CPU minutes of the children reaped since a reading of children_cpu
+proc cpu_minutes {since} { format %.2f [expr {([children_cpu] - $since) / 60.0}] }
 
 # Run a tool to its end, or fail with its output
 proc tool {what args} {
     set t0 [clock milliseconds]
+    set cpu0 [children_cpu]
     if {[catch {exec {*}$args 2>@1} out]} { fail "$what failed: $out" }
-    puts "power: $what ended after [minutes $t0] min"
+    puts "power: $what ended after [minutes $t0] min ([cpu_minutes $cpu0] min of CPU)"
     return $out
 }
 
@@ -62,9 +90,10 @@ proc start {run deck} {
 # Wait for a run and read its measures. An ngspice error fails the bench.
 proc finish {run pipe} {
     global dir
+    set cpu0 [children_cpu]
     set crashed [catch {close $pipe} why]
     dict unset ::running $run
-    puts "power: run $run ended after [minutes $::began($run)] min"
+    puts "power: run $run ended after [minutes $::began($run)] min ([cpu_minutes $cpu0] min of CPU)"
     set name [file join $dir $run.log]
     set log [read_text $name]
     if {$crashed || [regexp -line -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such command|unable to open|unknown subckt|failed!} $log]} {
@@ -136,9 +165,14 @@ for {set i 0} {$i < [llength $lines]} {incr i} {
 }
 write_text [file join $dir papyx_core_metered.sp] [join $metered \n]
 
+# The measure name of a node started where it settles
+proc start_name {node} { string map {. _} [regsub {^xcore\.} $node ""] }
+
 # Write an analog deck through the loop deck writer, then start it from power-up with both
-# filter capacitors at the held vctl, as the loop bench does, and add the power measures
-proc analog_deck {run changes from to} {
+# filter capacitors at the held vctl, as the loop bench does, and add the power measures. Nodes
+# of {node volts} start there too, and each is averaged over the window's first and last
+# reference cycles.
+proc analog_deck {run changes from to {starts {}}} {
     global root dir codes_file blocks
     set table [stimulus $run $changes]
     if {[catch {exec tclsh [file join $root scripts loopdeck.tcl] --core transistor --stimulus $table \
@@ -150,28 +184,38 @@ proc analog_deck {run changes from to} {
     set text [read_text $deck]
     set text [replace $text ".include $root/spice/papyx_core.sp" ".include [file join $dir papyx_core_metered.sp]"]
     if {![regexp -line {^\.ic v\(vctl\)=(\S+)$} $text line held]} { fail "the deck has no .ic of vctl" }
-    set text [replace $text $line "$line v(xcore.xlf.mid)=$held"]
+    set ics [join [lmap {node volts} $starts {expr {"v($node)=$volts"}}]]
+    set text [replace $text $line [string trimright "$line v(xcore.xlf.mid)=$held $ics"]]
     if {![regexp -line {^tran .*$} $text line]} { fail "the deck has no tran line" }
     set measures "meas tran supply_a avg i(vdd) from=$from to=$to"
     foreach instance $blocks {
         append measures "\nmeas tran ${instance}_a avg i(v.xcore.vm_$instance) from=$from to=$to"
     }
-    set text [replace $text $line "$line uic\n$measures"]
     set saves "i(vdd) [join [lmap instance $blocks {expr {"i(v.xcore.vm_$instance)"}}]]"
+    foreach {node volts} $starts {
+        set name [start_name $node]
+        append measures "\nmeas tran ${name}_first_v avg v($node) from=$from to=[expr {$from + $::tref}]"
+        append measures "\nmeas tran ${name}_last_v avg v($node) from=[expr {$to - $::tref}] to=$to"
+        append saves " v($node)"
+    }
+    set text [replace $text $line "$line uic\n$measures"]
     set text [replace $text ".save v(clk_out) v(vctl)" ".save v(clk_out) v(vctl) $saves"]
     write_text $deck $text
 }
 
-# Locked: the wake case with the preset at lock, released at 40 ns
-analog_deck analog_locked [list preset $word vctl_start_v [expr {$zero + $lsb * $word}] \
+# Locked: the wake case with the preset at lock, released at 10 ns, three slow nodes started
+# where they settle
+set held [expr {$zero + $lsb * $word}]
+set starts [list xcore.xhm.cm $hm_cm_start xcore.xlim.a [expr {$vdd / 2}] xcore.dacout $held]
+analog_deck analog_locked [list preset $word vctl_start_v $held \
     t_bias_on 0.5e-9 t_dac_on 0.5e-9 t_ring_on 3e-9 t_preset_open $release t_pump_on $release \
-    t_div_release $release t_stop $locked_to t_step $analog_step] $locked_from $locked_to
+    t_div_release $release t_stop $locked_to t_step $analog_step] $locked_from $locked_to $starts
 
 # Standby: every enable low but the LO divider's, codes and preset word kept, the LO running
 set never 1.0
 analog_deck analog_standby [list preset $word vctl_start_v [expr {$zero + $lsb * $word}] \
     t_bias_on $never t_dac_on $never t_ring_on $never t_preset_open [expr {$never + 1e-9}] t_pump_on $never \
-    t_div_release $never t_stop $standby_to t_step $analog_step] $standby_from $standby_to
+    t_div_release $never t_stop $standby_to t_step $standby_step] $standby_from $standby_to
 
 set locked_run [start analog_locked/run loop.sp]
 set standby_run [start analog_standby/run loop.sp]
@@ -196,8 +240,10 @@ puts [tool "kit-cell netlist" tclsh [file join $root benches power netlist.tcl] 
 # Run the RTL to lock and into standby, recording both windows
 set sources [lsearch -all -inline -not [lsort [glob [file join $root rtl *.sv]]] *_tb.sv]
 set build [file join $dir lockstate]
+# Unoptimised: the run takes a second, and the build takes a third less CPU than at -O1
 tool "Verilator build" verilator --cc --exe --build -j 2 --trace --top-module papyx_ctrl -Wno-fatal \
-    -Wno-lint -Wno-style -CFLAGS "-O1 -I[file join $root rtl tb]" --Mdir $build -o lockstate \
+    -Wno-lint -Wno-style -CFLAGS "-O0 -I[file join $root rtl tb]" \
+    -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" --Mdir $build -o lockstate \
     {*}$sources [file join $root benches power lockstate.cpp]
 set tuning [file join $dir tuning.txt]
 set fh [open $tuning w]
@@ -206,7 +252,8 @@ foreach row [dict get $codes tuning] { puts $fh "[lindex $row 0] [lindex $row 1]
 close $fh
 set vcd [file join $dir rtl.vcd]
 set out [tool "RTL run to lock and standby" [file join $build lockstate] --tuning $tuning \
-    --flo-ghz [expr {$flo / 1e9}] --frac $frac --window $logic_standby_window --vcd $vcd \
+    --flo-ghz [expr {$flo / 1e9}] --frac $frac \
+    --window [expr {max($logic_standby_window, $logic_locked_warmup + $logic_locked_window)}] --vcd $vcd \
     --dac-zero-v $zero --dac-lsb-v $lsb]
 puts $out
 if {![regexp {locked_start_s = (\S+)} $out -> locked_start] || ![regexp {standby_start_s = (\S+)} $out -> standby_start]} {
@@ -214,10 +261,10 @@ if {![regexp {locked_start_s = (\S+)} $out -> locked_start] || ![regexp {standby
 }
 
 # Write the logic decks
-foreach {run start window} [list logic_locked $locked_start $logic_locked_window \
-        logic_standby $standby_start $logic_standby_window] {
+foreach {run start warmup window} [list logic_locked $locked_start $logic_locked_warmup $logic_locked_window \
+        logic_standby $standby_start 0 $logic_standby_window] {
     puts [tool "logic deck $run" tclsh [file join $root benches power logicdeck.tcl] --netlist $net_dir \
-        --vcd $vcd --start $start --window $window --out [file join $dir $run] \
+        --vcd $vcd --start $start --warmup $warmup --window $window --out [file join $dir $run] \
         --header $::env(SIGNOFF_HEADER) --vdd $vdd]
 }
 
@@ -288,6 +335,17 @@ lassign [mash_check logic_locked] checked wrong
 puts "power: run logic_locked, MASH outputs against the RTL: $wrong of $checked samples differ"
 if {$wrong > 0} { fail "the transistor logic does not follow the RTL's locked state" }
 
+# Each node started where it settles must hold still through the window
+foreach {node volts} $starts {
+    set first [dict get $results(analog_locked) [start_name $node]_first_v]
+    set last [dict get $results(analog_locked) [start_name $node]_last_v]
+    puts "power: run analog_locked, v($node) started at [format %.4f $volts] V:\
+        [format %.4f $first] V over the window's first cycle, [format %.4f $last] V over its last"
+    if {abs($last - $first) > $start_drift} {
+        fail "v($node) moved [format %.1f [expr {($last - $first) * 1e3}]] mV through the locked window, so it had not settled from its start"
+    }
+}
+
 # Report
 set analog_active [expr {-[dict get $results(analog_locked) supply_a] * $vdd * 1e3}]
 set analog_standby [expr {-[dict get $results(analog_standby) supply_a] * $vdd * 1e3}]
@@ -306,4 +364,4 @@ puts "logic_active_mw = [format %.4f $logic_active]"
 puts "logic_standby_mw = [format %.4f $logic_standby]"
 puts "active_mw = [format %.4f [expr {$analog_active + $logic_active}]]"
 puts "standby_mw = [format %.4f [expr {$analog_standby + $logic_standby}]]"
-puts "power: bench ended after [minutes $started_at] min"
+puts "power: bench ended after [minutes $started_at] min ([cpu_minutes 0] min of CPU in its tools and runs)"

@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
 # Logic decks of one RTL window
 #   tclsh benches/power/logicdeck.tcl --netlist DIR --vcd FILE --start S --window S --out DIR
-#       --header FILE --vdd V [--offset S --step S]
+#       --header FILE --vdd V [--warmup S --offset S --step S]
+# The deck runs the RTL from START for WARMUP + WINDOW and measures the last WINDOW of it
 package require json
 
 proc fail {message} { puts stderr "logicdeck.tcl: $message"; exit 1 }
-array set opt {--netlist "" --vcd "" --start "" --window "" --out "" --header "" --vdd "" --offset 0.2e-9 --step 5e-12}
+array set opt {--netlist "" --vcd "" --start "" --window "" --out "" --header "" --vdd "" --warmup 0 --offset 0.2e-9 --step 5e-12}
 foreach {key value} $argv {
     if {![info exists opt($key)] || $value eq ""} { fail "unknown option $key" }
     set opt($key) $value
@@ -20,6 +21,7 @@ set out [file normalize $opt(--out)]
 file mkdir $out
 set t0 [expr {double($opt(--start))}]
 set window [expr {double($opt(--window))}]
+set warmup [expr {double($opt(--warmup))}]
 set offset [expr {double($opt(--offset))}]
 
 proc read_text {name} {
@@ -61,7 +63,7 @@ foreach line [split [string range $vcd 0 $header_end] \n] {
 set value {}
 set changes {}
 set time 0.0
-set stop [expr {$t0 + $window}]
+set stop [expr {$t0 + $warmup + $window}]
 set snapshot {}
 set taken 0
 foreach line [split [string range $vcd $header_end end] \n] {
@@ -441,7 +443,8 @@ foreach row $ports {
     }
 }
 
-set stop [expr {$offset + $window}]
+set from [expr {$offset + $warmup}]
+set stop [expr {$from + $window}]
 set fh [open [file join $out logic.sp] w]
 puts $fh "papyx_ctrl in kit cells over one window of the RTL run
 .include $opt(--header)
@@ -461,16 +464,18 @@ Vdd vdd 0 {vdd}
 [join $wires \n]
 
 .ic [join $ics "\n+ "]
-* Gear, because trapezoidal steps found no start from the flops' initial conditions on some windows
-.options method=gear rshunt=1e12 klu
+* Gear, because trapezoidal steps found no start from the flops' initial conditions on some windows,
+* and a charge tolerance a tenth of the default, because Gear too found none on others (the locked
+* windows of 7.5 and 20 ns failed within 4 ps of the start): the steps out of the start stay shorter
+.options method=gear rshunt=1e12 klu chgtol=1e-15
 .save i(vdd) [join [lmap row $table {expr {[lindex $row 4] eq "tran" ? "i(vdd_[lindex $row 0])" : [continue]}}]] [join [lmap name $meters {expr {"i(vclk_$name)"}}]] [join $saves]
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1p $stop 0 $opt(--step) uic
-meas tran logic_main_a avg i(vdd) from=$offset to=$stop
-[join [lmap row $table {expr {[lindex $row 4] eq "tran" ? "meas tran group_[lindex $row 0]_a avg i(vdd_[lindex $row 0]) from=$offset to=$stop" : [continue]}}] \n]
-[join [lmap name $meters {expr {"let pin_$name = abs(i(vclk_$name))\nmeas tran pin_${name}_a avg pin_$name from=$offset to=$stop"}}] \n]
+meas tran logic_main_a avg i(vdd) from=$from to=$stop
+[join [lmap row $table {expr {[lindex $row 4] eq "tran" ? "meas tran group_[lindex $row 0]_a avg i(vdd_[lindex $row 0]) from=$from to=$stop" : [continue]}}] \n]
+[join [lmap name $meters {expr {"let pin_$name = abs(i(vclk_$name))\nmeas tran pin_${name}_a avg pin_$name from=$from to=$stop"}}] \n]
 wrdata outputs.txt [expr {[llength $saves] ? [join $saves] : "i(vdd)"}]
 .endc
 .end"
