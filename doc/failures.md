@@ -469,3 +469,26 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   previous script for step margins of 1.0300 to 1.0335 (0.3419 at 1.03), and 0.341 to 0.351
   with the new one, so any change to the step or the windows can move that figure by about
   ±0.008. Not fixed.
+- **The power bench took about 12 CPU-min** (analog_locked 275–340 s, logic_locked about 365 s,
+  each alone on the machine), and with the tuning script above its locked logic deck stopped
+  3 ps into its run ("timestep too small" at clk_div_in), because the RTL's locked window moved
+  with the slightly different tuning table. Fix: the logic decks run with `chgtol=1e-15`, which
+  started every window tried (5, 7.5, 10 and 20 ns, standby, and the present tuning); the locked
+  analog deck is released at 10 ns and averaged over five reference cycles from 10 ns after the
+  release, with the mixer's common mode (0.395 V at tt), the limiter's input and the DAC's output
+  started where they settle, and the bench fails if one of them moves by more than 2 mV in the
+  window; the locked logic window holds two clk_lo4 periods after half a period of warm-up (two
+  periods without it read 2.05 % high, because the merged flops' first clock edges charge
+  their inner nodes); the standby analog deck runs at 10 ps, as its ring is off. Run beside the
+  previous bench, 464 s of CPU against 733 s; active_mw 1.2216 against 1.2230, standby_mw 0.1048
+  against 0.1043 (the divider's standby share moves by 0.0005 mW with the step, because its
+  nodes still drift through the window). Not kept: looser tolerances and bypass (6 % at most),
+  analog steps of 4–5 ps (15–19 % fewer iterations), logic steps over 5 ps (they stop part way).
+- **Without the cache the whole CI took 54 min and 180.5 CPU-min** (a clean clone of 097998f,
+  spec 1800 s, faults 1403 s): signoff started the loop's tt point 8.5 min into the spec check,
+  behind the nine osc, six model, power and duty points, and ran the filter slip's six model
+  points two at a time, about 23 min. By bench, sampled every 3 s: loop 54.5 CPU-min, model
+  33.4, the filter slip's copy 27.2, osc 20.7, power 14.9, drift 9.8, duty 5.0. Fixes: `make
+  signoff` runs signoff with three points a core, so every point starts at once and a fault's
+  copy gets more cores; every bench but loop runs at nice 19, so the loop's whole deck keeps its
+  core; and the benches above lost CPU (osc, power, and the model bench's spur and relock runs).
