@@ -161,7 +161,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="relock of the papyx loop from standby")
     parser.add_argument("blocks", help="block figures of one corner (blocks.json)")
     parser.add_argument("--seed", type=int, default=1, help="seed of the ring's restart phase")
-    parser.add_argument("--stop", type=float, default=0.9e-6, help="length of the first run [s]")
+    parser.add_argument("--stop", type=float, default=0.95e-6, help="length of the first run [s]")
     parser.add_argument("--full", type=float, default=1.2e-6,
                         help="length of the run made when the first has not settled before its fit window [s]")
     parser.add_argument("--out", help="run folder (default: under $SIGNOFF_DIR, else build/run)")

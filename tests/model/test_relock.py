@@ -119,15 +119,15 @@ def wake(settles):
 
 
 stops, out = wake([500.0])
-check("a wake settled at 500 ns runs once for 900 ns", stops == [0.9e-6] and "relock_us = 0.5000" in out
+check("a wake settled at 500 ns runs once for 950 ns", stops == [0.95e-6] and "relock_us = 0.5000" in out
       and "not settled" not in out, f"({stops})")
-stops, out = wake([820.0, 950.0])
-check("a wake settled at 820 ns of 900 runs again for 1200 ns and reads that run",
-      stops == [0.9e-6, 1.2e-6] and "relock_us = 0.9500" in out and "fit window 1100-1200 ns" in out
+stops, out = wake([870.0, 950.0])
+check("a wake settled at 870 ns of 950 runs again for 1200 ns and reads that run",
+      stops == [0.95e-6, 1.2e-6] and "relock_us = 0.9500" in out and "fit window 1100-1200 ns" in out
       and "not settled before the fit window\n" not in out, f"({stops})")
-stops, out = wake([850.0, 1150.0])
+stops, out = wake([880.0, 1150.0])
 check("a wake that never settles says so after its full-length run",
-      stops == [0.9e-6, 1.2e-6] and "relock: not settled before the fit window\n" in out and "relock_us = 1.1500" in out,
+      stops == [0.95e-6, 1.2e-6] and "relock: not settled before the fit window\n" in out and "relock_us = 1.1500" in out,
       f"({stops})")
 
 print(f"{results['passed']} passed, {results['failed']} failed")

@@ -424,3 +424,17 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   nice) beside it for its first 24 min, against 23.9 min for the same deck in `signoff sim` an
   hour earlier with nothing else running. Not fixed; the row ci-time in signoff/pending keeps
   the figures.
+- **The model bench's spur and relock runs took about 2 CPU-min a point**, at twelve points a CI
+  run with the filter slip (spur.py 26-30 s for each list of words, relock.py 41-60 s, run on
+  the bench's own blocks.json two at a time). spur.py now runs the 21 words of a list through
+  one process of a Verilator build of rtl/mash2.sv (`build/cosim/mash2_words`, which gives
+  Icarus's digits over a whole period in `tests/model/test_spur.py`) and steps the loop in the
+  filter's total charge and split. It takes 4-5 s, and every line it prints is unchanged.
+  edges.py reads the wave in one numpy call (1 s against 7 s). relock.py runs the wake for
+  0.95 µs at 3 ps steps, and for the former 1.2 µs only when that run has not settled before its
+  fit window. It takes 22-26 s, and `relock_us` moved by 0.5 % at most (0.5479 to 0.5450 µs at
+  ss, f_LO 1.60 GHz). Steps of 4 ps raised the timing error at ss, f_LO 1.32 GHz, from 0.7 to
+  1.7 ps rms and left that run unsettled, and the standard time-step tolerance (`xtrtol` 7 or 2)
+  moved its `relock_us` by 6-8 %. A first run of 0.875 µs or less reads that point 9 % early
+  (607 against 664 ns), because its earlier fit window puts one late excursion just inside the
+  5 ps band. The first run is kept 75 ns longer than that.
