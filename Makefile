@@ -55,11 +55,12 @@ calibrate:
 	$(MAKE) -C rtl calibrate
 
 # Tests of the model's measurement code (edges, spurs, relock, MASH playback, budget, track)
-# and of the benches' deck procedures.
+# and of the front end's analysis and the benches' deck procedures.
 model-tests: osdi
 	$(MAKE) -C model test
 	python3 tests/model/test_budget.py
 	python3 tests/model/test_track.py
+	python3 tests/measure/test_analyse.py
 	tclsh tests/measure/test_decks.tcl
 
 # Each block's own testbench at its corners, logs in build/blocks (make -j blocks).

@@ -39,6 +39,12 @@ def phase_at(edges, times):
     return np.interp(times, edges, count)
 
 
+def within(edges, times, start):
+    # Keep the times after start that an edge train spans. np.interp holds its last count past the
+    # train's end, so an IF edge after the ring's last edge would read up to a ring cycle late.
+    return times[(times > start) & (times >= edges[0]) & (times <= edges[-1])]
+
+
 def frontend(wave, params):
     p = json.load(open(params))
     data = load(wave, 7)
@@ -91,7 +97,7 @@ def frontend(wave, params):
     # quadratic drift shared by both sides, because the mixer's common mode is still settling
     ring_after = ring_edges[ring_edges > p["t_step"] + p["t_settle"]]
     step = (len(ring_after) - 1) / (ring_after[-1] - ring_after[0]) - f_ring
-    e_all = if_edges[if_edges > p["t_lag0"]]
+    e_all = within(ring_edges, if_edges, p["t_lag0"])
     error = np.arange(len(e_all)) - (phase_at(ring_edges, e_all) - 4 * flo * e_all)
     before = e_all < p["t_step"]
     after = e_all > p["t_step"] + p["t_settle"]
