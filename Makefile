@@ -89,7 +89,7 @@ trim-temp: netlist calibrate
 # same plot of the CI run named in the README).
 plots:
 	python3 model/plot_lock.py $(LOOP_RUN)/whole/loop_wave.txt build/lock_tt.png --flo 1.46e9 --frac 24123 \
-	    --title "whole transistor loop woken at tt (bench loop)"
+	    --title "whole transistor loop at tt, preset at its own lock (bench loop)"
 	@echo "lock transient: build/lock_tt.png" 
 
 # The table of margins at the specification's 0.15 fF against the locked corners' 0.30 fF: every

@@ -335,7 +335,8 @@ Review of the corners and margins
        normalised to its own first measured timing error after the divider's release, and the
        times to the same fraction compared
      - bench ``loop`` at tt, ss and ff (row ``model_settle``)
-     - TO FILL
+     - met in the CI run of 58d0d2e: 10.27 % at tt (first errors −79.3 and
+       −45.3 ps), 1.08 and 2.13 % at ss and ff
    * - R24
      - benches ``osc``, ``drift``, ``model``, ``loop`` and the faults' copies take each other's
        decks from a cache keyed by a digest of their inputs: a figure names a run that did not
@@ -344,7 +345,8 @@ Review of the corners and margins
      - no cache; every bench makes each figure it prints in its own run folder in that run (a
        bench may reuse its own earlier steps)
      - the whole CI run (every bench and every fault's copy runs its decks)
-     - TO FILL
+     - met: no cache in the project; every bench and every fault's copy runs
+       its own decks in the CI run of 58d0d2e
    * - R25
      - the clean runs took 54 min and 239 CPU-min (e1fb453) and 27.7 min and 136 CPU-min on an
        idle machine with the cache (2cd675c); at the upper figure a two-core machine passes
@@ -354,7 +356,9 @@ Review of the corners and margins
        from one whole clean run
      - the whole ``.ci/run`` on a clean clone (its closing ``times`` line and the README's
        table of CPU by bench)
-     - TO FILL
+     - met in the clean CI run of 58d0d2e on 8 cores: 17 min and 92.6 CPU-min
+       (README, CPU by bench); 26 min and 130 CPU-min for ff96825 with another simulation
+       beside it; not measured on a two-core machine
    * - R26
      - ss, f_LO 1.32 GHz, α → 1: half a PFD period (1.52 ns), the hold (0.38 ns) and a 3rd- or
        4th-order postfilter at 330 MHz (1.2–1.8 ns) make T_d 3.2–3.7 ns; at 11 MHz the delay
@@ -409,4 +413,5 @@ Review of the corners and margins
      - on transistors only the wake itself is compared (no second step); a locked step runs
        only in the fitted and behavioural runs
      - bench ``loop`` (``sim_minutes`` of each run)
-     - TO FILL
+     - met: only the wake is compared on transistors; the whole deck at tt runs
+       380 ns (13.4 min in the CI run of 58d0d2e, 20.3 min in that of ff96825)

@@ -23,8 +23,8 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
 
 ## Results
 
-Every figure below comes from the whole CI run of e1fb453 (`.ci/run` on a clean clone with an
-empty HOME: SIGNOFF OPEN, 20 of 29 rows met, every fault caught), unless the row says
+Every figure below comes from the whole CI run of 58d0d2e (`.ci/run` on a clean clone with an
+empty HOME: SIGNOFF OPEN, 21 of 29 rows met, every fault caught), unless the row says
 otherwise. The limits are the specification's (`signoff/papyx.limits.toml`). Figures marked
 *model* come from bench `model` (the blocks measured in transistors at the corner, then the
 behavioural loop and the noise budget), *transistors* from transistor benches of the schematics
@@ -33,24 +33,24 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 
 | Check | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|---|
-| 1 | cover_low | ≤ 5.6 GHz | 4.496 GHz (ff, −20 °C) | transistors | met |
-| 1 | cover_high | ≥ 6.8 GHz | 7.447 GHz (ss, 105 °C) | transistors | met |
-| 1 | band_overlap | ≥ 0.25 band | 0.323 (tt, 105 °C) | transistors | met |
-| 2 | bandwidth | 5–12 MHz | 5.46 MHz (ff, f_LO 1.32 GHz); 10.32 MHz at most (ss) | model | met |
+| 1 | cover_low | ≤ 5.6 GHz | 4.498 GHz (ff, −20 °C) | transistors | met |
+| 1 | cover_high | ≥ 6.8 GHz | 7.446 GHz (ss, 105 °C) | transistors | met |
+| 1 | band_overlap | ≥ 0.25 band | 0.324 (tt, 105 °C) | transistors | met |
+| 2 | bandwidth | 5–12 MHz | 5.41 MHz (ff, f_LO 1.32 GHz); 10.28 MHz at most (ss) | model | met |
 | 2 | phase_margin | ≥ 50° | 52.9° (ss, 1.32 GHz) | model | met |
-| 3 | jitter | ≤ 5 ps | 10.66 ps (ss, 1.60 GHz); 4.10 ps (tt), 2.86 ps (ff), estimate | model | missed at ss |
+| 3 | jitter | ≤ 5 ps | 10.56 ps (ss, 1.60 GHz); 4.11 ps (tt), 2.86 ps (ff), estimate | model | missed at ss |
 | 4 | dsm_suppression | ≥ 20 dB | 23.7 dB | model | met |
 | 5 | frac_spur | ≤ −35 dBc | −44.7 dBc (ss, 1.32 GHz) | model | met |
 | project | frac_spur_high | ≤ −35 dBc | −19.9 dBc (ff, 1.32 GHz); best of three mixer rebuilds −34.2 dBc (`doc/failures.md`) | model | missed |
-| 6 | relock | ≤ 1 µs | 0.665 µs (ss, 1.32 GHz) | model | met |
-| 7 | active_power | ≤ 30 mW | 1.223 mW (tt: analog 0.657, logic 0.566) | transistors | met |
-| 8 | standby_power | ≤ 0.5 mW | 0.104 mW (tt: analog 0.027, logic 0.078) | transistors | met |
+| 6 | relock | ≤ 1 µs | 0.618 µs (ss, 1.32 GHz) | model | met |
+| 7 | active_power | ≤ 30 mW | 1.224 mW (tt: analog 0.656, logic 0.567) | transistors | met |
+| 8 | standby_power | ≤ 0.5 mW | 0.105 mW (tt: analog 0.027, logic 0.077) | transistors | met |
 | stretch | jitter_stretch | ≤ 4 ps | as jitter | model | missed at ss |
 | stretch | duty_stretch | 48–52 % a seed | 48.59–50.29 % (tt, 20 seeds) | transistors | met |
-| project | lock | ≤ 20 ppm | 7.51 ppm (tt, whole deck) | transistors | met |
-| project | lock_corners | ≤ 20 ppm | 7.51 ppm (tt); 0.22 ppm (ss), 1.67 ppm (ff) in the fitted runs, whose ten cycles of the whole deck give the right count and correction | transistors | met |
-| project | model_vctrl | ≤ 20 mV | 3.86 mV (tt) | transistors against model | met |
-| project | model_settle | ≤ 20 % | 31.16 % (tt), 7.55 % (ss), 2.35 % (ff) | transistors against model | missed at tt |
+| project | lock | ≤ 20 ppm | 6.20 ppm (tt, whole deck) | transistors | met |
+| project | lock_corners | ≤ 20 ppm | 6.20 ppm (tt); 0.61 ppm (ss), 2.85 ppm (ff) in the fitted runs, whose ten cycles of the whole deck give the right count and correction | transistors | met |
+| project | model_vctrl | ≤ 20 mV | 4.51 mV (tt) | transistors against model | met |
+| project | model_settle | ≤ 20 % | 10.27 % (tt), 1.08 % (ss), 2.13 % (ff) | transistors against model | met |
 | project | rtl_bench, rtl_coverage, rtl_reset | 0, ≥ 90 %, 0 | 0 failures, 97.4 %, 0 | RTL | met |
 | project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met |
 | project | drift_vctl_low, drift_vctl_high, drift_vctl_span | ≥ 0.2 V, ≤ 0.5 V, ≤ 0.130 V | 0.212, 2.909 and 2.697 V (ff) | transistors | low met, high and span missed |
@@ -60,12 +60,29 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 | fault | lf_c2_slip | phase_margin fails | 19.5–31.2° at the six points | model | caught |
 | fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures | RTL | caught |
 
-That run took 54 min and 239 CPU-min on 8 cores (spec 2830 s, faults 347 s), alone on the
-machine: over the 45 min and 200 CPU-min that the project keeps to (row `ci-time` in
-`signoff/pending`). Its longest run, the whole deck at tt, took 35.3 min there, with the other
-benches beside it for 24 min, and 23.9 min in `signoff sim` with nothing else running;
-`doc/failures.md` (CI time) gives the CPU by bench. The doubled wire load, the crossings of
-the ranges and the power by block are in `doc/datasheet.md`.
+That run took 17 min and 92.6 CPU-min on 8 cores (spec 881 s, faults 152 s), alone on the
+machine. The run of ff96825 just before it, with the same benches and one more simulation
+running beside it, took 26 min and 130 CPU-min, with the whole deck at tt taking 20.3 min
+against 13.4 min. The doubled wire load, the crossings of the ranges and the power by block
+are in `doc/datasheet.md`.
+
+### CPU by bench
+
+`make signoff` starts three points a core, so every point of every bench starts at once, and
+every bench but `loop` runs at nice 19, so the loop's whole deck at tt keeps its core. The CPU
+of each bench in the run of 58d0d2e, sampled every 3 s by process (outside the project):
+
+| Bench | Points | CPU-min |
+|---|---|---|
+| loop (whole deck at tt 13.4 min of one thread) | 3 | 33.7 |
+| model | 6 | 16.8 |
+| faults (the filter slip's six model points; the pump's and the logic's are under 0.2) | 10 | 13.3 |
+| drift | 3 | 6.7 |
+| osc | 9 | 5.8 |
+| power | 1 | 5.2 |
+| duty | 1 | 2.8 |
+| rtl, pump, the tests before sign-off, the builds and signoff itself | | 8.3 |
+| whole `.ci/run` (its closing `times` line) | | 92.6 |
 
 The whole transistor loop at tt (bench loop, run whole) is woken with the codes that
 papyx_ctrl's own calibration found on the corner's measured tuning. A 16 ns free-running run
@@ -89,10 +106,10 @@ temperature extremes, so the drift rows stay open (`doc/datasheet.md`, Tracking)
 was rebuilt three times for the image (R9); none held the IF at ss, so the first cell is kept
 and `frac_spur_high` stays open with the three records (`doc/failures.md`, hm and lim).
 
-The three plots come from the CI run of 81c16c6, whose whole deck at tt read 7.41 ppm: the
-lock transient of the whole transistor loop woken at tt (bench loop), the model's phase noise
-estimate by source at tt and f_LO 1.60 GHz (bench model), and every band's tuning curve at tt,
-ss and ff (bench osc, through `make tuning-plot`).
+The lock transient of the whole transistor loop at tt (bench loop) and every band's tuning
+curve at tt, ss and ff (bench osc, through `make tuning-plot`) come from the CI run of 58d0d2e.
+The model's phase noise estimate by source at tt and f_LO 1.60 GHz (bench model) comes from
+the CI run of 81c16c6.
 
 ![lock transient](doc/lock_tt.png)
 

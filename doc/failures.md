@@ -506,3 +506,15 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   moved its `relock_us` by 6-8 %. A first run of 0.875 µs or less reads that point 9 % early
   (607 against 664 ns), because its earlier fit window puts one late excursion just inside the
   5 ps band. The first run is kept 75 ns longer than that.
+- **The phase margin at ss, f_LO 1.32 GHz fell to 42.3° in a whole run** after the tuning
+  script above moved that point's locked vctl by 0.6 mV: the front end's group delay read
+  4.23 ns against 1.35 ns, and at ff, f_LO 1.60 GHz 1.17 against 0.51 ns. The last IF edge of
+  the 68 ns run came 0.14 ns after the ring's last edge, and `np.interp` holds the ring's cycle
+  count past the end of its train, so that edge read 0.8 cycles late and pulled the fit across
+  the frequency step. Fix: the fit takes only the IF edges that the ring's edges span
+  (`tests/measure/test_analyse.py`). On the waves of both runs every other point reads as
+  before, and these two read 1.38 and 0.52 ns.
+- **The CI time is met.** With the fixes above, clean runs took 26 min and 130 CPU-min (ff96825,
+  with another simulation beside it; the whole deck at tt 20.3 min) and 17 min and 92.6 CPU-min
+  (58d0d2e, alone on the machine; the whole deck at tt 13.4 min). Neither was run on a two-core
+  machine.
