@@ -28,7 +28,7 @@ osdi:
 	$(MAKE) -C model all
 
 # The whole transistor loop at the typical corner against the model, through signoff's own
-# runner (about 30 min of two threads). The job succeeds when the row lock is met; the log
+# runner (15 to 25 min, mostly one thread). The job succeeds when the row lock is met; the log
 # build/loop_tt.txt keeps every figure, the rows model_vctrl and model_settle included.
 # signoff prints nothing until the bench ends, so the bench's own log is followed meanwhile.
 LOOP_SIM := build/signoff/papyx.sim.loop

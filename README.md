@@ -126,7 +126,7 @@ the Python packages that the project imports (`requirements.txt`), and `.ci/run`
 the Debian packages it uses (make, Tcl with tcllib, patch, g++).
 
     make          # the main job: the typical closed loop in transistors against the model
-                  # (bench loop at tt, about 35 min); it prints the bench's progress as it
+                  # (bench loop at tt, 15 to 25 min); it prints the bench's progress as it
                   # runs, its figures go to build/loop_tt.txt and its lock transient to
                   # build/lock_tt.png
     make test     # every test, ending in `signoff run signoff/papyx.toml`
