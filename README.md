@@ -123,7 +123,7 @@ the CI run of 81c16c6.
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with OSDI
 BSIM-CMG, xschem, OpenVAF, Icarus, Verilator and `signoff` on the PATH). Both first install
 the Python packages that the project imports (`requirements.txt`), and `.ci/run` also installs
-the Debian packages it uses (make, Tcl with tcllib, patch, g++).
+the Debian packages it uses (make, Tcl with tcllib and its C accelerators, patch, g++).
 
     make          # the main job: the typical closed loop in transistors against the model
                   # (bench loop at tt, 15 to 25 min); it prints the bench's progress as it
