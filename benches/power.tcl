@@ -15,8 +15,8 @@ set nratio [expr {16 + $frac / 65536.0}]
 set tref [expr {($nratio - 1) / (4 * $flo)}]
 
 # Set the windows. The locked deck is woken as the loop bench's ten-cycle runs are, with the
-# preset at the locked vctl, but released at 10 ns, not 40 ns, and averaged over five reference
-# cycles, not ten, from 10 ns after release. Three slow nodes start where they settle, so that
+# preset at the locked vctl, released at 10 ns and averaged over five reference
+# cycles from 10 ns after release. Three slow nodes start where they settle, so that
 # every block has settled by the release: the mixer's common mode (1 pF behind 10 kohm, some
 # 50 ns from 0 V) at the ring taps' mean, 0.395 V at tt; the limiter's input (60 fF behind
 # 500 kohm, some 20 ns) at its self-bias, vdd/2; the DAC's output, which the preset switch puts
