@@ -24,8 +24,9 @@ set lock_stop 380e-9
 # Release every deck's loop 37 ns after its ring starts: at ss the limiter's output takes
 # about 25 ns to settle, and a divider released before it sees too few IF edges and runs away.
 # Its first steady IF edge can come 20 ns after that, so the ten cycles get 40 ns to start.
-# The wake runs 360 ns past the release: the fitted core at ff reads 6.5 ppm there and 1.7 ppm
-# 440 ns past it, because a phase step leaves a tail of about 80 ns in the loop filter.
+# A phase step leaves a tail of about 80 ns in the loop filter, and the lock figure is read over
+# the last 100 ns: the wake runs 360 ns past the release, and the whole deck at tt 380 ns in all
+# (18.6 ppm at 340 ns, 6.2 ppm at 380 ns).
 set release 40e-9
 set first_edge 40e-9
 set cycles 10
@@ -213,7 +214,7 @@ puts "loop: the model's band table reaches [format %.6f [expr {$target / 1e9}]] 
 set word [expr {int(round(($locked + $lock_offset - $zero) / $lsb))}]
 set whole_stop [expr {$corner eq "tt" ? $lock_stop : $release + $first_edge + ($cycles + 2) * $tref}]
 
-# Keep the settled vctl of a transistor deck's run in its wave file
+# Write a transistor deck through the deck writer, started from power-up and solved with KLU
 proc whole_deck {run table} {
     global dir codes_file
     deck $run transistor $table $codes_file
@@ -450,7 +451,7 @@ if {$corner eq "tt"} {
     set transistor $fit
 }
 # Time each response from its own phase step. Each core's release is its first IF edge after
-# t_div_release (at ss the transistor limiter's first steady edge comes about 20 ns after the
+# t_div_release (at ss the transistor limiter's first steady edge comes about 15 ns after the
 # model's). The phase error that each release leaves differs (the transistor divider's first
 # edge falls on its prescaler's grid, 4 to 7 ring edges after the release, the model's 8 edges
 # after it), so each decay is normalised by its own first error: the model's is timed to 5 ps,

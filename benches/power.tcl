@@ -14,7 +14,7 @@ set frac 24123 ;# the loop bench's word, F = 0x5E3B
 set nratio [expr {16 + $frac / 65536.0}]
 set tref [expr {($nratio - 1) / (4 * $flo)}]
 
-# Set the windows. The locked deck is woken as the loop bench's ten-cycle runs are, with the
+# Set the windows. The locked deck is woken with the loop bench's wake sequence, with the
 # preset at the locked vctl, released at 10 ns and averaged over five reference
 # cycles from 10 ns after release. Three slow nodes start where they settle, so that
 # every block has settled by the release: the mixer's common mode (1 pF behind 10 kohm, some

@@ -464,9 +464,9 @@ Vdd vdd 0 {vdd}
 [join $wires \n]
 
 .ic [join $ics "\n+ "]
-* Gear, because trapezoidal steps found no start from the flops' initial conditions on some windows,
-* and a charge tolerance a tenth of the default, because Gear too found none on others (the locked
-* windows of 7.5 and 20 ns failed within 4 ps of the start): the steps out of the start stay shorter
+* Gear, because trapezoidal steps find no start from the flops' initial conditions on some windows,
+* and a charge tolerance a tenth of the default, because Gear alone finds none on others within the
+* first picoseconds: the steps out of the start stay shorter
 .options method=gear rshunt=1e12 klu chgtol=1e-15
 .save i(vdd) [join [lmap row $table {expr {[lindex $row 4] eq "tran" ? "i(vdd_[lindex $row 0])" : [continue]}}]] [join [lmap name $meters {expr {"i(vclk_$name)"}}]] [join $saves]
 .control

@@ -61,9 +61,10 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 | fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures | RTL | caught |
 
 That run took 17 min and 92.6 CPU-min on 8 cores (spec 881 s, faults 152 s), alone on the
-machine. The run of ff96825 just before it, with the same benches and one more simulation
-running beside it, took 26 min and 130 CPU-min, with the whole deck at tt taking 20.3 min
-against 13.4 min. The doubled wire load, the crossings of the ranges and the power by block
+machine. The run of ff96825 before it took 26 min and 130 CPU-min with one more simulation
+running beside it, the whole deck at tt taking 20.3 min against 13.4 min. It ended in SIGNOFF
+FAIL on the front end's delay fit, which 58d0d2e mends (`doc/failures.md`), and its first
+relock run was 0.90 µs long instead of 0.95 µs. The doubled wire load, the crossings of the ranges and the power by block
 are in `doc/datasheet.md`.
 
 ### CPU by bench

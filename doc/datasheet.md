@@ -90,8 +90,8 @@ bandwidth is 5.60–10.24 MHz, and the phase margin is 54° or more in every cas
 
 ## Power
 
-Bench `power` runs the whole transistor deck at tt, f_LO 1.60 GHz, woken in lock and averaged
-over ten reference cycles, and in standby with every enable low but the LO divider's, each
+Bench `power` runs the whole transistor deck at tt, f_LO 1.60 GHz, woken in lock, released at 10 ns
+and averaged over five reference cycles from 10 ns after the release, and in standby with every enable low but the LO divider's, each
 block on its own metered supply. papyx_ctrl is synthesised by Yosys to 10,605 ASAP7 RVT cells
 (1,188 flops) and run in transistors over windows of an RTL run to lock and into standby; cells
 whose pins hold still are merged by kind and pin levels and their current multiplied by their
@@ -100,11 +100,11 @@ leakage and junction loads in these figures.
 
 | Mode | Analog | Logic | Total | Limit |
 |---|---|---|---|---|
-| active, locked | 0.657 mW | 0.566 mW | 1.223 mW | 30 mW |
-| standby | 0.027 mW | 0.078 mW | 0.104 mW | 0.5 mW |
+| active, locked | 0.656 mW | 0.567 mW | 1.224 mW | 30 mW |
+| standby | 0.027 mW | 0.077 mW | 0.105 mW | 0.5 mW |
 
-The figures come from bench power in the CI run of 81c16c6. In the
-locked window the vco draws 0.299 mW, obuf 0.112 mW, hm 0.089 mW, trk 0.058 mW, dac 0.033 mW
+The figures come from bench power in the CI run of 58d0d2e. In the
+locked window the vco draws 0.299 mW, obuf 0.112 mW, hm 0.088 mW, trk 0.058 mW, dac 0.033 mW
 and cp 0.030 mW; in standby the vco leaks 0.014 mW, mmd 0.007 mW and lf's follower 0.004 mW.
 
 ## Crossings of the ranges

@@ -244,9 +244,9 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   also had a frequency step to remove. Their phase steps differed too, because the transistor
   divider's first edge after its reset falls on its prescaler's grid, 4 to 7 ring edges after
   the release (a run by hand of the divider alone at tt, not kept in the project), where the
-  model's state machine leaves reset 8 edges before its first edge: first errors of −47 and −83 ps. At ss the transistor
-  limiter's first steady IF edge also comes about 15 ns after the model's, so timing both from
-  t_div_release gave the model a head start. Fix: a 16 ns free-running run of the whole deck
+  model's state machine leaves reset 8 edges before its first edge: first errors of −47 and
+  −83 ps in a bench run at tt. At ss the transistor limiter's first steady IF edge also comes
+  about 15 ns after the model's, so timing both from t_div_release gave the model a head start. Fix: a 16 ns free-running run of the whole deck
   (pump off, preset held) reads its own lock, and its preset moves to the nearest word; the
   model of its stimulus runs after it from the model's own lock plus the whole deck's measured
   offset (its vctl before the release less its settled vctl); each run is timed from its own
@@ -484,6 +484,13 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   against 0.1043 (the divider's standby share moves by 0.0005 mW with the step, because its
   nodes still drift through the window). Not kept: looser tolerances and bypass (6 % at most),
   analog steps of 4–5 ps (15–19 % fewer iterations), logic steps over 5 ps (they stop part way).
+- **Benches shared results through a cache.** scripts/measure.tcl and scripts/tuning.tcl kept
+  each deck's log and waves in build/cache under a digest of the deck, its corner header and the
+  cells it placed, and spur.py kept the MASH's sequences there. Benches osc, drift, model, loop
+  and the faults' copies then took each other's results, so a figure could name a run that did
+  not make it, and a fault's copy could pass on decks made without its patch wherever the
+  digest missed a dependency. Fix: the cache, its digest and its test are removed; every bench
+  runs each deck it reads in its own run folder, in that run.
 - **Without the cache the whole CI took 54 min and 180.5 CPU-min** (a clean clone of 097998f,
   spec 1800 s, faults 1403 s): signoff started the loop's tt point 8.5 min into the spec check,
   behind the nine osc, six model, power and duty points, and ran the filter slip's six model
@@ -515,6 +522,6 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   (`tests/measure/test_analyse.py`). On the waves of both runs every other point reads as
   before, and these two read 1.38 and 0.52 ns.
 - **The CI time is met.** With the fixes above, clean runs took 26 min and 130 CPU-min (ff96825,
-  with another simulation beside it; the whole deck at tt 20.3 min) and 17 min and 92.6 CPU-min
-  (58d0d2e, alone on the machine; the whole deck at tt 13.4 min). Neither was run on a two-core
-  machine.
+  with another simulation beside it, the whole deck at tt 20.3 min, SIGNOFF FAIL on the delay
+  fit above) and 17 min and 92.6 CPU-min (58d0d2e, alone on the machine, the whole deck at tt
+  13.4 min, SIGNOFF OPEN). Neither was run on a two-core machine.
