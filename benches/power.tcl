@@ -206,7 +206,7 @@ proc analog_deck {run changes from to {starts {}}} {
 # Locked: the wake case with the preset at lock, released at 10 ns, three slow nodes started
 # where they settle
 set held [expr {$zero + $lsb * $word}]
-set starts [list xcore.xhm.cm $hm_cm_start xcore.xlim.a [expr {$vdd / 2}] xcore.dacout $held]
+set starts [list xcore.xhm.hn $hm_cm_start xcore.xlim.a [expr {$vdd / 2}] xcore.dacout $held]
 analog_deck analog_locked [list preset $word vctl_start_v $held \
     t_bias_on 0.5e-9 t_dac_on 0.5e-9 t_ring_on 3e-9 t_preset_open $release t_pump_on $release \
     t_div_release $release t_stop $locked_to t_step $analog_step] $locked_from $locked_to $starts

@@ -41,7 +41,7 @@ Xlim en ifa ifd vdd vss lim
 Cwa ifa vss {cwire}
 Cwd ifd vss {cwire}
 Cpfd ifd vss 0.5f
-.ic v(xhm.cm)={vdd/2} v(xhm.h)={vdd/2}
+.ic v(xhm.hn)={vdd/2} v(xhm.hp)={vdd/2}
 .options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6
 
 .control
@@ -149,7 +149,7 @@ foreach dpct 48 52
   * harmonics 2 and 3 have been fitted and removed, so their leakage does not mask the products.
   set s_fif = "$&fif"
   set s_delta = "$&delta"
-  linearize v(xhm.h) v(ifa) v(xlim.a)
+  linearize v(xhm.hp) v(ifa) v(xlim.a)
   let tw = time
   let ta = 30n
   let tb = 90n
@@ -160,7 +160,7 @@ foreach dpct 48 52
   let sel = (tw ge ta) * (tw le tb)
   let hann = sel*(1 - cos(2*pi*(tw-ta)/(tb-ta)))
   let wsum = mean(hann)
-  foreach nd xhm.h ifa xlim.a
+  foreach nd xhm.hp ifa xlim.a
     let ww = v($nd)
     let wm = mean(ww*hann)/wsum
     let ww = (ww - wm)*sel

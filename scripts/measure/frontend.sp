@@ -44,7 +44,7 @@ Cw8 dn 0 {cwire}
 Cw9 lo 0 {cwire}
 * The ring has no usable operating point, so the run starts from initial conditions: the mixer's
 * common mode and the limiter at mid-rail.
-.ic v(xhm.cm)={vdd/2} v(xhm.h)={vdd/2} v(xlim.a)={vdd/2} v(xlim.o1)={vdd/2}
+.ic v(xhm.hn)={vdd/2} v(xhm.hp)={vdd/2} v(xlim.a)={vdd/2} v(xlim.o1)={vdd/2}
 .options method=trap rshunt=1e10
 .save v(p2) v(ifd) v(xlim.a) v(div) v(up) v(dn)
 .control

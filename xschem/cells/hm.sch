@@ -86,47 +86,47 @@ C {lab_pin.sym} 1020 570 0 0 {name=l53 lab=bp}
 C {lab_pin.sym} 980 600 0 0 {name=l54 lab=cb}
 C {lab_pin.sym} 1020 630 0 0 {name=l55 lab=yn}
 C {lab_pin.sym} 1020 600 0 0 {name=l56 lab=vdd}
-C {cap.sym} 0 900 0 0 {name=Cs value=\{10f*cspread\} why="flying sampling cap: holds inp-inn, so the taps 3rd harmonics cancel; kT/C 0.64 mV against a 50 mV IF at h"}
+C {cap.sym} 0 900 0 0 {name=Cs value=\{10f*cspread\} why="flying sampling cap: holds inp-inn, so the taps 3rd harmonics cancel; kT/C 0.64 mV against a 50 mV IF at hp"}
 C {lab_pin.sym} 0 870 0 0 {name=l57 lab=tp}
 C {lab_pin.sym} 0 930 0 0 {name=l58 lab=bp}
 C {nfet.sym} 200 900 0 0 {name=N9 model=nmos_slvt nfin=4 l=20n why="hold TG: top plate onto the hold node"}
 C {lab_pin.sym} 220 870 0 0 {name=l59 lab=tp}
 C {lab_pin.sym} 180 900 0 0 {name=l60 lab=cb}
-C {lab_pin.sym} 220 930 0 0 {name=l61 lab=h}
+C {lab_pin.sym} 220 930 0 0 {name=l61 lab=hp}
 C {lab_pin.sym} 220 900 0 0 {name=l62 lab=vss}
 C {pfet.sym} 400 900 0 0 {name=N15 model=pmos_slvt nfin=4 l=20n why="hold TG, p half"}
-C {lab_pin.sym} 420 870 0 0 {name=l63 lab=h}
+C {lab_pin.sym} 420 870 0 0 {name=l63 lab=hp}
 C {lab_pin.sym} 380 900 0 0 {name=l64 lab=ca}
 C {lab_pin.sym} 420 930 0 0 {name=l65 lab=tp}
 C {lab_pin.sym} 420 900 0 0 {name=l66 lab=vdd}
 C {nfet.sym} 600 900 0 0 {name=N10 model=nmos_slvt nfin=4 l=20n why="hold TG: bottom plate onto the common-mode node"}
 C {lab_pin.sym} 620 870 0 0 {name=l67 lab=bp}
 C {lab_pin.sym} 580 900 0 0 {name=l68 lab=cb}
-C {lab_pin.sym} 620 930 0 0 {name=l69 lab=cm}
+C {lab_pin.sym} 620 930 0 0 {name=l69 lab=hn}
 C {lab_pin.sym} 620 900 0 0 {name=l70 lab=vss}
 C {pfet.sym} 800 900 0 0 {name=N16 model=pmos_slvt nfin=4 l=20n why="hold TG, p half"}
-C {lab_pin.sym} 820 870 0 0 {name=l71 lab=cm}
+C {lab_pin.sym} 820 870 0 0 {name=l71 lab=hn}
 C {lab_pin.sym} 780 900 0 0 {name=l72 lab=ca}
 C {lab_pin.sym} 820 930 0 0 {name=l73 lab=bp}
 C {lab_pin.sym} 820 900 0 0 {name=l74 lab=vdd}
-C {cap.sym} 1000 900 0 0 {name=Ch value=\{2f*cspread\} why="hold cap: small, h takes nearly the whole sample (y = 0.83 d + 0.17 y_old); the follower gate holds it"}
-C {lab_pin.sym} 1000 870 0 0 {name=l75 lab=h}
+C {cap.sym} 1000 900 0 0 {name=Ch value=\{2f*cspread\} why="hold cap: small, hp takes nearly the whole sample (y = 0.83 d + 0.17 y_old); the follower gate holds it"}
+C {lab_pin.sym} 1000 870 0 0 {name=l75 lab=hp}
 C {lab_pin.sym} 1000 930 0 0 {name=l76 lab=vss}
 C {res.sym} 0 1200 0 0 {name=Rcm1 value=\{20k*rspread\} why="common mode of the taps (mid-rail, no DC current while the ring runs)"}
 C {lab_pin.sym} 0 1170 0 0 {name=l77 lab=xp}
-C {lab_pin.sym} 0 1230 0 0 {name=l78 lab=cm}
+C {lab_pin.sym} 0 1230 0 0 {name=l78 lab=hn}
 C {res.sym} 200 1200 0 0 {name=Rcm2 value=\{20k*rspread\} why="common mode, matched"}
 C {lab_pin.sym} 200 1170 0 0 {name=l79 lab=xn}
-C {lab_pin.sym} 200 1230 0 0 {name=l80 lab=cm}
+C {lab_pin.sym} 200 1230 0 0 {name=l80 lab=hn}
 C {cap.sym} 400 1200 0 0 {name=Ccm value=\{1p*cspread\} why="stiff common-mode node: bottom-plate kicks under 1 mV; 20 ns to settle, start it at vdd/2 with .ic"}
-C {lab_pin.sym} 400 1170 0 0 {name=l81 lab=cm}
+C {lab_pin.sym} 400 1170 0 0 {name=l81 lab=hn}
 C {lab_pin.sym} 400 1230 0 0 {name=l82 lab=vss}
-C {nfet.sym} 600 1200 0 0 {name=N11 model=nmos_slvt nfin=16 l=20n why="source follower: h sees only a gate, so it holds a whole LO period; wide for a low output impedance into 300 fF"}
+C {nfet.sym} 600 1200 0 0 {name=N11 model=nmos_slvt nfin=16 l=20n why="source follower: hp sees only a gate, so it holds a whole LO period; wide for a low output impedance into 300 fF"}
 C {lab_pin.sym} 620 1170 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 580 1200 0 0 {name=l84 lab=h}
+C {lab_pin.sym} 580 1200 0 0 {name=l84 lab=hp}
 C {lab_pin.sym} 620 1230 0 0 {name=l85 lab=sf}
 C {lab_pin.sym} 620 1200 0 0 {name=l86 lab=vss}
-C {res.sym} 800 1200 0 0 {name=Rsf value=\{500*rspread\} why="follower load: 128 uA at tt with the ring's taps (hm_tb), about 5 times the peak signal current into Rf1 (50 mV at h over 2 kOhm), so the follower stays linear"}
+C {res.sym} 800 1200 0 0 {name=Rsf value=\{500*rspread\} why="follower load: 128 uA at tt with the ring's taps (hm_tb), about 5 times the peak signal current into Rf1 (50 mV at hp over 2 kOhm), so the follower stays linear"}
 C {lab_pin.sym} 800 1170 0 0 {name=l87 lab=sf}
 C {lab_pin.sym} 800 1230 0 0 {name=l88 lab=fs}
 C {nfet.sym} 1000 1200 0 0 {name=N12 model=nmos_lvt nfin=16 l=20n why="follower foot: off with en, no draw; as wide as N11 so it drops little"}
