@@ -224,11 +224,16 @@ if {$stage eq "loop"} {
     set noise [measure_noise $band $icp $vctl_lock $f_if $points]
 }
 
-# Read the mixer's sampling capacitor, for its kT/C
+# Read the mixer's sampling capacitors (Cs...), for their kT/C
+# The sample is the difference of the caps' voltages, so their kT/C add: the series value is kept.
 if {$stage ne "loop"} {
     lassign [cell hm] ports body
-    if {![regexp -line {^Cs \S+ \S+ \{([0-9.]+)f\*cspread\}} $body -> cs_ff]} { fail "no sampling capacitor Cs in the hm cell" }
-    set sample_cap [expr {$cs_ff * 1e-15 * $::env(SIGNOFF_CSPREAD)}]
+    set inverse 0
+    foreach {-> cs_ff} [regexp -all -line -inline {^Cs\S* \S+ \S+ \{([0-9.]+)f\*cspread\}} $body] {
+        set inverse [expr {$inverse + 1 / ($cs_ff * 1e-15 * $::env(SIGNOFF_CSPREAD))}]
+    }
+    if {$inverse == 0} { fail "no sampling capacitor Cs... in the hm cell" }
+    set sample_cap [expr {1 / $inverse}]
 }
 
 # Pump current and mismatch at the chosen code
