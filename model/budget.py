@@ -11,7 +11,10 @@ BOLTZMANN = 1.380649e-23
 BAND_LOW, BAND_HIGH = 1e4, 1e8
 
 REQUIRED = ["flo_hz", "frac", "temp", "f_target_hz", "kvco_hz_per_v", "icp_a", "r1_ohm", "c1_f", "c2_f",
-            "td_s", "t_pfd_s", "if_amp_v", "products", "noise"]
+            "td_s", "t_pfd_s", "if_amp_v", "if_sample_amp_v", "products", "noise"]
+
+NOISE_REQUIRED = ["isf", "cp_a2_per_hz", "pfd_reset_s", "ring_stage_a2_per_hz", "ring_shared_a2_per_hz",
+                  "ring_vctl_pull_a_per_v", "lim_gain", "lim_out_noise_v", "sample_cap_f"]
 
 
 class BlocksError(Exception):
@@ -33,10 +36,22 @@ def load_blocks(path):
         value = blocks[key]
         if key not in ("products", "noise") and not (isinstance(value, (int, float)) and math.isfinite(value)):
             raise BlocksError(f"{path}: {key} is not a number: {value!r}")
-    for key in ("kvco_hz_per_v", "icp_a", "r1_ohm", "c1_f", "c2_f", "t_pfd_s"):
+    for key in ("kvco_hz_per_v", "icp_a", "r1_ohm", "c1_f", "c2_f", "t_pfd_s", "if_amp_v", "if_sample_amp_v"):
         if blocks[key] <= 0:
             raise BlocksError(f"{path}: {key} must be positive, not {blocks[key]}")
     return blocks
+
+
+def check_noise(blocks, path="blocks.json"):
+    """The noise figures that budget() reads"""
+    noise = blocks["noise"]
+    missing = [key for key in NOISE_REQUIRED if key not in noise]
+    if missing:
+        raise BlocksError(f"{path}: no noise.{', noise.'.join(missing)}")
+    for key in ("lim_gain", "lim_out_noise_v", "sample_cap_f"):
+        value = noise[key]
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise BlocksError(f"{path}: noise.{key} is not a positive number: {value!r}")
 
 
 def worst(values, key=abs):
@@ -141,29 +156,89 @@ def dsm_gain_db(loop, f_pfd, f):
     return 10 * math.log10(single / dual)
 
 
-def ring_free(f, blocks):
-    """Free-running ring phase noise from its ISF and the stage noise at the cycle's bias points"""
-    noise = blocks["noise"]
-    isf = np.array(noise["isf"]["isf"], dtype=float)
-    stage = np.array(noise["ring_stage_a2_per_hz"], dtype=float)
-    phases = np.unique(stage[:, 0])
-    order = np.argsort(isf[:, 0])
-    x_isf = np.concatenate([isf[order, 0] - 1, isf[order, 0], isf[order, 0] + 1])
-    h_isf = np.tile(isf[order, 1], 3)
-    white = np.zeros(len(f))
-    flicker_root = np.zeros(len(f))
-    for x in phases:
-        rows = stage[stage[:, 0] == x]
-        rows = rows[np.argsort(rows[:, 1])]
-        h = np.interp(x, x_isf, h_isf)
-        density = np.exp(np.interp(np.log(f), np.log(rows[:, 1]), np.log(np.maximum(rows[:, 2], 1e-60))))
-        floor = rows[-1, 2]
-        white += h * h * floor
-        flicker_root += h * np.sqrt(np.maximum(density - floor, 0))
-    white /= len(phases)
-    flicker_root /= len(phases)
+def isf_at(blocks, x):
+    """The ring's ISF (rad per coulomb into n1) at phases x of its cycle"""
+    isf = np.array(blocks["noise"]["isf"]["isf"], dtype=float)
+    return np.interp(x, isf[:, 0], isf[:, 1], period=1.0)
+
+
+def bias_phases(rows):
+    """The phases of the bias points, which must be evenly spaced over one cycle"""
+    phases = np.unique(rows[:, 0])
+    steps = np.diff(np.append(phases, phases[0] + 1))
+    if len(phases) < 3 or not np.allclose(steps, 1 / len(phases), atol=1e-6):
+        raise ValueError(f"the ring's {len(phases)} bias points are not evenly spaced over one cycle")
+    return phases
+
+
+def point_densities(rows, phases, f):
+    """At each bias point: the white floor (the density at the top frequency) and the root of the rest at f"""
+    floor = np.zeros(len(phases))
+    excess = np.zeros((len(phases), len(f)))
+    for i, x in enumerate(phases):
+        part = rows[rows[:, 0] == x]
+        part = part[np.argsort(part[:, 1])]
+        density = np.exp(np.interp(np.log(f), np.log(part[:, 1]), np.log(np.maximum(part[:, 2], 1e-60))))
+        floor[i] = part[-1, 2]
+        excess[i] = np.sqrt(np.maximum(density - floor[i], 0))
+    return floor, excess
+
+
+def thirds(phases):
+    """A grid of three points a bias point, so that a third of a cycle is a whole number of steps,
+    and the matrix that interpolates the bias points onto it"""
+    grid = phases[0] + np.arange(3 * len(phases)) / (3 * len(phases))
+    weights = np.array([np.interp(grid, phases, unit, period=1.0) for unit in np.eye(len(phases))]).T
+    return grid, weights
+
+
+def ring_own(f, blocks):
+    """Free-running ring phase noise from each stage's own noise at the cycle's bias points"""
+    stage = np.array(blocks["noise"]["ring_stage_a2_per_hz"], dtype=float)
+    phases = bias_phases(stage)
+    h = isf_at(blocks, phases)
+    floor, excess = point_densities(stage, phases, f)
+    white = np.mean(h * h * floor)
+    flicker_root = np.mean(h[:, None] * excess, axis=0)
     # three identical stages, each node with its own noise
     return 3 * (white + flicker_root ** 2) / (2 * np.pi * f) ** 2
+
+
+def ring_shared(f, blocks):
+    """Free-running ring phase noise from the node vsn that every stage's pull-down shares"""
+    # The rows are the noise into n1 from vsn's footers and the track DAC alone, summed from
+    # ngspice's contributions of those devices (noise_ring.sp). One such source moves the three
+    # stages at once, and node n_k sees what n1 sees a third of a cycle apart, so the three
+    # responses are summed in amplitude before squaring. Every source reaches n1 through vsn,
+    # so their sum keeps one shape over the cycle.
+    rows = np.array(blocks["noise"]["ring_shared_a2_per_hz"], dtype=float)
+    phases = bias_phases(rows)
+    floor, excess = point_densities(rows, phases, f)
+    grid, weights = thirds(phases)
+    h = isf_at(blocks, grid)
+    third = len(phases)
+    white = h * (weights @ np.sqrt(floor))
+    white = white + np.roll(white, -third) + np.roll(white, -2 * third)
+    flicker_root = 3 * np.mean(h[:, None] * (weights @ excess), axis=0)
+    return (np.mean(white ** 2) + flicker_root ** 2) / (2 * np.pi * f) ** 2
+
+
+def kvco_from_isf(blocks):
+    """The ring's gain in Hz/V from its ISF and vctl's pull on each stage, the stages summed as above"""
+    pull = np.array(blocks["noise"]["ring_vctl_pull_a_per_v"], dtype=float)
+    phases = bias_phases(pull)
+    pull = pull[np.argsort(pull[:, 0])]
+    grid, weights = thirds(phases)
+    return 3 * float(np.mean(isf_at(blocks, grid) * (weights @ pull[:, 1]))) / (2 * np.pi)
+
+
+def hm_lim_phase2(blocks):
+    """Phase variance of one limiter edge in rad^2: the sampler's kT/C, then the postfilter and limiter"""
+    noise = blocks["noise"]
+    kelvin = blocks["temp"] + 273.15
+    sampler = BOLTZMANN * kelvin / noise["sample_cap_f"] / blocks["if_sample_amp_v"] ** 2
+    limiter = (noise["lim_out_noise_v"] / noise["lim_gain"]) ** 2 / blocks["if_amp_v"] ** 2
+    return sampler, limiter
 
 
 def budget(blocks, f=None):
@@ -178,7 +253,8 @@ def budget(blocks, f=None):
     s = 2j * np.pi * f
     sources = {}
 
-    sources["ring"] = ring_free(f, blocks) * np.abs(high_pass) ** 2
+    sources["ring_own"] = ring_own(f, blocks) * np.abs(high_pass) ** 2
+    sources["ring_shared"] = ring_shared(f, blocks) * np.abs(high_pass) ** 2
 
     # pump noise while UP and DN overlap, scaled by that share of the PFD period
     cp = np.array(noise["cp_a2_per_hz"], dtype=float)
@@ -192,10 +268,10 @@ def budget(blocks, f=None):
     divider = z2 / (loop["r1"] + z1 + z2)
     sources["r1"] = 4 * BOLTZMANN * kelvin * loop["r1"] * np.abs(divider * loop["kvco"] / s * high_pass) ** 2
 
-    # mixer and limiter: voltage noise at the limiter input against the IF's slope, sampled at f_PFD
-    sigma_v2 = (noise["lim_out_noise_v"] / noise["lim_gain"]) ** 2 + BOLTZMANN * kelvin / noise["sample_cap_f"]
-    sigma_phase2 = sigma_v2 / blocks["if_amp_v"] ** 2
-    sources["hm_lim"] = np.full(len(f), sigma_phase2 * 2 / f_pfd) * forward
+    # mixer and limiter, sampled at f_PFD: kT/C against the IF where the sample is held, the
+    # postfilter's and limiter's noise against the IF at the limiter's input
+    sampler, limiter = hm_lim_phase2(blocks)
+    sources["hm_lim"] = np.full(len(f), (sampler + limiter) * 2 / f_pfd) * forward
 
     # MASH lines from its own sequence: summed as lines, shown as a density over 20 bins a decade
     line_f, line_power = mash_lines(blocks, loop, f_pfd)
@@ -221,6 +297,7 @@ def main():
     args = parser.parse_args()
     try:
         blocks = load_blocks(args.blocks)
+        check_noise(blocks, args.blocks)
         loop = loop_from_blocks(blocks)
         bare = loop_from_blocks(blocks, delay=False)
         f_pfd = 1 / blocks["t_pfd_s"]
@@ -231,6 +308,8 @@ def main():
         bw_divider = bandwidth(divider_only(loop))
         gain = dsm_gain_db(loop, f_pfd, grid)
         f, sources, jitter, total = budget(blocks, grid)
+        sampler, limiter = hm_lim_phase2(blocks)
+        kvco_isf = kvco_from_isf(blocks)
         pushing = blocks["noise"]["isf"]["pushing_hz_per_v"]
         product = worst((p["level_dbc"] for p in blocks["products"]), key=lambda level: level)
     except (BlocksError, KeyError, ValueError, TypeError, IndexError, SystemExit) as error:
@@ -243,11 +322,16 @@ def main():
     print(f"bw_divider_only_mhz = {bw_divider / 1e6:.3f}")
     print(f"dsm_gain_db = {gain:.2f}")
     print(f"jitter_ps = {total * 1e12:.3f}")
-    print("jitter_note = estimate: ring from its ISF and .noise at the cycle's bias points, pump, R1, "
-          "mixer and limiter from .noise, the MASH's own sequence from its RTL; device noise from BSIM-CMG "
-          "defaults (the ASAP7 cards leave their noise sections empty); LO noiseless; 10 kHz to 100 MHz")
+    print("jitter_note = estimate: ring from its ISF and .noise at the cycle's bias points, the shared node's "
+          "noise (footers, track DAC) summed over the three stages in amplitude, pump, R1, mixer and limiter "
+          "from .noise, the MASH's own sequence from its RTL; device noise from BSIM-CMG defaults (the ASAP7 "
+          "cards leave their noise sections empty); LO noiseless; 10 kHz to 100 MHz")
+    print(f"jitter_ring_ps = {math.hypot(jitter['ring_own'], jitter['ring_shared']) * 1e12:.3f}")
     for name, value in jitter.items():
         print(f"jitter_{name}_ps = {value * 1e12:.3f}")
+    print(f"hm_sample_phase_mrad = {math.sqrt(sampler) * 1e3:.3f}")
+    print(f"hm_limiter_phase_mrad = {math.sqrt(limiter) * 1e3:.3f}")
+    print(f"kvco_isf_ghz_per_v = {kvco_isf / 1e9:.3f}")
     print(f"supply_pushing_mhz_per_mv = {pushing / 1e9:.3f}")
     print(f"product_worst_dbc = {product:.2f}")
     if args.table:

@@ -22,10 +22,15 @@ if len(names) != data.shape[1] - 1:
     raise SystemExit(f"plot_noise.py: {args.table} has {data.shape[1] - 1} columns for {len(names)} names")
 f = data[:, 0]
 
-# Plot each source as single-sideband phase noise, L = S_phi/2
+# Plot each source as single-sideband phase noise, L = S_phi/2; the parts of one block (ring_own,
+# ring_shared) share a colour, the second dashed
 figure, axes = plt.subplots(figsize=(7, 4.5))
+colours = {}
 for i, name in enumerate(names):
-    axes.semilogx(f, 10 * np.log10(np.maximum(data[:, i + 1] / 2, 1e-30)), label=name)
+    block = name.split("_")[0] if name.startswith("ring_") else name
+    style = {"color": colours[block], "linestyle": "--"} if block in colours else {}
+    line, = axes.semilogx(f, 10 * np.log10(np.maximum(data[:, i + 1] / 2, 1e-30)), label=name, **style)
+    colours.setdefault(block, line.get_color())
 axes.semilogx(f, 10 * np.log10(data[:, 1:].sum(axis=1) / 2), "k", linewidth=2, label="total")
 axes.set_xlabel("offset frequency (Hz)")
 axes.set_ylabel("L(f) (dBc/Hz)")

@@ -268,6 +268,7 @@ if {$stage eq "loop"} {
     puts $fh "  \"bias_startup_s\": [dict get $wake bias_startup_s],"
     puts $fh "  \"cmp_offset_worst_v\": $worst_offset, \"cmp_offsets_v\": [json_list $offsets],"
     puts $fh "  \"noise\": {\"isf\": $isf, \"cp_a2_per_hz\": [json_list [dict get $noise cp]], \"ring_stage_a2_per_hz\": [json_list [dict get $noise stage]],"
+    puts $fh "            \"ring_shared_a2_per_hz\": [json_list [dict get $noise shared]], \"ring_vctl_pull_a_per_v\": [json_list [dict get $noise pull]],"
     puts $fh "            \"lim_gain\": [dict get $noise lim_gain], \"lim_out_noise_v\": [dict get $noise lim_out_noise_v], \"sample_cap_f\": $sample_cap}"
 }
 puts $fh "}"

@@ -47,9 +47,9 @@ def within(edges, times, start):
 
 def frontend(wave, params):
     p = json.load(open(params))
-    data = load(wave, 7)
+    data = load(wave, 9)
     t = data[:, 0]
-    ring, ifd, lim_in, div, up, dn = (data[:, i] for i in (1, 2, 3, 4, 5, 6))
+    ring, ifd, lim_in, div, up, dn, hold_p, hold_n = (data[:, i] for i in range(1, 9))
     vh = p["vdd"] / 2
     flo = p["flo_hz"]
     ring_edges = rising(t, ring, vh)
@@ -92,6 +92,10 @@ def frontend(wave, params):
     out["if_amp_v"] = amplitudes[0]
     out["products"] = [{"name": name, "f_hz": f, "level_dbc": 20 * np.log10(amplitudes[i] / amplitudes[0])}
                        for i, (name, f) in enumerate(named) if i > 0]
+
+    # the IF where the mixer holds its sample, against the same lines
+    held = np.interp(tu, t[w], hold_p[w] - hold_n[w])
+    out["if_sample_amp_v"] = lines(tu, held, chosen)[0]
 
     # group delay of hm and lim: the extra phase lag after the ring's frequency step, against a
     # quadratic drift shared by both sides, because the mixer's common mode is still settling
@@ -169,18 +173,23 @@ def isf(wave, params):
 REQUIRED = ["corner", "vdd", "temp", "flo_hz", "frac", "tuning", "band", "icp_code", "preset_word",
             "kvco_trim_hz_per_v", "vctl_lock_v", "kvco_hz_per_v", "f_target_hz", "icp_a", "icp_per_code_a",
             "cp_mismatch", "cp_mismatch_by_vctl", "r1_ohm", "c1_f", "c2_f", "td_s", "t_pfd_s", "if_amp_v",
-            "products", "div_delay_s", "dac_zero_v", "dac_lsb_v", "dac_settle_s", "bias_startup_s",
+            "if_sample_amp_v", "products", "div_delay_s", "dac_zero_v", "dac_lsb_v", "dac_settle_s", "bias_startup_s",
             "ring_startup_s", "cmp_offset_worst_v", "noise"]
 
 
 # Of those, what a loop deck leaves out (scripts/measure.tcl --stage loop): the noise budget's parts
 NOISE_ONLY = ["cmp_offset_worst_v", "noise"]
 
+NOISE_REQUIRED = ["isf", "cp_a2_per_hz", "ring_stage_a2_per_hz", "ring_shared_a2_per_hz", "ring_vctl_pull_a_per_v",
+                  "lim_gain", "lim_out_noise_v", "sample_cap_f"]
+
 
 def finish(path, stage="blocks"):
     blocks = json.load(open(path))
     frontend = blocks.pop("frontend")
-    for key in ("td_s", "if_amp_v", "products", "div_delay_s", "ring_startup_s"):
+    for key in ("td_s", "if_amp_v", "if_sample_amp_v", "products", "div_delay_s", "ring_startup_s"):
+        if key not in frontend:
+            sys.exit(f"analyse.py: the front end gave no {key}")
         blocks[key] = frontend[key]
     required = REQUIRED
     if stage == "loop":
@@ -190,6 +199,8 @@ def finish(path, stage="blocks"):
         blocks["noise"]["f_ring_hz"] = frontend["f_ring_hz"]
         blocks["noise"]["f_if_hz"] = frontend["f_if_hz"]
     missing = [key for key in required if key not in blocks]
+    if stage != "loop":
+        missing += [f"noise.{key}" for key in NOISE_REQUIRED if key not in blocks["noise"]]
     if missing:
         sys.exit(f"analyse.py: blocks.json lacks {', '.join(missing)}")
     bad = [key for key, value in blocks.items() if isinstance(value, float) and not np.isfinite(value)]

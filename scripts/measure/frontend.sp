@@ -46,10 +46,10 @@ Cw9 lo 0 {cwire}
 * common mode and the limiter at mid-rail.
 .ic v(xhm.hn)={vdd/2} v(xhm.hp)={vdd/2} v(xlim.a)={vdd/2} v(xlim.o1)={vdd/2}
 .options method=trap rshunt=1e10
-.save v(p2) v(ifd) v(xlim.a) v(div) v(up) v(dn)
+.save v(p2) v(ifd) v(xlim.a) v(div) v(up) v(dn) v(xhm.hp) v(xhm.hn)
 .control
 set wr_singlescale
 tran 3p @TSTOP@ 0 3p uic
-wrdata frontend_wave.txt v(p2) v(ifd) v(xlim.a) v(div) v(up) v(dn)
+wrdata frontend_wave.txt v(p2) v(ifd) v(xlim.a) v(div) v(up) v(dn) v(xhm.hp) v(xhm.hn)
 .endc
 .end

@@ -159,6 +159,48 @@ proc ring_with_nodes {} {
     close $fh
 }
 
+# Noise sources of the node vsn that every stage's pull-down shares, as ngspice names their
+# contributions in deck noise_ring (ring Xr, track DAC Xtrk): the footers from vsn to vss, any
+# device or resistor of the ring cell between a footer's gate and a port (a low-pass on the
+# track input), and every device and resistor of the track DAC.
+proc ring_shared_sources {} {
+    lassign [cell vco] ports body
+    set names {}
+    set gates {}
+    foreach {-> name drain gate source} [regexp -all -line -inline {^(N\S*) (\S+) (\S+) (\S+) } $body] {
+        if {[lsort [list $drain $source]] eq {vsn vss}} {
+            lappend names n.xr.[string tolower $name]
+            lappend gates $gate
+        }
+    }
+    if {[llength $names] == 0} { fail "the vco cell has no footer from vsn to vss" }
+
+    # follow the footers' gate nets through channels and resistors up to the ports
+    set nets [lmap net [lsort -unique $gates] { if {$net in $ports} continue; set net }]
+    set seen $nets
+    while {[llength $nets]} {
+        set next {}
+        foreach line [split $body \n] {
+            if {![regexp {^([NR]\S*) (\S+) (\S+) (\S+)} $line -> name a b c]} continue
+            set ends [expr {[string index $name 0] eq "N" ? [list $a $c] : [list $a $b]}]
+            set hit [lmap net $ends { if {$net ni $nets} continue; set net }]
+            if {![llength $hit]} continue
+            set element [string tolower [string index $name 0]].xr.[string tolower $name]
+            if {$element ni $names} { lappend names $element }
+            foreach net $ends {
+                if {$net ni $seen && $net ni $ports} { lappend seen $net; lappend next $net }
+            }
+        }
+        set nets $next
+    }
+
+    lassign [cell trk] ports body
+    foreach {-> name} [regexp -all -line -inline {^([NR]\S*) } $body] {
+        lappend names [string tolower [string index $name 0]].xtrk.[string tolower $name]
+    }
+    return $names
+}
+
 # The tap loads of the ring with prefix PREFIX (spice/tap_loads.sp), its common mode set
 proc tap_loads {prefix} {
     return "Xl$prefix ${prefix}p0 ${prefix}p1 ${prefix}p2 0 tap_loads\n.ic v(xl$prefix.hcm)={vdd/2}"
@@ -214,22 +256,42 @@ proc measure_noise {band icp vctl f_if points} {
     set fig [figures [simulate noise_lim [list @VCTL@ $vctl @FIF@ $f_if]]]
     need $fig lim_gain lim_out_noise_v
 
+    # Each bias point: vctl's pull on n1, then the noise into n1, whole and from the shared node
+    # alone. The lines go to a file because ngspice's warnings break lines of its log.
+    ring_with_nodes
+    set shared [ring_shared_sources]
+    puts "measure: noise of the ring's shared node from [join $shared {, }]"
+    set sum [join [lmap name $shared { string cat onoise_$name ^2 }] " + "]
     set ring {}
-    set plot 1
     foreach point $points {
         lassign $point x v0 v1 v2
         append ring "alter vn0 dc = $v0\nalter vn1 dc = $v1\nalter vn2 dc = $v2\n"
-        append ring "noise v(rn1) vn1 dec 4 1e3 1e10\nsetplot noise$plot\n"
+        append ring "alter vn1 acmag = 0\nalter vctl acmag = 1\nac lin 1 1e5 1e5\nlet g = real(i(vn1))\n"
+        append ring "echo \"PULL $x \$&g\" >> noise_ring.txt\ndestroy all\nalter vctl acmag = 0\nalter vn1 acmag = 1\n"
 
-        append ring "let j = 0\nwhile j < length(frequency)\n  let vv = frequency\[j\]\n  let a = onoise_spectrum\[j\]\n"
-        append ring "  echo \"RING $x \$&vv \$&a\"\n  let j = j + 1\nend\ndestroy all\n"
+        append ring "noise v(rn1) vn1 dec 4 1e3 1e10 1\nsetplot noise1\nlet part = sqrt($sum)\n"
+        append ring "let j = 0\nwhile j < length(frequency)\n  let vv = frequency\[j\]\n  let a = onoise_spectrum\[j\]\n  let b = part\[j\]\n"
+        append ring "  echo \"RING $x \$&vv \$&a \$&b\" >> noise_ring.txt\n  let j = j + 1\nend\ndestroy all\n"
     }
-    ring_with_nodes
-    set log [simulate noise_ring [list @BAND@ [bits b $band 5] @VCTL@ $vctl @RINGPOINTS@ $ring]]
+    file delete noise_ring.txt
+    simulate noise_ring [list @BAND@ [bits b $band 5] @VCTL@ $vctl @RINGPOINTS@ $ring]
+    if {![file readable noise_ring.txt]} { fail "noise: the ring's noise deck wrote no noise_ring.txt" }
+    set fh [open noise_ring.txt]; set text [read $fh]; close $fh
+
+    # Split each row into the stage's own noise and the shared node's
     set stage {}
-    foreach {-> x f s} [regexp -all -line -inline {^RING (\S+) (\S+) ([-+0-9.eE]+)$} $log] { lappend stage [list $x $f [expr {$s * $s}]] }
-    if {[llength $stage] < 10 * [llength $points]} { fail "noise: results missing from the ring's noise deck log" }
-    return [dict create pump $pump cp $cp stage $stage lim_gain [dict get $fig lim_gain] lim_out_noise_v [dict get $fig lim_out_noise_v]]
+    set part {}
+    foreach {-> x f whole common} [regexp -all -line -inline {^RING (\S+) (\S+) ([-+0-9.eE]+) ([-+0-9.eE]+)$} $text] {
+        set own [expr {$whole * $whole - $common * $common}]
+        if {$own < -1e-4 * $whole * $whole} { fail "noise: the shared node gives more noise than the whole ring at $x, $f Hz" }
+        lappend stage [list $x $f [expr {max($own, 0.0)}]]
+        lappend part [list $x $f [expr {$common * $common}]]
+    }
+    if {[llength $stage] < 29 * [llength $points]} { fail "noise: [llength $stage] rows in noise_ring.txt for [llength $points] bias points" }
+    set pull [lmap {-> x g} [regexp -all -line -inline {^PULL (\S+) ([-+0-9.eE]+)$} $text] { list $x $g }]
+    if {[llength $pull] != [llength $points]} { fail "noise: vctl's pull on n1 read at [llength $pull] of [llength $points] bias points" }
+    return [dict create pump $pump cp $cp stage $stage shared $part pull $pull \
+        lim_gain [dict get $fig lim_gain] lim_out_noise_v [dict get $fig lim_out_noise_v]]
 }
 
 # Bias start-up and the preset's settling

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Tests of the deck procedures of benches loop and power (scripts/decks.tcl)
+# Tests of the deck procedures of benches loop and power (scripts/decks.tcl) and of the
+# block measurements (scripts/measure/steps.tcl)
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root scripts decks.tcl]
 proc fail {message} { error $message }
@@ -30,6 +31,34 @@ check "a band not in the table fails" [catch {band_vctl $table 9 6e9}]
 check "replace swaps the piece" [expr {[replace "tran 1p 2n" "2n" "3n"] eq "tran 1p 3n"}]
 check "replace fails where the piece is missing" [catch {replace "tran 1p 2n" "uic" "x"}]
 check "read_text fails on a missing file" [catch {read_text [file join $root build no_such_file]}]
+
+
+# The shared node's sources: the footers from vsn to vss, a low-pass between the track port and
+# its footer's gate, and every device and resistor of the track DAC, but no stage device on vsn
+source [file join $root scripts measure steps.tcl]
+set netlist [file join [pwd] [format "test_cells_%d.spice" [pid]]]
+write_text $netlist [join {
+    ".subckt vco en vctl track b0 p0 vdd vss"
+    "N2 n0 n2 t0 vss nmos_slvt nfin=8 l=40n"
+    "N3 t0 en vsn vss nmos_slvt nfin=16 l=20n"
+    "N40 vsn en vss vss nmos_slvt nfin=3 l=40n"
+    "N41 vss vctl vsn vss nmos_slvt nfin=4 l=40n"
+    "N46 vsn tg vss vss nmos_slvt nfin=82 l=40n"
+    "Rlp track tl {100k*rspread}"
+    "Nsw tl en tg vss nmos_lvt nfin=1 l=20n"
+    "Clp tg vss {1p*cspread}"
+    ".ends"
+    ".subckt trk en t0 track vdd vss"
+    "N1 pg pg vdd vdd pmos_lvt nfin=8 l=40n"
+    "R1 track dio {571*rspread}"
+    "C1 track vss {1f*cspread}"
+    ".ends"} \n]
+set names [ring_shared_sources]
+set want {n.xr.n40 n.xr.n41 n.xr.n46 n.xr.nsw r.xr.rlp n.xtrk.n1 r.xtrk.r1}
+check "the shared node's sources ([join $names {, }])" [expr {[lsort $names] eq [lsort $want]}]
+write_text $netlist [string map {vsn vs1} [read_text $netlist]]
+check "a ring with no footer on vsn fails" [catch {ring_shared_sources}]
+file delete $netlist
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -32,6 +32,46 @@ def by_hand(loop):
     return w / (2 * math.pi), math.degrees(math.atan(w * rc))
 
 
+ROWS_F = np.logspace(3, 10, 29)
+KT_25C = budget.BOLTZMANN * 298.15
+
+
+def isf_rows(dc, first, third, count=48):
+    # an ISF of a mean, a fundamental and a third harmonic, at points that the grids all contain
+    x = np.arange(count) / count
+    return [[p, dc + first * math.cos(2 * math.pi * p) + third * math.cos(6 * math.pi * p)] for p in x]
+
+
+def noise_rows(white, flicker, shape=lambda x: 1.0, count=16):
+    # density white + flicker at 1 MHz falling as 1/f, times shape(x), at each of count bias points
+    rows = []
+    for x in np.arange(count) / count:
+        for f in ROWS_F:
+            rows.append([x, f, shape(x) * (white + flicker * 1e6 / f)])
+    return rows
+
+
+def floor_and_excess(white, flicker, f):
+    # what the budget takes as white (the top frequency's density) and the rest at f
+    floor = white + flicker * 1e6 / ROWS_F[-1]
+    return floor, flicker * 1e6 * (1 / f - 1 / ROWS_F[-1])
+
+
+def synthetic():
+    # every figure the budget reads, for a type II loop near 8.6 MHz at f_LO 1.32 GHz
+    n = 16 + 24123 / 65536
+    return {"flo_hz": 1.32e9, "frac": 24123, "temp": 25.0, "f_target_hz": 4 * 1.32e9 * n / (n - 1),
+            "kvco_hz_per_v": 2.2e9, "icp_a": 9e-6, "r1_ohm": 2800.0, "c1_f": 38e-12, "c2_f": 1e-30,
+            "td_s": 0.0, "t_pfd_s": (n - 1) / (4 * 1.32e9), "if_amp_v": 5e-3, "if_sample_amp_v": 20e-3,
+            "products": [{"name": "image", "f_hz": 1e9, "level_dbc": -30.0}],
+            "noise": {"isf": {"isf": isf_rows(-1e15, 2e15, 5e14), "pushing_hz_per_v": 4e9},
+                      "cp_a2_per_hz": [[1e3, 1e-24], [1e10, 1e-24]], "pfd_reset_s": 50e-12,
+                      "ring_stage_a2_per_hz": noise_rows(1e-23, 1e-22),
+                      "ring_shared_a2_per_hz": noise_rows(2e-24, 5e-22),
+                      "ring_vctl_pull_a_per_v": [[x, -5e-6] for x in np.arange(16) / 16],
+                      "lim_gain": 10.0, "lim_out_noise_v": 1e-3, "sample_cap_f": 10e-15}}
+
+
 class Loop(unittest.TestCase):
     def test_type_two_bandwidth_and_margin(self):
         loop = type_two()
@@ -57,6 +97,157 @@ class Loop(unittest.TestCase):
         self.assertAlmostEqual(gain, 20 * math.log10(loop["n"] - 1), places=2)
 
 
+class Ring(unittest.TestCase):
+    def blocks(self, shared, isf=None):
+        blocks = synthetic()
+        blocks["noise"]["ring_shared_a2_per_hz"] = shared
+        if isf is not None:
+            blocks["noise"]["isf"]["isf"] = isf
+        return blocks
+
+    def test_own_noise_as_three_independent_stages(self):
+        # white own noise S: 3 S <isf^2> / w^2, the mean over 16 points exact for these harmonics
+        dc, first, third = -1e15, 2e15, 5e14
+        blocks = synthetic()
+        blocks["noise"]["ring_stage_a2_per_hz"] = noise_rows(1e-23, 0.0)
+        f = ROWS_F[:-1]
+        want = 3 * 1e-23 * (dc ** 2 + first ** 2 / 2 + third ** 2 / 2) / (2 * math.pi * f) ** 2
+        got = budget.ring_own(f, blocks)
+        print(f"own noise at 1 MHz: {got[12]:.4e}, by hand {want[12]:.4e} rad^2/Hz")
+        np.testing.assert_allclose(got, want, rtol=1e-9)
+
+    def test_shared_source_counted_once_in_amplitude(self):
+        # The three nodes sit a third of a cycle apart, so the summed ISF keeps 3 dc and 3 times
+        # the third harmonic and loses the fundamental: white 9 S (dc^2 + third^2/2), flicker 9 dc^2 S.
+        dc, first, third = -1e15, 4e15, 5e14
+        white, flicker = 2e-24, 5e-22
+        blocks = self.blocks(noise_rows(white, flicker), isf_rows(dc, first, third))
+        f = ROWS_F
+        floor, excess = floor_and_excess(white, flicker, f)
+        want = 9 * (floor * (dc ** 2 + third ** 2 / 2) + excess * dc ** 2) / (2 * math.pi * f) ** 2
+        independent = 3 * (floor * (dc ** 2 + first ** 2 / 2 + third ** 2 / 2) + excess * dc ** 2) / (2 * math.pi * f) ** 2
+        got = budget.ring_shared(f, blocks)
+        print(f"shared noise at 1 MHz: {got[12]:.4e}, by hand {want[12]:.4e}, "
+              f"as three independent sources {independent[12]:.4e} rad^2/Hz")
+        np.testing.assert_allclose(got, want, rtol=1e-9)
+        with self.assertRaises(AssertionError):
+            np.testing.assert_allclose(got, independent, rtol=0.1)
+        self.assertAlmostEqual(got[0] / independent[0], 3, delta=0.01)
+        self.assertAlmostEqual(got[-1] / independent[-1], 9 * 1.125 / (3 * 9.125), places=9)
+
+    def test_shared_shape_over_the_cycle(self):
+        # amplitude (1 + cos) against isf = cos: each node gives cos^2 + cos, whose three copies sum
+        # to 3/2 at every phase, so both parts are (3/2)^2 S. Independent: 3 (7/8) white, 3 (1/4) flicker.
+        # Linear interpolation between the 48 bias points leaves about 0.3 %.
+        first = 2e15
+        white, flicker = 1e-24, 9e-22
+        shape = lambda x: (1 + math.cos(2 * math.pi * x)) ** 2
+        blocks = self.blocks(noise_rows(white, flicker, shape, count=48), isf_rows(0.0, first, 0.0, count=96))
+        f = ROWS_F
+        floor, excess = floor_and_excess(white, flicker, f)
+        want = 2.25 * first ** 2 * (floor + excess) / (2 * math.pi * f) ** 2
+        independent = 3 * first ** 2 * (floor * 7 / 8 + excess / 4) / (2 * math.pi * f) ** 2
+        got = budget.ring_shared(f, blocks)
+        print(f"shaped shared noise at 1 MHz: {got[12]:.4e}, by hand {want[12]:.4e}, "
+              f"as three independent sources {independent[12]:.4e} rad^2/Hz")
+        np.testing.assert_allclose(got, want, rtol=0.01)
+        with self.assertRaises(AssertionError):
+            np.testing.assert_allclose(got, independent, rtol=0.1)
+        self.assertAlmostEqual(got[0] / independent[0], 3, delta=0.05)
+        self.assertAlmostEqual(got[-1] / independent[-1], 2.25 / 2.625, delta=0.01)
+
+    def test_twice_the_shared_amplitude_shows(self):
+        blocks = synthetic()
+        double = synthetic()
+        double["noise"]["ring_shared_a2_per_hz"] = [[x, f, 4 * s] for x, f, s in blocks["noise"]["ring_shared_a2_per_hz"]]
+        f = np.logspace(4, 8, 201)
+        ratio = budget.ring_shared(f, double) / budget.ring_shared(f, blocks)
+        print(f"twice the shared amplitude: {ratio.min():.6f} to {ratio.max():.6f} times the phase noise")
+        np.testing.assert_allclose(ratio, 4, rtol=1e-9)
+        np.testing.assert_allclose(budget.ring_own(f, double), budget.ring_own(f, blocks), rtol=1e-12)
+        _, _, jitter, _ = budget.budget(blocks)
+        _, _, jitter_double, _ = budget.budget(double)
+        self.assertAlmostEqual(jitter_double["ring_shared"] / jitter["ring_shared"], 2, places=6)
+        self.assertAlmostEqual(jitter_double["ring_own"] / jitter["ring_own"], 1, places=9)
+
+    def test_ring_gain_from_the_same_sum(self):
+        # a constant pull G against the ISF above: K = 3 dc G / 2 pi
+        blocks = synthetic()
+        want = 3 * -1e15 * -5e-6 / (2 * math.pi)
+        got = budget.kvco_from_isf(blocks)
+        print(f"ring gain from the ISF: {got / 1e9:.4f} GHz/V, by hand {want / 1e9:.4f} GHz/V")
+        self.assertAlmostEqual(got / want, 1, places=9)
+
+    def test_uneven_bias_points_fail(self):
+        blocks = synthetic()
+        blocks["noise"]["ring_shared_a2_per_hz"] = [row for row in blocks["noise"]["ring_shared_a2_per_hz"]
+                                                    if row[0] != 0.25]
+        with self.assertRaises(ValueError):
+            budget.ring_shared(ROWS_F, blocks)
+
+
+class MixerAndLimiter(unittest.TestCase):
+    def by_hand(self, blocks):
+        # kT/C over the held IF plus the limiter's input noise over its IF, white at f_PFD, through
+        # the type II loop's low-pass (C2 next to nothing) and back to the output by 1/beta
+        n = 16 + blocks["frac"] / 65536
+        beta = 1 - 1 / n
+        sampler = KT_25C / blocks["noise"]["sample_cap_f"] / blocks["if_sample_amp_v"] ** 2
+        limiter = (blocks["noise"]["lim_out_noise_v"] / blocks["noise"]["lim_gain"] / blocks["if_amp_v"]) ** 2
+        f = np.logspace(4, 8, 2001)
+        s = 2j * math.pi * f
+        kvco = 2 * math.pi * blocks["kvco_hz_per_v"]
+        r1, c1 = blocks["r1_ohm"], blocks["c1_f"]
+        delay = blocks["t_pfd_s"] / 2 + blocks["td_s"]
+        gain = blocks["icp_a"] / (2 * math.pi) * (1 + s * r1 * c1) / (s * c1) * kvco / s * beta * np.exp(-s * delay)
+        forward = np.abs(gain / (1 + gain) / beta) ** 2
+        density = (sampler + limiter) * 2 * blocks["t_pfd_s"] * forward
+        return math.sqrt(np.trapezoid(density, f)) / (2 * math.pi * blocks["f_target_hz"])
+
+    def balanced(self):
+        # the limiter's term set equal to kT/C over the held IF
+        blocks = synthetic()
+        noise = blocks["noise"]
+        noise["lim_out_noise_v"] = (noise["lim_gain"] * blocks["if_amp_v"]
+                                    * math.sqrt(KT_25C / noise["sample_cap_f"]) / blocks["if_sample_amp_v"])
+        return blocks
+
+    def jitter(self, blocks):
+        return budget.budget(blocks)[2]["hm_lim"]
+
+    def test_against_the_formula(self):
+        blocks = synthetic()
+        got, want = self.jitter(blocks), self.by_hand(blocks)
+        print(f"hm_lim: {got * 1e12:.4f} ps, by hand {want * 1e12:.4f} ps")
+        self.assertAlmostEqual(got / want, 1, places=6)
+
+    def test_twice_the_held_if(self):
+        blocks = self.balanced()
+        before = self.jitter(blocks)
+        blocks["if_sample_amp_v"] *= 2
+        after = self.jitter(blocks)
+        print(f"hm_lim with twice the held IF: {after / before:.6f} of before (sqrt(5/8) = {math.sqrt(5 / 8):.6f})")
+        self.assertAlmostEqual(after / before, math.sqrt(5 / 8), places=6)
+        self.assertAlmostEqual(after / self.by_hand(blocks), 1, places=6)
+
+    def test_twice_the_if_at_the_limiter(self):
+        blocks = self.balanced()
+        before = self.jitter(blocks)
+        blocks["if_amp_v"] *= 2
+        after = self.jitter(blocks)
+        print(f"hm_lim with twice the IF at the limiter: {after / before:.6f} of before")
+        self.assertAlmostEqual(after / before, math.sqrt(5 / 8), places=6)
+
+    def test_kt_over_c_against_the_limiter_if_is_rejected(self):
+        # kT/C over the IF at the limiter, a quarter of the held IF here, gives a larger figure
+        blocks = synthetic()
+        wrong = dict(blocks, if_sample_amp_v=blocks["if_amp_v"])
+        got, old = self.jitter(blocks), self.by_hand(wrong)
+        print(f"hm_lim: {got * 1e12:.4f} ps, with kT/C over the limiter's IF {old * 1e12:.4f} ps")
+        self.assertGreater(old / got, 1.5)
+        self.assertAlmostEqual(got / self.by_hand(blocks), 1, places=6)
+
+
 class Worst(unittest.TestCase):
     def test_both_orders(self):
         self.assertEqual(budget.worst([-7.0, 5.0]), -7.0)
@@ -80,7 +271,7 @@ class Input(unittest.TestCase):
     def good(self):
         return {"flo_hz": 1.32e9, "frac": 24123, "temp": 25, "f_target_hz": 5.62e9, "kvco_hz_per_v": 2.2e9,
                 "icp_a": 9e-6, "r1_ohm": 2800, "c1_f": 38e-12, "c2_f": 1.52e-12, "td_s": 1e-9,
-                "t_pfd_s": 2.9e-9, "if_amp_v": 0.01, "products": [], "noise": {}}
+                "t_pfd_s": 2.9e-9, "if_amp_v": 0.01, "if_sample_amp_v": 0.03, "products": [], "noise": {}}
 
     def test_missing_file(self):
         with self.assertRaises(budget.BlocksError):
@@ -109,6 +300,49 @@ class Input(unittest.TestCase):
         result = subprocess.run([sys.executable, BUDGET, self.write("garbled")], capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("bw_mhz", result.stdout)
+
+    def test_missing_held_if(self):
+        blocks = self.good()
+        del blocks["if_sample_amp_v"]
+        with self.assertRaises(budget.BlocksError):
+            budget.load_blocks(self.write(json.dumps(blocks)))
+
+    def test_zero_held_if(self):
+        blocks = self.good()
+        blocks["if_sample_amp_v"] = 0
+        with self.assertRaises(budget.BlocksError):
+            budget.load_blocks(self.write(json.dumps(blocks)))
+
+    def test_command_fails_without_the_shared_noise(self):
+        blocks = synthetic()
+        del blocks["noise"]["ring_shared_a2_per_hz"]
+        result = subprocess.run([sys.executable, BUDGET, self.write(json.dumps(blocks))], capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("ring_shared_a2_per_hz", result.stderr)
+        self.assertNotIn("jitter_ps", result.stdout)
+
+    def test_command_prints_every_share_and_the_table(self):
+        path = self.write(json.dumps(synthetic()))
+        table = path + ".txt"
+        self.addCleanup(lambda: os.path.exists(table) and os.unlink(table))
+        result = subprocess.run([sys.executable, BUDGET, path, "--table", table], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ", 1) for line in result.stdout.splitlines() if " = " in line)
+        for name in ("ring", "ring_own", "ring_shared", "cp", "r1", "hm_lim", "mash"):
+            self.assertIn(f"jitter_{name}_ps", figures)
+        ring = math.hypot(float(figures["jitter_ring_own_ps"]), float(figures["jitter_ring_shared_ps"]))
+        self.assertAlmostEqual(float(figures["jitter_ring_ps"]), ring, delta=0.002)
+        parts = ("ring_own", "ring_shared", "cp", "r1", "hm_lim", "mash")
+        total = math.sqrt(sum(float(figures[f"jitter_{name}_ps"]) ** 2 for name in parts))
+        self.assertAlmostEqual(float(figures["jitter_ps"]), total, delta=0.003)
+        with open(table) as handle:
+            header = handle.readline().lstrip("#").split("(")[0].split()
+        print(f"table columns: {' '.join(header)}")
+        self.assertEqual(header, ["f_hz", *parts])
+        plot = subprocess.run([sys.executable, os.path.join(os.path.dirname(BUDGET), "plot_noise.py"), table, table + ".png"],
+                              capture_output=True, text=True)
+        self.addCleanup(lambda: os.path.exists(table + ".png") and os.unlink(table + ".png"))
+        self.assertEqual(plot.returncode, 0, plot.stderr)
 
 
 if __name__ == "__main__":

@@ -25,7 +25,8 @@ def blocks():
     n = 16 + FRAC / 65536
     return {"corner": "tt", "flo_hz": F_LO, "frac": FRAC, "temp": 25, "f_target_hz": 4 * F_LO * n / (n - 1),
             "kvco_hz_per_v": 1.56e9, "icp_a": 9.84e-6, "r1_ohm": 2800.0, "c1_f": 38e-12, "c2_f": 1.52e-12,
-            "td_s": 1.85e-9, "t_pfd_s": (n - 1) / (4 * F_LO), "if_amp_v": 3.4e-3, "products": [], "noise": {},
+            "td_s": 1.85e-9, "t_pfd_s": (n - 1) / (4 * F_LO), "if_amp_v": 3.4e-3, "if_sample_amp_v": 12e-3,
+            "products": [], "noise": {},
             "vctl_lock_v": 0.382, "dac_zero_v": 0.1402, "dac_lsb_v": 0.001755, "cmp_offset_worst_v": 0.0089}
 
 
