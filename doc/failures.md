@@ -320,6 +320,12 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   the windows start at 40 ns and the step comes at 54 ns (68 ns in all). At tt, f_LO 1.60 GHz, τ then read 1.49 ns
   against 0.67 ns with the earlier windows, and the phase margin 61.4 against 63.2 deg: the
   fit across the step still leans on where the windows sit.
+- **The ring's noise rows were lost to ngspice's warnings.** The operating points of deck
+  `noise_ring` print singular-matrix warnings unbuffered into the log that carries the echoed
+  rows, and a warning that lands inside a row leaves it unparsed: 2 of 464 rows in the run of
+  dc5fea5 at tt, f_LO 1.32 GHz, and 8 with the shared node's column added, each a frequency
+  missing at one bias point. The new rows of vctl's pull come one a bias point, so a lost one
+  fails the run. Fix: the deck appends its rows to `noise_ring.txt` (`echo ... >>`).
 
 ## Power bench
 - **Yosys's abc crashed** ("ABC failed with status B") when the flops' Liberty came first in the
