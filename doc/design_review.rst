@@ -303,7 +303,12 @@ Review of the corners and margins
        against the IF at the limiter
      - ``model/budget.py`` and its tests, with a known answer (a factor of 2 in either
        amplitude must show); bench ``model`` (``jitter_ps``)
-     - pending: comes with the jitter work; row ``jitter`` (10.66 ps at ss, f_LO 1.60 GHz)
+     - met: the budget takes kT/C against ``if_sample_amp_v``, the f_IF line of the held sample
+       (v(hp) − v(hn)), and the limiter's deck against ``if_amp_v``; ``tests/model/test_budget.py``
+       checks a hand answer and that twice either amplitude gives √(5/8) of the jitter where
+       both terms are equal. The ring's shared node vsn (its footers and the track DAC) is
+       counted once, the three stages summed in amplitude, from ngspice's own share of each
+       device in ``noise_ring.sp``; the test rejects the same source counted as three
    * - R21
      - ss, f_LO 1.32 GHz: the ring makes 6.0 ps of the 9.0 ps estimate, about −110 dBc/Hz at
        100 MHz (figure of merit about −150 dB, against −158 to −165 dB for good rings); three
