@@ -293,7 +293,9 @@ Review of the corners and margins
        every corner and LO end, ``hm_lim`` share at most 0.5 ps, products no worse
      - ``benches/blocks/hm_tb.sp`` at every corner (IF at the limiter); bench ``model``
        (``jitter_ps``, ``jitter_hm_lim_ps``)
-     - pending: comes with the jitter work; row ``jitter`` (10.66 ps at ss, f_LO 1.60 GHz)
+     - pending: a rebuilt cell (branch ``hm-rebuild``) gives 61.6–160.6 mV at the limiter and
+       ``hm_lim`` 0.14–0.58 ps at the six model points, but is not merged until the
+       calibration's loss of lock at ss, f_LO 1.46 GHz is found (row ``hm-rebuild``)
    * - R20
      - ss, f_LO 1.60 GHz: the budget sets the 0.66 mV rms kT/C of 12 fF against the 0.67 mV IF
        at the limiter, though the sampled noise is filtered along with the IF; against the IF at

@@ -196,6 +196,21 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   needs a filter whose corner follows the corner (a trimmed or replica-tuned pole) or a higher
   IF so that the image lies further from it.
 
+- **A rebuilt mixer, not merged yet** (branch hm-rebuild: a bottom-plate sampler behind a
+  10 GHz prefilter, a buffered hold, gain after the postfilter, the limiter behind a follower).
+  In the whole CI run of its merge (d31398f, stopped in the faults) bench model gave 61.6-160.6 mV
+  of IF at the limiter at the six points, against 0.67-14.7 mV on the kept cell, hm_lim
+  0.14-0.58 ps and spur_high -25.8 dBc at worst (met at ss), with phase margin 52.8 deg or more.
+  The loop bench failed at ss, f_LO 1.46 GHz: the cell's tap loads (spice/tap_loads.sp) move the
+  ring's tuning there by about 0.03 %, and with that table the calibration's plant (rtl/tb)
+  declares loss of lock 1.1 us after lock and re-runs the band search, so `calibrate` reads band
+  16 in mid-search instead of 28 and the front end finds no edges. Not fixed yet: at the loss of lock the
+  plant's ring sits on its target within 1 kHz (vctl 0.4087 V), so the lock detector's
+  reason is still to be found (a debug print of the plant in `calibrate`, run by hand, not kept),
+  before the cell is merged. The armed detector (rtl/lockdet.sv) flags any slip offset other
+  than 0, so an IF edge and a divider edge that fall close together in the plant could do it;
+  that was not checked.
+
 ## vbias, dac and cmp
 - **The comparator remembered its last decision** (over 2 mV of hysteresis): the set-reset latch
   loaded the StrongARM outputs unequally. Fix: an inverter on each output, then a NOR latch.
