@@ -23,9 +23,10 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
 
 ## Results
 
-Every figure below comes from the whole CI run of 58d0d2e (`.ci/run` on a clean clone with an
+Every figure below comes from the whole CI run of 0d7c6b6 (`.ci/run` on a clean clone with an
 empty HOME: SIGNOFF OPEN, 21 of 29 rows met, every fault caught), unless the row says
-otherwise. The limits are the specification's (`signoff/papyx.limits.toml`). Figures marked
+otherwise. Against the run of 58d0d2e only the jitter estimate moved, because the budget now
+counts the ring's shared node coherently and the mixer's kT/C against its held IF. The limits are the specification's (`signoff/papyx.limits.toml`). Figures marked
 *model* come from bench `model` (the blocks measured in transistors at the corner, then the
 behavioural loop and the noise budget), *transistors* from transistor benches of the schematics
 with 0.30 fF on every local net; nothing is extracted. Everything not met is in
@@ -38,7 +39,7 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 | 1 | band_overlap | ≥ 0.25 band | 0.324 (tt, 105 °C) | transistors | met |
 | 2 | bandwidth | 5–12 MHz | 5.41 MHz (ff, f_LO 1.32 GHz); 10.28 MHz at most (ss) | model | met |
 | 2 | phase_margin | ≥ 50° | 52.9° (ss, 1.32 GHz) | model | met |
-| 3 | jitter | ≤ 5 ps | 10.56 ps (ss, 1.60 GHz); 4.11 ps (tt), 2.86 ps (ff), estimate | model | missed at ss |
+| 3 | jitter | ≤ 5 ps | 9.34 ps (ss, 1.32 GHz); 5.62 ps (tt, 1.32 GHz), 4.07 ps (ff), estimate, by source in `doc/datasheet.md` | model | missed at ss and tt |
 | 4 | dsm_suppression | ≥ 20 dB | 23.7 dB | model | met |
 | 5 | frac_spur | ≤ −35 dBc | −44.7 dBc (ss, 1.32 GHz) | model | met |
 | project | frac_spur_high | ≤ −35 dBc | −19.9 dBc (ff, 1.32 GHz); best of three mixer rebuilds −34.2 dBc (`doc/failures.md`) | model | missed |
@@ -60,8 +61,9 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 | fault | lf_c2_slip | phase_margin fails | 19.5–31.2° at the six points | model | caught |
 | fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures | RTL | caught |
 
-That run took 17 min and 92.6 CPU-min on 8 cores (spec 881 s, faults 152 s), alone on the
-machine. The run of ff96825 before it took 26 min and 130 CPU-min with one more simulation
+That run took 17.3 min and about 76 CPU-min on 8 cores (spec 795 s, faults 203 s), with a
+helper's simulations running beside it. The run of 58d0d2e took 17 min and 92.6 CPU-min
+(spec 881 s, faults 152 s), alone on the machine. The run of ff96825 before it took 26 min and 130 CPU-min with one more simulation
 running beside it, the whole deck at tt taking 20.3 min against 13.4 min. It ended in SIGNOFF
 FAIL on the front end's delay fit, which 58d0d2e mends (`doc/failures.md`), and its first
 relock run was 0.90 µs long instead of 0.95 µs. The doubled wire load, the crossings of the ranges and the power by block

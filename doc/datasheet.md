@@ -61,6 +61,26 @@ transistor loop woken at tt (bench `loop`, run whole), and `doc/phase_noise.png`
 phase noise by source at tt (bench `model`, an estimate). The registers are in
 `doc/registers.md`.
 
+### Jitter by source
+
+The estimate integrates 10 kHz to 100 MHz (bench `model`, whole CI run of 0d7c6b6). The ring's
+noise is split into each stage's own and the part from the node vsn that the three stages
+share (its footers and the track DAC's mirror), which moves them together and is counted once,
+the stages summed in amplitude. The mixer's kT/C is set against the IF at its hold node
+(`if_sample_amp_v`), the limiter's noise against the IF at its input.
+
+| Point | Total | Ring own | Ring shared | hm + lim | MASH | R1 | cp |
+|---|---|---|---|---|---|---|---|
+| tt, f_LO 1.32 GHz | 5.62 | 2.34 | 5.04 | 0.80 | 0.31 | 0.18 | 0.03 |
+| tt, f_LO 1.60 GHz | 4.93 | 2.52 | 4.13 | 0.94 | 0.13 | 0.13 | 0.03 |
+| ss, f_LO 1.32 GHz | 9.34 | 3.86 | 7.62 | 3.74 | 0.34 | 0.22 | 0.05 |
+| ss, f_LO 1.60 GHz | 7.97 | 2.81 | 4.88 | 5.64 | 0.20 | 0.17 | 0.04 |
+| ff, f_LO 1.32 GHz | 4.02 | 1.90 | 3.53 | 0.21 | 0.19 | 0.09 | 0.02 |
+| ff, f_LO 1.60 GHz | 4.07 | 1.79 | 3.65 | 0.23 | 0.12 | 0.08 | 0.02 |
+
+All figures are ps rms. The device noise comes from BSIM-CMG's defaults, because the ASAP7
+cards leave their noise sections empty, and the LO is taken as noiseless.
+
 ## Tracking
 
 While locked, the logic holds the DAC at word 120 (0.351 V at tt, 0.333 V at ss, 0.369 V at
