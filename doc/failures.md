@@ -207,9 +207,12 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   16 in mid-search instead of 28 and the front end finds no edges. Not fixed yet: at the loss of lock the
   plant's ring sits on its target within 1 kHz (vctl 0.4087 V), so the lock detector's
   reason is still to be found (a debug print of the plant in `calibrate`, run by hand, not kept),
-  before the cell is merged. The armed detector (rtl/lockdet.sv) flags any slip offset other
-  than 0, so an IF edge and a divider edge that fall close together in the plant could do it;
-  that was not checked.
+  before the cell is merged. The armed detector (rtl/lockdet.sv) flags any change of the slip
+  count, which it samples on the IF's falling edge because a locked loop puts the divider's
+  edges at the IF's rising edges. The plant sets the ring's frequency at lock but not that phase,
+  so a divider phase that falls near the IF's falling edge lets the MASH's dither flip the
+  sample. That is the likely cause, read from the code and not yet tested. The fix to try is in
+  the plant: put the divider's edges at the IF's rising edges when the loop settles.
 
 ## vbias, dac and cmp
 - **The comparator remembered its last decision** (over 2 mV of hysteresis): the set-reset latch
