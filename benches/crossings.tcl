@@ -15,9 +15,9 @@ set figures {
     mmd_tb {fin_ghz ratios_checked wrong_ratios clk_div_delay_ps ratio_settled_after_out_ps capture_margin_periods}
     hm_tb {
         band ring_ghz fif_mhz p_hm_lim_uw ifd_duty_pct edge_wobble_pp_ps
-        {if_at_lim_mv {RESULT duty \d+ line xlim\.a if amplitude_mv = (\S+)}}
-        {image_at_lim_dbc {RESULT duty \d+ line xlim\.a image at \S+ MHz: dbc = (\S+)}}
-        {products_at_lim_dbc {RESULT duty \d+ line xlim\.a \S+ at \S+ MHz: dbc = (\S+)}}
+        {if_at_lim_mv {RESULT duty \d+ line lim_a if amplitude_mv = (\S+)}}
+        {image_at_lim_dbc {RESULT duty \d+ line lim_a image at \S+ MHz: dbc = (\S+)}}
+        {products_at_lim_dbc {RESULT duty \d+ line lim_a \S+ at \S+ MHz: dbc = (\S+)}}
         standby_p_nw
     }
     obuf_tb {

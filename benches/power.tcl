@@ -16,20 +16,14 @@ set tref [expr {($nratio - 1) / (4 * $flo)}]
 
 # Set the windows. The locked deck is woken with the loop bench's wake sequence, with the
 # preset at the locked vctl, released at 10 ns and averaged over five reference
-# cycles from 10 ns after release. Three slow nodes start where they settle, so that
-# every block has settled by the release: the mixer's common mode (1 pF behind 10 kohm, some
-# 50 ns from 0 V) at the ring taps' mean, 0.395 V at tt; the limiter's input (60 fF behind
-# 500 kohm, some 20 ns) at its self-bias, vdd/2; the DAC's output, which the preset switch puts
-# on the filter until the release, at the preset word's level, as the filter is. The bench
-# checks that each holds within 2 mV through the window (the mixer's current moves 0.6 % a mV of
-# its common mode, which still rises 1.3 mV through it). Against ten cycles from 50 ns after a
-# release at 40 ns, where the mixer had still not settled by 1 %, every block's figure is within
-# 1 % but the LO divider's, 2.6 % up (0.0013 mW: its 400 MHz output has 4.8 periods in the
-# window).
+# cycles from 10 ns after release. One slow node starts where it settles, so that every block
+# has settled by the release: the DAC's output, which the preset switch puts on the filter
+# until the release, at the preset word's level, as the filter is. The bench checks that it
+# holds within 2 mV through the window. The mixer and the limiter start from zero and settle
+# within about 10 ns of their enable.
 set release 10e-9
 set locked_from [expr {$release + 10e-9}]
 set locked_to [expr {$locked_from + 5 * $tref}]
-set hm_cm_start 0.395
 set start_drift 2e-3
 set standby_from 8e-9
 set standby_to 28e-9
@@ -203,10 +197,10 @@ proc analog_deck {run changes from to {starts {}}} {
     write_text $deck $text
 }
 
-# Locked: the wake case with the preset at lock, released at 10 ns, three slow nodes started
-# where they settle
+# Locked: the wake case with the preset at lock, released at 10 ns, the DAC's output started
+# where it settles
 set held [expr {$zero + $lsb * $word}]
-set starts [list xcore.xhm.hn $hm_cm_start xcore.xlim.a [expr {$vdd / 2}] xcore.dacout $held]
+set starts [list xcore.dacout $held]
 analog_deck analog_locked [list preset $word vctl_start_v $held \
     t_bias_on 0.5e-9 t_dac_on 0.5e-9 t_ring_on 3e-9 t_preset_open $release t_pump_on $release \
     t_div_release $release t_stop $locked_to t_step $analog_step] $locked_from $locked_to $starts

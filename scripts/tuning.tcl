@@ -97,12 +97,11 @@ Vb4 b4 0 {bb4*vdd}
 Xvco en vctl track b0 b1 b2 b3 b4 p0 p1 p2 vdd vss vco
 
 * The taps carry passive equivalents of their loads (spice/tap_loads.sp). Against the real hm
-* (tracking), mmd and obuf the frequency agrees within 0.15 % (bands 0, 20 and 31 at tt) and
+* (sampling), mmd and obuf the frequency agrees within 0.01 % (bands 0, 20 and 31 at tt) and
 * the run takes four times longer.
 
 .include @TAPLOADS@
 Xloads p0 p1 p2 vss tap_loads
-.ic v(xloads.hcm)={vdd/2}
 @START_STATE@
 
 .options method=trap rshunt=1e12
@@ -475,7 +474,7 @@ op
 print all
 .endc
 .end"]
-set fixed [list vdd vss en vctl b0 b1 b2 b3 b4 xloads.hcm {*}$nodes]
+set fixed [list vdd vss en vctl b0 b1 b2 b3 b4 {*}$nodes]
 set bank {}
 set free {}
 foreach {-> node value} [regexp -all -inline -line {^(\S+) = (\S+)$} $text] {

@@ -1,6 +1,5 @@
 * Passive equivalents of the ring taps' loads in spice/papyx_core.sp, for the decks that run the
-* ring alone (scripts/tuning.tcl, benches/drift.tcl, the model's ring decks). A deck that starts
-* from uic sets the common mode hcm of each instance.
+* ring alone (scripts/tuning.tcl, benches/drift.tcl, the model's ring decks).
 .subckt tap_loads p0 p1 p2 vss
 
 * core wire of the taps
@@ -8,26 +7,32 @@ Cw0 p0 vss {cwire}
 Cw1 p1 vss {cwire}
 Cw2 p2 vss {cwire}
 
-* hm prefilters on p0 and p1
-Rh1 p0 hxp {1.5k*rspread}
-Ch1 hxp vss {45f*cspread}
-Rh2 hxp hyp {1.5k*rspread}
-Ch2 hyp vss {10f*cspread}
-Cwh1 hxp vss {cwire}
-Cwh2 hyp vss {cwire}
-Rh3 p1 hxn {1.5k*rspread}
-Ch3 hxn vss {45f*cspread}
-Rh4 hxn hyn {1.5k*rspread}
-Ch4 hyn vss {10f*cspread}
-Cwh3 hxn vss {cwire}
-Cwh4 hyn vss {cwire}
-
-* hm sampler in track, and its common mode
-Chs hyp hyn {10f*cspread}
-Rh5 hxp hcm {20k*rspread}
-Rh6 hxn hcm {20k*rspread}
-Chcm hcm vss {1p*cspread}
-Cwh5 hcm vss {cwire}
+* hm prefilters on p0 and p1, the sampler in track and the pull-ups to vdd
+Vpu pu vss {vdd}
+Rh1 p0 hy1p {800*rspread}
+Ch1 hy1p vss {19.2f*cspread}
+Rh2 hy1p hy2p {800*rspread}
+Ch2 hy2p vss {4.8f*cspread}
+Rh3 hy2p hy3p {800*rspread}
+Ch3 hy3p vss {9.6f*cspread}
+Rh4 hy3p hy4p {1.6k*rspread}
+Ch4 hy4p vss {2.4f*cspread}
+Rh5 hy4p hxp {800*rspread}
+Rh6 pu hy4p {12k*rspread}
+Rh7 hxp hsp 150
+Chs1 hsp vss {6f*cspread}
+Rn1 p1 hy1n {800*rspread}
+Cn1 hy1n vss {19.2f*cspread}
+Rn2 hy1n hy2n {800*rspread}
+Cn2 hy2n vss {4.8f*cspread}
+Rn3 hy2n hy3n {800*rspread}
+Cn3 hy3n vss {9.6f*cspread}
+Rn4 hy3n hy4n {1.6k*rspread}
+Cn4 hy4n vss {2.4f*cspread}
+Rn5 hy4n hxn {800*rspread}
+Rn6 pu hy4n {12k*rspread}
+Rn7 hxn hsn 150
+Chs2 hsn vss {6f*cspread}
 
 * mmd input (8 TSPC gates of 2 lvt fins) and obuf input (12p + 16n rvt fins) on p2; gate
 * capacitance, so no passive spread

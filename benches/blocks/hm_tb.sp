@@ -41,7 +41,6 @@ Xlim en ifa ifd vdd vss lim
 Cwa ifa vss {cwire}
 Cwd ifd vss {cwire}
 Cpfd ifd vss 0.5f
-.ic v(xhm.hn)={vdd/2} v(xhm.hp)={vdd/2}
 .options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6
 
 .control
@@ -86,7 +85,7 @@ alterparam flo = $&flon
 let fo_ghz = fo/1e9
 echo "RESULT ring_ghz = $&fo_ghz"
 
-* One run a duty: 30 ns to settle (the limiter starts late at ss), 60 ns to measure
+* One run a duty: 30 ns to settle, 60 ns to measure
 foreach dpct 48 52
   alterparam duty = 0.$dpct
   reset
@@ -113,6 +112,9 @@ foreach dpct 48 52
   meas tran ifd_avg avg v(ifd) from=$&ta to=$&tb
   let ifd_duty = ifd_avg/vdc*100
   echo "RESULT duty $dpct p_hm_lim_uw = $&p_uw  lo_duty_pct = $&lo_duty  ifd_duty_pct = $&ifd_duty"
+  meas tran gain_sel avg v(xhm.lg) from=$&ta to=$&tb
+  let low_gain = gain_sel/vdc
+  echo "RESULT duty $dpct low_gain = $&low_gain"
 
   * Edges of ifd against a fitted parabola
   * Only the edges that the window must hold are asked for, so no measure runs off its end.
@@ -144,12 +146,14 @@ foreach dpct 48 52
   let f_ifd_mhz = 1e-6*nedge/cb
   echo "RESULT duty $dpct edges = $&nedge  f_ifd_mhz = $&f_ifd_mhz  edge_wobble_pp_ps = $&wob_pp_ps"
 
-  * Lines at the hold node, the mixer's output and the limiter's input
+  * Lines at the held sample (hp - hn), the mixer's output and the limiter's input
   * Each is a Hann-windowed DFT over the 60 ns, in dBc of the IF, taken after the IF and its
   * harmonics 2 and 3 have been fitted and removed, so their leakage does not mask the products.
   set s_fif = "$&fif"
   set s_delta = "$&delta"
-  linearize v(xhm.hp) v(ifa) v(xlim.a)
+  let hold = v(xhm.hp) - v(xhm.hn)
+  let lim_a = v(xlim.a)
+  linearize hold ifa lim_a
   let tw = time
   let ta = 30n
   let tb = 90n
@@ -160,8 +164,8 @@ foreach dpct 48 52
   let sel = (tw ge ta) * (tw le tb)
   let hann = sel*(1 - cos(2*pi*(tw-ta)/(tb-ta)))
   let wsum = mean(hann)
-  foreach nd xhm.hp ifa xlim.a
-    let ww = v($nd)
+  foreach nd hold ifa lim_a
+    let ww = $nd
     let wm = mean(ww*hann)/wsum
     let ww = (ww - wm)*sel
     * Fit the IF and its harmonics 2 and 3, and take them out

@@ -42,14 +42,14 @@ Cw6 div 0 {cwire}
 Cw7 up 0 {cwire}
 Cw8 dn 0 {cwire}
 Cw9 lo 0 {cwire}
-* The ring has no usable operating point, so the run starts from initial conditions: the mixer's
-* common mode and the limiter at mid-rail.
-.ic v(xhm.hn)={vdd/2} v(xhm.hp)={vdd/2} v(xlim.a)={vdd/2} v(xlim.o1)={vdd/2}
+* The ring has no usable operating point, so the run starts from zero (uic); the mixer and the
+* limiter settle by themselves within about 10 ns. The mixer's gain select (xhm.lg) is kept last
+* in the waveform for the noise deck.
 .options method=trap rshunt=1e10
-.save v(p2) v(ifd) v(xlim.a) v(div) v(up) v(dn)
+.save v(p2) v(ifd) v(xlim.a) v(div) v(up) v(dn) v(xhm.lg)
 .control
 set wr_singlescale
 tran 3p @TSTOP@ 0 3p uic
-wrdata frontend_wave.txt v(p2) v(ifd) v(xlim.a) v(div) v(up) v(dn)
+wrdata frontend_wave.txt v(p2) v(ifd) v(xlim.a) v(div) v(up) v(dn) v(xhm.lg)
 .endc
 .end

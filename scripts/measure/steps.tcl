@@ -159,9 +159,9 @@ proc ring_with_nodes {} {
     close $fh
 }
 
-# The tap loads of the ring with prefix PREFIX (spice/tap_loads.sp), its common mode set
+# The tap loads of the ring with prefix PREFIX (spice/tap_loads.sp)
 proc tap_loads {prefix} {
-    return "Xl$prefix ${prefix}p0 ${prefix}p1 ${prefix}p2 0 tap_loads\n.ic v(xl$prefix.hcm)={vdd/2}"
+    return "Xl$prefix ${prefix}p0 ${prefix}p1 ${prefix}p2 0 tap_loads"
 }
 
 # Ring sensitivity from charge kicks, its bias points and its supply pushing
@@ -205,13 +205,25 @@ proc measure_pump_sweep {icp vctl} {
     return [dict create pump $pump cp $cp]
 }
 
+# The mixer's gain select as the front end left it, as a line that holds it there in the noise deck
+proc frontend_gain {} {
+    global vdd
+    if {![file readable frontend_wave.txt]} { fail "noise: no frontend_wave.txt for the mixer's gain select" }
+    set fh [open frontend_wave.txt]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set level [lindex [lindex $lines end] 7]
+    if {![string is double -strict $level]} { fail "noise: frontend_wave.txt holds no gain select level" }
+    puts "measure: the mixer's gain select ended at [format %.3f $level] V in the front end"
+    if {$level > $vdd / 2} { return "Vhit xhm.hit 0 {vdd}" }
+    return "Varm xhm.arm 0 0"
+}
+
 # Noise of the pump, the mixer and limiter, and the ring stage at its bias points
 proc measure_noise {band icp vctl f_if points} {
     set sweep [measure_pump_sweep $icp $vctl]
     set pump [dict get $sweep pump]
     set cp [dict get $sweep cp]
 
-    set fig [figures [simulate noise_lim [list @VCTL@ $vctl @FIF@ $f_if]]]
+    set fig [figures [simulate noise_lim [list @VCTL@ $vctl @FIF@ $f_if @GAIN@ [frontend_gain]]]]
     need $fig lim_gain lim_out_noise_v
 
     set ring {}
