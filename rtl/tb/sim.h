@@ -228,6 +228,13 @@ struct Sim {
             } else if (t == t_div) {
                 plant.div_high = !plant.div_high;
                 plant.next_div_cycles = plant.div_high ? 8.0 : 15.0 + dut->m - 8.0;
+                // Put the IF's rising edge on the divider's once the loop has settled, as the
+                // PFD does, because the lock detector samples its count half an IF period away.
+                if (plant.div_high && plant.closed && plant.reachable && dut->en_hm &&
+                    now - plant.t_close > 5.0 * plant.tau) {
+                    plant.phase_if = std::round(plant.phase_if);
+                    plant.if_high = true;
+                }
             } else {
                 double half = std::floor(plant.phase_if * 2.0 + 0.5);
                 plant.phase_if = half / 2.0;
