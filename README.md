@@ -23,10 +23,10 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
 
 ## Results
 
-Every figure below comes from the whole CI run of 0d7c6b6 (`.ci/run` on a clean clone with an
+Every figure below comes from the whole CI run of d44e0bf (`.ci/run` on a clean clone with an
 empty HOME: SIGNOFF OPEN, 21 of 29 rows met, every fault caught), unless the row says
-otherwise. Against the run of 58d0d2e only the jitter estimate moved, because the budget now
-counts the ring's shared node coherently and the mixer's kT/C against its held IF. The limits are the specification's (`signoff/papyx.limits.toml`). Figures marked
+otherwise. That run has the rebuilt mixer, which hands the limiter 61.6–161 mV of IF, and a
+budget that counts the ring's shared node coherently and the mixer's kT/C against its held IF. The limits are the specification's (`signoff/papyx.limits.toml`). Figures marked
 *model* come from bench `model` (the blocks measured in transistors at the corner, then the
 behavioural loop and the noise budget), *transistors* from transistor benches of the schematics
 with 0.30 fF on every local net; nothing is extracted. Everything not met is in
@@ -34,35 +34,35 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 
 | Check | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|---|
-| 1 | cover_low | ≤ 5.6 GHz | 4.498 GHz (ff, −20 °C) | transistors | met |
-| 1 | cover_high | ≥ 6.8 GHz | 7.446 GHz (ss, 105 °C) | transistors | met |
+| 1 | cover_low | ≤ 5.6 GHz | 4.497 GHz (ff, −20 °C) | transistors | met |
+| 1 | cover_high | ≥ 6.8 GHz | 7.443 GHz (ss, 105 °C) | transistors | met |
 | 1 | band_overlap | ≥ 0.25 band | 0.324 (tt, 105 °C) | transistors | met |
-| 2 | bandwidth | 5–12 MHz | 5.41 MHz (ff, f_LO 1.32 GHz); 10.28 MHz at most (ss) | model | met |
-| 2 | phase_margin | ≥ 50° | 52.9° (ss, 1.32 GHz) | model | met |
-| 3 | jitter | ≤ 5 ps | 9.34 ps (ss, 1.32 GHz); 5.62 ps (tt, 1.32 GHz), 4.07 ps (ff), estimate, by source in `doc/datasheet.md` | model | missed at ss and tt |
+| 2 | bandwidth | 5–12 MHz | 5.40 MHz (ff, f_LO 1.32 GHz); 10.28 MHz at most (ss) | model | met |
+| 2 | phase_margin | ≥ 50° | 52.8° (ss, 1.32 GHz) | model | met |
+| 3 | jitter | ≤ 5 ps | 8.58 ps (ss, 1.32 GHz); 5.75 ps (tt, 1.32 GHz), 4.15 ps (ff), estimate, by source in `doc/datasheet.md` | model | missed at ss and tt |
 | 4 | dsm_suppression | ≥ 20 dB | 23.7 dB | model | met |
 | 5 | frac_spur | ≤ −35 dBc | −44.7 dBc (ss, 1.32 GHz) | model | met |
-| project | frac_spur_high | ≤ −35 dBc | −19.9 dBc (ff, 1.32 GHz); best of three mixer rebuilds −34.2 dBc (`doc/failures.md`) | model | missed |
-| 6 | relock | ≤ 1 µs | 0.618 µs (ss, 1.32 GHz) | model | met |
-| 7 | active_power | ≤ 30 mW | 1.224 mW (tt: analog 0.656, logic 0.567) | transistors | met |
-| 8 | standby_power | ≤ 0.5 mW | 0.105 mW (tt: analog 0.027, logic 0.077) | transistors | met |
+| project | frac_spur_high | ≤ −35 dBc | −25.8 dBc (ff, 1.32 GHz); met at ss (−37.8 and −40.3 dBc) with the rebuilt mixer | model | missed |
+| 6 | relock | ≤ 1 µs | 0.657 µs (ss, 1.32 GHz) | model | met |
+| 7 | active_power | ≤ 30 mW | 2.047 mW (tt: analog 1.482, logic 0.564) | transistors | met |
+| 8 | standby_power | ≤ 0.5 mW | 0.110 mW (tt: analog 0.032, logic 0.078) | transistors | met |
 | stretch | jitter_stretch | ≤ 4 ps | as jitter | model | missed at ss |
 | stretch | duty_stretch | 48–52 % a seed | 48.59–50.29 % (tt, 20 seeds) | transistors | met |
-| project | lock | ≤ 20 ppm | 6.20 ppm (tt, whole deck) | transistors | met |
-| project | lock_corners | ≤ 20 ppm | 6.20 ppm (tt); 0.61 ppm (ss), 2.85 ppm (ff) in the fitted runs, whose ten cycles of the whole deck give the right count and correction | transistors | met |
-| project | model_vctrl | ≤ 20 mV | 4.51 mV (tt) | transistors against model | met |
-| project | model_settle | ≤ 20 % | 10.27 % (tt), 1.08 % (ss), 2.13 % (ff) | transistors against model | met |
+| project | lock | ≤ 20 ppm | 5.77 ppm (tt, whole deck) | transistors | met |
+| project | lock_corners | ≤ 20 ppm | 5.77 ppm (tt); 10.65 ppm (ss), 2.02 ppm (ff) in the fitted runs, whose ten cycles of the whole deck give the right count and correction | transistors | met |
+| project | model_vctrl | ≤ 20 mV | 4.35 mV (tt) | transistors against model | met |
+| project | model_settle | ≤ 20 % | 2.10 % (tt), 11.28 % (ss), 2.94 % (ff) | transistors against model | met |
 | project | rtl_bench, rtl_coverage, rtl_reset | 0, ≥ 90 %, 0 | 0 failures, 97.4 %, 0 | RTL | met |
 | project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met |
-| project | drift_vctl_low, drift_vctl_high, drift_vctl_span | ≥ 0.2 V, ≤ 0.5 V, ≤ 0.130 V | 0.212, 2.909 and 2.697 V (ff) | transistors | low met, high and span missed |
+| project | drift_vctl_low, drift_vctl_high, drift_vctl_span | ≥ 0.2 V, ≤ 0.5 V, ≤ 0.130 V | 0.212, 2.911 and 2.698 V (ff) | transistors | low met, high and span missed |
 | project | track_step, track_authority | ≤ 0.5 MHz, ≥ 20 % | 0.790 MHz, 21.5 % (ff) | transistors | step missed, authority met |
 | project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | — | — | not built |
 | fault | cp_up_down_swapped | pump_gain fails | −1.243 to −0.977 µA a code | transistors | caught |
 | fault | lf_c2_slip | phase_margin fails | 19.5–31.2° at the six points | model | caught |
 | fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures | RTL | caught |
 
-That run took 17.3 min and about 76 CPU-min on 8 cores (spec 795 s, faults 203 s), with a
-helper's simulations running beside it. The run of 58d0d2e took 17 min and 92.6 CPU-min
+That run took 21.2 min and about 98 CPU-min on 8 cores (spec 1045 s, faults 192 s); the rebuilt
+mixer lengthens the whole deck at tt. The run of 58d0d2e took 17 min and 92.6 CPU-min
 (spec 881 s, faults 152 s), alone on the machine. The run of ff96825 before it took 26 min and 130 CPU-min with one more simulation
 running beside it, the whole deck at tt taking 20.3 min against 13.4 min. It ended in SIGNOFF
 FAIL on the front end's delay fit, which 58d0d2e mends (`doc/failures.md`), and its first

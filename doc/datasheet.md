@@ -45,8 +45,8 @@ simulated from their schematics with 0.30 fF on every local net.
 | obuf | 10 | NAND2 and inverter behind a duty loop (input AC-coupled through 25 fF, its level set by a stacked-inverter amplifier from the output's average, settles in about 4 ns); 12.2/10.0 ps edges into 22 fF (ss 17.8/14.4 ps), 117 µW at 6.8 GHz; fed from the ring (band 24, p2 at 56.9 %) the duty is 49.7 % | `benches/blocks/obuf_tb.sp` (`make blocks`, tt); bench `duty` |
 | mmd | 93 | TSPC ÷15..18, ratio captured at the start of S3 on a static clock; its own buffer drives clk_div into the logic's 40 fF; 0 wrong ratios of 34 at the ring's top at every corner (ss 7.6, tt 9.4, ff 10.8 GHz) with the ratio from kit flip-flops on clk_div; clk_div 59 ps after the output at ss | `benches/blocks/mmd_tb.sp` (`make blocks`) |
 | lodiv | 26 | ÷4 of the LO, held high when disabled | `benches/blocks/lodiv_tb.sp` (`make blocks`, tt) |
-| hm | 16 | sampled difference of p0 and p1, prefilter, order-3 postfilter; IF at the limiter 4.8 mV (tt, f_LO 1.32 GHz; 2.6 mV at 1.60 GHz), 0.67–1.36 mV at ss, 9.4–14.7 mV at ff; image 18–31 dB below the IF (R9 asks 35) | bench `model` (front end: the taps from `vco`, the LO through kit inverters) |
-| lim | 12 | self-biased, AC-coupled; τ of hm+lim 0.51–1.49 ns over corners and LO ends (the fit moves with where its windows sit, `doc/failures.md`) | bench `model` |
+| hm | 128 | a four-section RC prefilter per input (first pole about 10 GHz) into a bottom-plate sampler (6 fF a side) clocked at f_LO by non-overlapping phases; buffered slaves hold the sample and a 1:2:1 sum of three of them with the first postfilter pole, then gain after the postfilter, chosen once after enable by a peak detector (gain select); IF at the limiter 88.1 mV (tt, f_LO 1.32 GHz; 66.4 mV at 1.60 GHz), 61.6–87.3 mV at ss, 141–161 mV at ff; image 23.6–36.7 dB below the IF | bench `model` (front end: the taps from `vco`, the LO through kit inverters) |
+| lim | 17 | a follower in front of the AC-coupled, self-biased inverter stages, so the stages' switching does not reach its input; τ of hm+lim 0.63–1.74 ns over corners and LO ends (the fit moves with where its windows sit, `doc/failures.md`) | bench `model` |
 | pfd | 30 | tri-state, reset loop of five gates, no dead zone (linear through ±5 ps); with the pump at code 12, 12.98 µA, UP/DN asymmetry 0.36 %, offset 0.34 ps | `benches/blocks/pfd_tb.sp` (`make blocks`, tt) |
 | cp | 40 | current steering, 1 µA steps, dump node buffered; 0.98–1.13 µA a code at tt (ss 1.00–1.19, ff 1.07–1.24) at codes 8 and 24 over vctl 0.2–0.5 V, UP/DN mismatch −3.24 to +0.04 % | bench `pump` (bias from `vbias`) |
 | lf | 16 | R1 2.8 kΩ, C1 38 pF, C2 1.52 pF (C1/C2 = 25), as fitted from its impedance; preset through T-switches (S0 600 fins from the DAC to the middle node, S1 16 and S2 300 fins from it to vctl and C1), the middle node held by a follower of vctl while open (3.3–6.0 µW); with 130 mV between vctl and the DAC at ss 105 °C the leak changes by under 0.3 pA (was 1.4 nA), and 0.10 nA (tt 0.14, ff 0.24) leaks out of vctl whatever the DAC's level; preset to 1 mV in 51.6–57.4 ns at ss | `benches/blocks/lf_tb.sp` (`make blocks`, tt ss ff); bench `model` |
@@ -63,7 +63,7 @@ phase noise by source at tt (bench `model`, an estimate). The registers are in
 
 ### Jitter by source
 
-The estimate integrates 10 kHz to 100 MHz (bench `model`, whole CI run of 0d7c6b6). The ring's
+The estimate integrates 10 kHz to 100 MHz (bench `model`, whole CI run of d44e0bf, with the rebuilt mixer). The ring's
 noise is split into each stage's own and the part from the node vsn that the three stages
 share (its footers and the track DAC's mirror), which moves them together and is counted once,
 the stages summed in amplitude. The mixer's kT/C is set against the IF at its hold node
@@ -71,12 +71,12 @@ the stages summed in amplitude. The mixer's kT/C is set against the IF at its ho
 
 | Point | Total | Ring own | Ring shared | hm + lim | MASH | R1 | cp |
 |---|---|---|---|---|---|---|---|
-| tt, f_LO 1.32 GHz | 5.62 | 2.34 | 5.04 | 0.80 | 0.31 | 0.18 | 0.03 |
-| tt, f_LO 1.60 GHz | 4.93 | 2.52 | 4.13 | 0.94 | 0.13 | 0.13 | 0.03 |
-| ss, f_LO 1.32 GHz | 9.34 | 3.86 | 7.62 | 3.74 | 0.34 | 0.22 | 0.05 |
-| ss, f_LO 1.60 GHz | 7.97 | 2.81 | 4.88 | 5.64 | 0.20 | 0.17 | 0.04 |
-| ff, f_LO 1.32 GHz | 4.02 | 1.90 | 3.53 | 0.21 | 0.19 | 0.09 | 0.02 |
-| ff, f_LO 1.60 GHz | 4.07 | 1.79 | 3.65 | 0.23 | 0.12 | 0.08 | 0.02 |
+| tt, f_LO 1.32 GHz | 5.75 | 2.41 | 5.20 | 0.32 | 0.32 | 0.18 | 0.04 |
+| tt, f_LO 1.60 GHz | 4.82 | 2.51 | 4.10 | 0.23 | 0.12 | 0.13 | 0.02 |
+| ss, f_LO 1.32 GHz | 8.58 | 3.87 | 7.63 | 0.56 | 0.34 | 0.22 | 0.05 |
+| ss, f_LO 1.60 GHz | 5.71 | 2.82 | 4.92 | 0.58 | 0.20 | 0.17 | 0.04 |
+| ff, f_LO 1.32 GHz | 3.95 | 1.87 | 3.47 | 0.17 | 0.19 | 0.09 | 0.02 |
+| ff, f_LO 1.60 GHz | 4.15 | 1.82 | 3.72 | 0.14 | 0.12 | 0.08 | 0.02 |
 
 All figures are ps rms. The device noise comes from BSIM-CMG's defaults, because the ASAP7
 cards leave their noise sections empty, and the LO is taken as noiseless.

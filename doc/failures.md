@@ -196,23 +196,20 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   needs a filter whose corner follows the corner (a trimmed or replica-tuned pole) or a higher
   IF so that the image lies further from it.
 
-- **A rebuilt mixer, not merged yet** (branch hm-rebuild: a bottom-plate sampler behind a
-  10 GHz prefilter, a buffered hold, gain after the postfilter, the limiter behind a follower).
-  In the whole CI run of its merge (d31398f, stopped in the faults) bench model gave 61.6-160.6 mV
-  of IF at the limiter at the six points, against 0.67-14.7 mV on the kept cell, hm_lim
-  0.14-0.58 ps and spur_high -25.8 dBc at worst (met at ss), with phase margin 52.8 deg or more.
-  The loop bench failed at ss, f_LO 1.46 GHz: the cell's tap loads (spice/tap_loads.sp) move the
-  ring's tuning there by about 0.03 %, and with that table the calibration's plant (rtl/tb)
-  declares loss of lock 1.1 us after lock and re-runs the band search, so `calibrate` reads band
-  16 in mid-search instead of 28 and the front end finds no edges. Not fixed yet: at the loss of lock the
-  plant's ring sits on its target within 1 kHz (vctl 0.4087 V), so the lock detector's
-  reason is still to be found (a debug print of the plant in `calibrate`, run by hand, not kept),
-  before the cell is merged. The armed detector (rtl/lockdet.sv) flags any change of the slip
-  count, which it samples on the IF's falling edge because a locked loop puts the divider's
-  edges at the IF's rising edges. The plant sets the ring's frequency at lock but not that phase,
-  so a divider phase that falls near the IF's falling edge lets the MASH's dither flip the
-  sample. That is the likely cause, read from the code and not yet tested. The fix to try is in
-  the plant: put the divider's edges at the IF's rising edges when the loop settles.
+- **The rebuilt mixer's first versions gave 7-25 mV of IF at ss, f_LO 1.60 GHz,** against
+  110-170 mV at ff (a helper's front-end runs by hand, not kept). The held IF itself is only
+  29-41 mV at ss against 118-148 mV at ff, because the four-section prefilter's poles move down
+  1.44 times at ss, onto a 6.9 GHz input. Fix: gain after the postfilter, chosen once after enable
+  by a peak detector, so the limiter sees 61.6 mV or more at every point.
+- **The loop bench found no edges at ss, f_LO 1.46 GHz, with the rebuilt mixer.** The cell's
+  tap loads (spice/tap_loads.sp) move the ring's tuning there by about 0.03 %, and with that
+  table the calibration's plant (rtl/tb) reported loss of lock 1.1 us after locking and ran the
+  band search again, so `calibrate` read band 16 in mid-search instead of 28. The lock detector
+  samples its slip count on the IF's falling edge, because a locked loop puts the divider's edges
+  at the IF's rising edges, but the plant set only the ring's frequency at lock, so a divider
+  phase near the IF's falling edge let the MASH's dither flip the sample. Fix: the plant puts the
+  IF's rising edge on the divider's once the loop has settled (band 28 again, the RTL bench
+  unchanged at 0 failures and 97.4 %).
 
 ## vbias, dac and cmp
 - **The comparator remembered its last decision** (over 2 mV of hysteresis): the set-reset latch
