@@ -10,28 +10,28 @@ Cw2 p2 vss {cwire}
 * hm prefilters on p0 and p1, the sampler in track and the pull-ups to vdd
 Vpu pu vss {vdd}
 Rh1 p0 hy1p {800*rspread}
-Ch1 hy1p vss {19.2f*cspread}
+Ch1 hy1p vss {15.4f*cspread}
 Rh2 hy1p hy2p {800*rspread}
-Ch2 hy2p vss {4.8f*cspread}
+Ch2 hy2p vss {3.84f*cspread}
 Rh3 hy2p hy3p {800*rspread}
-Ch3 hy3p vss {9.6f*cspread}
+Ch3 hy3p vss {7.68f*cspread}
 Rh4 hy3p hy4p {1.6k*rspread}
-Ch4 hy4p vss {2.4f*cspread}
+Ch4 hy4p vss {1.92f*cspread}
 Rh5 hy4p hxp {800*rspread}
 Rh6 pu hy4p {12k*rspread}
-Rh7 hxp hsp 150
+Rh7 hxp hsp 75
 Chs1 hsp vss {6f*cspread}
 Rn1 p1 hy1n {800*rspread}
-Cn1 hy1n vss {19.2f*cspread}
+Cn1 hy1n vss {15.4f*cspread}
 Rn2 hy1n hy2n {800*rspread}
-Cn2 hy2n vss {4.8f*cspread}
+Cn2 hy2n vss {3.84f*cspread}
 Rn3 hy2n hy3n {800*rspread}
-Cn3 hy3n vss {9.6f*cspread}
+Cn3 hy3n vss {7.68f*cspread}
 Rn4 hy3n hy4n {1.6k*rspread}
-Cn4 hy4n vss {2.4f*cspread}
+Cn4 hy4n vss {1.92f*cspread}
 Rn5 hy4n hxn {800*rspread}
 Rn6 pu hy4n {12k*rspread}
-Rn7 hxn hsn 150
+Rn7 hxn hsn 75
 Chs2 hsn vss {6f*cspread}
 
 * mmd input (8 TSPC gates of 2 lvt fins) and obuf input (12p + 16n rvt fins) on p2; gate

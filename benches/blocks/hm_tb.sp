@@ -182,10 +182,10 @@ foreach dpct 48 52
     end
     let a0mv = a0*1e3
     echo "RESULT duty $dpct line $nd if amplitude_mv = $&a0mv"
-    * Products: the image, LO feedthrough, ring harmonics 2, 3 and 5 folded by the LO, and the
-    * lines a multiple of delta from the IF and its harmonic 3
+    * Products: the image, LO feedthrough, ring harmonics 2, 3 and 5 folded by the LO, the
+    * lines a multiple of delta from the IF and its harmonic 3, and the hold's images above f_LO
     let m = 0
-    foreach name image lo ring_h2_alias ring_h3_alias ring_h5_alias delta if-2delta if+2delta 3if+delta
+    foreach name image lo ring_h2_alias ring_h3_alias ring_h5_alias delta if-2delta if+2delta 3if+delta lo+if 2lo-if 2lo+if
       let fx = flv - fif
       if m = 1
         let fx = flv
@@ -210,6 +210,15 @@ foreach dpct 48 52
       end
       if m = 8
         let fx = 3*fif + delta
+      end
+      if m = 9
+        let fx = flv + fif
+      end
+      if m = 10
+        let fx = 2*flv - fif
+      end
+      if m = 11
+        let fx = 2*flv + fif
       end
       let ci = 2*mean(rest*hann*cos(2*pi*fx*tw))/wsum
       let si = 2*mean(rest*hann*sin(2*pi*fx*tw))/wsum

@@ -75,27 +75,29 @@ def frontend(wave, params):
     tu = np.linspace(p["t_win0"], p["t_win1"], int((p["t_win1"] - p["t_win0"]) / 2e-12))
     vu = np.interp(tu, t[w], lim_in[w])
     fold = lambda f: abs(f - flo * round(f / flo))
-    named = [("if", f_if), ("image", flo - f_if), ("lo", flo),
+    named = [("if", f_if), ("image", flo - f_if), ("lo", flo), ("ring_h2_alias", fold(2 * f_ring)),
              ("ring_h3_alias", fold(3 * f_ring)), ("ring_h5_alias", fold(5 * f_ring))]
+    # Every other line n f_LO +- k f_IF is fitted too. Those with n > 0 move the IF's edges and
+    # are listed as products; the IF's own harmonics (n = 0) move every rising edge alike.
     extra = []
     for n in range(0, 4):
         for k in range(0, 6):
             for sign in (1, -1):
                 f = abs(n * flo + sign * k * f_if)
                 if 5e6 < f < 4e9:
-                    extra.append(f)
-    chosen = [f for _, f in named]
-    for f in sorted(extra):
-        if all(abs(f - g) > 8e6 for g in chosen):
-            chosen.append(f)
-    amplitudes = lines(tu, vu, chosen)
+                    extra.append((f, n, sign * k))
+    chosen = list(named)
+    for f, n, k in sorted(extra):
+        if all(abs(f - g) > 8e6 for _, g in chosen):
+            chosen.append(("%dlo%+dif" % (n, k) if n else "", f))
+    amplitudes = lines(tu, vu, [f for _, f in chosen])
     out["if_amp_v"] = amplitudes[0]
     out["products"] = [{"name": name, "f_hz": f, "level_dbc": 20 * np.log10(amplitudes[i] / amplitudes[0])}
-                       for i, (name, f) in enumerate(named) if i > 0]
+                       for i, (name, f) in enumerate(chosen) if i > 0 and name]
 
     # the IF where the mixer holds its sample, against the same lines
     held = np.interp(tu, t[w], hold_p[w] - hold_n[w])
-    out["if_sample_amp_v"] = lines(tu, held, chosen)[0]
+    out["if_sample_amp_v"] = lines(tu, held, [f for _, f in chosen])[0]
 
     # group delay of hm and lim: the extra phase lag after the ring's frequency step, against a
     # quadratic drift shared by both sides, because the mixer's common mode is still settling

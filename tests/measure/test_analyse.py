@@ -52,7 +52,8 @@ def frontend_run(folder, if_amp, held_amp):
     f_ring = np.where(t < WINDOWS["t_step"], F_RING, F_RING + 100e6)
     ring_phase = 2 * np.pi * np.concatenate([[0], np.cumsum(f_ring[:-1] * np.diff(t))])
     if_phase = ring_phase - 2 * np.pi * 4 * F_LO * t
-    limiter = VDD / 2 + if_amp * np.sin(2 * np.pi * F_IF * t) + 0.2 * if_amp * np.sin(2 * np.pi * (F_LO - F_IF) * t)
+    limiter = (VDD / 2 + if_amp * np.sin(2 * np.pi * F_IF * t) + 0.2 * if_amp * np.sin(2 * np.pi * (F_LO - F_IF) * t)
+               + 0.1 * if_amp * np.sin(2 * np.pi * (2 * F_LO - F_IF) * t) + 0.05 * if_amp * np.sin(4 * np.pi * F_IF * t))
     pulse = np.where(np.mod(if_phase / (2 * np.pi), 1) < 60e-12 * F_IF, VDD, 0.0)
     sampled = np.floor(t * F_LO) / F_LO
     held = held_amp * np.sin(2 * np.pi * F_IF * sampled)
@@ -80,6 +81,11 @@ with tempfile.TemporaryDirectory() as folder:
               f"({one['if_amp_v'] * 1e3:.4f} mV for 4 mV)")
         check("the held IF is the sample's amplitude times sinc(f_IF/f_LO)", abs(one["if_sample_amp_v"] / expected - 1) < 0.01,
               f"({one['if_sample_amp_v'] * 1e3:.4f} mV for {expected * 1e3:.4f} mV)")
+        products = {p["name"]: p["level_dbc"] for p in one["products"]}
+        check("the image is listed at its level", abs(products.get("image", 0) + 13.98) < 0.05, f"({products.get('image')} dBc)")
+        check("the hold's image at 2 f_LO - f_IF is listed at its level", abs(products.get("2lo-1if", 0) + 20) < 0.05,
+              f"({products.get('2lo-1if')} dBc)")
+        check("the IF's own harmonic is not a product", not any(abs(p["f_hz"] - 2 * F_IF) < 1e6 for p in one["products"]))
         two = frontend_run(folder, 4e-3, 40e-3)
         ratio = two["if_sample_amp_v"] / one["if_sample_amp_v"]
         check("twice the held sample doubles the held IF and leaves the limiter's", abs(ratio - 2) < 1e-3

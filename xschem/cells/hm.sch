@@ -102,22 +102,22 @@ C {lab_pin.sym} 1020 570 0 0 {name=l69 lab=t1d}
 C {lab_pin.sym} 980 600 0 0 {name=l70 lab=t1n}
 C {lab_pin.sym} 1020 630 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1020 600 0 0 {name=l72 lab=vss}
-C {pfet.sym} 0 900 0 0 {name=N19 model=pmos_lvt nfin=4 l=20n why="phase 1 drive for the pmos halves of the gates"}
+C {pfet.sym} 0 900 0 0 {name=N19 model=pmos_lvt nfin=8 l=20n why="phase 1 drive for the pmos halves of the gates, sized for the 16-fin track gates"}
 C {lab_pin.sym} 20 930 0 0 {name=l73 lab=ph1n}
 C {lab_pin.sym} -20 900 0 0 {name=l74 lab=t1d}
 C {lab_pin.sym} 20 870 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 20 900 0 0 {name=l76 lab=vdd}
-C {nfet.sym} 200 900 0 0 {name=N20 model=nmos_lvt nfin=4 l=20n why="phase 1 drive for the pmos halves of the gates"}
+C {nfet.sym} 200 900 0 0 {name=N20 model=nmos_lvt nfin=8 l=20n why="phase 1 drive for the pmos halves of the gates, sized for the 16-fin track gates"}
 C {lab_pin.sym} 220 870 0 0 {name=l77 lab=ph1n}
 C {lab_pin.sym} 180 900 0 0 {name=l78 lab=t1d}
 C {lab_pin.sym} 220 930 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 220 900 0 0 {name=l80 lab=vss}
-C {pfet.sym} 400 900 0 0 {name=N21 model=pmos_lvt nfin=4 l=20n why="phase 1 drive for the nmos halves of the gates"}
+C {pfet.sym} 400 900 0 0 {name=N21 model=pmos_lvt nfin=8 l=20n why="phase 1 drive for the nmos halves of the gates, sized for the 16-fin track gates"}
 C {lab_pin.sym} 420 930 0 0 {name=l81 lab=ph1}
 C {lab_pin.sym} 380 900 0 0 {name=l82 lab=ph1n}
 C {lab_pin.sym} 420 870 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 420 900 0 0 {name=l84 lab=vdd}
-C {nfet.sym} 600 900 0 0 {name=N22 model=nmos_lvt nfin=4 l=20n why="phase 1 drive for the nmos halves of the gates"}
+C {nfet.sym} 600 900 0 0 {name=N22 model=nmos_lvt nfin=8 l=20n why="phase 1 drive for the nmos halves of the gates, sized for the 16-fin track gates"}
 C {lab_pin.sym} 620 870 0 0 {name=l85 lab=ph1}
 C {lab_pin.sym} 580 900 0 0 {name=l86 lab=ph1n}
 C {lab_pin.sym} 620 930 0 0 {name=l87 lab=vss}
@@ -142,22 +142,22 @@ C {lab_pin.sym} 220 1170 0 0 {name=l101 lab=t2d}
 C {lab_pin.sym} 180 1200 0 0 {name=l102 lab=t2n}
 C {lab_pin.sym} 220 1230 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 220 1200 0 0 {name=l104 lab=vss}
-C {pfet.sym} 400 1200 0 0 {name=N27 model=pmos_lvt nfin=4 l=20n why="phase 2 drive for the pmos halves of the gates"}
+C {pfet.sym} 400 1200 0 0 {name=N27 model=pmos_lvt nfin=8 l=20n why="phase 2 drive for the pmos halves of the gates, sized for the 16-fin track gates"}
 C {lab_pin.sym} 420 1230 0 0 {name=l105 lab=ph2n}
 C {lab_pin.sym} 380 1200 0 0 {name=l106 lab=t2d}
 C {lab_pin.sym} 420 1170 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 420 1200 0 0 {name=l108 lab=vdd}
-C {nfet.sym} 600 1200 0 0 {name=N28 model=nmos_lvt nfin=4 l=20n why="phase 2 drive for the pmos halves of the gates"}
+C {nfet.sym} 600 1200 0 0 {name=N28 model=nmos_lvt nfin=8 l=20n why="phase 2 drive for the pmos halves of the gates, sized for the 16-fin track gates"}
 C {lab_pin.sym} 620 1170 0 0 {name=l109 lab=ph2n}
 C {lab_pin.sym} 580 1200 0 0 {name=l110 lab=t2d}
 C {lab_pin.sym} 620 1230 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 620 1200 0 0 {name=l112 lab=vss}
-C {pfet.sym} 800 1200 0 0 {name=N29 model=pmos_lvt nfin=4 l=20n why="phase 2 drive for the nmos halves of the gates"}
+C {pfet.sym} 800 1200 0 0 {name=N29 model=pmos_lvt nfin=8 l=20n why="phase 2 drive for the nmos halves of the gates, sized for the 16-fin track gates"}
 C {lab_pin.sym} 820 1230 0 0 {name=l113 lab=ph2}
 C {lab_pin.sym} 780 1200 0 0 {name=l114 lab=ph2n}
 C {lab_pin.sym} 820 1170 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 820 1200 0 0 {name=l116 lab=vdd}
-C {nfet.sym} 1000 1200 0 0 {name=N30 model=nmos_lvt nfin=4 l=20n why="phase 2 drive for the nmos halves of the gates"}
+C {nfet.sym} 1000 1200 0 0 {name=N30 model=nmos_lvt nfin=8 l=20n why="phase 2 drive for the nmos halves of the gates, sized for the 16-fin track gates"}
 C {lab_pin.sym} 1020 1170 0 0 {name=l117 lab=ph2}
 C {lab_pin.sym} 980 1200 0 0 {name=l118 lab=ph2n}
 C {lab_pin.sym} 1020 1230 0 0 {name=l119 lab=vss}
@@ -182,12 +182,12 @@ C {lab_pin.sym} 620 1470 0 0 {name=l133 lab=botn}
 C {lab_pin.sym} 580 1500 0 0 {name=l134 lab=t2}
 C {lab_pin.sym} 620 1530 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 620 1500 0 0 {name=l136 lab=vss}
-C {pfet.sym} 800 1500 0 0 {name=N35 model=pmos_lvt nfin=4 l=20n why="bottom-plate switches open at the gap after phase 1: the sampling instant"}
+C {pfet.sym} 800 1500 0 0 {name=N35 model=pmos_lvt nfin=8 l=20n why="bottom-plate switches open at the gap after phase 1: the sampling instant"}
 C {lab_pin.sym} 820 1530 0 0 {name=l137 lab=bot}
 C {lab_pin.sym} 780 1500 0 0 {name=l138 lab=botn}
 C {lab_pin.sym} 820 1470 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} 820 1500 0 0 {name=l140 lab=vdd}
-C {nfet.sym} 1000 1500 0 0 {name=N36 model=nmos_lvt nfin=4 l=20n why="bottom-plate switches open at the gap after phase 1: the sampling instant"}
+C {nfet.sym} 1000 1500 0 0 {name=N36 model=nmos_lvt nfin=8 l=20n why="bottom-plate switches open at the gap after phase 1: the sampling instant"}
 C {lab_pin.sym} 1020 1470 0 0 {name=l141 lab=bot}
 C {lab_pin.sym} 980 1500 0 0 {name=l142 lab=botn}
 C {lab_pin.sym} 1020 1530 0 0 {name=l143 lab=vss}
@@ -238,25 +238,25 @@ C {lab_pin.sym} 420 2100 0 0 {name=l178 lab=vdd}
 C {res.sym} 600 2100 0 0 {name=R1p value=\{800*rspread\} why="prefilter, pole about 10 GHz; it and the ladder cut ring harmonic 5 by about 25 dB"}
 C {lab_pin.sym} 600 2070 0 0 {name=l179 lab=inp}
 C {lab_pin.sym} 600 2130 0 0 {name=l180 lab=y1p}
-C {cap.sym} 800 2100 0 0 {name=C1p value=\{19.2f*cspread\} why="prefilter"}
+C {cap.sym} 800 2100 0 0 {name=C1p value=\{15.4f*cspread\} why="prefilter: first pole near 13 GHz at tt and 9 GHz at ss, above the 6.8 GHz tap"}
 C {lab_pin.sym} 800 2070 0 0 {name=l181 lab=y1p}
 C {lab_pin.sym} 800 2130 0 0 {name=l182 lab=vss}
 C {res.sym} 1000 2100 0 0 {name=R2p value=\{800*rspread\} why="prefilter"}
 C {lab_pin.sym} 1000 2070 0 0 {name=l183 lab=y1p}
 C {lab_pin.sym} 1000 2130 0 0 {name=l184 lab=y2p}
-C {cap.sym} 0 2400 0 0 {name=C2p value=\{4.8f*cspread\} why="prefilter"}
+C {cap.sym} 0 2400 0 0 {name=C2p value=\{3.84f*cspread\} why="prefilter, scaled with C1"}
 C {lab_pin.sym} 0 2370 0 0 {name=l185 lab=y2p}
 C {lab_pin.sym} 0 2430 0 0 {name=l186 lab=vss}
 C {res.sym} 200 2400 0 0 {name=R3p value=\{800*rspread\} why="prefilter"}
 C {lab_pin.sym} 200 2370 0 0 {name=l187 lab=y2p}
 C {lab_pin.sym} 200 2430 0 0 {name=l188 lab=y3p}
-C {cap.sym} 400 2400 0 0 {name=C3p value=\{9.6f*cspread\} why="prefilter"}
+C {cap.sym} 400 2400 0 0 {name=C3p value=\{7.68f*cspread\} why="prefilter, scaled with C1"}
 C {lab_pin.sym} 400 2370 0 0 {name=l189 lab=y3p}
 C {lab_pin.sym} 400 2430 0 0 {name=l190 lab=vss}
 C {res.sym} 600 2400 0 0 {name=R4p value=\{1.6k*rspread\} why="prefilter"}
 C {lab_pin.sym} 600 2370 0 0 {name=l191 lab=y3p}
 C {lab_pin.sym} 600 2430 0 0 {name=l192 lab=y4p}
-C {cap.sym} 800 2400 0 0 {name=C4p value=\{2.4f*cspread\} why="prefilter"}
+C {cap.sym} 800 2400 0 0 {name=C4p value=\{1.92f*cspread\} why="prefilter, scaled with C1"}
 C {lab_pin.sym} 800 2370 0 0 {name=l193 lab=y4p}
 C {lab_pin.sym} 800 2430 0 0 {name=l194 lab=vss}
 C {res.sym} 1000 2400 0 0 {name=R5p value=\{800*rspread\} why="last prefilter section, with the sampling gate and cap"}
@@ -268,25 +268,25 @@ C {lab_pin.sym} 0 2730 0 0 {name=l198 lab=y4p}
 C {res.sym} 200 2700 0 0 {name=R1n value=\{800*rspread\} why="prefilter, pole about 10 GHz; it and the ladder cut ring harmonic 5 by about 25 dB"}
 C {lab_pin.sym} 200 2670 0 0 {name=l199 lab=inn}
 C {lab_pin.sym} 200 2730 0 0 {name=l200 lab=y1n}
-C {cap.sym} 400 2700 0 0 {name=C1n value=\{19.2f*cspread\} why="prefilter"}
+C {cap.sym} 400 2700 0 0 {name=C1n value=\{15.4f*cspread\} why="prefilter: first pole near 13 GHz at tt and 9 GHz at ss, above the 6.8 GHz tap"}
 C {lab_pin.sym} 400 2670 0 0 {name=l201 lab=y1n}
 C {lab_pin.sym} 400 2730 0 0 {name=l202 lab=vss}
 C {res.sym} 600 2700 0 0 {name=R2n value=\{800*rspread\} why="prefilter"}
 C {lab_pin.sym} 600 2670 0 0 {name=l203 lab=y1n}
 C {lab_pin.sym} 600 2730 0 0 {name=l204 lab=y2n}
-C {cap.sym} 800 2700 0 0 {name=C2n value=\{4.8f*cspread\} why="prefilter"}
+C {cap.sym} 800 2700 0 0 {name=C2n value=\{3.84f*cspread\} why="prefilter, scaled with C1"}
 C {lab_pin.sym} 800 2670 0 0 {name=l205 lab=y2n}
 C {lab_pin.sym} 800 2730 0 0 {name=l206 lab=vss}
 C {res.sym} 1000 2700 0 0 {name=R3n value=\{800*rspread\} why="prefilter"}
 C {lab_pin.sym} 1000 2670 0 0 {name=l207 lab=y2n}
 C {lab_pin.sym} 1000 2730 0 0 {name=l208 lab=y3n}
-C {cap.sym} 0 3000 0 0 {name=C3n value=\{9.6f*cspread\} why="prefilter"}
+C {cap.sym} 0 3000 0 0 {name=C3n value=\{7.68f*cspread\} why="prefilter, scaled with C1"}
 C {lab_pin.sym} 0 2970 0 0 {name=l209 lab=y3n}
 C {lab_pin.sym} 0 3030 0 0 {name=l210 lab=vss}
 C {res.sym} 200 3000 0 0 {name=R4n value=\{1.6k*rspread\} why="prefilter"}
 C {lab_pin.sym} 200 2970 0 0 {name=l211 lab=y3n}
 C {lab_pin.sym} 200 3030 0 0 {name=l212 lab=y4n}
-C {cap.sym} 400 3000 0 0 {name=C4n value=\{2.4f*cspread\} why="prefilter"}
+C {cap.sym} 400 3000 0 0 {name=C4n value=\{1.92f*cspread\} why="prefilter, scaled with C1"}
 C {lab_pin.sym} 400 2970 0 0 {name=l213 lab=y4n}
 C {lab_pin.sym} 400 3030 0 0 {name=l214 lab=vss}
 C {res.sym} 600 3000 0 0 {name=R5n value=\{800*rspread\} why="last prefilter section, with the sampling gate and cap"}
@@ -305,12 +305,12 @@ C {lab_pin.sym} 20 3330 0 0 {name=l223 lab=pun}
 C {lab_pin.sym} -20 3300 0 0 {name=l224 lab=enb}
 C {lab_pin.sym} 20 3270 0 0 {name=l225 lab=vdd}
 C {lab_pin.sym} 20 3300 0 0 {name=l226 lab=vdd}
-C {nfet.sym} 200 3300 0 0 {name=N47 model=nmos_slvt nfin=8 l=20n why="track gate, nmos half; opens after the bottom plate, so its charge does not set the sample"}
+C {nfet.sym} 200 3300 0 0 {name=N47 model=nmos_slvt nfin=16 l=20n why="track gate, nmos half: low resistance against Cs, so the tracking lag at 6.8 GHz hardly moves with the signal; opens after the bottom plate"}
 C {lab_pin.sym} 220 3270 0 0 {name=l227 lab=xp}
 C {lab_pin.sym} 180 3300 0 0 {name=l228 lab=ph1}
 C {lab_pin.sym} 220 3330 0 0 {name=l229 lab=hp}
 C {lab_pin.sym} 220 3300 0 0 {name=l230 lab=vss}
-C {pfet.sym} 400 3300 0 0 {name=N48 model=pmos_slvt nfin=8 l=20n why="track gate, pmos half"}
+C {pfet.sym} 400 3300 0 0 {name=N48 model=pmos_slvt nfin=16 l=20n why="track gate, pmos half, sized with the nmos half"}
 C {lab_pin.sym} 420 3330 0 0 {name=l231 lab=xp}
 C {lab_pin.sym} 380 3300 0 0 {name=l232 lab=ph1n}
 C {lab_pin.sym} 420 3270 0 0 {name=l233 lab=hp}
@@ -323,12 +323,12 @@ C {lab_pin.sym} 820 3270 0 0 {name=l237 lab=bp}
 C {lab_pin.sym} 780 3300 0 0 {name=l238 lab=bot}
 C {lab_pin.sym} 820 3330 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 820 3300 0 0 {name=l240 lab=vss}
-C {nfet.sym} 1000 3300 0 0 {name=N50 model=nmos_slvt nfin=8 l=20n why="track gate, nmos half; opens after the bottom plate, so its charge does not set the sample"}
+C {nfet.sym} 1000 3300 0 0 {name=N50 model=nmos_slvt nfin=16 l=20n why="track gate, nmos half: low resistance against Cs, so the tracking lag at 6.8 GHz hardly moves with the signal; opens after the bottom plate"}
 C {lab_pin.sym} 1020 3270 0 0 {name=l241 lab=xn}
 C {lab_pin.sym} 980 3300 0 0 {name=l242 lab=ph1}
 C {lab_pin.sym} 1020 3330 0 0 {name=l243 lab=hn}
 C {lab_pin.sym} 1020 3300 0 0 {name=l244 lab=vss}
-C {pfet.sym} 0 3600 0 0 {name=N51 model=pmos_slvt nfin=8 l=20n why="track gate, pmos half"}
+C {pfet.sym} 0 3600 0 0 {name=N51 model=pmos_slvt nfin=16 l=20n why="track gate, pmos half, sized with the nmos half"}
 C {lab_pin.sym} 20 3630 0 0 {name=l245 lab=xn}
 C {lab_pin.sym} -20 3600 0 0 {name=l246 lab=ph1n}
 C {lab_pin.sym} 20 3570 0 0 {name=l247 lab=hn}
@@ -603,69 +603,69 @@ C {lab_pin.sym} 1000 6330 0 0 {name=l456 lab=sumn}
 C {res.sym} 0 6600 0 0 {name=Rsumn value=\{200k*rspread\} why="holds the sum at the taps' mean; 9 ns with the FIR caps, and its noise falls below the IF band"}
 C {lab_pin.sym} 0 6570 0 0 {name=l457 lab=xn}
 C {lab_pin.sym} 0 6630 0 0 {name=l458 lab=sumn}
-C {nfet.sym} 200 6600 0 0 {name=N97 model=nmos_slvt nfin=24 l=100n why="tail, side p"}
+C {nfet.sym} 200 6600 0 0 {name=N97 model=nmos_slvt nfin=48 l=100n why="tail, side p: twice the current of a 6 k load, for the 3 k load at the same gain"}
 C {lab_pin.sym} 220 6570 0 0 {name=l459 lab=ot1}
 C {lab_pin.sym} 180 6600 0 0 {name=l460 lab=nb}
 C {lab_pin.sym} 220 6630 0 0 {name=l461 lab=vss}
 C {lab_pin.sym} 220 6600 0 0 {name=l462 lab=vss}
-C {nfet.sym} 400 6600 0 0 {name=N98 model=nmos_slvt nfin=24 l=100n why="tail, side n"}
+C {nfet.sym} 400 6600 0 0 {name=N98 model=nmos_slvt nfin=48 l=100n why="tail, side n, as side p"}
 C {lab_pin.sym} 420 6570 0 0 {name=l463 lab=ot2}
 C {lab_pin.sym} 380 6600 0 0 {name=l464 lab=nb}
 C {lab_pin.sym} 420 6630 0 0 {name=l465 lab=vss}
 C {lab_pin.sym} 420 6600 0 0 {name=l466 lab=vss}
-C {res.sym} 600 6600 0 0 {name=Rdeg value=\{4k*rspread\} why="degeneration at low gain, keeps the pair linear for the large IF"}
+C {res.sym} 600 6600 0 0 {name=Rdeg value=\{2k*rspread\} why="degeneration at low gain, keeps the pair linear for the large IF"}
 C {lab_pin.sym} 600 6570 0 0 {name=l467 lab=ot1}
 C {lab_pin.sym} 600 6630 0 0 {name=l468 lab=ot2}
-C {nfet.sym} 800 6600 0 0 {name=N99 model=nmos_slvt nfin=96 l=20n why="shorts the degeneration at high gain"}
+C {nfet.sym} 800 6600 0 0 {name=N99 model=nmos_slvt nfin=192 l=20n why="shorts the degeneration at high gain"}
 C {lab_pin.sym} 820 6570 0 0 {name=l469 lab=ot1}
 C {lab_pin.sym} 780 6600 0 0 {name=l470 lab=lgb}
 C {lab_pin.sym} 820 6630 0 0 {name=l471 lab=ot2}
 C {lab_pin.sym} 820 6600 0 0 {name=l472 lab=vss}
-C {nfet.sym} 1000 6600 0 0 {name=N100 model=nmos_slvt nfin=48 l=20n why="input pair: the first point where p and n are subtracted"}
+C {nfet.sym} 1000 6600 0 0 {name=N100 model=nmos_slvt nfin=96 l=20n why="input pair: the first point where p and n are subtracted"}
 C {lab_pin.sym} 1020 6570 0 0 {name=l473 lab=od1}
 C {lab_pin.sym} 980 6600 0 0 {name=l474 lab=sump}
 C {lab_pin.sym} 1020 6630 0 0 {name=l475 lab=ot1}
 C {lab_pin.sym} 1020 6600 0 0 {name=l476 lab=vss}
-C {nfet.sym} 0 6900 0 0 {name=N101 model=nmos_slvt nfin=48 l=20n why="input pair"}
+C {nfet.sym} 0 6900 0 0 {name=N101 model=nmos_slvt nfin=96 l=20n why="input pair"}
 C {lab_pin.sym} 20 6870 0 0 {name=l477 lab=od2}
 C {lab_pin.sym} -20 6900 0 0 {name=l478 lab=sumn}
 C {lab_pin.sym} 20 6930 0 0 {name=l479 lab=ot2}
 C {lab_pin.sym} 20 6900 0 0 {name=l480 lab=vss}
-C {pfet.sym} 200 6900 0 0 {name=N102 model=pmos_slvt nfin=24 l=60n why="mirror diode, side p"}
+C {pfet.sym} 200 6900 0 0 {name=N102 model=pmos_slvt nfin=48 l=60n why="mirror diode, side p"}
 C {lab_pin.sym} 220 6930 0 0 {name=l481 lab=od1}
 C {lab_pin.sym} 180 6900 0 0 {name=l482 lab=od1}
 C {lab_pin.sym} 220 6870 0 0 {name=l483 lab=vdd}
 C {lab_pin.sym} 220 6900 0 0 {name=l484 lab=vdd}
-C {pfet.sym} 400 6900 0 0 {name=N103 model=pmos_slvt nfin=24 l=60n why="output pull-up"}
-C {lab_pin.sym} 420 6930 0 0 {name=l485 lab=ifa}
+C {pfet.sym} 400 6900 0 0 {name=N103 model=pmos_slvt nfin=48 l=60n why="output pull-up"}
+C {lab_pin.sym} 420 6930 0 0 {name=l485 lab=oi}
 C {lab_pin.sym} 380 6900 0 0 {name=l486 lab=od1}
 C {lab_pin.sym} 420 6870 0 0 {name=l487 lab=vdd}
 C {lab_pin.sym} 420 6900 0 0 {name=l488 lab=vdd}
-C {pfet.sym} 600 6900 0 0 {name=N104 model=pmos_slvt nfin=24 l=60n why="mirror diode, side n"}
+C {pfet.sym} 600 6900 0 0 {name=N104 model=pmos_slvt nfin=48 l=60n why="mirror diode, side n"}
 C {lab_pin.sym} 620 6930 0 0 {name=l489 lab=od2}
 C {lab_pin.sym} 580 6900 0 0 {name=l490 lab=od2}
 C {lab_pin.sym} 620 6870 0 0 {name=l491 lab=vdd}
 C {lab_pin.sym} 620 6900 0 0 {name=l492 lab=vdd}
-C {pfet.sym} 800 6900 0 0 {name=N105 model=pmos_slvt nfin=24 l=60n why="side n turned round for the pull-down"}
+C {pfet.sym} 800 6900 0 0 {name=N105 model=pmos_slvt nfin=48 l=60n why="side n turned round for the pull-down"}
 C {lab_pin.sym} 820 6930 0 0 {name=l493 lab=oe}
 C {lab_pin.sym} 780 6900 0 0 {name=l494 lab=od2}
 C {lab_pin.sym} 820 6870 0 0 {name=l495 lab=vdd}
 C {lab_pin.sym} 820 6900 0 0 {name=l496 lab=vdd}
-C {nfet.sym} 1000 6900 0 0 {name=N106 model=nmos_slvt nfin=24 l=60n why="pull-down mirror diode"}
+C {nfet.sym} 1000 6900 0 0 {name=N106 model=nmos_slvt nfin=48 l=60n why="pull-down mirror diode"}
 C {lab_pin.sym} 1020 6870 0 0 {name=l497 lab=oe}
 C {lab_pin.sym} 980 6900 0 0 {name=l498 lab=oe}
 C {lab_pin.sym} 1020 6930 0 0 {name=l499 lab=vss}
 C {lab_pin.sym} 1020 6900 0 0 {name=l500 lab=vss}
-C {nfet.sym} 0 7200 0 0 {name=N107 model=nmos_slvt nfin=24 l=60n why="output pull-down"}
-C {lab_pin.sym} 20 7170 0 0 {name=l501 lab=ifa}
+C {nfet.sym} 0 7200 0 0 {name=N107 model=nmos_slvt nfin=48 l=60n why="output pull-down"}
+C {lab_pin.sym} 20 7170 0 0 {name=l501 lab=oi}
 C {lab_pin.sym} -20 7200 0 0 {name=l502 lab=oe}
 C {lab_pin.sym} 20 7230 0 0 {name=l503 lab=vss}
 C {lab_pin.sym} 20 7200 0 0 {name=l504 lab=vss}
-C {res.sym} 200 7200 0 0 {name=Ro value=\{6k*rspread\} why="output load to vref"}
-C {lab_pin.sym} 200 7170 0 0 {name=l505 lab=ifa}
+C {res.sym} 200 7200 0 0 {name=Ro value=\{3k*rspread\} why="output load to vref, low against the output devices' resistance, so their Vds hardly bends the IF"}
+C {lab_pin.sym} 200 7170 0 0 {name=l505 lab=oi}
 C {lab_pin.sym} 200 7230 0 0 {name=l506 lab=vref}
-C {cap.sym} 400 7200 0 0 {name=Co value=\{8f*cspread\} why="output pole near 1 GHz: narrows the noise band and cuts the image"}
-C {lab_pin.sym} 400 7170 0 0 {name=l507 lab=ifa}
+C {cap.sym} 400 7200 0 0 {name=Co value=\{40f*cspread\} why="first output pole, 1.3 GHz at tt; with Rx and Cx it keeps the hold's images at f_LO + f_IF and 2 f_LO +- f_IF off the limiter"}
+C {lab_pin.sym} 400 7170 0 0 {name=l507 lab=oi}
 C {lab_pin.sym} 400 7230 0 0 {name=l508 lab=vss}
 C {pfet.sym} 600 7200 0 0 {name=N108 model=pmos_lvt nfin=2 l=20n why="reference divider off in standby"}
 C {lab_pin.sym} 620 7230 0 0 {name=l509 lab=vtop}
@@ -684,9 +684,9 @@ C {lab_pin.sym} 0 7530 0 0 {name=l518 lab=vss}
 C {cap.sym} 200 7500 0 0 {name=Cv value=\{300f*cspread\} why="keeps vref still under the output current"}
 C {lab_pin.sym} 200 7470 0 0 {name=l519 lab=vref}
 C {lab_pin.sym} 200 7530 0 0 {name=l520 lab=vss}
-C {nfet.sym} 400 7500 0 0 {name=N109 model=nmos_slvt nfin=8 l=20n why="peak follower on ifa"}
+C {nfet.sym} 400 7500 0 0 {name=N109 model=nmos_slvt nfin=8 l=20n why="peak follower on the output"}
 C {lab_pin.sym} 420 7470 0 0 {name=l521 lab=vdd}
-C {lab_pin.sym} 380 7500 0 0 {name=l522 lab=ifa}
+C {lab_pin.sym} 380 7500 0 0 {name=l522 lab=oi}
 C {lab_pin.sym} 420 7530 0 0 {name=l523 lab=pk}
 C {lab_pin.sym} 420 7500 0 0 {name=l524 lab=vss}
 C {cap.sym} 600 7500 0 0 {name=Cpk value=\{15f*cspread\} why="peak hold"}
@@ -802,3 +802,9 @@ C {lab_pin.sym} 620 8670 0 0 {name=l609 lab=lg}
 C {lab_pin.sym} 580 8700 0 0 {name=l610 lab=lgb}
 C {lab_pin.sym} 620 8730 0 0 {name=l611 lab=vss}
 C {lab_pin.sym} 620 8700 0 0 {name=l612 lab=vss}
+C {res.sym} 0 9000 0 0 {name=Rx value=\{3k*rspread\} why="second output pole, with Cx"}
+C {lab_pin.sym} 0 8970 0 0 {name=l613 lab=oi}
+C {lab_pin.sym} 0 9030 0 0 {name=l614 lab=ifa}
+C {cap.sym} 200 9000 0 0 {name=Cx value=\{32f*cspread\} why="second output pole, 1.7 GHz at tt with the limiter's input"}
+C {lab_pin.sym} 200 8970 0 0 {name=l615 lab=ifa}
+C {lab_pin.sym} 200 9030 0 0 {name=l616 lab=vss}
