@@ -19,7 +19,7 @@ Rh4 hy3p hy4p {1.6k*rspread}
 Ch4 hy4p vss {1.92f*cspread}
 Rh5 hy4p hxp {800*rspread}
 Rh6 pu hy4p {12k*rspread}
-Rh7 hxp hsp 75
+Rh7 hxp hsp 150
 Chs1 hsp vss {6f*cspread}
 Rn1 p1 hy1n {800*rspread}
 Cn1 hy1n vss {15.4f*cspread}
@@ -31,7 +31,7 @@ Rn4 hy3n hy4n {1.6k*rspread}
 Cn4 hy4n vss {1.92f*cspread}
 Rn5 hy4n hxn {800*rspread}
 Rn6 pu hy4n {12k*rspread}
-Rn7 hxn hsn 75
+Rn7 hxn hsn 150
 Chs2 hsn vss {6f*cspread}
 
 * mmd input (8 TSPC gates of 2 lvt fins) and obuf input (12p + 16n rvt fins) on p2; gate

@@ -423,6 +423,7 @@ foreach port $inputs {
     }
     lappend sources "V$port ${port}_s 0 pwl($points)" "R$port ${port}_s ${port}_in 200" \
         "C$port ${port}_in 0 1f" "xroot_$port ${port}_in vdd 0 $net bufx4_asap7_75t_r"
+    lappend ics "v(${port}_in)=[expr {$level($net) ? $opt(--vdd) : 0}]"
 }
 dict for {net pins} $load {
     lappend ics "v($net)=[expr {$level($net) ? $opt(--vdd) : 0}]"
@@ -465,9 +466,9 @@ Vdd vdd 0 {vdd}
 
 .ic [join $ics "\n+ "]
 * Gear, because trapezoidal steps find no start from the flops' initial conditions on some windows,
-* and a charge tolerance a tenth of the default, because Gear alone finds none on others within the
-* first picoseconds: the steps out of the start stay shorter
-.options method=gear rshunt=1e12 klu chgtol=1e-15
+* and a charge tolerance a hundredth of the default, because Gear alone finds none on others within
+* the first picoseconds: the steps out of the start stay shorter
+.options method=gear rshunt=1e12 klu chgtol=1e-16
 .save i(vdd) [join [lmap row $table {expr {[lindex $row 4] eq "tran" ? "i(vdd_[lindex $row 0])" : [continue]}}]] [join [lmap name $meters {expr {"i(vclk_$name)"}}]] [join $saves]
 .control
 set wr_singlescale

@@ -102,22 +102,22 @@ C {lab_pin.sym} 1020 570 0 0 {name=l69 lab=t1d}
 C {lab_pin.sym} 980 600 0 0 {name=l70 lab=t1n}
 C {lab_pin.sym} 1020 630 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1020 600 0 0 {name=l72 lab=vss}
-C {pfet.sym} 0 900 0 0 {name=N19 model=pmos_lvt nfin=8 l=20n why="phase 1 drive for the pmos halves of the gates, sized for the 16-fin track gates"}
+C {pfet.sym} 0 900 0 0 {name=N19 model=pmos_lvt nfin=4 l=20n why="phase 1 drive for the pmos halves of the gates"}
 C {lab_pin.sym} 20 930 0 0 {name=l73 lab=ph1n}
 C {lab_pin.sym} -20 900 0 0 {name=l74 lab=t1d}
 C {lab_pin.sym} 20 870 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 20 900 0 0 {name=l76 lab=vdd}
-C {nfet.sym} 200 900 0 0 {name=N20 model=nmos_lvt nfin=8 l=20n why="phase 1 drive for the pmos halves of the gates, sized for the 16-fin track gates"}
+C {nfet.sym} 200 900 0 0 {name=N20 model=nmos_lvt nfin=4 l=20n why="phase 1 drive for the pmos halves of the gates"}
 C {lab_pin.sym} 220 870 0 0 {name=l77 lab=ph1n}
 C {lab_pin.sym} 180 900 0 0 {name=l78 lab=t1d}
 C {lab_pin.sym} 220 930 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 220 900 0 0 {name=l80 lab=vss}
-C {pfet.sym} 400 900 0 0 {name=N21 model=pmos_lvt nfin=8 l=20n why="phase 1 drive for the nmos halves of the gates, sized for the 16-fin track gates"}
+C {pfet.sym} 400 900 0 0 {name=N21 model=pmos_lvt nfin=4 l=20n why="phase 1 drive for the nmos halves of the gates"}
 C {lab_pin.sym} 420 930 0 0 {name=l81 lab=ph1}
 C {lab_pin.sym} 380 900 0 0 {name=l82 lab=ph1n}
 C {lab_pin.sym} 420 870 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 420 900 0 0 {name=l84 lab=vdd}
-C {nfet.sym} 600 900 0 0 {name=N22 model=nmos_lvt nfin=8 l=20n why="phase 1 drive for the nmos halves of the gates, sized for the 16-fin track gates"}
+C {nfet.sym} 600 900 0 0 {name=N22 model=nmos_lvt nfin=4 l=20n why="phase 1 drive for the nmos halves of the gates"}
 C {lab_pin.sym} 620 870 0 0 {name=l85 lab=ph1}
 C {lab_pin.sym} 580 900 0 0 {name=l86 lab=ph1n}
 C {lab_pin.sym} 620 930 0 0 {name=l87 lab=vss}
@@ -142,22 +142,22 @@ C {lab_pin.sym} 220 1170 0 0 {name=l101 lab=t2d}
 C {lab_pin.sym} 180 1200 0 0 {name=l102 lab=t2n}
 C {lab_pin.sym} 220 1230 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 220 1200 0 0 {name=l104 lab=vss}
-C {pfet.sym} 400 1200 0 0 {name=N27 model=pmos_lvt nfin=8 l=20n why="phase 2 drive for the pmos halves of the gates, sized for the 16-fin track gates"}
+C {pfet.sym} 400 1200 0 0 {name=N27 model=pmos_lvt nfin=4 l=20n why="phase 2 drive for the pmos halves of the gates"}
 C {lab_pin.sym} 420 1230 0 0 {name=l105 lab=ph2n}
 C {lab_pin.sym} 380 1200 0 0 {name=l106 lab=t2d}
 C {lab_pin.sym} 420 1170 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 420 1200 0 0 {name=l108 lab=vdd}
-C {nfet.sym} 600 1200 0 0 {name=N28 model=nmos_lvt nfin=8 l=20n why="phase 2 drive for the pmos halves of the gates, sized for the 16-fin track gates"}
+C {nfet.sym} 600 1200 0 0 {name=N28 model=nmos_lvt nfin=4 l=20n why="phase 2 drive for the pmos halves of the gates"}
 C {lab_pin.sym} 620 1170 0 0 {name=l109 lab=ph2n}
 C {lab_pin.sym} 580 1200 0 0 {name=l110 lab=t2d}
 C {lab_pin.sym} 620 1230 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 620 1200 0 0 {name=l112 lab=vss}
-C {pfet.sym} 800 1200 0 0 {name=N29 model=pmos_lvt nfin=8 l=20n why="phase 2 drive for the nmos halves of the gates, sized for the 16-fin track gates"}
+C {pfet.sym} 800 1200 0 0 {name=N29 model=pmos_lvt nfin=4 l=20n why="phase 2 drive for the nmos halves of the gates"}
 C {lab_pin.sym} 820 1230 0 0 {name=l113 lab=ph2}
 C {lab_pin.sym} 780 1200 0 0 {name=l114 lab=ph2n}
 C {lab_pin.sym} 820 1170 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 820 1200 0 0 {name=l116 lab=vdd}
-C {nfet.sym} 1000 1200 0 0 {name=N30 model=nmos_lvt nfin=8 l=20n why="phase 2 drive for the nmos halves of the gates, sized for the 16-fin track gates"}
+C {nfet.sym} 1000 1200 0 0 {name=N30 model=nmos_lvt nfin=4 l=20n why="phase 2 drive for the nmos halves of the gates"}
 C {lab_pin.sym} 1020 1170 0 0 {name=l117 lab=ph2}
 C {lab_pin.sym} 980 1200 0 0 {name=l118 lab=ph2n}
 C {lab_pin.sym} 1020 1230 0 0 {name=l119 lab=vss}
@@ -182,12 +182,12 @@ C {lab_pin.sym} 620 1470 0 0 {name=l133 lab=botn}
 C {lab_pin.sym} 580 1500 0 0 {name=l134 lab=t2}
 C {lab_pin.sym} 620 1530 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 620 1500 0 0 {name=l136 lab=vss}
-C {pfet.sym} 800 1500 0 0 {name=N35 model=pmos_lvt nfin=8 l=20n why="bottom-plate switches open at the gap after phase 1: the sampling instant"}
+C {pfet.sym} 800 1500 0 0 {name=N35 model=pmos_lvt nfin=4 l=20n why="bottom-plate switches open at the gap after phase 1: the sampling instant"}
 C {lab_pin.sym} 820 1530 0 0 {name=l137 lab=bot}
 C {lab_pin.sym} 780 1500 0 0 {name=l138 lab=botn}
 C {lab_pin.sym} 820 1470 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} 820 1500 0 0 {name=l140 lab=vdd}
-C {nfet.sym} 1000 1500 0 0 {name=N36 model=nmos_lvt nfin=8 l=20n why="bottom-plate switches open at the gap after phase 1: the sampling instant"}
+C {nfet.sym} 1000 1500 0 0 {name=N36 model=nmos_lvt nfin=4 l=20n why="bottom-plate switches open at the gap after phase 1: the sampling instant"}
 C {lab_pin.sym} 1020 1470 0 0 {name=l141 lab=bot}
 C {lab_pin.sym} 980 1500 0 0 {name=l142 lab=botn}
 C {lab_pin.sym} 1020 1530 0 0 {name=l143 lab=vss}
@@ -305,12 +305,12 @@ C {lab_pin.sym} 20 3330 0 0 {name=l223 lab=pun}
 C {lab_pin.sym} -20 3300 0 0 {name=l224 lab=enb}
 C {lab_pin.sym} 20 3270 0 0 {name=l225 lab=vdd}
 C {lab_pin.sym} 20 3300 0 0 {name=l226 lab=vdd}
-C {nfet.sym} 200 3300 0 0 {name=N47 model=nmos_slvt nfin=16 l=20n why="track gate, nmos half: low resistance against Cs, so the tracking lag at 6.8 GHz hardly moves with the signal; opens after the bottom plate"}
+C {nfet.sym} 200 3300 0 0 {name=N47 model=nmos_slvt nfin=8 l=20n why="track gate, nmos half; opens after the bottom plate, so its charge does not set the sample"}
 C {lab_pin.sym} 220 3270 0 0 {name=l227 lab=xp}
 C {lab_pin.sym} 180 3300 0 0 {name=l228 lab=ph1}
 C {lab_pin.sym} 220 3330 0 0 {name=l229 lab=hp}
 C {lab_pin.sym} 220 3300 0 0 {name=l230 lab=vss}
-C {pfet.sym} 400 3300 0 0 {name=N48 model=pmos_slvt nfin=16 l=20n why="track gate, pmos half, sized with the nmos half"}
+C {pfet.sym} 400 3300 0 0 {name=N48 model=pmos_slvt nfin=8 l=20n why="track gate, pmos half"}
 C {lab_pin.sym} 420 3330 0 0 {name=l231 lab=xp}
 C {lab_pin.sym} 380 3300 0 0 {name=l232 lab=ph1n}
 C {lab_pin.sym} 420 3270 0 0 {name=l233 lab=hp}
@@ -323,12 +323,12 @@ C {lab_pin.sym} 820 3270 0 0 {name=l237 lab=bp}
 C {lab_pin.sym} 780 3300 0 0 {name=l238 lab=bot}
 C {lab_pin.sym} 820 3330 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 820 3300 0 0 {name=l240 lab=vss}
-C {nfet.sym} 1000 3300 0 0 {name=N50 model=nmos_slvt nfin=16 l=20n why="track gate, nmos half: low resistance against Cs, so the tracking lag at 6.8 GHz hardly moves with the signal; opens after the bottom plate"}
+C {nfet.sym} 1000 3300 0 0 {name=N50 model=nmos_slvt nfin=8 l=20n why="track gate, nmos half; opens after the bottom plate, so its charge does not set the sample"}
 C {lab_pin.sym} 1020 3270 0 0 {name=l241 lab=xn}
 C {lab_pin.sym} 980 3300 0 0 {name=l242 lab=ph1}
 C {lab_pin.sym} 1020 3330 0 0 {name=l243 lab=hn}
 C {lab_pin.sym} 1020 3300 0 0 {name=l244 lab=vss}
-C {pfet.sym} 0 3600 0 0 {name=N51 model=pmos_slvt nfin=16 l=20n why="track gate, pmos half, sized with the nmos half"}
+C {pfet.sym} 0 3600 0 0 {name=N51 model=pmos_slvt nfin=8 l=20n why="track gate, pmos half"}
 C {lab_pin.sym} 20 3630 0 0 {name=l245 lab=xn}
 C {lab_pin.sym} -20 3600 0 0 {name=l246 lab=ph1n}
 C {lab_pin.sym} 20 3570 0 0 {name=l247 lab=hn}
