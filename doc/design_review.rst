@@ -293,10 +293,10 @@ Review of the corners and margins
        every corner and LO end, ``hm_lim`` share at most 0.5 ps, products no worse
      - ``benches/blocks/hm_tb.sp`` at every corner (IF at the limiter); bench ``model``
        (``jitter_ps``, ``jitter_hm_lim_ps``)
-     - partly met: the rebuilt cell gives 61.6–160.6 mV of IF at the limiter at the six model
-       points; ``hm_lim`` is 0.14–0.32 ps at tt and ff but 0.56–0.58 ps at ss (row
-       ``hm-lim-share``), and three products are higher than the first cell's (row
-       ``hm-products``)
+     - partly met: the IF at the limiter is 58.2–167.1 mV at the six model points (whole CI run
+       of dda2235) and 66.6–178.5 mV in ``hm_tb`` at the four crossings of the ranges
+       (``make crossings``); ``hm_lim`` is 0.11–0.45 ps; the ring's second-harmonic alias is
+       0.4–6.1 dB above the first cell's in ``hm_tb`` (row ``hm-products``)
    * - R20
      - ss, f_LO 1.60 GHz: the budget sets the 0.66 mV rms kT/C of 12 fF against the 0.67 mV IF
        at the limiter, though the sampled noise is filtered along with the IF; against the IF at
@@ -400,8 +400,10 @@ Review of the corners and margins
        delay in T_d (R26)
      - ``benches/blocks/hm_tb.sp`` at every corner and LO end; bench ``model``
        (``spur_high_dbc``)
-     - pending: the rebuilt hm meets the row at ss (−37.8 and −40.3 dBc) but gives −25.8 dBc
-       at ff, f_LO 1.32 GHz, with a fixed RC postfilter; row ``frac_spur_high``
+     - pending: with every line n f_LO ± k f_IF at the limiter counted, ``frac_spur_high`` is
+       −16.5 dBc at ff, f_LO 1.32 GHz, and −31.1 to −23.9 dBc elsewhere (whole CI run of
+       892dacf); two output poles keep the hold's images 23–40 dB below the IF, but a fixed RC
+       postfilter cannot hold 35 dB over the process spread; row ``frac_spur_high``
    * - R29
      - calibrated at −20 °C, 0.735 V and run at 105 °C, 0.665 V, the ring slows about 22 %; the
        ±130 mV of vctl left covers only 2.7–4.2 %, so the word needs 18–19 % each way from the

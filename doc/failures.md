@@ -210,6 +210,48 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   phase near the IF's falling edge let the MASH's dither flip the sample. Fix: the plant puts the
   IF's rising edge on the divider's once the loop has settled (band 28 again, the RTL bench
   unchanged at 0 failures and 97.4 %).
+- **The rebuilt mixer's share of the jitter at ss was 0.56 and 0.58 ps** against 0.5 ps (whole
+  CI run of d44e0bf). The hold's kT/C gave 42–62 mrad of the IF's phase and the limiter's noise
+  25–35 mrad, because the prefilter's poles, 1.44 times lower at ss, left 31–45 mV of held IF.
+  Three attempts failed (bench model's front end and limiter noise deck, run by hand at ss, not
+  kept, and a CI run):
+  1. Sampling caps doubled (12 fF at the hold, 24 fF in the slaves), their gates doubled and the
+     last prefilter resistor halved. The held IF fell to 24–35 mV and the IF at the limiter to
+     36–57 mV, so the share rose to 0.61–0.65 ps.
+  2. Two RC poles near 1 GHz in front of the limiter's trip point (the helper's change of the
+     limiter, not merged). The limiter's gain at f_IF halved and the share rose to 0.60 ps.
+
+  3. Track gates of 16 fins with phase drivers of 8, beside the fix below, took the share at ss
+     to 0.43 ps, but the fitted loop at ff stopped with "timestep too small" at 16.5 ns (CI run
+     of 892dacf), and at 35.7 ns with the gates alone, while the cell without them ran through.
+
+  Fix: the prefilter's caps at 0.8 of their value (first pole 13 GHz at tt, 9 GHz at ss), and
+  the output stage at twice the current into 3 kΩ. The share is 0.45 ps at ss and 0.11–0.24 ps
+  at tt and ff.
+- **The IF's rising edges moved 50–64 ps rms with the rebuilt cell**, against 17–25 ps with the
+  first cell (front end, each edge against the ring's phase less four LO cycles). The hold's
+  images at f_LO + f_IF and 2 f_LO ± f_IF reached the limiter at −18 to −26 dBc, because a
+  single output pole near 3 GHz followed the gain. The front end listed only the image, the LO
+  and the ring's aliases, so the model's spur rows did not see them. Fix: two output poles,
+  1.3 and 1.7 GHz at tt (edges 11–27 ps rms), and the front end lists every line
+  n f_LO ± k f_IF with n > 0. A third pole brought the edges to 7–19 ps rms but left 47 mV of
+  IF at ss, f_LO 1.60 GHz. Longer output devices, meant to raise the gain, starved the stage
+  of headroom at ss (21 mV).
+- **The ring's second harmonic passes the prefilter with the IF.** The taps are 120° apart, so
+  their difference keeps the ring's second harmonic (13 dB below the fundamental at the taps,
+  20 dB after the prefilter). A prefilter low enough to cut it leaves too little IF at ss, and
+  real weights on the taps cannot separate it from the fundamental. Its alias at
+  f_LO − 2 f_IF reached the limiter above the first cell's in three attempts. The first cell
+  put it 32–43 dB below the IF in hm_tb, because its 2.4 GHz prefilter cut it with the IF.
+  1. The rebuilt cell of d44e0bf: 31.4 dB below the IF at tt, f_LO 1.32 GHz (front end, run by
+     hand).
+  2. The prefilter's caps at 0.8 and two output poles (892dacf): 32.6, 36.8 and 30.3 dB below
+     the IF at tt, ss and ff (hm_tb).
+  3. A third output pole: 1.5 dB lower, but 47 mV of IF at ss, f_LO 1.60 GHz (front end, run by
+     hand).
+
+  The fix needs a ring with a smaller second harmonic, or a three-phase sequence filter on all
+  three taps. Listed in signoff/pending (hm-products).
 
 ## vbias, dac and cmp
 - **The comparator remembered its last decision** (over 2 mV of hysteresis): the set-reset latch
@@ -361,6 +403,11 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   3.2 ps, singular internal nodes of an OA21 and an AND3) once the locked state had tracking on.
   Trapezoidal steps could not start from the flops' initial conditions. Fix: the logic decks run
   with Gear integration; the power bench at tt then gives 1.223 mW active and 0.104 mW standby.
+- **The locked logic window stopped again at 43 ps at tt, f_LO 1.60 GHz** ("timestep too small"
+  at the clock root's input, CI run of 892dacf), on the window that the rebuilt mixer's tuning
+  gave. The clock inputs started at 0 V under `uic` while their sources started at the rail.
+  Fix: the inputs start at their sources' levels, and the charge tolerance is a hundredth of the
+  default (a tenth still stopped there).
 
 ## Crossings of the ranges
 - **The bias, pump and PFD benches find no operating point at ss_cold** (and the pump's at
