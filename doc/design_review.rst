@@ -293,9 +293,9 @@ Review of the corners and margins
        every corner and LO end, ``hm_lim`` share at most 0.5 ps, products no worse
      - ``benches/blocks/hm_tb.sp`` at every corner (IF at the limiter); bench ``model``
        (``jitter_ps``, ``jitter_hm_lim_ps``)
-     - partly met: the IF at the limiter is 58.2–167.1 mV at the six model points (whole CI run
-       of dda2235) and 66.6–178.5 mV in ``hm_tb`` at the four crossings of the ranges
-       (``make crossings``); ``hm_lim`` is 0.11–0.45 ps; the ring's second-harmonic alias is
+     - partly met: the IF at the limiter is 55.6–166.4 mV at the six model points (whole CI run
+       of 035d350) and 66.6–178.5 mV in ``hm_tb`` at the four crossings of the ranges
+       (``make crossings``); ``hm_lim`` is 0.10–0.46 ps; the ring's second-harmonic alias is
        0.4–6.1 dB above the first cell's in ``hm_tb`` (row ``hm-products``)
    * - R20
      - ss, f_LO 1.60 GHz: the budget sets the 0.66 mV rms kT/C of 12 fF against the 0.67 mV IF
@@ -401,8 +401,8 @@ Review of the corners and margins
      - ``benches/blocks/hm_tb.sp`` at every corner and LO end; bench ``model``
        (``spur_high_dbc``)
      - pending: with every line n f_LO ± k f_IF at the limiter counted, ``frac_spur_high`` is
-       −16.5 dBc at ff, f_LO 1.32 GHz, and −31.1 to −23.9 dBc elsewhere (whole CI run of
-       892dacf); two output poles keep the hold's images 23–40 dB below the IF, but a fixed RC
+       −16.9 dBc at ff, f_LO 1.32 GHz, and −31.0 to −20.4 dBc elsewhere (whole CI run of
+       035d350); two output poles keep the hold's images 23–40 dB below the IF, but a fixed RC
        postfilter cannot hold 35 dB over the process spread; row ``frac_spur_high``
    * - R29
      - calibrated at −20 °C, 0.735 V and run at 105 °C, 0.665 V, the ring slows about 22 %; the

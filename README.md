@@ -23,10 +23,10 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
 
 ## Results
 
-Every figure below comes from the whole CI run of d44e0bf (`.ci/run` on a clean clone with an
+Every figure below comes from the whole CI run of 035d350 (`.ci/run` on a clean clone with an
 empty HOME: SIGNOFF OPEN, 21 of 29 rows met, every fault caught), unless the row says
-otherwise. That run has the rebuilt mixer, which hands the limiter 61.6–161 mV of IF, and a
-budget that counts the ring's shared node coherently and the mixer's kT/C against its held IF. The limits are the specification's (`signoff/papyx.limits.toml`). Figures marked
+otherwise. In that run the mixer hands the limiter 55.6–166 mV of IF, and the model counts
+every line n·f_LO ± k·f_IF at the limiter as a product. The limits are the specification's (`signoff/papyx.limits.toml`). Figures marked
 *model* come from bench `model` (the blocks measured in transistors at the corner, then the
 behavioural loop and the noise budget), *transistors* from transistor benches of the schematics
 with 0.30 fF on every local net; nothing is extracted. Everything not met is in
@@ -35,57 +35,54 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 | Check | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|---|
 | 1 | cover_low | ≤ 5.6 GHz | 4.497 GHz (ff, −20 °C) | transistors | met |
-| 1 | cover_high | ≥ 6.8 GHz | 7.443 GHz (ss, 105 °C) | transistors | met |
+| 1 | cover_high | ≥ 6.8 GHz | 7.444 GHz (ss, 105 °C) | transistors | met |
 | 1 | band_overlap | ≥ 0.25 band | 0.324 (tt, 105 °C) | transistors | met |
-| 2 | bandwidth | 5–12 MHz | 5.40 MHz (ff, f_LO 1.32 GHz); 10.28 MHz at most (ss) | model | met |
-| 2 | phase_margin | ≥ 50° | 52.8° (ss, 1.32 GHz) | model | met |
-| 3 | jitter | ≤ 5 ps | 8.58 ps (ss, 1.32 GHz); 5.75 ps (tt, 1.32 GHz), 4.15 ps (ff), estimate, by source in `doc/datasheet.md` | model | missed at ss and tt |
+| 2 | bandwidth | 5–12 MHz | 5.39 MHz (ff, f_LO 1.32 GHz); 10.28 MHz at most (ss) | model | met |
+| 2 | phase_margin | ≥ 50° | 52.6° (ss, 1.32 GHz) | model | met |
+| 3 | jitter | ≤ 5 ps | 8.61 ps (ss, 1.32 GHz); 5.67 ps (tt, 1.32 GHz), 4.13 ps (ff), estimate, by source in `doc/datasheet.md` | model | missed at ss and tt |
 | 4 | dsm_suppression | ≥ 20 dB | 23.7 dB | model | met |
 | 5 | frac_spur | ≤ −35 dBc | −44.7 dBc (ss, 1.32 GHz) | model | met |
-| project | frac_spur_high | ≤ −35 dBc | −25.8 dBc (ff, 1.32 GHz); met at ss (−37.8 and −40.3 dBc) with the rebuilt mixer | model | missed |
-| 6 | relock | ≤ 1 µs | 0.657 µs (ss, 1.32 GHz) | model | met |
-| 7 | active_power | ≤ 30 mW | 2.047 mW (tt: analog 1.482, logic 0.564) | transistors | met |
-| 8 | standby_power | ≤ 0.5 mW | 0.110 mW (tt: analog 0.032, logic 0.078) | transistors | met |
-| stretch | jitter_stretch | ≤ 4 ps | as jitter | model | missed at ss |
+| project | frac_spur_high | ≤ −35 dBc | −16.9 dBc (ff, 1.32 GHz), −27.4 and −31.0 dBc at ss, with every product at the limiter counted | model | missed |
+| 6 | relock | ≤ 1 µs | 0.605 µs (ss, 1.32 GHz) | model | met |
+| 7 | active_power | ≤ 30 mW | 2.354 mW (tt: analog 1.791, logic 0.563) | transistors | met |
+| 8 | standby_power | ≤ 0.5 mW | 0.110 mW (tt: analog 0.032, logic 0.077) | transistors | met |
+| stretch | jitter_stretch | ≤ 4 ps | as jitter | model | missed at five of six points |
 | stretch | duty_stretch | 48–52 % a seed | 48.59–50.29 % (tt, 20 seeds) | transistors | met |
-| project | lock | ≤ 20 ppm | 5.77 ppm (tt, whole deck) | transistors | met |
-| project | lock_corners | ≤ 20 ppm | 5.77 ppm (tt); 10.65 ppm (ss), 2.02 ppm (ff) in the fitted runs, whose ten cycles of the whole deck give the right count and correction | transistors | met |
-| project | model_vctrl | ≤ 20 mV | 4.35 mV (tt) | transistors against model | met |
-| project | model_settle | ≤ 20 % | 2.10 % (tt), 11.28 % (ss), 2.94 % (ff) | transistors against model | met |
+| project | lock | ≤ 20 ppm | 4.27 ppm (tt, whole deck) | transistors | met |
+| project | lock_corners | ≤ 20 ppm | 4.27 ppm (tt); 11.42 ppm (ss), 0.94 ppm (ff) in the fitted runs, whose ten cycles of the whole deck give the right count and correction | transistors | met |
+| project | model_vctrl | ≤ 20 mV | 4.27 mV (tt) | transistors against model | met |
+| project | model_settle | ≤ 20 % | 15.67 % (tt), 0.87 % (ss), 16.50 % (ff) | transistors against model | met |
 | project | rtl_bench, rtl_coverage, rtl_reset | 0, ≥ 90 %, 0 | 0 failures, 97.4 %, 0 | RTL | met |
 | project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met |
-| project | drift_vctl_low, drift_vctl_high, drift_vctl_span | ≥ 0.2 V, ≤ 0.5 V, ≤ 0.130 V | 0.212, 2.911 and 2.698 V (ff) | transistors | low met, high and span missed |
+| project | drift_vctl_low, drift_vctl_high, drift_vctl_span | ≥ 0.2 V, ≤ 0.5 V, ≤ 0.130 V | 0.212, 2.911 and 2.699 V (ff) | transistors | low met, high and span missed |
 | project | track_step, track_authority | ≤ 0.5 MHz, ≥ 20 % | 0.790 MHz, 21.5 % (ff) | transistors | step missed, authority met |
 | project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | — | — | not built |
 | fault | cp_up_down_swapped | pump_gain fails | −1.243 to −0.977 µA a code | transistors | caught |
-| fault | lf_c2_slip | phase_margin fails | 19.5–31.2° at the six points | model | caught |
+| fault | lf_c2_slip | phase_margin fails | 19.3–30.4° at the six points | model | caught |
 | fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures | RTL | caught |
 
-That run took 21.2 min and about 98 CPU-min on 8 cores (spec 1045 s, faults 192 s); the rebuilt
-mixer lengthens the whole deck at tt. The run of 58d0d2e took 17 min and 92.6 CPU-min
-(spec 881 s, faults 152 s), alone on the machine. The run of ff96825 before it took 26 min and 130 CPU-min with one more simulation
-running beside it, the whole deck at tt taking 20.3 min against 13.4 min. It ended in SIGNOFF
-FAIL on the front end's delay fit, which 58d0d2e mends (`doc/failures.md`), and its first
-relock run was 0.90 µs long instead of 0.95 µs. The doubled wire load, the crossings of the ranges and the power by block
-are in `doc/datasheet.md`.
+That run took 20.9 min on 8 cores, and its closing `times` line gives 107 CPU-min (spec
+1032 s, faults 192 s). The doubled wire load, the crossings of the ranges and the power by
+block are in `doc/datasheet.md`.
 
 ### CPU by bench
 
 `make signoff` starts three points a core, so every point of every bench starts at once, and
 every bench but `loop` runs at nice 19, so the loop's whole deck at tt keeps its core. The CPU
-of each bench in the run of 58d0d2e, sampled every 3 s by process (outside the project):
+of each bench in the run of 035d350, sampled every 3 s by process (outside the project):
 
 | Bench | Points | CPU-min |
 |---|---|---|
-| loop (whole deck at tt 13.4 min of one thread) | 3 | 33.7 |
-| model | 6 | 16.8 |
-| faults (the filter slip's six model points; the pump's and the logic's are under 0.2) | 10 | 13.3 |
-| drift | 3 | 6.7 |
-| osc | 9 | 5.8 |
-| power | 1 | 5.2 |
-| duty | 1 | 2.8 |
-| rtl, pump, the tests before sign-off, the builds and signoff itself | | 8.3 |
-| whole `.ci/run` (its closing `times` line) | | 92.6 |
+| loop (the whole deck at tt and the fitted runs at ss and ff) | 3 | 40.6 |
+| model | 6 | 20.0 |
+| faults (the filter slip's six model points; the pump's and the logic's are under 0.2) | 10 | 17.6 |
+| drift | 3 | 7.1 |
+| power | 1 | 6.2 |
+| osc | 9 | 5.0 |
+| duty | 1 | 2.5 |
+| rtl, pump, the tests before sign-off, the builds and signoff itself | | 1.2 |
+| sampled in all | | 100.3 |
+| whole `.ci/run` (its closing `times` line) | | 107.1 |
 
 The whole transistor loop at tt (bench loop, run whole) is woken with the codes that
 papyx_ctrl's own calibration found on the corner's measured tuning. A 16 ns free-running run
@@ -106,8 +103,10 @@ The tracking path (the `trk` DAC on the ring's second input and papyx_ctrl's tra
 is built and holds vctl at mid-window while the drift stays within its range, but its word
 spans about 22 % of the ring's frequency against about 33 % of drift between the supply and
 temperature extremes, so the drift rows stay open (`doc/datasheet.md`, Tracking). The mixer
-was rebuilt three times for the image (R9); none held the IF at ss, so the first cell is kept
-and `frac_spur_high` stays open with the three records (`doc/failures.md`, hm and lim).
+samples behind a prefilter whose first pole sits near 13 GHz, holds and buffers the sample, and
+puts its gain after the postfilter. It hands the limiter at least 55 mV of IF at every corner,
+but its hold's images and the ring's second-harmonic alias keep `frac_spur_high` open
+(`doc/failures.md`, hm and lim).
 
 The lock transient of the whole transistor loop at tt (bench loop) and every band's tuning
 curve at tt, ss and ff (bench osc, through `make tuning-plot`) come from the CI run of 58d0d2e.

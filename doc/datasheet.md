@@ -45,8 +45,8 @@ simulated from their schematics with 0.30 fF on every local net.
 | obuf | 10 | NAND2 and inverter behind a duty loop (input AC-coupled through 25 fF, its level set by a stacked-inverter amplifier from the output's average, settles in about 4 ns); 12.2/10.0 ps edges into 22 fF (ss 17.8/14.4 ps), 117 µW at 6.8 GHz; fed from the ring (band 24, p2 at 56.9 %) the duty is 49.7 % | `benches/blocks/obuf_tb.sp` (`make blocks`, tt); bench `duty` |
 | mmd | 93 | TSPC ÷15..18, ratio captured at the start of S3 on a static clock; its own buffer drives clk_div into the logic's 40 fF; 0 wrong ratios of 34 at the ring's top at every corner (ss 7.6, tt 9.4, ff 10.8 GHz) with the ratio from kit flip-flops on clk_div; clk_div 59 ps after the output at ss | `benches/blocks/mmd_tb.sp` (`make blocks`) |
 | lodiv | 26 | ÷4 of the LO, held high when disabled | `benches/blocks/lodiv_tb.sp` (`make blocks`, tt) |
-| hm | 128 | a four-section RC prefilter per input (first pole about 10 GHz) into a bottom-plate sampler (6 fF a side) clocked at f_LO by non-overlapping phases; buffered slaves hold the sample and a 1:2:1 sum of three of them with the first postfilter pole, then gain after the postfilter, chosen once after enable by a peak detector (gain select); IF at the limiter 88.1 mV (tt, f_LO 1.32 GHz; 66.4 mV at 1.60 GHz), 61.6–87.3 mV at ss, 141–161 mV at ff; image 23.6–36.7 dB below the IF | bench `model` (front end: the taps from `vco`, the LO through kit inverters) |
-| lim | 17 | a follower in front of the AC-coupled, self-biased inverter stages, so the stages' switching does not reach its input; τ of hm+lim 0.63–1.74 ns over corners and LO ends (the fit moves with where its windows sit, `doc/failures.md`) | bench `model` |
+| hm | 130 | a four-section RC prefilter per input (first pole about 13 GHz at tt, 9 GHz at ss) into a bottom-plate sampler (6 fF a side) clocked at f_LO by non-overlapping phases; buffered slaves hold the sample and a 1:2:1 sum of three of them carries the first postfilter pole; then gain, chosen once after enable by a peak detector (gain select), and two output poles (1.3 and 1.7 GHz at tt) that keep the hold's images at f_LO + f_IF and 2 f_LO ± f_IF 23–40 dB below the IF; IF at the limiter 88.6 mV (tt, f_LO 1.32 GHz; 63.9 mV at 1.60 GHz), 55.6–82.6 mV at ss, 144–166 mV at ff, 66.6–179 mV at the four crossings of the ranges; in hm_tb (f_LO 1.44–1.64 GHz) the image is 28–44 dB, the LO 56–68 dB and the ring's aliases of harmonics 2, 3 and 5 at least 30, 43 and 46 dB below the IF; 1.19 mW | bench `model` (front end: the taps from `vco`, the LO through kit inverters); `benches/blocks/hm_tb.sp` (`make blocks`, tt ss ff; `make crossings`) |
+| lim | 17 | a follower in front of the AC-coupled, self-biased inverter stages, so the stages' switching does not reach its input; τ of hm+lim 0.82–1.46 ns over corners and LO ends (the fit moves with where its windows sit, `doc/failures.md`) | bench `model` |
 | pfd | 30 | tri-state, reset loop of five gates, no dead zone (linear through ±5 ps); with the pump at code 12, 12.98 µA, UP/DN asymmetry 0.36 %, offset 0.34 ps | `benches/blocks/pfd_tb.sp` (`make blocks`, tt) |
 | cp | 40 | current steering, 1 µA steps, dump node buffered; 0.98–1.13 µA a code at tt (ss 1.00–1.19, ff 1.07–1.24) at codes 8 and 24 over vctl 0.2–0.5 V, UP/DN mismatch −3.24 to +0.04 % | bench `pump` (bias from `vbias`) |
 | lf | 16 | R1 2.8 kΩ, C1 38 pF, C2 1.52 pF (C1/C2 = 25), as fitted from its impedance; preset through T-switches (S0 600 fins from the DAC to the middle node, S1 16 and S2 300 fins from it to vctl and C1), the middle node held by a follower of vctl while open (3.3–6.0 µW); with 130 mV between vctl and the DAC at ss 105 °C the leak changes by under 0.3 pA (was 1.4 nA), and 0.10 nA (tt 0.14, ff 0.24) leaks out of vctl whatever the DAC's level; preset to 1 mV in 51.6–57.4 ns at ss | `benches/blocks/lf_tb.sp` (`make blocks`, tt ss ff); bench `model` |
@@ -63,7 +63,7 @@ phase noise by source at tt (bench `model`, an estimate). The registers are in
 
 ### Jitter by source
 
-The estimate integrates 10 kHz to 100 MHz (bench `model`, whole CI run of d44e0bf, with the rebuilt mixer). The ring's
+The estimate integrates 10 kHz to 100 MHz (bench `model`, whole CI run of 035d350). The ring's
 noise is split into each stage's own and the part from the node vsn that the three stages
 share (its footers and the track DAC's mirror), which moves them together and is counted once,
 the stages summed in amplitude. The mixer's kT/C is set against the IF at its hold node
@@ -71,12 +71,12 @@ the stages summed in amplitude. The mixer's kT/C is set against the IF at its ho
 
 | Point | Total | Ring own | Ring shared | hm + lim | MASH | R1 | cp |
 |---|---|---|---|---|---|---|---|
-| tt, f_LO 1.32 GHz | 5.75 | 2.41 | 5.20 | 0.32 | 0.32 | 0.18 | 0.04 |
-| tt, f_LO 1.60 GHz | 4.82 | 2.51 | 4.10 | 0.23 | 0.12 | 0.13 | 0.02 |
-| ss, f_LO 1.32 GHz | 8.58 | 3.87 | 7.63 | 0.56 | 0.34 | 0.22 | 0.05 |
-| ss, f_LO 1.60 GHz | 5.71 | 2.82 | 4.92 | 0.58 | 0.20 | 0.17 | 0.04 |
-| ff, f_LO 1.32 GHz | 3.95 | 1.87 | 3.47 | 0.17 | 0.19 | 0.09 | 0.02 |
-| ff, f_LO 1.60 GHz | 4.15 | 1.82 | 3.72 | 0.14 | 0.12 | 0.08 | 0.02 |
+| tt, f_LO 1.32 GHz | 5.67 | 2.38 | 5.12 | 0.23 | 0.32 | 0.18 | 0.04 |
+| tt, f_LO 1.60 GHz | 4.82 | 2.51 | 4.11 | 0.18 | 0.12 | 0.13 | 0.02 |
+| ss, f_LO 1.32 GHz | 8.61 | 3.88 | 7.66 | 0.45 | 0.34 | 0.22 | 0.05 |
+| ss, f_LO 1.60 GHz | 5.74 | 2.84 | 4.96 | 0.46 | 0.20 | 0.17 | 0.04 |
+| ff, f_LO 1.32 GHz | 3.97 | 1.88 | 3.49 | 0.12 | 0.19 | 0.09 | 0.02 |
+| ff, f_LO 1.60 GHz | 4.13 | 1.81 | 3.70 | 0.10 | 0.12 | 0.08 | 0.02 |
 
 All figures are ps rms. The device noise comes from BSIM-CMG's defaults, because the ASAP7
 cards leave their noise sections empty, and the LO is taken as noiseless.
@@ -120,12 +120,12 @@ leakage and junction loads in these figures.
 
 | Mode | Analog | Logic | Total | Limit |
 |---|---|---|---|---|
-| active, locked | 0.656 mW | 0.567 mW | 1.224 mW | 30 mW |
-| standby | 0.027 mW | 0.077 mW | 0.105 mW | 0.5 mW |
+| active, locked | 1.791 mW | 0.563 mW | 2.354 mW | 30 mW |
+| standby | 0.032 mW | 0.077 mW | 0.110 mW | 0.5 mW |
 
-The figures come from bench power in the CI run of 58d0d2e. In the
-locked window the vco draws 0.299 mW, obuf 0.112 mW, hm 0.088 mW, trk 0.058 mW, dac 0.033 mW
-and cp 0.030 mW; in standby the vco leaks 0.014 mW, mmd 0.007 mW and lf's follower 0.004 mW.
+The figures come from bench power in the whole CI run of 035d350. In the locked window hm
+draws 1.190 mW, the vco 0.299 mW, obuf 0.112 mW, trk 0.058 mW, lim 0.040 mW, dac 0.033 mW and
+cp 0.031 mW; in standby hm leaks 0.019 mW, mmd 0.007 mW and lf's follower 0.004 mW.
 
 ## Crossings of the ranges
 
@@ -143,7 +143,7 @@ of the specification's ranges (`make -j2 crossings`, about 100 min on two thread
 
 The figures below come from the logs in `build/crossings/`, most of them from one pass run while
 the cells changed (each run's log lists the netlists it used): dac ran against an earlier vco,
-and hm against a rebuilt cell that was not kept. vbias at every crossing, pfd at ss_cold and
+and hm ran again on the present cell. vbias at every crossing, pfd at ss_cold and
 obuf at ss_cold and ss_fast_rc ran again on these cells after their benches were given a
 supply ramp and windows that follow the ring. Every miss is listed in `signoff/pending`.
 
@@ -157,6 +157,7 @@ supply ramp and windows that follow the ring. Every miss is listed in `signoff/p
 | dac, zero and full scale | 0.133 and 0.558 V | 0.134 and 0.558 V | 0.132 and 0.555 V | 0.148 and 0.619 V |
 | lf, drift over 1 µs | ≤ 0.006 mV | bench aborts | ≤ 0.034 mV | ≤ 0.015 mV |
 | cmp, decision delay | 1315 ps | 160 ps | 274 ps | 609 ps |
+| hm, IF at the limiter | 154.6 mV | 178.5 mV | 116.8 mV | 67.1 mV |
 | lodiv | ÷4 | ÷4 | ÷4 | ÷4 |
 | vco, top band | 8.85 GHz | 8.90 GHz | 7.31 GHz | 11.46 GHz |
 

@@ -226,8 +226,8 @@ Each failure met while building papyx, with its cause and fix. Newest last.
      of 892dacf), and at 35.7 ns with the gates alone, while the cell without them ran through.
 
   Fix: the prefilter's caps at 0.8 of their value (first pole 13 GHz at tt, 9 GHz at ss), and
-  the output stage at twice the current into 3 kΩ. The share is 0.45 ps at ss and 0.11–0.24 ps
-  at tt and ff.
+  the output stage at twice the current into 3 kΩ. The share is 0.45 and 0.46 ps at ss and
+  0.10–0.23 ps at tt and ff (whole CI run of 035d350).
 - **The IF's rising edges moved 50–64 ps rms with the rebuilt cell**, against 17–25 ps with the
   first cell (front end, each edge against the ring's phase less four LO cycles). The hold's
   images at f_LO + f_IF and 2 f_LO ± f_IF reached the limiter at −18 to −26 dBc, because a
