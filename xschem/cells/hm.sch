@@ -235,7 +235,7 @@ C {lab_pin.sym} 420 2130 0 0 {name=l175 lab=pb}
 C {lab_pin.sym} 380 2100 0 0 {name=l176 lab=en}
 C {lab_pin.sym} 420 2070 0 0 {name=l177 lab=vdd}
 C {lab_pin.sym} 420 2100 0 0 {name=l178 lab=vdd}
-C {res.sym} 600 2100 0 0 {name=R1p value=\{800*rspread\} why="prefilter, pole about 10 GHz; it and the ladder cut ring harmonic 5 by about 25 dB"}
+C {res.sym} 600 2100 0 0 {name=R1p value=\{800*rspread\} why="prefilter; with the ladder it cuts ring harmonics 5 and 7 before the sampler"}
 C {lab_pin.sym} 600 2070 0 0 {name=l179 lab=inp}
 C {lab_pin.sym} 600 2130 0 0 {name=l180 lab=y1p}
 C {cap.sym} 800 2100 0 0 {name=C1p value=\{15.4f*cspread\} why="prefilter: first pole near 13 GHz at tt and 9 GHz at ss, above the 6.8 GHz tap"}
@@ -265,7 +265,7 @@ C {lab_pin.sym} 1000 2430 0 0 {name=l196 lab=xp}
 C {res.sym} 0 2700 0 0 {name=Rpup value=\{12k*rspread\} why="lifts the taps' mean (0.40 V at tt) to about 0.46 V, where the followers have headroom"}
 C {lab_pin.sym} 0 2670 0 0 {name=l197 lab=pup}
 C {lab_pin.sym} 0 2730 0 0 {name=l198 lab=y4p}
-C {res.sym} 200 2700 0 0 {name=R1n value=\{800*rspread\} why="prefilter, pole about 10 GHz; it and the ladder cut ring harmonic 5 by about 25 dB"}
+C {res.sym} 200 2700 0 0 {name=R1n value=\{800*rspread\} why="prefilter; with the ladder it cuts ring harmonics 5 and 7 before the sampler"}
 C {lab_pin.sym} 200 2670 0 0 {name=l199 lab=inn}
 C {lab_pin.sym} 200 2730 0 0 {name=l200 lab=y1n}
 C {cap.sym} 400 2700 0 0 {name=C1n value=\{15.4f*cspread\} why="prefilter: first pole near 13 GHz at tt and 9 GHz at ss, above the 6.8 GHz tap"}
@@ -603,7 +603,7 @@ C {lab_pin.sym} 1000 6330 0 0 {name=l456 lab=sumn}
 C {res.sym} 0 6600 0 0 {name=Rsumn value=\{200k*rspread\} why="holds the sum at the taps' mean; 9 ns with the FIR caps, and its noise falls below the IF band"}
 C {lab_pin.sym} 0 6570 0 0 {name=l457 lab=xn}
 C {lab_pin.sym} 0 6630 0 0 {name=l458 lab=sumn}
-C {nfet.sym} 200 6600 0 0 {name=N97 model=nmos_slvt nfin=48 l=100n why="tail, side p: twice the current of a 6 k load, for the 3 k load at the same gain"}
+C {nfet.sym} 200 6600 0 0 {name=N97 model=nmos_slvt nfin=48 l=100n why="tail, side p: its current sets the gain into the 3 k load"}
 C {lab_pin.sym} 220 6570 0 0 {name=l459 lab=ot1}
 C {lab_pin.sym} 180 6600 0 0 {name=l460 lab=nb}
 C {lab_pin.sym} 220 6630 0 0 {name=l461 lab=vss}
