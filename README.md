@@ -108,10 +108,10 @@ puts its gain after the postfilter. It hands the limiter at least 55 mV of IF at
 but its hold's images and the ring's second-harmonic alias keep `frac_spur_high` open
 (`doc/failures.md`, hm and lim).
 
-The lock transient of the whole transistor loop at tt (bench loop) and every band's tuning
-curve at tt, ss and ff (bench osc, through `make tuning-plot`) come from the CI run of 58d0d2e.
-The model's phase noise estimate by source at tt and f_LO 1.60 GHz (bench model) comes from
-the CI run of 81c16c6.
+The lock transient of the whole transistor loop at tt (bench loop, through `make plots`), every
+band's tuning curve at tt, ss and ff (bench osc, through `make tuning-plot`) and the model's
+phase noise estimate by source at tt and f_LO 1.60 GHz (bench model) come from the CI run of
+035d350.
 
 ![lock transient](doc/lock_tt.png)
 
