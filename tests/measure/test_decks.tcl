@@ -60,5 +60,19 @@ write_text $netlist [string map {vsn vs1} [read_text $netlist]]
 check "a ring with no footer on vsn fails" [catch {ring_shared_sources}]
 file delete $netlist
 
+# The ring decks' tap loads carry hm's prefilter values, side p and side n
+set sch [read_text [file join $root xschem cells hm.sch]]
+set loads [read_text [file join $root spice tap_loads.sp]]
+set same 1
+foreach {cell load} {R1 1 C1 1 R2 2 C2 2 R3 3 C3 3 R4 4 C4 4 R5 5 Rpu 6} {
+    foreach {side prefix} {p Rh n Rn} {
+        if {![regexp "name=$cell$side value=\\\\\\{(\\S+?)\\\\\\}" $sch -> value]} { set same 0; continue }
+        set kind [string index $cell 0]
+        set name [expr {$kind eq "C" ? "[string map {Rh Ch Rn Cn} $prefix]$load" : "$prefix$load"}]
+        if {![regexp -line "^$name \\S+ \\S+ \\{(\\S+)\\}\$" $loads -> mine] || $mine ne $value} { set same 0 }
+    }
+}
+check "spice/tap_loads.sp holds hm's prefilter values" $same
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
