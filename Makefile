@@ -6,7 +6,7 @@ CELLS := vbias trk vco obuf mmd hm lim pfd cp lf dac cmp lodiv
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIG := signoff/papyx.toml
 
-.PHONY: all setup netlist osdi loop model sim rtl calibrate model-tests plots signoff test clean wire-table tuning-plot track trim-temp crossings
+.PHONY: flow all setup netlist osdi loop model sim rtl calibrate model-tests plots signoff test clean wire-table tuning-plot track trim-temp crossings
 
 all: setup loop plots
 
@@ -132,3 +132,9 @@ test:
 
 clean:
 	rm -rf build spec
+
+# The logic through the kit's stock OpenROAD flow, outside signoff until its setup is met
+# (about 10 min on 8 cores and 42 CPU-min; log build/flow/flow.log).
+flow:
+	@mkdir -p build/flow
+	set -o pipefail; FLOW_CORES=$$(nproc) tclsh benches/flow.tcl 2>&1 | tee build/flow/flow.log

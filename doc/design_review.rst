@@ -1,11 +1,12 @@
 Design review
 =============
 
-Papyx was reviewed four times: the plan before any circuit (R1–R8, and six cases from a second
+Papyx was reviewed five times: the plan before any circuit (R1–R8, and six cases from a second
 reading of the plan), the first closed loop (R9–R13), the plan as revised after that (R14–R18),
 and the corners and margins (R19–R30: a clean clone's whole CI run, the netlists of hm, lim, vco
 and trk read device by device, the front-end waveforms, the phase noise by source and the noise
-budget's code; then the revised plan read against the specification). Each row gives the failing
+budget's code; then the revised plan read against the specification), and the design after the
+mixer's rebuild (R31–R39). Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. A status
 of *pending* means the part comes later and the row is listed in ``signoff/pending``.
 
@@ -425,3 +426,96 @@ Review of the corners and margins
      - bench ``loop`` (``sim_minutes`` of each run)
      - met: only the wake is compared on transistors; the whole deck at tt runs
        380 ns (13.4 min in the CI run of 58d0d2e, 20.3 min in that of ff96825)
+
+Review after the mixer's rebuild
+--------------------------------
+
+Read on a clean clone's whole CI run of 95c1792 (25.1 min and 117 CPU-min on 8 cores, SIGNOFF
+OPEN, 21 of 29 rows, faults 3 of 3), bench ``model`` at six more f_LO points at ss and at the
+crossings of the ranges, the relock waveform at ss, the whole deck's log at tt and the rebuilt
+mixer's netlist. R35–R39 come from a second reading of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R31
+     - the model takes K_vco as a chord of the tuning run's points, so at ss, band 28 the
+       bandwidth jumps from 10.30 to 7.01 MHz where the lock crosses 0.35 V; at ff, 105 °C,
+       0.665 V the loop lands at 4.92 MHz
+     - high
+     - K_vco is the local slope at the lock's vctl in the model and the budget; the loop's gain
+       stays within ±15 % from the lock to the tracking's hold point
+     - bench ``model`` (``bw_mhz`` at f_LO points between the ends and at the crossings)
+     - pending: comes with the bandwidth after trim
+   * - R32
+     - the ISF-derived gain is 1.58× the tuning run's at ss, f_LO 1.32 GHz, where the jitter
+       misses most, and nothing compares the two
+     - high
+     - find the cause; hold the ISF-derived gain within 15 % of the local gain at every model
+       point as a printed figure, with a known-answer test of the ISF extraction
+     - bench ``model`` (a printed ratio of the two gains); a test of the ISF extraction
+     - pending: comes with the ring's noise work
+   * - R33
+     - the relock at ss, f_LO 1.32 GHz rides a 110 ns tail within a picosecond of 5 ps, so
+       it reads 0.665, 0.669 and 1.032 µs at steps of 2, 3 and 4 ps
+     - medium
+     - relock converged in the step (2 and 3 ps within 5 %); the preset within 5 mV of the
+       lock; at most 0.8 µs at every model point as the aim
+     - bench ``model`` (``relock_us``); ``model/relock.py`` at two steps
+     - pending: row ``relock-step``
+   * - R34
+     - the kit's model cards have no noise section, so every flicker figure is BSIM-CMG's
+       default and the jitter's margin rests on it
+     - medium
+     - state the coefficients in the datasheet and give the jitter with every flicker density
+       10 dB higher, as a sensitivity that gates nothing
+     - bench ``model`` (the noise budget with the flicker raised)
+     - pending: comes with the ring's noise work
+   * - R35
+     - the ring at word 2048 moves about 33 % between 0.735 V, −20 °C and 0.665 V, 105 °C; a
+       track of ±20 % leaves vctl 70–270 mV outside its window after a calibration at one
+       extreme
+     - high
+     - the track spans the ring's own drift both ways about the search's start code (−25 % and
+       +33 %, about 13 bits at 0.5 MHz)
+     - bench ``drift`` (a calibration at each extreme run at the other); ``make track``
+     - pending: rows ``drift_vctl_high``, ``drift_vctl_span``, ``track-ramp``
+   * - R36
+     - at ss, f_LO 1.32 GHz the pump is set for the slope at the lock (0.375 V), while the
+       tracking holds vctl near 0.34 V, where the loop crosses at 9.8 MHz with 50.7°
+     - high
+     - the pump is set for the slope at the tracking's hold point; the model prints bandwidth
+       and margin at the lock and at the hold point
+     - bench ``model`` (``bw_mhz`` and ``pm_deg`` at both points)
+     - pending: comes with the bandwidth after trim
+   * - R37
+     - the trim's DAC step is one register value while the real step is vdd/400, so a chip at
+       0.665 V trims the pump 5.4 % high and one at 0.735 V 4.9 % low
+     - medium
+     - make the trim independent of the supply (the pump's unit from the DAC's reference, or
+       the step measured at calibration); the model's calibration uses the register's one value
+     - bench ``model`` at the crossings of the ranges
+     - pending: comes with the bandwidth after trim
+   * - R38
+     - with C1/C2 = 25 and T_d 3.7 ns, a crossover of 9.5 MHz gives 51.6–53.4°, and 55° holds
+       only to 8.2–8.8 MHz
+     - medium
+     - C1/C2 of 32 or more (34 if R1·C1 reaches 170 ns)
+     - bench ``model`` (``pm_deg``); ``benches/blocks/lf_tb.sp``
+     - pending: comes with the bandwidth after trim
+   * - R39
+     - standby stops the bias of the track's low-pass, so its capacitor drifts and the ring
+       wakes off frequency by an error that decays over microseconds (about 0.15 ps a MHz);
+       the relock budget and the model leave it out
+     - medium
+     - hold the low-pass's capacitor isolated through standby, keep any corner setting as a
+       saved code, and let the relock run wake them as the chip does
+     - bench ``model`` (``relock_us`` with the low-pass in the wake)
+     - pending: comes with the ring's noise work (row ``track-noise``)

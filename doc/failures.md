@@ -593,3 +593,9 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   with another simulation beside it, the whole deck at tt 20.3 min, SIGNOFF FAIL on the delay
   fit above) and 17 min and 92.6 CPU-min (58d0d2e, alone on the machine, the whole deck at tt
   13.4 min, SIGNOFF OPEN). Neither was run on a two-core machine.
+- **The logic misses setup by 0.44 ns at the slow corner in the stock flow.** papyx_ctrl routes
+  clean (0 DRC violations, hold +21.5 ps, 11,987 cells, 1420 µm², clock skew 60 ps), but 18
+  endpoints of the gain trim's divider numerator fail setup by up to 442.5 ps on clk_lo4 (2.5 ns),
+  because the trim loads the numerator with a product of up to three operands, up to 48 bits,
+  in one cycle. Fix: spread the product over cycles of the trim's sequence, which has time to
+  spare; until then the flow runs as `make flow` and not as a bench of signoff.
