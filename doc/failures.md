@@ -597,5 +597,4 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   clean (0 DRC violations, hold +21.5 ps, 11,987 cells, 1420 µm², clock skew 60 ps), but 18
   endpoints of the gain trim's divider numerator fail setup by up to 442.5 ps on clk_lo4 (2.5 ns),
   because the trim loads the numerator with a product of up to three operands, up to 48 bits,
-  in one cycle. Fix: spread the product over cycles of the trim's sequence, which has time to
-  spare; until then the flow runs as `make flow` and not as a bench of signoff.
+  in one cycle. Fix, not yet made: spread the product over cycles of the trim's sequence; until then the flow runs as `make flow` and not as a bench of signoff.
