@@ -453,7 +453,7 @@ mixer's netlist. R35–R39 come from a second reading of the revised plan.
      - K_vco is the local slope at the lock's vctl in the model and the budget; the loop's gain
        stays within ±15 % from the lock to the tracking's hold point
      - bench ``model`` (``bw_mhz`` at f_LO points between the ends and at the crossings)
-     - pending: comes with the bandwidth after trim
+     - pending: comes with the bandwidth after trim (the row of this finding in ``signoff/pending``)
    * - R32
      - the ISF-derived gain is 1.58× the tuning run's at ss, f_LO 1.32 GHz, where the jitter
        misses most, and nothing compares the two
@@ -461,7 +461,7 @@ mixer's netlist. R35–R39 come from a second reading of the revised plan.
      - find the cause; hold the ISF-derived gain within 15 % of the local gain at every model
        point as a printed figure, with a known-answer test of the ISF extraction
      - bench ``model`` (a printed ratio of the two gains); a test of the ISF extraction
-     - pending: comes with the ring's noise work
+     - pending: comes with the ring's noise work (the row of this finding in ``signoff/pending``)
    * - R33
      - the relock at ss, f_LO 1.32 GHz rides a 110 ns tail within a picosecond of 5 ps, so
        it reads 0.665, 0.669 and 1.032 µs at steps of 2, 3 and 4 ps
@@ -477,7 +477,7 @@ mixer's netlist. R35–R39 come from a second reading of the revised plan.
      - state the coefficients in the datasheet and give the jitter with every flicker density
        10 dB higher, as a sensitivity that gates nothing
      - bench ``model`` (the noise budget with the flicker raised)
-     - pending: comes with the ring's noise work
+     - pending: comes with the ring's noise work (the row of this finding in ``signoff/pending``)
    * - R35
      - the ring at word 2048 moves about 33 % between 0.735 V, −20 °C and 0.665 V, 105 °C; a
        track of ±20 % leaves vctl 70–270 mV outside its window after a calibration at one
@@ -494,7 +494,7 @@ mixer's netlist. R35–R39 come from a second reading of the revised plan.
      - the pump is set for the slope at the tracking's hold point; the model prints bandwidth
        and margin at the lock and at the hold point
      - bench ``model`` (``bw_mhz`` and ``pm_deg`` at both points)
-     - pending: comes with the bandwidth after trim
+     - pending: comes with the bandwidth after trim (the row of this finding in ``signoff/pending``)
    * - R37
      - the trim's DAC step is one register value while the real step is vdd/400, so a chip at
        0.665 V trims the pump 5.4 % high and one at 0.735 V 4.9 % low
@@ -502,14 +502,14 @@ mixer's netlist. R35–R39 come from a second reading of the revised plan.
      - make the trim independent of the supply (the pump's unit from the DAC's reference, or
        the step measured at calibration); the model's calibration uses the register's one value
      - bench ``model`` at the crossings of the ranges
-     - pending: comes with the bandwidth after trim
+     - pending: comes with the bandwidth after trim (the row of this finding in ``signoff/pending``)
    * - R38
      - with C1/C2 = 25 and T_d 3.7 ns, a crossover of 9.5 MHz gives 51.6–53.4°, and 55° holds
        only to 8.2–8.8 MHz
      - medium
      - C1/C2 of 32 or more (34 if R1·C1 reaches 170 ns)
      - bench ``model`` (``pm_deg``); ``benches/blocks/lf_tb.sp``
-     - pending: comes with the bandwidth after trim
+     - pending: comes with the bandwidth after trim (the row of this finding in ``signoff/pending``)
    * - R39
      - standby stops the bias of the track's low-pass, so its capacitor drifts and the ring
        wakes off frequency by an error that decays over microseconds (about 0.15 ps a MHz);
