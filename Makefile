@@ -133,8 +133,8 @@ test:
 clean:
 	rm -rf build spec
 
-# The logic through the kit's stock OpenROAD flow, outside signoff until its setup is met
-# (about 10 min on 8 cores and 42 CPU-min; log build/flow/flow.log).
+# The logic through the kit's stock OpenROAD flow, the script of bench flow on every core of the
+# machine (log build/flow/flow.log).
 flow:
 	@mkdir -p build/flow
 	set -o pipefail; FLOW_CORES=$$(nproc) tclsh benches/flow.tcl 2>&1 | tee build/flow/flow.log

@@ -51,8 +51,22 @@ proc metric {stage key} {
     return $value
 }
 
-# Synthesise, then place, build the clock tree and route
+# Synthesise and floorplan. The floorplan's netlist has had its first timing repair (sizing and
+# unbuffering) and no wire yet. Its setup slack is checked against the row's own limit, and a
+# miss stops the flow there rather than spend the rest of it: a design that later repair would
+# have closed is then stopped too, which shows as a failed row, never as a pass. Hold and DRC are
+# not measured after such a stop, so their rows have no figure.
 stage synth
+stage floorplan
+set floorplan_setup [expr {[metric 2_1_floorplan floorplan__timing__setup__ws] / 1000.0}]
+puts "floorplan_setup_slack_ns = [format %.4f $floorplan_setup]"
+if {$floorplan_setup < 0} {
+    puts "flow: stopped after the floorplan, whose setup slack misses; hold and DRC not measured"
+    puts "setup_slack_ns = [format %.4f $floorplan_setup]"
+    exit 0
+}
+
+# Place, build the clock tree and route
 stage finish
 
 # Report the routed design, ps to ns
@@ -62,6 +76,23 @@ set drc   [metric 5_2_route detailedroute__route__drc_errors]
 puts "cells = [metric 6_report finish__design__instance__count__stdcell]"
 puts "area_um2 = [metric 6_report finish__design__instance__area__stdcell]"
 puts "clock_skew_ps = [metric 6_report finish__clock__skew__setup]"
+
+# Read the clock tree's load on clk_div from the routed parasitics, at the slow Liberty
+set results [file join $work results asap7 papyx_ctrl base]
+set script [file join $dir clk_div_load.tcl]
+set fh [open $script w]
+puts $fh "read_db [file join $results 6_final.odb]"
+foreach lib [lsort [glob [file join $::env(FLOW_HOME) platforms asap7 lib NLDM *_RVT_SS_*]]] {
+    puts $fh "read_liberty $lib"
+}
+puts $fh "read_spef [file join $results 6_final.spef]"
+puts $fh "report_net -digits 4 clk_div"
+close $fh
+if {[catch {exec openroad -exit -no_init $script 2>@1} report]} { fail "the clk_div load report failed: $report" }
+if {![regexp {Total capacitance: [0-9.]+-([0-9.]+)} $report -> clk_load]} {
+    fail "no total capacitance of clk_div in the routed design"
+}
+puts "clk_div_load_ff = $clk_load"
 puts "setup_slack_ns = [format %.4f $setup]"
 puts "hold_slack_ns = [format %.4f $hold]"
 puts "drc_violations = $drc"

@@ -8,7 +8,7 @@ if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
 }
 file mkdir $dir
 set rtl [file join $root rtl]
-set modules {sync2 clock_gate divider regs fll trim lockdet seq track mash2 papyx_ctrl}
+set modules {sync2 clock_gate divider multiplier regs fll trim lockdet seq track mash2 papyx_ctrl}
 set sources {}
 foreach module $modules { lappend sources [file join $rtl $module.sv] }
 

@@ -5,7 +5,7 @@ BUILD   := ../build/rtl
 TB_IMG  := $(BUILD)/mash2_tb.vvp
 TB_LOG  := $(BUILD)/mash2_tb.log
 RTL     := mash2.sv
-CTRL    := sync2.sv clock_gate.sv divider.sv regs.sv fll.sv trim.sv lockdet.sv seq.sv track.sv mash2.sv papyx_ctrl.sv
+CTRL    := sync2.sv clock_gate.sv divider.sv multiplier.sv regs.sv fll.sv trim.sv lockdet.sv seq.sv track.sv mash2.sv papyx_ctrl.sv
 TB_CPP  := tb/plant.h tb/sim.h
 VFLAGS  := --cc --exe --build -j 2 --top-module papyx_ctrl -Wno-fatal -CFLAGS -O1
 

@@ -33,7 +33,8 @@ module trim #(
     localparam logic [47:0] BASE_LOW  = 48'd983040;
 
     typedef enum logic [3:0] {
-        T_IDLE, T_TARGET, T_COUNT_LOW, T_COUNT_HIGH, T_GAIN, T_CURRENT, T_WORD, T_CHECK
+        T_IDLE, T_TARGET, T_COUNT_LOW, T_COUNT_HIGH, T_GAIN, T_PRODUCT, T_GAIN_NUMERATOR,
+        T_CURRENT, T_CURRENT_NUMERATOR, T_WORD, T_WORD_NUMERATOR, T_CHECK
     } state_t;
     state_t state;
 
@@ -42,10 +43,20 @@ module trim #(
     logic [19:0] target;
     logic [15:0] count_low, count_high, delta_count;
     logic        offset_negative;
+    logic        mul_start, mul_done;
+    logic [47:0] mul_a, mul_c, product;
+    logic [23:0] mul_b;
 
     divider #(.WIDTH(48)) arithmetic (
         .clk, .rst_n, .start(div_start), .numerator, .denominator,
         .quotient, .done(div_done)
+    );
+
+    // Every product of the trim takes a bit of its factor a clock (clk_lo4 cannot carry a
+    // 48-bit product of three operands in one period at the slow corner)
+    multiplier #(.WIDTH(48), .B_WIDTH(24)) products (
+        .clk, .rst_n, .start(mul_start), .a(mul_a), .b(mul_b), .c(mul_c),
+        .product, .done(mul_done)
     );
 
     assign delta_count = count_high - count_low;
@@ -56,6 +67,10 @@ module trim #(
             div_start      <= 1'b0;
             numerator      <= '0;
             denominator    <= 48'd1;
+            mul_start      <= 1'b0;
+            mul_a          <= '0;
+            mul_b          <= '0;
+            mul_c          <= '0;
             target         <= '0;
             count_low      <= '0;
             count_high     <= '0;
@@ -69,6 +84,7 @@ module trim #(
             offset_negative <= 1'b0;
         end else begin
             div_start   <= 1'b0;
+            mul_start   <= 1'b0;
             count_start <= 1'b0;
             done        <= 1'b0;
             case (state)
@@ -109,21 +125,44 @@ module trim #(
                         done  <= 1'b1;
                         state <= T_IDLE;
                     end else begin
-                        numerator   <= 48'(delta_count) * 48'(flo_mhz) * 48'd4_000_000
-                                       + 48'(TRIM_WINDOW * 2 * WORD_STEP) * 48'(dac_lsb_uv) / 2;
-                        denominator <= 48'(TRIM_WINDOW * 2 * WORD_STEP) * 48'(dac_lsb_uv);
-                        div_start   <= 1'b1;
-                        state       <= T_CURRENT;
+                        mul_a     <= 48'(delta_count);
+                        mul_b     <= 24'(flo_mhz);
+                        mul_c     <= '0;
+                        mul_start <= 1'b1;
+                        state     <= T_PRODUCT;
                     end
+                end
+
+                T_PRODUCT: if (mul_done) begin
+                    mul_a       <= product;
+                    mul_b       <= 24'd4_000_000;
+                    mul_c       <= 48'(TRIM_WINDOW * 2 * WORD_STEP) * 48'(dac_lsb_uv) / 2;
+                    denominator <= 48'(TRIM_WINDOW * 2 * WORD_STEP) * 48'(dac_lsb_uv);
+                    mul_start   <= 1'b1;
+                    state       <= T_GAIN_NUMERATOR;
+                end
+
+                T_GAIN_NUMERATOR: if (mul_done) begin
+                    numerator <= product;
+                    div_start <= 1'b1;
+                    state     <= T_CURRENT;
                 end
 
                 // Set the pump code to target / K, 1 uA a code
                 T_CURRENT: if (div_done) begin
                     kvco_mhz_per_v <= (quotient > 48'hFFFF) ? 16'hFFFF : quotient[15:0];
-                    numerator      <= 48'(gain_target) * 48'd1000 + 48'(quotient[15:0]) * 48'd128;
+                    mul_a          <= 48'(gain_target);
+                    mul_b          <= 24'd1000;
+                    mul_c          <= 48'(quotient[15:0]) * 48'd128;
                     denominator    <= (quotient[15:0] == 0) ? 48'd256 : 48'(quotient[15:0]) * 48'd256;
-                    div_start      <= 1'b1;
-                    state          <= T_WORD;
+                    mul_start      <= 1'b1;
+                    state          <= T_CURRENT_NUMERATOR;
+                end
+
+                T_CURRENT_NUMERATOR: if (mul_done) begin
+                    numerator <= product;
+                    div_start <= 1'b1;
+                    state     <= T_WORD;
                 end
 
                 // Interpolate the preset word between the two counts
@@ -131,16 +170,22 @@ module trim #(
                     icp <= (quotient == 0) ? 6'd1 : (quotient > 48'd63) ? 6'd63 : quotient[5:0];
                     if ({1'b0, target} >= {1'b0, count_low, 4'd0}) begin
                         offset_negative <= 1'b0;
-                        numerator       <= 48'({1'b0, target} - {1'b0, count_low, 4'd0}) * 48'(2 * WORD_STEP)
-                                           + 48'(delta_count) * 48'd8;
+                        mul_a           <= 48'({1'b0, target} - {1'b0, count_low, 4'd0});
                     end else begin
                         offset_negative <= 1'b1;
-                        numerator       <= 48'({1'b0, count_low, 4'd0} - {1'b0, target}) * 48'(2 * WORD_STEP)
-                                           + 48'(delta_count) * 48'd8;
+                        mul_a           <= 48'({1'b0, count_low, 4'd0} - {1'b0, target});
                     end
+                    mul_b       <= 24'(2 * WORD_STEP);
+                    mul_c       <= 48'(delta_count) * 48'd8;
                     denominator <= 48'(delta_count) * 48'd16;
-                    div_start   <= 1'b1;
-                    state       <= T_CHECK;
+                    mul_start   <= 1'b1;
+                    state       <= T_WORD_NUMERATOR;
+                end
+
+                T_WORD_NUMERATOR: if (mul_done) begin
+                    numerator <= product;
+                    div_start <= 1'b1;
+                    state     <= T_CHECK;
                 end
 
                 // Refuse a word outside the vctl window
