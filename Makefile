@@ -6,7 +6,9 @@ CELLS := vbias trk vco obuf mmd hm lim pfd cp lf dac cmp lodiv
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIG := signoff/papyx.toml
 
-.PHONY: flow all setup netlist osdi loop model sim rtl calibrate model-tests plots signoff test clean wire-table tuning-plot track trim-temp crossings
+PYTHON_EXE ?= python3
+
+.PHONY: flow layout-plot all setup netlist osdi loop model sim rtl calibrate model-tests plots signoff test clean wire-table tuning-plot track trim-temp crossings
 
 all: setup loop plots
 
@@ -138,3 +140,8 @@ clean:
 flow:
 	@mkdir -p build/flow
 	set -o pipefail; FLOW_CORES=$$(nproc) tclsh benches/flow.tcl 2>&1 | tee build/flow/flow.log
+
+# The routed logic of the last `make flow` run, drawn by KLayout (doc/layout.png is the same
+# plot of the run named in the README).
+layout-plot:
+	$(PYTHON_EXE) model/plot_layout.py build/flow/orfs/results/asap7/papyx_ctrl/base/6_final.gds build/layout.png --size 600

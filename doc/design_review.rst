@@ -212,9 +212,11 @@ Review of the first loop
      - high
      - a separate buffer for the logic's clock; the PFD's ref does not wait on it; the divider
        counts to the ring's top frequency at every corner
-     - ``benches/blocks/mmd_tb.sp`` at ss and ff with the buffered output into the logic's
-       clock load
-     - met: ``mmd_tb`` at the ring's top at every corner, 0 wrong
+     - ``benches/blocks/mmd_tb.sp`` at ss and ff with the buffered output into 40 fF; bench
+       ``flow`` prints the routed tree's load on clk_div (``clk_div_load_ff``), which the core
+       deck carries
+     - met: ``mmd_tb`` at the ring's top at every corner, 0 wrong; the routed tree is 8.4 fF,
+       under the 40 fF the buffer was sized for
 
 Review of the revised plan
 --------------------------

@@ -26,6 +26,21 @@ view.set_config("text-visible", "false")
 view.load_layout(args.gds, True)
 view.load_layer_props(args.layers)
 view.max_hier()
+
+# Show the routing metals only, solid, so that the wiring reads at this size
+metals = {19: "#4a6fd1", 20: "#d14a4a", 30: "#3fa34d", 40: "#d1a02c", 50: "#8e4ad1", 60: "#2cb7c4", 70: "#7a7a7a"}
+layer = view.begin_layers()
+while not layer.at_end():
+    properties = layer.current()
+    source = properties.source_layer, properties.source_datatype
+    shown = source[1] == 0 and source[0] in metals
+    properties.visible = shown
+    if shown:
+        properties.fill_color = properties.frame_color = int(metals[source[0]][1:], 16)
+        properties.dither_pattern = 0
+        properties.transparent = False
+    view.set_layer_properties(layer, properties)
+    layer.next()
 view.zoom_fit()
 
 # Draw it

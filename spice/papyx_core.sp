@@ -43,8 +43,9 @@ Cw10 dnb vss {cwire}
 Cw11 dacout vss {cwire}
 Cw12 clk_out vss {cwire}
 Cw13 clk_div vss {cwire}
-* the logic's clock tree on clk_div (estimate: a synthesised tree of 30-50 fF)
-Cclk clk_div vss 40f
+* the logic's clock tree on clk_div: its routed root net, 4.06 fF of wire and two BUFx16f inputs
+* (bench flow, clk_div_load_ff at the slow Liberty, make flow on 51a5577)
+Cclk clk_div vss {8.4f*cspread}
 Cw14 lo4 vss {cwire}
 Cw15 cmpq vss {cwire}
 Cw16 vctl vss {cwire}

@@ -22,7 +22,8 @@ Cw2 p2 vss {cwire}
 Xobuf vdd p2 clk_out vdd vss obuf
 Cadc clk_out vss 20f
 
-* divider: out to the real PFD, clk_div into the logic's clock tree (40 fF estimate)
+* divider: out to the real PFD, clk_div into 40 fF, about five times the routed clock tree's load
+* (spice/papyx_core.sp), so the edge is shown with margin
 Vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)
 Xdut p2 rst m0 m1 out clk_div vdd vss mmd
 * the PFD is enabled after the operating point (its reset loop has no DC state of its own)

@@ -12,7 +12,7 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
 ```
  lo ─► hm: LO buffer, prefilter, S/H of p0−p1 @f_LO, postfilter ─► lim ─► ifd ─► pfd.fb ─┐
  vco ─┬─► p2 ─► mmd ÷(15..18) ─► div_ref ───────────────────────────► pfd.ref ─────────┤
-  ▲   │                 └─► buffer ─► clk_div (the logic's clock, 40 fF)                 ▼
+  ▲   │                 └─► buffer ─► clk_div (the logic's clock, 8.4 fF)                ▼
   │   └─► p2 ─► obuf ─► clk_out (20 fF)                                  cp ─► lf ─► vctl
   └──── vctl ◄────────────────────────────────────────────────────────────────────────┘
         trk (12-bit track DAC) ─► vco.track   vbias ─► cp (I_cp over a resistor of R1's kind)
@@ -56,10 +56,11 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 | project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met |
 | project | drift_vctl_low, drift_vctl_high, drift_vctl_span | ≥ 0.2 V, ≤ 0.5 V, ≤ 0.130 V | 0.212, 2.911 and 2.699 V (ff) | transistors | low met, high and span missed |
 | project | track_step, track_authority | ≤ 0.5 MHz, ≥ 20 % | 0.790 MHz, 21.5 % (ff) | transistors | step missed, authority met |
-| project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | — | — | not built |
+| project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | +0.173 ns, +0.018 ns, 0 (slow and fast Liberty; `make flow` on 51a5577) | routed logic | met |
 | fault | cp_up_down_swapped | pump_gain fails | −1.243 to −0.977 µA a code | transistors | caught |
 | fault | lf_c2_slip | phase_margin fails | 19.3–30.4° at the six points | model | caught |
 | fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures | RTL | caught |
+| fault | flow_period_in_ns | flow_setup fails | −1.011 ns after the floorplan (a copy run by hand) | flow | caught |
 
 That run took 20.9 min on 8 cores, and its closing `times` line gives 107 CPU-min (spec
 1032 s, faults 192 s). The doubled wire load, the crossings of the ranges and the power by
@@ -119,11 +120,19 @@ phase noise estimate by source at tt and f_LO 1.60 GHz (bench model) come from t
 
 ![tuning curves](doc/tuning.png)
 
+papyx_ctrl routed by the kit's stock OpenROAD flow (`make flow` on 51a5577, drawn by
+`make layout-plot`): 10,462 cells, 1320 µm² in a 48.5 µm square, clock skew 58 ps, and a
+load of 8.4 fF on clk_div, which `spice/papyx_core.sp` carries. The datasheet gives the
+constraints.
+
+![routed papyx_ctrl](doc/layout.png)
+
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with OSDI
-BSIM-CMG, xschem, OpenVAF, Icarus, Verilator and `signoff` on the PATH). Both first install
+BSIM-CMG, xschem, OpenVAF, Icarus, Verilator, Yosys, OpenROAD and `signoff` on the PATH, and
+OpenROAD-flow-scripts in `$FLOW_HOME`). Both first install
 the Python packages that the project imports (`requirements.txt`), and `.ci/run` also installs
 the Debian packages it uses (make, Tcl with tcllib and its C accelerators, patch, g++).
 
@@ -147,8 +156,9 @@ cell's own testbench at its corners, logs in `build/blocks/`, about an hour of C
 of the ranges, logs in `build/crossings/`), `make track` and `make trim-temp` (the model's
 temperature ramp and the gain trim against temperature, logs in `build/drift/`),
 `make -j4 wire-table` (every bench at 0.15 fF and the table of margins in `doc/datasheet.md`,
-from the `values.csv` of a whole signoff run of the same commit, logs in `build/wire/`) and
-`make tuning-plot`.
+from the `values.csv` of a whole signoff run of the same commit, logs in `build/wire/`),
+`make tuning-plot`, `make flow` (bench flow's script on every core, log `build/flow/flow.log`)
+and `make layout-plot` (its routed logic, drawn by KLayout through `$PYTHON_EXE`).
 
 ## Layout of the project
 
@@ -160,7 +170,8 @@ from the `values.csv` of a whole signoff run of the same commit, logs in `build/
 | `rtl/` | `papyx_ctrl` (`regs`, `fll`, `trim`, `mash2`, `lockdet`, `seq`, `track`), its Verilator bench and the calibration tool (`rtl/tb/`), the Icarus reset test; registers in `doc/registers.md` |
 | `model/` | the ring and filter in Verilog-A, the behavioural core `papyx_core_beh.sp`, the noise budget `budget.py`, `spur.py`, `relock.py`, `injection.py`, `edges.py`, the tracking path's phase-domain model `track.py`, plots |
 | `scripts/` | `netlist.tcl`, `spice.tcl` (a deck at a corner or a crossing while designing), `tuning.tcl` (every band's tuning), `measure.tcl` (every block's figures at a corner, `blocks.json`, each deck run in the bench's own folder), `loopdeck.tcl` (either core's loop deck from one stimulus table), `synth.tcl` (papyx_ctrl to ASAP7 cells), `wiretable.tcl` (the table of margins), `decks.tcl` (procedures shared by benches loop and power) |
-| `benches/` | `osc.tcl`, `model.tcl`, `loop.tcl` (with `loop_fitted.sp`), `rtl.tcl`, `drift.tcl`, `power.tcl` (with `power/`), `duty.tcl` (with `duty/`), `trim_temp.tcl`; `blocks/` each cell's own testbench; `crossings.*` the crossings' table and rules |
+| `benches/` | `osc.tcl`, `model.tcl`, `loop.tcl` (with `loop_fitted.sp`), `rtl.tcl`, `drift.tcl`, `power.tcl` (with `power/`), `duty.tcl` (with `duty/`), `trim_temp.tcl`, `flow.tcl`; `blocks/` each cell's own testbench; `crossings.*` the crossings' table and rules |
+| `flow/` | `config.mk` and `papyx_ctrl.sdc`, papyx_ctrl's settings and constraints for the stock OpenROAD flow (bench `flow`, `benches/flow.tcl`) |
 | `signoff/` | `papyx.toml` (cells, benches, faults), the locked `papyx.limits.toml`, `pending` |
 | `tests/` | `cases/` (stimulus tables and typed-in tuning curves, each with the run that made it), `model/` and `measure/` (tests of the measurement code and the deck procedures), `faults/` (planted bugs, each applied to a copy by a `[[fault]]`) |
 | `doc/` | `datasheet.md`, `registers.md`, `design_review.rst`, `failures.md`, `conventions.md`, plots |

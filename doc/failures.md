@@ -597,4 +597,8 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   clean (0 DRC violations, hold +21.5 ps, 11,987 cells, 1420 µm², clock skew 60 ps), but 18
   endpoints of the gain trim's divider numerator fail setup by up to 442.5 ps on clk_lo4 (2.5 ns),
   because the trim loads the numerator with a product of up to three operands, up to 48 bits,
-  in one cycle. Fix, not yet made: spread the product over cycles of the trim's sequence; until then the flow runs as `make flow` and not as a bench of signoff.
+  in one cycle. Fix: every product of the trim goes through a shift-and-add multiplier
+  (`rtl/multiplier.sv`, one bit of the factor a clock, 24 clocks a product, four products a
+  trim), which the trim's 8192-cycle counting windows dwarf. The logic bench passes as before,
+  and the flow on 51a5577 gives setup +0.1731 ns, hold +0.0176 ns, 0 DRC violations, 10,462
+  cells and 1320 µm² (`make flow`, 12.7 min on 8 cores).
