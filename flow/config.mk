@@ -15,10 +15,12 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # Floorplan
-export CORE_UTILIZATION  = 55
+# The detailed router spends most of the flow's CPU on ASAP7's pin access; at 40 % it needs
+# 36 CPU-min for the whole flow, against 41 at 55 %.
+export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
-export PLACE_DENSITY     = 0.65
+export PLACE_DENSITY     = 0.50
 
 # Repair hold with 20 ps to spare, because the tree's skew moves between the two corners
 export HOLD_SLACK_MARGIN = 20

@@ -53,7 +53,54 @@ module trim #(
     );
 
     // Every product of the trim takes a bit of its factor a clock (clk_lo4 cannot carry a
-    // 48-bit product of three operands in one period at the slow corner)
+    // 48-bit product of three operands in one period at the slow corner). The multiplier
+    // latches its operands on start, the clock after the state that asks for the product.
+    always_comb begin
+        mul_a = '0;
+        mul_b = '0;
+        mul_c = '0;
+        case (state)
+            T_PRODUCT: begin
+                mul_a = 48'(delta_count);
+                mul_b = 24'(flo_mhz);
+            end
+            T_GAIN_NUMERATOR: begin
+                mul_a = product;
+                mul_b = 24'd4_000_000;
+                mul_c = 48'(TRIM_WINDOW * 2 * WORD_STEP) * 48'(dac_lsb_uv) / 2;
+            end
+            T_CURRENT_NUMERATOR: begin
+                mul_a = 48'(gain_target);
+                mul_b = 24'd1000;
+                mul_c = 48'(quotient[15:0]) * 48'd128;
+            end
+            T_WORD_NUMERATOR: begin
+                mul_a = offset_negative ? 48'({1'b0, count_low, 4'd0} - {1'b0, target})
+                                        : 48'({1'b0, target} - {1'b0, count_low, 4'd0});
+                mul_b = 24'(2 * WORD_STEP);
+                mul_c = 48'(delta_count) * 48'd8;
+            end
+            default: ;
+        endcase
+    end
+
+    // The divider latches its operands on start too, in the state after the one that asks
+    always_comb begin
+        numerator   = product;
+        denominator = 48'd1;
+        case (state)
+            T_TARGET: begin
+                numerator   = (BASE_HIGH + {32'd0, frac}) * 48'(16 * TRIM_WINDOW)
+                              + ((BASE_LOW + {32'd0, frac}) >> 1);
+                denominator = BASE_LOW + {32'd0, frac};
+            end
+            T_CURRENT: denominator = 48'(TRIM_WINDOW * 2 * WORD_STEP) * 48'(dac_lsb_uv);
+            T_WORD:    denominator = (quotient[15:0] == 0) ? 48'd256 : 48'(quotient[15:0]) * 48'd256;
+            T_CHECK:   denominator = 48'(delta_count) * 48'd16;
+            default: ;
+        endcase
+    end
+
     multiplier #(.WIDTH(48), .B_WIDTH(24)) products (
         .clk, .rst_n, .start(mul_start), .a(mul_a), .b(mul_b), .c(mul_c),
         .product, .done(mul_done)
@@ -65,12 +112,7 @@ module trim #(
         if (!rst_n) begin
             state          <= T_IDLE;
             div_start      <= 1'b0;
-            numerator      <= '0;
-            denominator    <= 48'd1;
             mul_start      <= 1'b0;
-            mul_a          <= '0;
-            mul_b          <= '0;
-            mul_c          <= '0;
             target         <= '0;
             count_low      <= '0;
             count_high     <= '0;
@@ -91,9 +133,6 @@ module trim #(
                 // Compute the long window's target count, with four fraction bits
                 T_IDLE: if (start) begin
                     fail        <= 1'b0;
-                    numerator   <= (BASE_HIGH + {32'd0, frac}) * 48'(16 * TRIM_WINDOW)
-                                   + ((BASE_LOW + {32'd0, frac}) >> 1);
-                    denominator <= BASE_LOW + {32'd0, frac};
                     div_start   <= 1'b1;
                     state       <= T_TARGET;
                 end
@@ -125,25 +164,17 @@ module trim #(
                         done  <= 1'b1;
                         state <= T_IDLE;
                     end else begin
-                        mul_a     <= 48'(delta_count);
-                        mul_b     <= 24'(flo_mhz);
-                        mul_c     <= '0;
                         mul_start <= 1'b1;
                         state     <= T_PRODUCT;
                     end
                 end
 
                 T_PRODUCT: if (mul_done) begin
-                    mul_a       <= product;
-                    mul_b       <= 24'd4_000_000;
-                    mul_c       <= 48'(TRIM_WINDOW * 2 * WORD_STEP) * 48'(dac_lsb_uv) / 2;
-                    denominator <= 48'(TRIM_WINDOW * 2 * WORD_STEP) * 48'(dac_lsb_uv);
                     mul_start   <= 1'b1;
                     state       <= T_GAIN_NUMERATOR;
                 end
 
                 T_GAIN_NUMERATOR: if (mul_done) begin
-                    numerator <= product;
                     div_start <= 1'b1;
                     state     <= T_CURRENT;
                 end
@@ -151,16 +182,11 @@ module trim #(
                 // Set the pump code to target / K, 1 uA a code
                 T_CURRENT: if (div_done) begin
                     kvco_mhz_per_v <= (quotient > 48'hFFFF) ? 16'hFFFF : quotient[15:0];
-                    mul_a          <= 48'(gain_target);
-                    mul_b          <= 24'd1000;
-                    mul_c          <= 48'(quotient[15:0]) * 48'd128;
-                    denominator    <= (quotient[15:0] == 0) ? 48'd256 : 48'(quotient[15:0]) * 48'd256;
                     mul_start      <= 1'b1;
                     state          <= T_CURRENT_NUMERATOR;
                 end
 
                 T_CURRENT_NUMERATOR: if (mul_done) begin
-                    numerator <= product;
                     div_start <= 1'b1;
                     state     <= T_WORD;
                 end
@@ -168,22 +194,12 @@ module trim #(
                 // Interpolate the preset word between the two counts
                 T_WORD: if (div_done) begin
                     icp <= (quotient == 0) ? 6'd1 : (quotient > 48'd63) ? 6'd63 : quotient[5:0];
-                    if ({1'b0, target} >= {1'b0, count_low, 4'd0}) begin
-                        offset_negative <= 1'b0;
-                        mul_a           <= 48'({1'b0, target} - {1'b0, count_low, 4'd0});
-                    end else begin
-                        offset_negative <= 1'b1;
-                        mul_a           <= 48'({1'b0, count_low, 4'd0} - {1'b0, target});
-                    end
-                    mul_b       <= 24'(2 * WORD_STEP);
-                    mul_c       <= 48'(delta_count) * 48'd8;
-                    denominator <= 48'(delta_count) * 48'd16;
+                    offset_negative <= {1'b0, target} < {1'b0, count_low, 4'd0};
                     mul_start   <= 1'b1;
                     state       <= T_WORD_NUMERATOR;
                 end
 
                 T_WORD_NUMERATOR: if (mul_done) begin
-                    numerator <= product;
                     div_start <= 1'b1;
                     state     <= T_CHECK;
                 end

@@ -5,7 +5,7 @@ papyx mixer, limiter, divider and PFD driven by the ring at the locked band
 * core. The LO reaches the mixer through two inverters of 2 and 4 fins a side behind 50 ohm. At
 * @TSTEP@ s vctl rises by @DV@ V, a step of about 100 MHz in the ring's frequency, whose extra phase
 * lag at the limiter gives the group delay of hm and lim (its mean over that span of the IF).
-* The output buffer is its 2.5 fF input, clk_div carries 10 fF for the logic's clock tree, the
+* The output buffer is its 2.5 fF input, clk_div carries the routed clock tree (as in the core), the
 * PFD's outputs 1 fF each for the pump's switch gates, and the LO divider its input's 1 fF: the
 * pump and the LO divider would double the run.
 Vdd vdd 0 {vdd}
@@ -26,7 +26,7 @@ Xlim en ifa ifd vdd 0 lim
 Clodiv lo 0 1f
 Vrst rst 0 0
 Xmmd p2 rst vdd 0 div clk_div vdd 0 mmd
-Cclk clk_div 0 10f
+Cclk clk_div 0 {8.4f*cspread}
 Cobuf p2 0 2.5f
 Xpfd en div ifd up upb dn dnb vdd 0 pfd
 Cup up 0 1f

@@ -599,6 +599,15 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   because the trim loads the numerator with a product of up to three operands, up to 48 bits,
   in one cycle. Fix: every product of the trim goes through a shift-and-add multiplier
   (`rtl/multiplier.sv`, one bit of the factor a clock, 24 clocks a product, four products a
-  trim), which the trim's 8192-cycle counting windows dwarf. The logic bench passes as before,
-  and the flow on 51a5577 gives setup +0.1731 ns, hold +0.0176 ns, 0 DRC violations, 10,462
-  cells and 1320 µm² (`make flow`, 12.7 min on 8 cores).
+  trim), which the trim's 8192-cycle counting windows dwarf. The multiplier and the divider
+  latch their operands on start, so the trim keeps no operand registers of its own. The logic
+  bench passes as before.
+- **The flow's detailed routing takes most of the CI's CPU.** With the trim fixed, the flow
+  took 62.6 CPU-min at 55 % utilisation and density 0.65 (51a5577, bench flow by `signoff sim`,
+  4 threads; 55 of them in the detailed router), which with the rest of the CI (92-117 CPU-min)
+  left little of the 200. The router's first pass leaves about 1,600-2,000 violations whatever
+  the density, from ASAP7's pin access, and repairs them over five to six passes. Fix: the
+  trim's operand registers dropped (1,263 flops against 1,429, 9,722 cells) and the floorplan
+  at 40 % and density 0.50. Runs of the stock flow by hand on 4 threads (work folders in /tmp,
+  not kept): 41.1 CPU-min at 55 % and 35.9 CPU-min at 40 %, both with setup +0.18 ns, hold
+  +0.02 ns and 0 DRC violations.
