@@ -54,7 +54,7 @@ Cw10 dnb vss {cwire}
 Cw11 dacout vss {cwire}
 Cw12 clk_out vss {cwire}
 Cw13 clk_div vss {cwire}
-Cclk clk_div vss {8.4f*cspread}
+Cclk clk_div vss {7.8f*cspread}
 Cw14 lo4 vss {cwire}
 Cw15 cmpq vss {cwire}
 Cw16 vctl vss {cwire}

@@ -215,7 +215,7 @@ Review of the first loop
      - ``benches/blocks/mmd_tb.sp`` at ss and ff with the buffered output into 40 fF; bench
        ``flow`` prints the routed tree's load on clk_div (``clk_div_load_ff``), which the core
        deck carries
-     - met: ``mmd_tb`` at the ring's top at every corner, 0 wrong; the routed tree is 8.4 fF,
+     - met: ``mmd_tb`` at the ring's top at every corner, 0 wrong; the routed tree is 7.8 fF,
        under the 40 fF the buffer was sized for
 
 Review of the revised plan

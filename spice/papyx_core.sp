@@ -43,9 +43,9 @@ Cw10 dnb vss {cwire}
 Cw11 dacout vss {cwire}
 Cw12 clk_out vss {cwire}
 Cw13 clk_div vss {cwire}
-* the logic's clock tree on clk_div: its routed root net, 4.06 fF of wire and two BUFx16f inputs
-* (bench flow, clk_div_load_ff at the slow Liberty, make flow on 51a5577)
-Cclk clk_div vss {8.4f*cspread}
+* the logic's clock tree on clk_div: its routed root net, wire and the tree's first buffers
+* (bench flow, clk_div_load_ff 7.76 fF at the slow Liberty, CI run of 0f3a001)
+Cclk clk_div vss {7.8f*cspread}
 Cw14 lo4 vss {cwire}
 Cw15 cmpq vss {cwire}
 Cw16 vctl vss {cwire}

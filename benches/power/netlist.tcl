@@ -40,8 +40,10 @@ dict for {name cell} [dict get $generic cells] {
     dict set registers $name [dict get $public $q]
 }
 
-# Read the kit cells that the netlist uses
-set types [lsort -unique [lmap cell [dict values [dict get $mapped cells]] { dict get $cell type }]]
+# Read the kit cells that the netlist uses, and the buffer that stands for each clock root in
+# the logic decks (benches/power/logicdeck.tcl), which the netlist need not use itself
+set types [lmap cell [dict values [dict get $mapped cells]] { dict get $cell type }]
+set types [lsort -unique [concat $types BUFx4_ASAP7_75t_R]]
 set kit [file join $out kitcells.sp]
 if {[catch {exec tclsh [file join $root benches blocks kitcells.tcl] $kit {*}$types} why]} { fail "kitcells.tcl: $why" }
 set fh [open $kit]; set kittext [read $fh]; close $fh

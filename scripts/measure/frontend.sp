@@ -26,7 +26,7 @@ Xlim en ifa ifd vdd 0 lim
 Clodiv lo 0 1f
 Vrst rst 0 0
 Xmmd p2 rst vdd 0 div clk_div vdd 0 mmd
-Cclk clk_div 0 {8.4f*cspread}
+Cclk clk_div 0 {7.8f*cspread}
 Cobuf p2 0 2.5f
 Xpfd en div ifd up upb dn dnb vdd 0 pfd
 Cup up 0 1f

@@ -12,7 +12,7 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
 ```
  lo ─► hm: LO buffer, prefilter, S/H of p0−p1 @f_LO, postfilter ─► lim ─► ifd ─► pfd.fb ─┐
  vco ─┬─► p2 ─► mmd ÷(15..18) ─► div_ref ───────────────────────────► pfd.ref ─────────┤
-  ▲   │                 └─► buffer ─► clk_div (the logic's clock, 8.4 fF)                ▼
+  ▲   │                 └─► buffer ─► clk_div (the logic's clock, 7.8 fF)                ▼
   │   └─► p2 ─► obuf ─► clk_out (20 fF)                                  cp ─► lf ─► vctl
   └──── vctl ◄────────────────────────────────────────────────────────────────────────┘
         trk (12-bit track DAC) ─► vco.track   vbias ─► cp (I_cp over a resistor of R1's kind)
@@ -56,11 +56,11 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 | project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met |
 | project | drift_vctl_low, drift_vctl_high, drift_vctl_span | ≥ 0.2 V, ≤ 0.5 V, ≤ 0.130 V | 0.212, 2.911 and 2.699 V (ff) | transistors | low met, high and span missed |
 | project | track_step, track_authority | ≤ 0.5 MHz, ≥ 20 % | 0.790 MHz, 21.5 % (ff) | transistors | step missed, authority met |
-| project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | +0.173 ns, +0.018 ns, 0 (slow and fast Liberty; `make flow` on 51a5577) | routed logic | met |
+| project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | +0.179 ns, +0.022 ns, 0 (slow and fast Liberty; CI run of 0f3a001) | routed logic | met |
 | fault | cp_up_down_swapped | pump_gain fails | −1.243 to −0.977 µA a code | transistors | caught |
 | fault | lf_c2_slip | phase_margin fails | 19.3–30.4° at the six points | model | caught |
 | fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures | RTL | caught |
-| fault | flow_period_in_ns | flow_setup fails | −1.011 ns after the floorplan (a copy run by hand) | flow | caught |
+| fault | flow_period_in_ns | flow_setup fails | −0.975 ns after the floorplan, where the flow stops (CI run of 0f3a001) | flow | caught |
 
 That run took 20.9 min on 8 cores, and its closing `times` line gives 107 CPU-min (spec
 1032 s, faults 192 s). The doubled wire load, the crossings of the ranges and the power by
@@ -120,9 +120,9 @@ phase noise estimate by source at tt and f_LO 1.60 GHz (bench model) come from t
 
 ![tuning curves](doc/tuning.png)
 
-papyx_ctrl routed by the kit's stock OpenROAD flow (`make flow` on 51a5577, drawn by
-`make layout-plot`): 10,462 cells, 1320 µm² in a 48.5 µm square, clock skew 58 ps, and a
-load of 8.4 fF on clk_div, which `spice/papyx_core.sp` carries. The datasheet gives the
+papyx_ctrl routed by the kit's stock OpenROAD flow (bench flow in the whole CI run of
+0f3a001, drawn by `model/plot_layout.py`): 9,937 cells, 1229 µm² in a 54.4 µm square, clock
+skew 60 ps, and a load of 7.76 fF on clk_div, which `spice/papyx_core.sp` carries. The datasheet gives the
 constraints.
 
 ![routed papyx_ctrl](doc/layout.png)
@@ -157,8 +157,10 @@ of the ranges, logs in `build/crossings/`), `make track` and `make trim-temp` (t
 temperature ramp and the gain trim against temperature, logs in `build/drift/`),
 `make -j4 wire-table` (every bench at 0.15 fF and the table of margins in `doc/datasheet.md`,
 from the `values.csv` of a whole signoff run of the same commit, logs in `build/wire/`),
-`make tuning-plot`, `make flow` (bench flow's script on every core, log `build/flow/flow.log`)
-and `make layout-plot` (its routed logic, drawn by KLayout through `$PYTHON_EXE`).
+`make tuning-plot`, `make flow` (bench flow's script on every core, log `build/flow/flow.log`),
+`make layout-plot` (its routed logic, drawn by KLayout through `$PYTHON_EXE`) and
+`make -j8 handoff` (the MASH in kit cells driving the transistor divider at ss and ff, about
+16 h of CPU, logs in `build/handoff/`).
 
 ## Layout of the project
 

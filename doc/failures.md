@@ -159,6 +159,28 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   a figure set in the first run vanished before the bench printed it. Fix: values carried
   across runs in `set` variables.
 
+- **A 200-division hand-off run takes a night.** The MASH synthesised to kit cells is 327
+  cells and about 3,490 transistors, 35 times the divider, and each 1 ps point of the run costs
+  three solver passes: 0.86 ns of run a minute at ss and 0.80 ns at ff, so 200 divisions need
+  8.5 h of one thread at ss and 6.5 h at ff. Fix: the 200 MASH codes run as eight segments side
+  by side, each with its accumulators preset at reset (the preset bits' flops have set and
+  reset swapped in a copy of the netlist) and its expected codes from the RTL with the same
+  preset.
+- **Twenty lossless lines made the hand-off sweep seven times slower.** The added delay in
+  the ratio path was a `T` line a bit and probe. Fix: an event-driven delay (ADC bridge,
+  `d_buffer`, DAC bridge) with the bridges' 1 ns default delays set to 1 ps in and a 20 ps
+  ramp out, so the pin crosses half the supply one added delay after the MASH's bit.
+- **A node named like a deck variable hid it.** ngspice reads node names as vectors, so a node
+  `treq` replaced the variable `treq` and a measure failed. Fix: the parameter nodes are named
+  `par_treq` and `par_span`. The hand-off deck also saves only the nodes it measures, because
+  the MASH's 2,000 nodes over 450,000 points would take gigabytes, and its edges and ratios are
+  found by Tcl from `wrdata` files, because a failed `meas` fails the run under
+  `scripts/spice.tcl`.
+- **A probe divider out of step before the MASH's reset.** In the ss sweep the 10-period probe
+  started 263 ps late, because the MASH's outputs are random before its reset and each probe
+  sees them at its own delay. The check reports such a probe as failing, which can only
+  understate the margin; the first wrong ratio at ss comes at 9 periods in any case.
+
 ## hm and lim
 - **IF at ifa only 2.5 mV at first.** Equal RC sections loaded each other and the hold node
   drained into the first. Fix: a source follower after the hold node; each RC section twice the
@@ -408,6 +430,12 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   gave. The clock inputs started at 0 V under `uic` while their sources started at the rail.
   Fix: the inputs start at their sources' levels, and the charge tolerance is a hundredth of the
   default (a tenth still stopped there).
+- **The logic deck lost its clock-root buffer's cell.** With the trim's products spread over
+  cycles, the synthesised netlist no longer used BUFx4, and bench power stopped on `unknown
+  subckt: xroot_clk_lo4 ... bufx4_asap7_75t_r` (CI run of 0f3a001), because
+  `benches/power/netlist.tcl` copied only the cells that the netlist uses while the logic deck
+  drives every clock root through a BUFx4. Fix: the copy always takes BUFx4; `signoff sim`
+  of bench power at tt then gives 2.381 mW locked and 0.102 mW in standby.
 
 ## Crossings of the ranges
 - **The bias, pump and PFD benches find no operating point at ss_cold** (and the pump's at
