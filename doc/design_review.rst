@@ -83,9 +83,14 @@ Review of the plan
      - high
      - capture the ratio on a VCO-clocked register at least 8 input periods after the output
        edge
-     - ``benches/blocks/mmd_tb.sp`` at ss and ff; the ratio through kit flip-flops for 200
-       cycles comes with the logic's flow
-     - partial: 0 wrong ratios of 34 at ss 7.6, tt 9.4 and ff 10.8 GHz; the 200-cycle run is pending
+     - ``benches/blocks/mmd_tb.sp`` at ss and ff; ``make -j8 handoff``: the MASH synthesised to
+       kit cells drives the transistor divider at ss and ff with clk_div loaded as in the core,
+       200 MASH codes in eight preset segments, and an added delay in the ratio path swept in
+       whole ring periods (one probe divider a delay)
+     - partial: 0 wrong ratios of 34 in ``mmd_tb`` at ss 7.6, tt 9.4 and ff 10.8 GHz; in the
+       hand-off sweep (0f3a001, 12 divisions) 0 wrong with no added delay and the first wrong
+       ratio at 9 added periods, so 8 periods of margin at ss and ff; the 200-code segments are
+       pending
    * - R8
      - the ring restarts at a random phase, so a relock held against the phase before standby
        passes only by chance
