@@ -1,10 +1,11 @@
-# papyx_ctrl synthesis to ASAP7 cells
-# Run by Yosys: SYNTH_OUT=DIR TMPDIR=SCRATCH yosys -c scripts/synth.tcl
+# Logic synthesis to ASAP7 cells
+# Run by Yosys: SYNTH_OUT=DIR [SYNTH_TOP=MODULE] TMPDIR=SCRATCH yosys -c scripts/synth.tcl
 yosys -import
 
 # Find the sources, the kit's Liberty and the output folder
 if {![info exists ::env(SYNTH_OUT)]} { puts stderr "synth.tcl: SYNTH_OUT is not set"; exit 2 }
 set out [file normalize $::env(SYNTH_OUT)]
+set top [expr {[info exists ::env(SYNTH_TOP)] ? $::env(SYNTH_TOP) : "papyx_ctrl"}]
 set root [file dirname [file dirname [file normalize [info script]]]]
 set platform [file join $::env(FLOW_HOME) platforms asap7]
 set lib_dir [file join $platform lib NLDM]
@@ -31,12 +32,12 @@ foreach name $liberty { lappend liberty_args -liberty $name }
 
 # Read the design
 foreach name $liberty { read_liberty -lib $name }
-read_slang -D SYNTHESIS --top papyx_ctrl {*}$sources
-hierarchy -check -top papyx_ctrl
+read_slang -D SYNTHESIS --top $top {*}$sources
+hierarchy -check -top $top
 
 # Map to generic gates. The state machines keep their own encoding, because the power bench
 # loads each flop's state by its register name from a simulation of the RTL.
-synth -flatten -nofsm -top papyx_ctrl
+synth -flatten -nofsm -top $top
 techmap -map [file join $platform yoSys cells_latch_R.v]
 opt_clean -purge
 write_json [file join $out generic.json]
@@ -60,5 +61,5 @@ check -assert -mapped
 
 # Write the netlist and the cell count
 tee -o [file join $out stat.txt] stat {*}$liberty_args
-write_verilog -noattr [file join $out papyx_ctrl.v]
-write_json [file join $out papyx_ctrl.json]
+write_verilog -noattr [file join $out $top.v]
+write_json [file join $out $top.json]

@@ -26,10 +26,10 @@ $(HANDOFF)/handoff.log: $(HANDOFF_LOGS) benches/handoff/summary.tcl
 
 # Give Yosys a scratch folder of its own, because a merged Liberty that abc cached in a shared
 # folder can crash its mapper
-$(HANDOFF)/netlist/mash2.sp: rtl/mash2.sv benches/handoff/synth.tcl benches/handoff/netlist.tcl benches/blocks/kitcells.tcl
+$(HANDOFF)/netlist/mash2.sp: rtl/mash2.sv scripts/synth.tcl benches/handoff/netlist.tcl benches/blocks/kitcells.tcl
 	@mkdir -p $(HANDOFF)
 	scratch=$$(mktemp -d /tmp/papyx_handoff.XXXXXX); \
-	SYNTH_OUT=$(HANDOFF)/synth TMPDIR=$$scratch yosys -q -l $(HANDOFF)/synth.log -c benches/handoff/synth.tcl; \
+	SYNTH_OUT=$(HANDOFF)/synth SYNTH_TOP=mash2 TMPDIR=$$scratch yosys -q -l $(HANDOFF)/synth.log -c scripts/synth.tcl; \
 	status=$$?; rm -rf $$scratch; exit $$status
 	tclsh benches/handoff/netlist.tcl $(HANDOFF)/synth $(HANDOFF)/netlist DFFLQNx1_ASAP7_75t_R
 

@@ -23,8 +23,8 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
 
 ## Results
 
-Every figure below comes from the whole CI run of 035d350 (`.ci/run` on a clean clone with an
-empty HOME: SIGNOFF OPEN, 21 of 29 rows met, every fault caught), unless the row says
+Every figure below comes from the whole CI run of 3a347bd (`.ci/run` on a clean clone with an
+empty HOME: SIGNOFF OPEN, 24 of 29 rows met, every fault caught), unless the row says
 otherwise. In that run the mixer hands the limiter 55.6–166 mV of IF, and the model counts
 every line n·f_LO ± k·f_IF at the limiter as a product. The limits are the specification's (`signoff/papyx.limits.toml`). Figures marked
 *model* come from bench `model` (the blocks measured in transistors at the corner, then the
@@ -43,34 +43,36 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 | 4 | dsm_suppression | ≥ 20 dB | 23.7 dB | model | met |
 | 5 | frac_spur | ≤ −35 dBc | −44.7 dBc (ss, 1.32 GHz) | model | met |
 | project | frac_spur_high | ≤ −35 dBc | −16.9 dBc (ff, 1.32 GHz), −27.4 and −31.0 dBc at ss, with every product at the limiter counted | model | missed |
-| 6 | relock | ≤ 1 µs | 0.605 µs (ss, 1.32 GHz) | model | met |
-| 7 | active_power | ≤ 30 mW | 2.354 mW (tt: analog 1.791, logic 0.563) | transistors | met |
-| 8 | standby_power | ≤ 0.5 mW | 0.110 mW (tt: analog 0.032, logic 0.077) | transistors | met |
+| 6 | relock | ≤ 1 µs | 0.618 µs (tt, 1.32 GHz) | model | met |
+| 7 | active_power | ≤ 30 mW | 2.381 mW (tt: analog 1.785, logic 0.596) | transistors | met |
+| 8 | standby_power | ≤ 0.5 mW | 0.102 mW (tt: analog 0.032, logic 0.070) | transistors | met |
 | stretch | jitter_stretch | ≤ 4 ps | as jitter | model | missed at five of six points |
 | stretch | duty_stretch | 48–52 % a seed | 48.59–50.29 % (tt, 20 seeds) | transistors | met |
 | project | lock | ≤ 20 ppm | 4.27 ppm (tt, whole deck) | transistors | met |
-| project | lock_corners | ≤ 20 ppm | 4.27 ppm (tt); 11.42 ppm (ss), 0.94 ppm (ff) in the fitted runs, whose ten cycles of the whole deck give the right count and correction | transistors | met |
-| project | model_vctrl | ≤ 20 mV | 4.27 mV (tt) | transistors against model | met |
-| project | model_settle | ≤ 20 % | 15.67 % (tt), 0.87 % (ss), 16.50 % (ff) | transistors against model | met |
-| project | rtl_bench, rtl_coverage, rtl_reset | 0, ≥ 90 %, 0 | 0 failures, 97.4 %, 0 | RTL | met |
+| project | lock_corners | ≤ 20 ppm | 4.27 ppm (tt); 11.54 ppm (ss), 0.48 ppm (ff) in the fitted runs, whose ten cycles of the whole deck give the right count and correction | transistors | met |
+| project | model_vctrl | ≤ 20 mV | 4.26 mV (tt) | transistors against model | met |
+| project | model_settle | ≤ 20 % | 15.67 % (tt), 0.00 % (ss), 16.02 % (ff) | transistors against model | met |
+| project | rtl_bench, rtl_coverage, rtl_reset | 0, ≥ 90 %, 0 | 0 failures, 97.7 %, 0 | RTL | met |
 | project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met |
 | project | drift_vctl_low, drift_vctl_high, drift_vctl_span | ≥ 0.2 V, ≤ 0.5 V, ≤ 0.130 V | 0.212, 2.911 and 2.699 V (ff) | transistors | low met, high and span missed |
 | project | track_step, track_authority | ≤ 0.5 MHz, ≥ 20 % | 0.790 MHz, 21.5 % (ff) | transistors | step missed, authority met |
-| project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | +0.179 ns, +0.022 ns, 0 (slow and fast Liberty; CI run of 0f3a001) | routed logic | met |
+| project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | +0.179 ns, +0.022 ns, 0 (slow and fast Liberty) | routed logic | met |
 | fault | cp_up_down_swapped | pump_gain fails | −1.243 to −0.977 µA a code | transistors | caught |
 | fault | lf_c2_slip | phase_margin fails | 19.3–30.4° at the six points | model | caught |
 | fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures | RTL | caught |
-| fault | flow_period_in_ns | flow_setup fails | −0.975 ns after the floorplan, where the flow stops (CI run of 0f3a001) | flow | caught |
+| fault | flow_period_in_ns | flow_setup fails | −0.975 ns after the floorplan, where the flow stops | flow | caught |
 
-That run took 20.9 min on 8 cores, and its closing `times` line gives 107 CPU-min (spec
-1032 s, faults 192 s). The doubled wire load, the crossings of the ranges and the power by
+That run took 27 min on 8 cores, and its closing `times` line gives 163.6 CPU-min (spec
+1392 s, faults 244 s). The doubled wire load, the crossings of the ranges and the power by
 block are in `doc/datasheet.md`.
 
 ### CPU by bench
 
 `make signoff` starts three points a core, so every point of every bench starts at once, and
 every bench but `loop` runs at nice 19, so the loop's whole deck at tt keeps its core. The CPU
-of each bench in the run of 035d350, sampled every 3 s by process (outside the project):
+of each bench but `flow` in the earlier run of 035d350, which had no flow, sampled every 3 s by
+process (outside the project); the flow's row is the sum of the stages' own time reports in
+the run of 3a347bd:
 
 | Bench | Points | CPU-min |
 |---|---|---|
@@ -82,8 +84,11 @@ of each bench in the run of 035d350, sampled every 3 s by process (outside the p
 | osc | 9 | 5.0 |
 | duty | 1 | 2.5 |
 | rtl, pump, the tests before sign-off, the builds and signoff itself | | 1.2 |
-| sampled in all | | 100.3 |
-| whole `.ci/run` (its closing `times` line) | | 107.1 |
+| sampled in all (035d350) | | 100.3 |
+| whole `.ci/run` of 035d350 (its closing `times` line) | | 107.1 |
+| flow (synthesis to routing on 4 threads, 3a347bd) | 1 | 40.4 |
+| flow's fault (stops after the floorplan) | 1 | about 1 |
+| whole `.ci/run` of 3a347bd (its closing `times` line) | | 163.6 |
 
 The whole transistor loop at tt (bench loop, run whole) is woken with the codes that
 papyx_ctrl's own calibration found on the corner's measured tuning. A 16 ns free-running run
