@@ -71,7 +71,7 @@ include benches/blocks/blocks.mk
 # Each block's shortest bench at the crossings of the ranges, outside CI (make -j2 crossings).
 include benches/crossings.mk
 
-# The ratio hand-off from the kit-cell MASH to the divider at ss and ff, outside CI (make -j4 handoff).
+# The ratio hand-off from the kit-cell MASH to the divider at ss and ff, outside CI (make -j8 handoff).
 include benches/handoff/handoff.mk
 
 # Drift of the locked loop, outside CI, with its logs kept in build/drift. Target track runs the

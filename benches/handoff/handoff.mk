@@ -1,5 +1,5 @@
 # Ratio hand-off from the MASH to the divider
-# One ngspice run a target, outside CI (make -j4 handoff). Logs are kept in build/handoff and the
+# One ngspice run a target, outside CI (make -j8 handoff). Logs are kept in build/handoff and the
 # figures of both corners in build/handoff/handoff.log.
 
 HANDOFF := build/handoff

@@ -63,7 +63,9 @@ with 0.30 fF on every local net; nothing is extracted. Everything not met is in
 | fault | flow_period_in_ns | flow_setup fails | −0.975 ns after the floorplan, where the flow stops | flow | caught |
 
 That run took 27 min on 8 cores, and its closing `times` line gives 163.6 CPU-min (spec
-1392 s, faults 244 s). The doubled wire load, the crossings of the ranges and the power by
+1392 s, faults 244 s). The CI run of ae99101, whose only change to what CI runs is the
+synthesis script's top module taken from a variable, gave the same figures in 25 min and
+147 CPU-min. The doubled wire load, the crossings of the ranges and the power by
 block are in `doc/datasheet.md`.
 
 ### CPU by bench
@@ -164,8 +166,8 @@ temperature ramp and the gain trim against temperature, logs in `build/drift/`),
 from the `values.csv` of a whole signoff run of the same commit, logs in `build/wire/`),
 `make tuning-plot`, `make flow` (bench flow's script on every core, log `build/flow/flow.log`),
 `make layout-plot` (its routed logic, drawn by KLayout through `$PYTHON_EXE`) and
-`make -j8 handoff` (the MASH in kit cells driving the transistor divider at ss and ff, about
-16 h of CPU, logs in `build/handoff/`).
+`make -j8 handoff` (the MASH in kit cells driving the transistor divider at ss and ff, logs in
+`build/handoff/`; the ss segments alone take 17.7 h of CPU).
 
 ## Layout of the project
 

@@ -163,7 +163,7 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   cells and about 3,490 transistors, 35 times the divider, and each 1 ps point of the run costs
   three solver passes: 0.86 ns of run a minute at ss and 0.80 ns at ff, so 200 divisions need
   8.5 h of one thread at ss and 6.5 h at ff. Fix: the 200 MASH codes run as eight segments side
-  by side, each with its accumulators preset at reset (the preset bits' flops have set and
+  by side (at ss 7,900-8,000 CPU-s each with sixteen runs sharing eight cores, 0 wrong of 200), each with its accumulators preset at reset (the preset bits' flops have set and
   reset swapped in a copy of the netlist) and its expected codes from the RTL with the same
   preset.
 - **Twenty lossless lines made the hand-off sweep seven times slower.** The added delay in
