@@ -119,7 +119,7 @@ but its hold's images and the ring's second-harmonic alias keep `frac_spur_high`
 The lock transient of the whole transistor loop at tt (bench loop, through `make plots`), every
 band's tuning curve at tt, ss and ff (bench osc, through `make tuning-plot`) and the model's
 phase noise estimate by source at tt and f_LO 1.60 GHz (bench model) come from the CI run of
-035d350.
+ae99101.
 
 ![lock transient](doc/lock_tt.png)
 

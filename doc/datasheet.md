@@ -63,7 +63,8 @@ phase noise by source at tt (bench `model`, an estimate). The registers are in
 
 ### Jitter by source
 
-The estimate integrates 10 kHz to 100 MHz (bench `model`, whole CI run of 035d350). The ring's
+The estimate integrates 10 kHz to 100 MHz (bench `model`, whole CI runs of 3a347bd and ae99101,
+which agree to the digit). The ring's
 noise is split into each stage's own and the part from the node vsn that the three stages
 share (its footers and the track DAC's mirror), which moves them together and is counted once,
 the stages summed in amplitude. The mixer's kT/C is set against the IF at its hold node
@@ -112,18 +113,18 @@ bandwidth is 5.60–10.24 MHz, and the phase margin is 54° or more in every cas
 
 Bench `power` runs the whole transistor deck at tt, f_LO 1.60 GHz, woken in lock, released at 10 ns
 and averaged over five reference cycles from 10 ns after the release, and in standby with every enable low but the LO divider's, each
-block on its own metered supply. papyx_ctrl is synthesised by Yosys to 10,605 ASAP7 RVT cells
-(1,188 flops) and run in transistors over windows of an RTL run to lock and into standby; cells
+block on its own metered supply. papyx_ctrl is synthesised by Yosys to 7,554 ASAP7 RVT cells
+(1,242 flops and latches) and run in transistors over windows of an RTL run to lock and into standby; cells
 whose pins hold still are merged by kind and pin levels and their current multiplied by their
 count. The ASAP7 cards leave their junction sections empty, so BSIM-CMG's defaults set the
 leakage and junction loads in these figures.
 
 | Mode | Analog | Logic | Total | Limit |
 |---|---|---|---|---|
-| active, locked | 1.791 mW | 0.563 mW | 2.354 mW | 30 mW |
-| standby | 0.032 mW | 0.077 mW | 0.110 mW | 0.5 mW |
+| active, locked | 1.785 mW | 0.596 mW | 2.381 mW | 30 mW |
+| standby | 0.032 mW | 0.070 mW | 0.102 mW | 0.5 mW |
 
-The figures come from bench power in the whole CI run of 035d350. In the locked window hm
+The figures come from bench power in the whole CI run of ae99101 (3a347bd gave the same). In the locked window hm
 draws 1.190 mW, the vco 0.299 mW, obuf 0.112 mW, trk 0.058 mW, lim 0.040 mW, dac 0.033 mW and
 cp 0.031 mW; in standby hm leaks 0.019 mW, mmd 0.007 mW and lf's follower 0.004 mW.
 
