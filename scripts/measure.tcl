@@ -58,7 +58,7 @@ proc fail {message} {
 proc simulate {name map} {
     global decks header netlist
     set fh [open [file join $decks $name.sp]]; set text [read $fh]; close $fh
-    set text [string map [concat [list @HEADER@ $header @NETLIST@ $netlist] $map] $text]
+    set text [string map [concat [list @HEADER@ $header @NETLIST@ $netlist @TRACK@ [track_start]] $map] $text]
     set fh [open $name.sp w]; puts -nonewline $fh $text; close $fh
     puts "measure: $name started"
     set t0 [clock milliseconds]

@@ -13,7 +13,7 @@ Ven en 0 {vdd}
 Vring ren 0 pwl(0 0 100p 0 120p {vdd})
 Vctl vctl 0 pwl(0 @VCTL@ @TSTEP@ @VCTL@ {@TSTEP@+20p} @VCTL2@)
 @BAND@
-Xtrk vdd 0 0 0 0 0 0 0 0 0 0 0 vdd track vdd 0 trk
+@TRACK@
 Xvco ren vctl track b0 b1 b2 b3 b4 p0 p1 p2 vdd 0 vco
 Vlo los 0 pulse(0 {vdd} 0 30p 30p {0.5/@FLO@-30p} {1/@FLO@})
 Rlo los loa 50

@@ -11,7 +11,7 @@ Vdd vdd 0 pwl(0 {vdd} @TPUSH@ {vdd} {@TPUSH@+20p} {vdd+@VPUSH@})
 Ven en 0 pwl(0 0 100p 0 120p {vdd})
 Vctl vctl 0 @VCTL@
 @BAND@
-Xtrk vdd 0 0 0 0 0 0 0 0 0 0 0 vdd track vdd 0 trk
+@TRACK@
 Xa en vctl track b0 b1 b2 b3 b4 ap0 ap1 ap2 vdd 0 an0 an1 an2 vco_nodes
 Xb en vctl track b0 b1 b2 b3 b4 bp0 bp1 bp2 vdd 0 bn0 bn1 bn2 vco_nodes
 @LOADS@

@@ -10,7 +10,7 @@ papyx ring stage noise at the bias points of its cycle
 Vdd vdd 0 {vdd}
 @BAND@
 Vctl vctl 0 @VCTL@ ac 0
-Xtrk vdd 0 0 0 0 0 0 0 0 0 0 0 vdd track vdd 0 trk
+@TRACK@
 Xr vdd vctl track b0 b1 b2 b3 b4 rp0 rp1 rp2 vdd 0 rn0 rn1 rn2 vco_nodes
 Vn0 rn0 0 0.35
 Vn2 rn2 0 0.35

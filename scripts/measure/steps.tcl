@@ -148,6 +148,17 @@ proc cell {name} {
     return [list [lrange [lindex $lines 0] 2 end] [join [lrange $lines 1 end] \n]]
 }
 
+# The track DAC enabled at the band search's start word, its top bit alone, on nets vdd and track
+proc track_start {} {
+    lassign [cell trk] ports
+    set bits [lsearch -all -regexp $ports {^t[0-9]+$}]
+    if {[llength $bits] < 2 || [lindex $ports 0] ne "en" || [lrange $ports end-2 end] ne {track vdd vss}} {
+        fail "the trk cell's ports are not en, t0.., track, vdd, vss: $ports"
+    }
+    set word [lrepeat [expr {[llength $bits] - 1}] 0]
+    return "Xtrk vdd [join $word] vdd track vdd 0 trk"
+}
+
 # Copy the ring cell with its inner nodes brought out
 proc ring_with_nodes {} {
     lassign [cell vco] ports body

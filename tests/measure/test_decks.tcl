@@ -58,6 +58,13 @@ set want {n.xr.n40 n.xr.n41 n.xr.n46 n.xr.nsw r.xr.rlp n.xtrk.n1 r.xtrk.r1}
 check "the shared node's sources ([join $names {, }])" [expr {[lsort $names] eq [lsort $want]}]
 write_text $netlist [string map {vsn vs1} [read_text $netlist]]
 check "a ring with no footer on vsn fails" [catch {ring_shared_sources}]
+
+# The track DAC's start line sets the top bit of however many bits the cell has
+write_text $netlist ".subckt trk en [join [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12} { string cat t $k }]] track vdd vss\n.ends"
+check "the start word of a 13-bit track DAC is its top bit" \
+    [expr {[track_start] eq "Xtrk vdd [join [lrepeat 12 0]] vdd track vdd 0 trk"}]
+write_text $netlist ".subckt trk en t0 t1 vdd track vss\n.ends"
+check "a track DAC with its ports out of order fails" [catch {track_start}]
 file delete $netlist
 
 # The ring decks' tap loads carry hm's prefilter values, side p and side n
