@@ -3,12 +3,12 @@
 * the delays, levels and currents measured on the cells' own benches at the same corner. It needs
 * the subcircuit papyx_tables (the band table and the pump's mismatch over vctl) and the divider's
 * state table mmd_state.txt in the run folder, both written by scripts/loopdeck.tcl.
-* The track word t0..t11 is taken and ignored: the loop runs hold it at the calibration word,
+* The track word t0..t12 is taken and ignored: the loop runs hold it at the calibration word,
 * at which the band table is measured.
 .subckt papyx_core_beh lo clk_out clk_div lo4 cmpq vctl ifd
 + en_bias en_vco en_hm en_cp en_obuf en_dac en_lo4 preset rst_div cmpclk
 + b0 b1 b2 b3 b4 i0 i1 i2 i3 i4 i5 d0 d1 d2 d3 d4 d5 d6 d7 m0 m1
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vdd vss
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vdd vss
 + params: vdd_v=0.7 r1=2.8k c1=38p c2=1.52p icp_per_code=1.05u
 + fpost=195e6 tlim=10p div_delay=50p dac_zero=0.1402 dac_lsb=1.755m rdac=150
 + bias_startup=12.7n ring_startup=2n ph0=0 fnom=6.22e9 lofeed=0 flo=1.46e9 cmp_offset=0 tdig=1p

@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import budget  # noqa: E402
 
-WORD_MID = 2048
-WORD_MAX = 4095
+WORD_MID = 4096
+WORD_MAX = 8191
 VCTL_LOW, VCTL_HIGH = 0.2, 0.5
 
 

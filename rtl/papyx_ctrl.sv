@@ -16,7 +16,7 @@ module papyx_ctrl (
     output logic [5:0]  icp,
     output logic [7:0]  d,
     output logic [1:0]  m,
-    output logic [11:0] track,
+    output logic [12:0] track,
 
     // from the core
     input  logic        clk_div,

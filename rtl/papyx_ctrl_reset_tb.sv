@@ -6,7 +6,7 @@ module papyx_ctrl_reset_tb;
     logic [5:0]  icp;
     logic [7:0]  d;
     logic [1:0]  m;
-    logic [11:0] track;
+    logic [12:0] track;
     logic        lock, lol, pready, pslverr;
     logic [31:0] prdata;
 
@@ -43,7 +43,7 @@ module papyx_ctrl_reset_tb;
         look("rst_div", 32'(rst_div), 1);   look("cmpclk", 32'(cmpclk), 1);
         look("band", 32'(band), 5);         look("icp", 32'(icp), 6);
         look("d", 32'(d), 8);               look("m", 32'(m), 2);
-        look("track", 32'(track), 12);
+        look("track", 32'(track), 13);
         look("lock", 32'(lock), 1);         look("lol", 32'(lol), 1);
         look("prdata", prdata, 32);         look("pready", 32'(pready), 1);
         look("pslverr", 32'(pslverr), 1);

@@ -55,7 +55,7 @@ module regs (
     input  logic [7:0]  preset_word,
     input  logic [15:0] kvco_mhz_per_v,
     input  logic [15:0] count,
-    input  logic [11:0] track_word
+    input  logic [12:0] track_word
 );
     localparam logic [7:0] A_CTRL         = 8'h00;
     localparam logic [7:0] A_FRAC         = 8'h04;
@@ -84,7 +84,7 @@ module regs (
     logic [11:0] lsb_p;
     logic        config_toggle, recal_toggle, measure_toggle, frac_toggle;
     logic        lol_sticky, fail_sticky, bad_write;
-    logic [70:0] results_p;
+    logic [71:0] results_p;
 
     logic write, read, accept;
     assign write = psel && penable && pwrite;
@@ -118,7 +118,7 @@ module regs (
     logic [4:0] levels;
     logic [1:0] event_toggles, event_toggles_p, event_toggles_d;
     logic       results_toggle, results_toggle_p, results_toggle_d, results_ack;
-    logic [70:0] results_lo4;
+    logic [71:0] results_lo4;
 
     sync2 #(.WIDTH(5)) level_sync (.clk(pclk), .rst_n(rst_p_n),
         .d({lock, lol, cal_valid, busy, asleep}), .q(levels));
@@ -147,7 +147,7 @@ module regs (
             bad_write        <= 1'b0;
             event_toggles_d  <= '0;
             results_toggle_d <= 1'b0;
-            results_p        <= {12'd2048, 59'd0};
+            results_p        <= {13'd4096, 59'd0};
             results_ack      <= 1'b0;
         end else begin
             event_toggles_d  <= event_toggles_p;
@@ -211,7 +211,7 @@ module regs (
                 A_COUNT:   prdata = {16'd0, results_p[50:35]};
                 A_RERUNS:  prdata = {24'd0, results_p[58:51]};
                 A_TRACK_PERIOD: prdata = {16'd0, period_p};
-                A_TRACK:   prdata = {20'd0, results_p[70:59]};
+                A_TRACK:   prdata = {19'd0, results_p[71:59]};
                 A_BAND_MAX: prdata = {27'd0, band_max_p};
                 default:   prdata = '0;
             endcase
@@ -294,7 +294,7 @@ module regs (
     always_ff @(posedge clk_core or negedge rst_lo4_n) begin
         if (!rst_lo4_n) begin
             results_toggle <= 1'b0;
-            results_lo4    <= {12'd2048, 59'd0};
+            results_lo4    <= {13'd4096, 59'd0};
             reruns         <= '0;
         end else begin
             if (rerun_event) reruns <= reruns + 1'b1;

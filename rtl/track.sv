@@ -1,7 +1,7 @@
 // Ring tracking word
 `timescale 1ps/1fs
 module track #(
-    parameter logic [11:0] CENTER = 12'd2048
+    parameter int BITS = 13
 ) (
     input  logic        clk,            // clk_lo4, gated with the core
     input  logic        rst_n,
@@ -10,8 +10,9 @@ module track #(
     input  logic [15:0] period,         // clk_lo4 cycles, 8 or more
     input  logic        cmpq,           // synchronised
     output logic        cmpclk,
-    output logic [11:0] word
+    output logic [BITS-1:0] word
 );
+    localparam logic [BITS-1:0] CENTER = {1'b1, {(BITS - 1){1'b0}}};
     logic [15:0] timer;
     logic [2:0]  wait_count;
 
@@ -42,8 +43,8 @@ module track #(
             if (wait_count != 0) begin
                 wait_count <= wait_count - 1'b1;
                 if (wait_count == 1) begin
-                    if (cmpq && word != 12'hFFF) word <= word + 1'b1;
-                    if (!cmpq && word != 12'h000) word <= word - 1'b1;
+                    if (cmpq && word != '1) word <= word + 1'b1;
+                    if (!cmpq && word != '0) word <= word - 1'b1;
                 end
             end
         end

@@ -84,9 +84,9 @@ if {[dict exists $stimulus preset_v]} {
 }
 
 # Hold the track word at the calibration's mid word unless the table gives one
-set track 2048
+set track 4096
 if {[dict exists $stimulus track]} { set track [dict get $stimulus track] }
-foreach {name value low high} [list frac $frac 0 65535 band $band 0 31 icp $icp 0 63 preset $preset 0 255 track $track 0 4095 acc1 $acc1 0 65535 acc2 $acc2 0 65535] {
+foreach {name value low high} [list frac $frac 0 65535 band $band 0 31 icp $icp 0 63 preset $preset 0 255 track $track 0 8191 acc1 $acc1 0 65535 acc2 $acc2 0 65535] {
     if {![string is integer -strict $value] || $value < $low || $value > $high} { fail "$name = $value is outside $low..$high" }
 }
 foreach key {t_bias_on t_dac_on t_ring_on t_preset_open t_pump_on t_div_release t_stop t_step vctl_start_v} {
@@ -276,6 +276,40 @@ if {$core eq "behavioural"} {
 if {$opt(--header) ne ""} { set includes ".include $opt(--header)\n$includes" }
 if {$opt(--netlist) ne ""} { set includes ".include $opt(--netlist)\n$includes" }
 
+# Read where the enabled track path leaves the ring's held track node (tg), from an operating
+# point of trk and vco alone. Standby isolates that node, so a deck woken from standby starts it
+# there instead of at the floating value of its own operating point.
+proc track_hold {word} {
+    global opt dir
+    if {$opt(--header) eq "" || $opt(--netlist) eq ""} { fail "a transistor core needs --header and --netlist" }
+    set fh [open $opt(--netlist)]; set text [read $fh]; close $fh
+    if {![regexp -nocase {\n\.subckt vco (.*?)\n\.ends} "\n$text" -> body]} { fail "$opt(--netlist) has no vco cell" }
+    if {![regexp {\stg\s} $body]} { return "" }
+    set fh [open [file join $dir track_hold.sp] w]
+    puts $fh "papyx track hold, operating point (written by scripts/loopdeck.tcl)
+.include $opt(--header)
+.include $opt(--netlist)
+Vdd vdd 0 {vdd}
+Vctl vctl 0 0.35
+[bits $word 13 t]
+Xtrk vdd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 track vdd 0 trk
+Xvco vdd vctl track 0 0 0 0 0 p0 p1 p2 vdd 0 vco
+.options rshunt=1e10
+.control
+op
+let held = v(xvco.tg)
+echo \"HELD \$&held\"
+.endc
+.end"
+    close $fh
+    if {[catch {exec ngspice -b [file join $dir track_hold.sp] 2>@1} log] || ![regexp -line {^HELD ([-+0-9.eE]+)$} $log -> held]} {
+        fail "the track hold's operating point failed: [string range $log end-800 end]"
+    }
+    return $held
+}
+set held_track ""
+if {$core eq "transistor"} { set held_track [track_hold $track] }
+
 # Write the deck
 proc step {name on {off ""}} {
     set line "V$name ${name}_s 0 pwl(0 0 $on 0 [expr {$on + 20e-12}] {vdd}"
@@ -312,7 +346,7 @@ Vcmpclk cmpclk 0 0
 [bits $band 5 b]
 [bits $icp 6 i]
 [bits $preset 8 d]
-[bits $track 12 t]
+[bits $track 13 t]
 
 * divider released on the first IF edge after t_div_release
 .model bsl adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
@@ -337,13 +371,14 @@ am \[m1d m0d\] \[m1 m0\] bout
 xcore lo clk_out clk_div lo4 cmpq vctl ifd
 + en_bias en_vco en_hm en_cp en_obuf en_dac en_lo4 preset rst_div cmpclk
 + b0 b1 b2 b3 b4 i0 i1 i2 i3 i4 i5 d0 d1 d2 d3 d4 d5 d6 d7 m0 m1
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vdd 0
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vdd 0
 +$instance
 
 * the ADC's clock load
 Cload clk_out 0 20f
 
 .ic v(vctl)=$vstart
+[expr {$held_track eq "" ? "" : "* the track's held node, as standby left it\n.ic v(xcore.xvco.tg)=$held_track"}]
 $options
 .save $save
 .control

@@ -15,9 +15,9 @@
 .subckt papyx_core lo clk_out clk_div lo4 cmpq vctl ifd
 + en_bias en_vco en_hm en_cp en_obuf en_dac en_lo4 preset rst_div cmpclk
 + b0 b1 b2 b3 b4 i0 i1 i2 i3 i4 i5 d0 d1 d2 d3 d4 d5 d6 d7 m0 m1
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vdd vss
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vdd vss
 xbias  en_bias nbias pbias vdd vss vbias
-xtrk   en_vco t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 track vdd vss trk
+xtrk   en_vco t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 track vdd vss trk
 xvco   en_vco vctl track b0 b1 b2 b3 b4 p0 p1 p2 vdd vss vco
 xobuf  en_obuf p2 clk_out vdd vss obuf
 xmmd   p2 rst_div m0 m1 div_ref clk_div vdd vss mmd

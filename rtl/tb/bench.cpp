@@ -51,7 +51,7 @@ void observe(Sim* sim) {
     auto clock = std::make_shared<bool>(false);
     sim->observer = [sim, root, state, clock] {
         int now_state = root->papyx_ctrl__DOT__sequencer__DOT__state;
-        if ((now_state == ST_FLL || now_state == ST_TRIM || now_state == ST_MEASURE) && sim->dut->track != 2048)
+        if ((now_state == ST_FLL || now_state == ST_TRIM || now_state == ST_MEASURE) && sim->dut->track != TRACK_START)
             ++rules.off_mid_in_search;
         if (sim->dut->cmpclk && !*clock) {
             if (*state != ST_SAR && *state != ST_LOCKED) ++rules.stray_clocks;
@@ -183,7 +183,7 @@ void standby_and_wake() {
     sim->plant.drift = 0.995;
     bool settled = settle_track(sim, 100e-6);
     int word = sim->dut->track;
-    check(settled && word > 2048 + 50, "tracking settled at word %d, vctl %.1f mV", word, sim->plant.vctl * 1e3);
+    check(settled && word > TRACK_START + 50, "tracking settled at word %d, vctl %.1f mV", word, sim->plant.vctl * 1e3);
     double vctl = sim->plant.vctl;
     sim->dut->standby = 1;
     sim->run(sim->now + 1e-6);
@@ -242,7 +242,7 @@ void tracking_steps() {
     double vctl_lock = sim->plant.dac_volts(r.word);
     bool settled = settle_track(sim, 100e-6);
     int word = sim->dut->track;
-    bool toward = (vctl_lock > track_threshold(*sim)) == (word > 2048);
+    bool toward = (vctl_lock > track_threshold(*sim)) == (word > TRACK_START);
     check(settled && toward, "locked near %.1f mV, settled at %.1f mV (threshold %.1f mV) with word %d",
           vctl_lock * 1e3, sim->plant.vctl * 1e3, track_threshold(*sim) * 1e3, word);
     check(std::abs(int(sim->read(TRACK_WORD)) - int(sim->dut->track)) <= 1, "word readable in TRACK (%u)",
@@ -297,12 +297,12 @@ void tracking_disabled() {
     sim->plant.drift *= 0.997;
     int clocks = sim->cmp_clocks;
     sim->run(sim->now + 10e-6);
-    check(sim->dut->track == 2048 && sim->read(TRACK_WORD) == 2048 && sim->cmp_clocks == clocks,
-          "cleared: word 2048, no comparator clock in 10 us");
+    check(sim->dut->track == TRACK_START && sim->read(TRACK_WORD) == TRACK_START && sim->cmp_clocks == clocks,
+          "cleared: word %d, no comparator clock in 10 us", TRACK_START);
     check(sim->dut->d == r.word, "DAC kept at the preset word %d (%d)", r.word, int(sim->dut->d));
     sim->write(CTRL, ENABLE | RERUN | TRACK);
     sim->run(sim->now + 3e-6);
-    check(sim->dut->track > 2048 + 10 && sim->dut->d == 120, "set: word %d after 3 us, DAC at word %d",
+    check(sim->dut->track > TRACK_START + 10 && sim->dut->d == 120, "set: word %d after 3 us, DAC at word %d",
           int(sim->dut->track), int(sim->dut->d));
     sim->write(CTRL, ENABLE | RERUN);
     int held = sim->dut->track;
@@ -317,17 +317,23 @@ void tracking_saturates() {
     Sim* sim = locked_at(1.46e9, 24123, r);
     sim->write(TRACK_PERIOD, 8);
     check(sim->read(TRACK_PERIOD) == 8, "TRACK_PERIOD reads 8");
-    const int ends[2] = {4095, 0};
-    const double drifts[2] = {0.85, 1.2};
+    const int ends[2] = {TRACK_TOP, 0};
+    const double drifts[2] = {0.70, 1.32};
     for (int i = 0; i < 2; ++i) {
-        sim->plant.drift = drifts[i];
+        // Ramp the ring over 200 us, slower than the word can walk, so the loop stays locked
+        const double ramp = 200e-6;
         double start = sim->now;
-        while (sim->dut->track != ends[i] && sim->now < start + 150e-6) sim->run(sim->now + 0.5e-6);
+        sim->plant.drift_rate = (drifts[i] - sim->plant.drift) / ramp;
+        sim->run(start + ramp);
+        sim->plant.drift_rate = 0;
+        sim->plant.drift = drifts[i];
+        while (sim->dut->track != ends[i] && sim->now < start + 2 * ramp) sim->run(sim->now + 0.5e-6);
         double reached = sim->now - start;
         int moves = sim->track_moves;
         sim->run(sim->now + 5e-6);
         check(sim->dut->track == ends[i] && sim->track_moves == moves && sim->dut->lock,
-              "ring x%.2f: word reaches %d after %.1f us and stays there for 5 us", drifts[i], ends[i], reached * 1e6);
+              "ring x%.2f: word reaches %d after %.1f us and stays there for 5 us (word %d, lock %d)", drifts[i], ends[i],
+              reached * 1e6, int(sim->dut->track), int(sim->dut->lock));
     }
 }
 
@@ -375,7 +381,7 @@ void tracking_rules() {
         unlocked += model->track_moves_unlocked;
         jumps += model->track_jumps;
     }
-    check(rules.off_mid_in_search == 0, "word at 2048 during every band search, trim and measure (%d breaches)",
+    check(rules.off_mid_in_search == 0, "word at the start word during every band search, trim and measure (%d breaches)",
           rules.off_mid_in_search);
     check(moves > 0 && unlocked == 0, "%d moves, none while unlocked (%d)", moves, unlocked);
     check(jumps == 0, "every move one code, no wrap (%d jumps)", jumps);
@@ -562,12 +568,12 @@ void reset_while_locked() {
     sim->run(sim->now + 50e-9);
     auto& d = *sim->dut;
     check(!d.lock && !d.lol && !d.en_bias && !d.en_vco && !d.en_hm && !d.en_cp && !d.en_obuf && !d.en_dac &&
-          !d.preset && d.rst_div && d.m == 1 && d.track == 2048, "every output back to its reset value");
+          !d.preset && d.rst_div && d.m == 1 && d.track == TRACK_START, "every output back to its reset value");
     sim->dut->rst_n = 1;
     sim->drive();
     sim->run(sim->now + 1e-6);
     check(sim->read(FRAC) == 0x8000 && sim->read(RESULT) == 0 && sim->read(STATUS) == 0 &&
-          sim->read(CTRL) == (RERUN | TRACK) && sim->read(TRACK_PERIOD) == 64 && sim->read(TRACK_WORD) == 2048 &&
+          sim->read(CTRL) == (RERUN | TRACK) && sim->read(TRACK_PERIOD) == 64 && sim->read(TRACK_WORD) == TRACK_START &&
           sim->read(BAND_MAX) == 31,
           "registers back to their reset values");
 }

@@ -16,6 +16,9 @@
 #include "Vpapyx_ctrl.h"
 #include "verilated.h"
 
+// Tracking word: the search's start and the top code
+const int TRACK_START = 4096, TRACK_TOP = 8191;
+
 struct Tuning {
     std::map<int, std::vector<std::pair<double, double>>> points;  // band -> (vctl V, f Hz)
     double scale = 1.0;
@@ -89,7 +92,7 @@ struct Plant {
     int fail_closes = 0;            // closings that will not lock
     double drift = 1.0;             // multiplies the ring
     double drift_rate = 0.0;        // change of drift a second
-    double track_lsb = 0.4e6;       // Hz a code of the tracking word, added to the ring
+    double track_lsb = 0.44e6;      // Hz a code of the tracking word, added to the ring
 
     // state
     double vctl = 0.35;
@@ -100,7 +103,7 @@ struct Plant {
     bool div_running = false, div_high = false, if_high = false;
     bool last_rst_div = true, last_cmpclk = false, last_en_vco = false, last_en_cp = false;
     bool cmpq = false;
-    int last_track = 2048;
+    int last_track = TRACK_START;
     std::string missing;            // a band the tuning lacks
     std::mt19937 random{1};
 
@@ -109,7 +112,7 @@ struct Plant {
         return 4.0 * flo * n / (n - 1.0);
     }
 
-    double track_offset(int word) const { return (word - 2048) * track_lsb; }
+    double track_offset(int word) const { return (word - TRACK_START) * track_lsb; }
 
     double ring(int band, double v, int word) {
         if (forced_f > 0) return forced_f;

@@ -59,7 +59,7 @@ struct Sim {
     bool lock_seen = false, lol_seen = false, lock_in_standby = false, outputs_on_in_standby = false;
     double lock_time = -1, standby_since = -1;
     std::vector<int> bands_visited;
-    int track_last = 2048, track_moves = 0, track_moves_unlocked = 0, track_jumps = 0, cmp_clocks = 0;
+    int track_last = TRACK_START, track_moves = 0, track_moves_unlocked = 0, track_jumps = 0, cmp_clocks = 0;
     bool lock_last = false, cmpclk_last = false;
     std::function<void()> observer;
 
@@ -259,7 +259,7 @@ struct Sim {
     void watch() {
         // Count moves of the tracking word, other than its return to mid before a search
         if (dut->track != track_last) {
-            bool centering = (dut->track == 2048 && !lock_last) || !dut->rst_n;
+            bool centering = (dut->track == TRACK_START && !lock_last) || !dut->rst_n;
             if (!centering) {
                 ++track_moves;
                 if (!lock_last) ++track_moves_unlocked;
