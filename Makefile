@@ -64,6 +64,7 @@ model-tests: osdi
 	python3 tests/model/test_track.py
 	python3 tests/measure/test_analyse.py
 	tclsh tests/measure/test_decks.tcl
+	tclsh tests/measure/test_ring_gain.tcl
 
 # Each block's own testbench at its corners, logs in build/blocks (make -j blocks).
 include benches/blocks/blocks.mk

@@ -14,7 +14,12 @@ REQUIRED = ["flo_hz", "frac", "temp", "f_target_hz", "kvco_hz_per_v", "icp_a", "
             "td_s", "t_pfd_s", "if_amp_v", "if_sample_amp_v", "products", "noise"]
 
 NOISE_REQUIRED = ["isf", "cp_a2_per_hz", "pfd_reset_s", "ring_stage_a2_per_hz", "ring_shared_a2_per_hz",
-                  "ring_vctl_pull_a_per_v", "lim_gain", "lim_out_noise_v", "sample_cap_f"]
+                  "ring_vctl_pull_a_per_v", "push", "ring_vsn_a2_per_hz", "ring_vsn_pull_a_per_v",
+                  "lim_gain", "lim_out_noise_v", "sample_cap_f"]
+
+# The ring's gain from its shared node may differ this much from its measured slope at the lock,
+# and the ISF's mean from the measured shift for a DC current into n1
+KVCO_AGREEMENT = 0.15
 
 
 class BlocksError(Exception):
@@ -52,6 +57,10 @@ def check_noise(blocks, path="blocks.json"):
         value = noise[key]
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise BlocksError(f"{path}: noise.{key} is not a positive number: {value!r}")
+    for key in ("vsn_hz_per_a", "n1_hz_per_a", "vsn_v"):
+        value = noise["push"].get(key)
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise BlocksError(f"{path}: noise.push.{key} is not a number: {value!r}")
 
 
 def worst(values, key=abs):
@@ -171,16 +180,21 @@ def bias_phases(rows):
     return phases
 
 
-def point_densities(rows, phases, f):
-    """At each bias point: the white floor (the density at the top frequency) and the root of the rest at f"""
+def log_interp(f, rows_f, rows_s):
+    return np.exp(np.interp(np.log(f), np.log(rows_f), np.log(np.maximum(rows_s, 1e-60))))
+
+
+def point_densities(rows, phases, f, flicker=1.0):
+    """At each bias point: the white floor (the density at the top frequency) and the root of the rest
+    at f, that rest taken as flicker and scaled in power by flicker"""
     floor = np.zeros(len(phases))
     excess = np.zeros((len(phases), len(f)))
     for i, x in enumerate(phases):
         part = rows[rows[:, 0] == x]
         part = part[np.argsort(part[:, 1])]
-        density = np.exp(np.interp(np.log(f), np.log(part[:, 1]), np.log(np.maximum(part[:, 2], 1e-60))))
+        density = log_interp(f, part[:, 1], part[:, 2])
         floor[i] = part[-1, 2]
-        excess[i] = np.sqrt(np.maximum(density - floor[i], 0))
+        excess[i] = np.sqrt(flicker * np.maximum(density - floor[i], 0))
     return floor, excess
 
 
@@ -192,44 +206,54 @@ def thirds(phases):
     return grid, weights
 
 
-def ring_own(f, blocks):
+def ring_own(f, blocks, flicker=1.0):
     """Free-running ring phase noise from each stage's own noise at the cycle's bias points"""
     stage = np.array(blocks["noise"]["ring_stage_a2_per_hz"], dtype=float)
     phases = bias_phases(stage)
     h = isf_at(blocks, phases)
-    floor, excess = point_densities(stage, phases, f)
+    floor, excess = point_densities(stage, phases, f, flicker)
     white = np.mean(h * h * floor)
     flicker_root = np.mean(h[:, None] * excess, axis=0)
     # three identical stages, each node with its own noise
     return 3 * (white + flicker_root ** 2) / (2 * np.pi * f) ** 2
 
 
-def ring_shared(f, blocks):
+def ring_shared(f, blocks, flicker=1.0):
     """Free-running ring phase noise from the node vsn that every stage's pull-down shares"""
-    # The rows are the noise into n1 from vsn's footers and the track DAC alone, summed from
-    # ngspice's contributions of those devices (noise_ring.sp). One such source moves the three
-    # stages at once, and node n_k sees what n1 sees a third of a cycle apart, so the three
-    # responses are summed in amplitude before squaring. Every source reaches n1 through vsn,
-    # so their sum keeps one shape over the cycle.
-    rows = np.array(blocks["noise"]["ring_shared_a2_per_hz"], dtype=float)
-    phases = bias_phases(rows)
-    floor, excess = point_densities(rows, phases, f)
-    grid, weights = thirds(phases)
-    h = isf_at(blocks, grid)
-    third = len(phases)
-    white = h * (weights @ np.sqrt(floor))
-    white = white + np.roll(white, -third) + np.roll(white, -2 * third)
-    flicker_root = 3 * np.mean(h[:, None] * (weights @ excess), axis=0)
-    return (np.mean(white ** 2) + flicker_root ** 2) / (2 * np.pi * f) ** 2
+    # In the running ring vsn carries the three stages' average, so a slow current into it moves
+    # the frequency by the ring's pushing there (Hz/A, from a transient), and its noise is the
+    # current that the footers and the track DAC put into vsn held at its running level. The
+    # noise near the ring's harmonics, which the cycle folds down, is left out: it adds well
+    # under 1 % to this share.
+    rows = np.array(blocks["noise"]["ring_vsn_a2_per_hz"], dtype=float)
+    rows = rows[np.argsort(rows[:, 0])]
+    density = log_interp(f, rows[:, 0], rows[:, 1] + (flicker - 1) * rows[:, 2])
+    push = blocks["noise"]["push"]["vsn_hz_per_a"]
+    return push ** 2 * density / np.asarray(f, dtype=float) ** 2
 
 
-def kvco_from_isf(blocks):
-    """The ring's gain in Hz/V from its ISF and vctl's pull on each stage, the stages summed as above"""
+def kvco_from_shared(blocks):
+    """The ring's gain in Hz/V from vctl's pull on the held vsn and the ring's pushing there"""
+    return blocks["noise"]["ring_vsn_pull_a_per_v"] * blocks["noise"]["push"]["vsn_hz_per_a"]
+
+
+def kvco_frozen(blocks):
+    """The ring's gain in Hz/V from its ISF and vctl's pull on each stage at frozen bias points,
+    the stages summed in amplitude"""
     pull = np.array(blocks["noise"]["ring_vctl_pull_a_per_v"], dtype=float)
     phases = bias_phases(pull)
     pull = pull[np.argsort(pull[:, 0])]
     grid, weights = thirds(phases)
     return 3 * float(np.mean(isf_at(blocks, grid) * (weights @ pull[:, 1]))) / (2 * np.pi)
+
+
+def isf_dc_ratio(blocks):
+    """The shift that the ISF's mean gives for a slow current into n1, over the shift measured"""
+    isf = np.array(blocks["noise"]["isf"]["isf"], dtype=float)
+    isf = isf[np.argsort(isf[:, 0])]
+    phases = np.append(isf[:, 0], isf[0, 0] + 1)
+    mean = np.trapezoid(np.append(isf[:, 1], isf[0, 1]), phases)
+    return mean / (2 * np.pi) / blocks["noise"]["push"]["n1_hz_per_a"]
 
 
 def hm_lim_phase2(blocks):
@@ -241,7 +265,8 @@ def hm_lim_phase2(blocks):
     return sampler, limiter
 
 
-def budget(blocks, f=None):
+def budget(blocks, f=None, flicker=1.0):
+    """Output phase noise by source and its jitter, with every flicker density scaled in power by flicker"""
     loop = loop_from_blocks(blocks)
     if f is None:
         f = np.logspace(math.log10(BAND_LOW), math.log10(BAND_HIGH), 2001)
@@ -253,13 +278,15 @@ def budget(blocks, f=None):
     s = 2j * np.pi * f
     sources = {}
 
-    sources["ring_own"] = ring_own(f, blocks) * np.abs(high_pass) ** 2
-    sources["ring_shared"] = ring_shared(f, blocks) * np.abs(high_pass) ** 2
+    sources["ring_own"] = ring_own(f, blocks, flicker) * np.abs(high_pass) ** 2
+    sources["ring_shared"] = ring_shared(f, blocks, flicker) * np.abs(high_pass) ** 2
 
-    # pump noise while UP and DN overlap, scaled by that share of the PFD period
+    # pump noise while UP and DN overlap, scaled by that share of the PFD period; its rise
+    # above the density at the top frequency is taken as flicker
     cp = np.array(noise["cp_a2_per_hz"], dtype=float)
+    cp = cp[np.argsort(cp[:, 0])]
     duty = noise["pfd_reset_s"] / blocks["t_pfd_s"]
-    cp_density = np.exp(np.interp(np.log(f), np.log(cp[:, 0]), np.log(cp[:, 1]))) * duty
+    cp_density = log_interp(f, cp[:, 0], cp[-1, 1] + flicker * np.maximum(cp[:, 1] - cp[-1, 1], 0)) * duty
     sources["cp"] = cp_density * (2 * np.pi / loop["icp"]) ** 2 * forward
 
     # R1 thermal noise reaching vctl through C1 and C2, then the ring's gain inside the loop
@@ -308,8 +335,13 @@ def main():
         bw_divider = bandwidth(divider_only(loop))
         gain = dsm_gain_db(loop, f_pfd, grid)
         f, sources, jitter, total = budget(blocks, grid)
+        *_, total_flicker = budget(blocks, grid, flicker=10.0)
         sampler, limiter = hm_lim_phase2(blocks)
-        kvco_isf = kvco_from_isf(blocks)
+        kvco = blocks["kvco_hz_per_v"]
+        chord = blocks["kvco_chord_hz_per_v"]
+        kvco_isf = kvco_from_shared(blocks)
+        kvco_old = kvco_frozen(blocks)
+        isf_ratio = isf_dc_ratio(blocks)
         pushing = blocks["noise"]["isf"]["pushing_hz_per_v"]
         product = worst((p["level_dbc"] for p in blocks["products"]), key=lambda level: level)
     except (BlocksError, KeyError, ValueError, TypeError, IndexError, SystemExit) as error:
@@ -322,16 +354,29 @@ def main():
     print(f"bw_divider_only_mhz = {bw_divider / 1e6:.3f}")
     print(f"dsm_gain_db = {gain:.2f}")
     print(f"jitter_ps = {total * 1e12:.3f}")
-    print("jitter_note = estimate: ring from its ISF and .noise at the cycle's bias points, the shared node's "
-          "noise (footers, track DAC) summed over the three stages in amplitude, pump, R1, mixer and limiter "
-          "from .noise, the MASH's own sequence from its RTL; device noise from BSIM-CMG defaults (the ASAP7 "
-          "cards leave their noise sections empty); LO noiseless; 10 kHz to 100 MHz")
+    note = ("estimate: ring from its ISF and .noise at the cycle's bias points, the shared node's noise (footers, "
+            "track DAC) from .noise into vsn held at its running level times the ring's pushing there, pump, R1, "
+            "mixer and limiter from .noise, the MASH's own sequence from its RTL; device noise from BSIM-CMG "
+            "defaults (the ASAP7 cards leave their noise sections empty); LO noiseless; 10 kHz to 100 MHz")
+    if abs(kvco_isf / kvco - 1) > KVCO_AGREEMENT:
+        note += (f"; the shared node's path gives K_vco {kvco_isf / 1e9:.3f} GHz/V against {kvco / 1e9:.3f} GHz/V "
+                 f"measured at the lock, outside {KVCO_AGREEMENT:.0%}, so the ring's shared share is uncertain by that ratio")
+    if abs(isf_ratio - 1) > KVCO_AGREEMENT:
+        note += (f"; the ISF's mean gives {isf_ratio:.2f} times the shift measured for a DC current into n1, outside "
+                 f"{KVCO_AGREEMENT:.0%}, so the ring's own share is uncertain by about that ratio")
+    print(f"jitter_note = {note}")
+    print(f"jitter_flicker_10db_ps = {total_flicker * 1e12:.3f}")
     print(f"jitter_ring_ps = {math.hypot(jitter['ring_own'], jitter['ring_shared']) * 1e12:.3f}")
     for name, value in jitter.items():
         print(f"jitter_{name}_ps = {value * 1e12:.3f}")
     print(f"hm_sample_phase_mrad = {math.sqrt(sampler) * 1e3:.3f}")
     print(f"hm_limiter_phase_mrad = {math.sqrt(limiter) * 1e3:.3f}")
+    print(f"kvco_local_ghz_per_v = {kvco / 1e9:.3f}")
+    print(f"kvco_chord_ghz_per_v = {chord / 1e9:.3f}")
     print(f"kvco_isf_ghz_per_v = {kvco_isf / 1e9:.3f}")
+    print(f"kvco_isf_ratio = {kvco_isf / kvco:.3f}")
+    print(f"kvco_frozen_ghz_per_v = {kvco_old / 1e9:.3f}")
+    print(f"isf_dc_ratio = {isf_ratio:.3f}")
     print(f"supply_pushing_mhz_per_mv = {pushing / 1e9:.3f}")
     print(f"product_worst_dbc = {product:.2f}")
     if args.table:

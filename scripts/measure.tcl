@@ -5,7 +5,8 @@
 foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_FLO_GHZ} {
     if {![info exists ::env($var)]} { puts stderr "measure.tcl: $var is not set"; exit 2 }
 }
-# Stage codes: the pump, the visited bands and the calibration (codes.json, for a transistor deck).
+# Stage codes: the pump, the visited bands, the calibration and the ring's slope at the lock
+# (codes.json, for a transistor deck).
 # Stage blocks: the rest, from the codes that stage codes left in OUTDIR. With no stage, both.
 # Stage loop: of the rest, only what the loop decks read (the front end, the wake and the pump's
 # sweep), without the noise budget's ISF, noise decks and comparator offsets.
@@ -44,104 +45,7 @@ cd $out
 
 source [file join $root scripts cputime.tcl]
 
-# ngspice runs still going, by name, with their process ids
-set running {}
-
-proc fail {message} {
-    puts stderr "measure.tcl: $message"
-    foreach pid [dict values $::running] { catch {exec kill {*}$pid} }
-    exit 1
-}
-
-# Write a deck from its template and run it; a crash or an ngspice error fails the whole run.
-# Inside a step of `together` it waits on the event loop, so the other steps run meanwhile.
-proc simulate {name map} {
-    global decks header netlist
-    set fh [open [file join $decks $name.sp]]; set text [read $fh]; close $fh
-    set text [string map [concat [list @HEADER@ $header @NETLIST@ $netlist @TRACK@ [track_start]] $map] $text]
-    set fh [open $name.sp w]; puts -nonewline $fh $text; close $fh
-    puts "measure: $name started"
-    set t0 [clock milliseconds]
-    set cpu0 [children_cpu]
-    set chan [open |[list ngspice -b $name.sp 2>@1] r]
-    dict set ::running $name [pid $chan]
-    set log ""
-    if {[info coroutine] eq ""} {
-        set log [read $chan]
-    } else {
-        fconfigure $chan -blocking 0
-        fileevent $chan readable [list [info coroutine]]
-        while {1} {
-            yield
-            append log [read $chan]
-            if {[eof $chan]} break
-        }
-        fileevent $chan readable {}
-        fconfigure $chan -blocking 1
-    }
-    set crashed [catch {close $chan} why]
-    dict unset ::running $name
-    set fh [open $name.log w]; puts -nonewline $fh $log; close $fh
-    set seconds [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    if {[info coroutine] eq ""} {
-        puts "measure: $name ended after $seconds s ([format %.1f [expr {[children_cpu] - $cpu0}]] s of CPU)"
-    } else {
-        puts "measure: $name ended after $seconds s (beside other runs)"
-    }
-    if {$crashed || [regexp -line -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such vector|measure .* failed} $log]} {
-        fail "$name: ngspice failed (see [file join [pwd] $name.log])"
-    }
-    return $log
-}
-
-# Run independent steps side by side, one ngspice thread each: pairs of a variable and a script,
-# each script evaluated at the top level in its own coroutine, its result set in its variable
-proc together {pairs} {
-    set ::steps_left 0
-    set k 0
-    foreach {var script} $pairs {
-        incr ::steps_left
-        coroutine step[incr k] apply {{var script} {
-            if {[catch {uplevel #0 $script} result]} { fail "step $var: $result" }
-            set ::$var $result
-            incr ::steps_left -1
-        }} $var $script
-    }
-    while {$::steps_left > 0} { vwait ::steps_left }
-}
-
-proc analyse {args} {
-    global python root
-    if {[catch {exec $python [file join $root scripts measure analyse.py] {*}$args 2>@1} result]} {
-        fail "analysis [lindex $args 0] failed: $result"
-    }
-    return $result
-}
-
-# Read "name = value" lines that a deck echoes
-proc figures {log} {
-    set result {}
-    foreach {-> name value} [regexp -all -line -inline {^FIG (\S+) = (\S+)} $log] {
-        if {![string is double -strict $value]} { fail "figure $name is not a number: $value" }
-        dict set result $name $value
-    }
-    return $result
-}
-
-proc need {dict args} {
-    foreach key $args {
-        if {![dict exists $dict $key]} { fail "no figure $key" }
-    }
-}
-
-proc bits {name value count} {
-    set lines {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend lines "V$name$i $name$i 0 [expr {($value >> $i) & 1 ? "{vdd}" : 0}]"
-    }
-    return [join $lines \n]
-}
-
+source [file join $decks simulate.tcl]
 source [file join $decks steps.tcl]
 
 # Format a Tcl value as JSON: numbers stay, lists of lists become arrays
@@ -174,28 +78,34 @@ if {$stage in {all codes}} {
     }
     set tuning [lsort -integer -index 0 [lsort -real -index 1 $tuning]]
     puts "measure: [llength $tuned] bands tuned ([lsort -integer $tuned])"
+
+    # The ring's gain where the loop will lock, from a short deck of the locked band
+    lassign [band_point $tuning [dict get $cal band] $f_target] vctl_lock
+    set kvco [measure_slope [dict get $cal band] $vctl_lock $f_target]
     set fh [open $codes_file w]
     puts $fh "# The codes of scripts/measure.tcl at corner $corner, f_LO [expr {$flo / 1e9}] GHz (written by it)"
-    foreach var {pump tuning cal} { puts $fh [list set $var [set $var]] }
+    foreach var {pump tuning cal kvco} { puts $fh [list set $var [set $var]] }
     close $fh
 } else {
     if {![file readable $codes_file]} { fail "stage blocks needs $codes_file from stage codes" }
     source $codes_file
+    if {![info exists kvco]} { fail "$codes_file holds no ring slope; run stage codes again" }
 }
 set band [dict get $cal band]
 set icp [dict get $cal icp]
 set preset [dict get $cal preset]
-lassign [band_point $tuning $band $f_target] vctl_lock kvco
-puts "measure: band $band, icp $icp, preset $preset, vctl [format %.4f $vctl_lock] V, K_vco [format %.3f [expr {$kvco / 1e9}]] GHz/V"
+lassign [band_point $tuning $band $f_target] vctl_lock kvco_chord
+puts "measure: band $band, icp $icp, preset $preset, vctl [format %.4f $vctl_lock] V, K_vco [format %.3f [expr {$kvco / 1e9}]] GHz/V\
+    at the lock ([format %.3f [expr {$kvco_chord / 1e9}]] GHz/V from the band's tuning points)"
 
 # The part of blocks.json that a transistor deck needs
 proc codes_json {} {
-    global corner vdd temp flo frac tuning band icp preset cal vctl_lock kvco f_target pump
+    global corner vdd temp flo frac tuning band icp preset cal vctl_lock kvco kvco_chord f_target pump
     return [join [list \
         "  \"corner\": \"$corner\", \"vdd\": $vdd, \"temp\": $temp, \"flo_hz\": $flo, \"frac\": $frac," \
         "  \"tuning\": [json_list $tuning]," \
         "  \"band\": $band, \"icp_code\": $icp, \"preset_word\": $preset, \"kvco_trim_hz_per_v\": [expr {[dict get $cal kvco_ghz_per_v] * 1e9}]," \
-        "  \"vctl_lock_v\": $vctl_lock, \"kvco_hz_per_v\": $kvco, \"f_target_hz\": $f_target," \
+        "  \"vctl_lock_v\": $vctl_lock, \"kvco_hz_per_v\": $kvco, \"kvco_chord_hz_per_v\": $kvco_chord, \"f_target_hz\": $f_target," \
         "  \"dac_zero_v\": [dict get $pump dac_zero], \"dac_lsb_v\": [dict get $pump dac_lsb],"] \n]
 }
 if {$stage eq "codes"} {
@@ -215,13 +125,14 @@ if {$stage eq "loop"} {
     # the front end, the longest, beside the other three in turn
     together [list frontend {measure_frontend $band $icp $vctl_lock $kvco} \
         offsets {
+            set ::push [measure_push $band $vctl_lock $f_target]
             set ::isf [measure_isf $band $vctl_lock $f_target]
             set ::wake [measure_wake $icp $preset [dict get $pump dac_lsb] $vctl_lock]
             measure_offset $vctl_lock
         }]
     set points [exec $python -c "import json,sys; print(' '.join('{' + ' '.join(map(str, p)) + '}' for p in json.load(sys.stdin)\['bias_points'\]))" << $isf]
     set f_if [exec $python -c "import json,sys; print(json.load(sys.stdin)\['f_if_hz'\])" << $frontend]
-    set noise [measure_noise $band $icp $vctl_lock $f_if $points]
+    set noise [measure_noise $band $icp $vctl_lock $f_if $points $push]
 }
 
 # Read the mixer's sampling capacitors (Cs...), for their kT/C
@@ -269,6 +180,7 @@ if {$stage eq "loop"} {
     puts $fh "  \"cmp_offset_worst_v\": $worst_offset, \"cmp_offsets_v\": [json_list $offsets],"
     puts $fh "  \"noise\": {\"isf\": $isf, \"cp_a2_per_hz\": [json_list [dict get $noise cp]], \"ring_stage_a2_per_hz\": [json_list [dict get $noise stage]],"
     puts $fh "            \"ring_shared_a2_per_hz\": [json_list [dict get $noise shared]], \"ring_vctl_pull_a_per_v\": [json_list [dict get $noise pull]],"
+    puts $fh "            \"push\": $push, \"ring_vsn_a2_per_hz\": [json_list [dict get $noise vsn]], \"ring_vsn_pull_a_per_v\": [dict get $noise vsn_pull],"
     puts $fh "            \"lim_gain\": [dict get $noise lim_gain], \"lim_out_noise_v\": [dict get $noise lim_out_noise_v], \"sample_cap_f\": $sample_cap}"
 }
 puts $fh "}"

@@ -134,16 +134,17 @@ def frontend(wave, params):
 
 def isf(wave, params):
     p = json.load(open(params))
-    data = load(wave, 6)
+    data = load(wave, 7)
     t = data[:, 0]
-    a1, b1, b0, b2, bsupply = data[:, 1], data[:, 2], data[:, 3], data[:, 4], data[:, 5]
+    a1, b1, b0, b2, c1 = data[:, 1], data[:, 2], data[:, 3], data[:, 4], data[:, 6]
     vh = p["vdd"] / 2
-    ea, eb = rising(t, a1, vh), rising(t, b1, vh)
-    n = min(len(ea), len(eb))
-    ea, eb = ea[:n], eb[:n]
-    period = np.median(np.diff(eb[(eb > p["t_kick0"] - 2e-9) & (eb < p["t_kick0"])]))
+    ea, eb, ec = rising(t, a1, vh), rising(t, b1, vh), rising(t, c1, vh)
+    n = min(len(ea), len(eb), len(ec))
+    ea, eb, ec = ea[:n], eb[:n], ec[:n]
+    period = np.median(np.diff(eb[(eb > p["t_kick0"] - 1e-9) & (eb < p["t_kick0"])]))
     f = 1 / period
-    shift = 2 * np.pi * f * (eb - ea)
+    # ring A kicked by +q against ring C kicked by -q: the shift per coulomb is over 2 q
+    shift = np.pi * f * (ec - ea)
     kicks = p["kicks"]
     rows = []
     previous = np.mean(shift[(eb > p["t_kick0"] - 1.5e-9) & (eb < p["t_kick0"] - 0.1e-9)])
@@ -172,9 +173,39 @@ def isf(wave, params):
                       "pushing_hz_per_v": (f_after - f_before) / p["v_push"]}))
 
 
+def frequency(t, v, level, start):
+    """A ring's frequency from the slope of its edge count after start, by least squares"""
+    edges = rising(t, v, level)
+    edges = edges[edges > start]
+    if len(edges) < 8:
+        sys.exit(f"analyse.py: {len(edges)} ring edges after {start * 1e9:.2f} ns (ring dead or run too short)")
+    return np.polyfit(edges - edges[0], np.arange(len(edges), dtype=float), 1)[0]
+
+
+def slope(wave, params):
+    p = json.load(open(params))
+    data = load(wave, 3)
+    t = data[:, 0]
+    low, high = (frequency(t, data[:, i], p["vdd"] / 2, p["t_settle"]) for i in (1, 2))
+    print(json.dumps({"f_low_hz": low, "f_high_hz": high,
+                      "kvco_hz_per_v": (high - low) / (p["v_high"] - p["v_low"])}))
+
+
+def push(wave, params):
+    p = json.load(open(params))
+    data = load(wave, 5)
+    t = data[:, 0]
+    base, shared, node = (frequency(t, data[:, i], p["vdd"] / 2, p["t_settle"]) for i in (1, 2, 3))
+    settled = t > p["t_settle"]
+    vsn = data[settled, 4]
+    print(json.dumps({"f_hz": base, "vsn_v": float(np.trapezoid(vsn, t[settled]) / np.ptp(t[settled])),
+                      "vsn_ripple_v": float(np.ptp(vsn)), "current_a": p["current"],
+                      "vsn_hz_per_a": (shared - base) / p["current"], "n1_hz_per_a": (node - base) / p["current"]}))
+
+
 REQUIRED = ["corner", "vdd", "temp", "flo_hz", "frac", "tuning", "band", "icp_code", "preset_word",
-            "kvco_trim_hz_per_v", "vctl_lock_v", "kvco_hz_per_v", "f_target_hz", "icp_a", "icp_per_code_a",
-            "cp_mismatch", "cp_mismatch_by_vctl", "r1_ohm", "c1_f", "c2_f", "td_s", "t_pfd_s", "if_amp_v",
+            "kvco_trim_hz_per_v", "vctl_lock_v", "kvco_hz_per_v", "kvco_chord_hz_per_v", "f_target_hz", "icp_a",
+            "icp_per_code_a", "cp_mismatch", "cp_mismatch_by_vctl", "r1_ohm", "c1_f", "c2_f", "td_s", "t_pfd_s", "if_amp_v",
             "if_sample_amp_v", "products", "div_delay_s", "dac_zero_v", "dac_lsb_v", "dac_settle_s", "bias_startup_s",
             "ring_startup_s", "cmp_offset_worst_v", "noise"]
 
@@ -183,7 +214,7 @@ REQUIRED = ["corner", "vdd", "temp", "flo_hz", "frac", "tuning", "band", "icp_co
 NOISE_ONLY = ["cmp_offset_worst_v", "noise"]
 
 NOISE_REQUIRED = ["isf", "cp_a2_per_hz", "ring_stage_a2_per_hz", "ring_shared_a2_per_hz", "ring_vctl_pull_a_per_v",
-                  "lim_gain", "lim_out_noise_v", "sample_cap_f"]
+                  "push", "ring_vsn_a2_per_hz", "ring_vsn_pull_a_per_v", "lim_gain", "lim_out_noise_v", "sample_cap_f"]
 
 
 def finish(path, stage="blocks"):
@@ -213,12 +244,16 @@ def finish(path, stage="blocks"):
 
 if __name__ == "__main__":
     if len(sys.argv) < 3:
-        sys.exit("usage: analyse.py frontend|isf WAVE PARAMS, or finish BLOCKS [loop]")
+        sys.exit("usage: analyse.py frontend|isf|slope|push WAVE PARAMS, or finish BLOCKS [loop]")
     command = sys.argv[1]
     if command == "frontend":
         frontend(sys.argv[2], sys.argv[3])
     elif command == "isf":
         isf(sys.argv[2], sys.argv[3])
+    elif command == "slope":
+        slope(sys.argv[2], sys.argv[3])
+    elif command == "push":
+        push(sys.argv[2], sys.argv[3])
     elif command == "finish":
         if len(sys.argv) > 3 and sys.argv[3] != "loop":
             sys.exit(f"analyse.py: unknown stage {sys.argv[3]}")

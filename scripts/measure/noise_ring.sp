@@ -11,7 +11,7 @@ Vdd vdd 0 {vdd}
 @BAND@
 Vctl vctl 0 @VCTL@ ac 0
 @TRACK@
-Xr vdd vctl track b0 b1 b2 b3 b4 rp0 rp1 rp2 vdd 0 rn0 rn1 rn2 vco_nodes
+Xr vdd vctl track b0 b1 b2 b3 b4 rp0 rp1 rp2 vdd 0 rn0 rn1 rn2 rvsn vco_nodes
 Vn0 rn0 0 0.35
 Vn2 rn2 0 0.35
 Rn1 rn1 rf1 1 noisy=0

@@ -159,15 +159,56 @@ proc track_start {} {
     return "Xtrk vdd [join $word] vdd track vdd 0 trk"
 }
 
-# Copy the ring cell with its inner nodes brought out
+# Copy the ring cell with its inner nodes and the shared node vsn brought out
 proc ring_with_nodes {} {
     lassign [cell vco] ports body
-    foreach node {n0 n1 n2} {
-        if {![regexp -line "^N\\S* $node " $body]} { fail "the vco cell has no inner node $node" }
+    foreach node {n0 n1 n2 vsn} {
+        if {![regexp -line "^N\\S* (\\S+ )*$node " $body]} { fail "the vco cell has no inner node $node" }
     }
     set fh [open vco_nodes.spice w]
-    puts $fh ".subckt vco_nodes [join $ports] n0 n1 n2\n$body\n.ends"
+    puts $fh ".subckt vco_nodes [join $ports] n0 n1 n2 vsn\n$body\n.ends"
     close $fh
+}
+
+# Nets of the ring cell between its track port and the track footer's gate (a low-pass), which
+# reach the track level only through the low-pass and so need it as their starting value
+proc track_inner_nets {} {
+    lassign [cell vco] ports body
+    set nets {track}
+    set inner {}
+    while {[llength $nets]} {
+        set next {}
+        foreach line [split $body \n] {
+            if {![regexp {^([NR]\S*) (\S+) (\S+) (\S+)} $line -> name a b c]} continue
+            set ends [expr {[string index $name 0] eq "N" ? [list $a $c] : [list $a $b]}]
+            if {![llength [lmap net $ends { if {$net ni $nets} continue; set net }]]} continue
+            foreach net $ends {
+                if {$net ni $ports && $net ni $inner && $net ni {vsn vss vdd}} { lappend inner $net; lappend next $net }
+            }
+        }
+        set nets $next
+    }
+    return $inner
+}
+
+# The track DAC's output at its start word, at the supply and at the supply plus VPUSH
+proc track_levels {{push 0.0}} {
+    global vdd
+    set fig [figures [simulate track_op [list @VDDPUSH@ [expr {$vdd + $push}]]]]
+    need $fig track_v track_push_v
+    return [list [dict get $fig track_v] [dict get $fig track_push_v]]
+}
+
+# The track input of the ring decks held at the DAC's level, and the start values of the
+# low-pass nets inside each ring instance
+proc track_held {level instances} {
+    set lines [list "Vtrack track 0 $level"]
+    set start {}
+    foreach instance $instances {
+        foreach net [track_inner_nets] { lappend start "v([string tolower $instance].$net)=$level" }
+    }
+    if {[llength $start]} { lappend lines ".ic [join $start]" }
+    return [join $lines \n]
 }
 
 # Noise sources of the node vsn that every stage's pull-down shares, as ngspice names their
@@ -229,22 +270,64 @@ proc measure_isf {band vctl f_ring} {
     set t0 1.5e-9
     set kicks {}
     set pwl "0 0"
+    set pwl_minus "0 0"
     for {set k 0} {$k < $count} {incr k} {
         set t [expr {$t0 + ($k * $spacing + double($k) / $count) * $period}]
         lappend kicks $t
         append pwl " $t 0 [expr {$t + 1e-12}] $current [expr {$t + $width - 1e-12}] $current [expr {$t + $width}] 0"
+        append pwl_minus " $t 0 [expr {$t + 1e-12}] [expr {-$current}] [expr {$t + $width - 1e-12}] [expr {-$current}] [expr {$t + $width}] 0"
     }
     set t_end [expr {[lindex $kicks end] + $spacing * $period}]
     set t_push [expr {$t_end + 0.3e-9}]
     set v_push 0.005
     ring_with_nodes
-    set map [list @QKICK@ $charge @TPUSH@ $t_push @VPUSH@ $v_push @VCTL@ $vctl @BAND@ [bits b $band 5] \
-        @TAPLOADS@ [file join $::root spice tap_loads.sp] @LOADS@ "[tap_loads a]\n[tap_loads b]" @KICKS@ $pwl @TSTOP@ [expr {$t_push + 3e-9}]]
+    lassign [track_levels $v_push] level level_push
+    set held [string map [list "Vtrack track 0 $level" "Vtrack track 0 pwl(0 $level $t_push $level [expr {$t_push + 20e-12}] $level_push)"] \
+        [track_held $level {xa xb xc}]]
+    set map [list @QKICK@ $charge @TPUSH@ $t_push @VPUSH@ $v_push @VCTL@ $vctl @BAND@ [bits b $band 5] @TRACKHELD@ $held \
+        @TAPLOADS@ [file join $::root spice tap_loads.sp] @LOADS@ "[tap_loads a]\n[tap_loads b]\n[tap_loads c]" \
+        @KICKS@ $pwl @KICKSMINUS@ $pwl_minus @TSTOP@ [expr {$t_push + 3e-9}]]
     simulate isf $map
     set fh [open isf.json w]
     puts $fh "{\"vdd\": $vdd, \"t_kick0\": $t0, \"t_kick_end\": $t_end, \"kick_width\": $width, \"q_kick\": $charge, \"kicks\": \[[join $kicks {, }]\], \"t_push\": $t_push, \"v_push\": $v_push}"
     close $fh
     return [analyse isf isf_wave.txt isf.json]
+}
+
+# The ring's local slope: two rings a few mV either side of the lock in the locked band
+proc measure_slope {band vctl f_ring} {
+    set step 0.005
+    set settle 0.6e-9
+    set t_stop [expr {$settle + 12 / $f_ring}]
+    lassign [track_levels] level
+    set map [list @VLOW@ [expr {$vctl - $step}] @VHIGH@ [expr {$vctl + $step}] @BAND@ [bits b $band 5] \
+        @TRACKHELD@ [track_held $level {xlow xhigh}] @TAPLOADS@ [file join $::root spice tap_loads.sp] \
+        @LOADS@ "[tap_loads l]\n[tap_loads h]" @TSTOP@ $t_stop]
+    simulate slope $map
+    set fh [open slope.json w]
+    puts $fh "{\"vdd\": $::vdd, \"t_settle\": $settle, \"v_low\": [expr {$vctl - $step}], \"v_high\": [expr {$vctl + $step}]}"
+    close $fh
+    set result [analyse slope slope_wave.txt slope.json]
+    set slope [exec $::python -c "import json,sys; print(json.load(sys.stdin)\['kvco_hz_per_v'\])" << $result]
+    if {![string is double -strict $slope] || $slope <= 0} { fail "slope: the ring's local slope is $slope" }
+    return $slope
+}
+
+# The ring's frequency shift for slow currents into vsn and n1, and vsn's running level
+proc measure_push {band vctl f_ring} {
+    set current 0.1e-6
+    set settle 0.6e-9
+    set t_stop [expr {$settle + 12 / $f_ring}]
+    ring_with_nodes
+    lassign [track_levels] level
+    set map [list @VCTL@ $vctl @IPUSH@ $current @BAND@ [bits b $band 5] \
+        @TRACKHELD@ [track_held $level {xa xb xc}] @TAPLOADS@ [file join $::root spice tap_loads.sp] \
+        @LOADS@ "[tap_loads a]\n[tap_loads b]\n[tap_loads c]" @TSTOP@ $t_stop]
+    simulate push $map
+    set fh [open push.json w]
+    puts $fh "{\"vdd\": $::vdd, \"t_settle\": $settle, \"current\": $current}"
+    close $fh
+    return [analyse push push_wave.txt push.json]
 }
 
 # The pump's currents over the vctl window and its noise at the locked vctl
@@ -271,7 +354,7 @@ proc frontend_gain {} {
 }
 
 # Noise of the pump, the mixer and limiter, and the ring stage at its bias points
-proc measure_noise {band icp vctl f_if points} {
+proc measure_noise {band icp vctl f_if points push} {
     set sweep [measure_pump_sweep $icp $vctl]
     set pump [dict get $sweep pump]
     set cp [dict get $sweep cp]
@@ -313,8 +396,34 @@ proc measure_noise {band icp vctl f_if points} {
     if {[llength $stage] < 29 * [llength $points]} { fail "noise: [llength $stage] rows in noise_ring.txt for [llength $points] bias points" }
     set pull [lmap {-> x g} [regexp -all -line -inline {^PULL (\S+) ([-+0-9.eE]+)$} $text] { list $x $g }]
     if {[llength $pull] != [llength $points]} { fail "noise: vctl's pull on n1 read at [llength $pull] of [llength $points] bias points" }
-    return [dict create pump $pump cp $cp stage $stage shared $part pull $pull \
+
+    set held [measure_vsn_noise $band $vctl [lindex $points 0] $push]
+    return [dict create pump $pump cp $cp stage $stage shared $part pull $pull vsn [dict get $held vsn] vsn_pull [dict get $held vsn_pull] \
         lim_gain [dict get $fig lim_gain] lim_out_noise_v [dict get $fig lim_out_noise_v]]
+}
+
+# The shared node's noise with vsn held at its running level (from deck push) and the stages at
+# one bias point, and the current that vctl puts into vsn there
+proc measure_vsn_noise {band vctl point push} {
+    set vsn [exec $::python -c "import json,sys; print(json.load(sys.stdin)\['vsn_v'\])" << $push]
+    lassign $point -> v0 v1 v2
+    ring_with_nodes
+    set shared [ring_shared_sources]
+    set total [join [lmap name $shared { string cat onoise_$name ^2 }] " + "]
+    set flicker [join [lmap name $shared { string cat onoise_${name}_1overf ^2 }] " + "]
+    file delete noise_vsn.txt
+    simulate noise_vsn [list @BAND@ [bits b $band 5] @VCTL@ $vctl @VN0@ $v0 @VN1@ $v1 @VN2@ $v2 @VSN@ $vsn \
+        @SHARED@ $total @FLICKER@ $flicker]
+    if {![file readable noise_vsn.txt]} { fail "noise: the shared node's noise deck wrote no noise_vsn.txt" }
+    set fh [open noise_vsn.txt]; set text [read $fh]; close $fh
+    set node {}
+    foreach {-> f whole slow} [regexp -all -line -inline {^VSN (\S+) ([-+0-9.eE]+) ([-+0-9.eE]+)$} $text] {
+        if {$slow > $whole * (1 + 1e-6)} { fail "noise: the shared node's flicker exceeds its whole noise at $f Hz" }
+        lappend node [list $f [expr {$whole * $whole}] [expr {$slow * $slow}]]
+    }
+    if {[llength $node] < 29} { fail "noise: [llength $node] rows in noise_vsn.txt" }
+    if {![regexp -line {^PULL ([-+0-9.eE]+)$} $text -> pull]} { fail "noise: no vctl pull on the held vsn in noise_vsn.txt" }
+    return [dict create vsn $node vsn_pull $pull]
 }
 
 # Bias start-up and the preset's settling

@@ -40,6 +40,7 @@ set netlist [file join [pwd] [format "test_cells_%d.spice" [pid]]]
 write_text $netlist [join {
     ".subckt vco en vctl track b0 p0 vdd vss"
     "N2 n0 n2 t0 vss nmos_slvt nfin=8 l=40n"
+    "N15 n1 n0 t1 vss nmos_slvt nfin=8 l=40n"
     "N3 t0 en vsn vss nmos_slvt nfin=16 l=20n"
     "N40 vsn en vss vss nmos_slvt nfin=3 l=40n"
     "N41 vss vctl vsn vss nmos_slvt nfin=4 l=40n"
@@ -56,6 +57,21 @@ write_text $netlist [join {
 set names [ring_shared_sources]
 set want {n.xr.n40 n.xr.n41 n.xr.n46 n.xr.nsw r.xr.rlp n.xtrk.n1 r.xtrk.r1}
 check "the shared node's sources ([join $names {, }])" [expr {[lsort $names] eq [lsort $want]}]
+
+# The low-pass nets between the track port and its footer start at the track level in the ring decks
+set nets [track_inner_nets]
+check "the low-pass nets inside the ring ([join $nets {, }])" [expr {[lsort $nets] eq {tg tl}}]
+check "the held track line starts them in each ring" \
+    [expr {[track_held 0.25 {xa xb}] eq "Vtrack track 0 0.25\n.ic v(xa.tl)=0.25 v(xa.tg)=0.25 v(xb.tl)=0.25 v(xb.tg)=0.25"}]
+set saved [pwd]
+cd [file dirname $netlist]
+ring_with_nodes
+check "the ring copy brings out n0, n1, n2 and vsn" [expr {[lindex [split [read_text vco_nodes.spice] \n] 0] eq \
+    ".subckt vco_nodes en vctl track b0 p0 vdd vss n0 n1 n2 vsn"}]
+file delete vco_nodes.spice
+cd $saved
+write_text $netlist [string map {"Rlp track tl" "Rlp vctl tl"} [read_text $netlist]]
+check "with no low-pass from the track port there are no such nets" [expr {[track_inner_nets] eq ""}]
 write_text $netlist [string map {vsn vs1} [read_text $netlist]]
 check "a ring with no footer on vsn fails" [catch {ring_shared_sources}]
 

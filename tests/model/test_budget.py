@@ -57,11 +57,18 @@ def floor_and_excess(white, flicker, f):
     return floor, flicker * 1e6 * (1 / f - 1 / ROWS_F[-1])
 
 
+def vsn_rows(white, flicker):
+    # the shared node's noise current, white plus flicker at 1 MHz falling as 1/f, and its flicker part
+    return [[f, white + flicker * 1e6 / f, flicker * 1e6 / f] for f in ROWS_F]
+
+
 def synthetic():
-    # every figure the budget reads, for a type II loop near 8.6 MHz at f_LO 1.32 GHz
+    # every figure the budget reads, for a type II loop near 8.6 MHz at f_LO 1.32 GHz; vctl's pull
+    # on vsn times the pushing there gives the measured 2.2 GHz/V, and the ISF's mean (dc) the
+    # pushing at n1
     n = 16 + 24123 / 65536
     return {"flo_hz": 1.32e9, "frac": 24123, "temp": 25.0, "f_target_hz": 4 * 1.32e9 * n / (n - 1),
-            "kvco_hz_per_v": 2.2e9, "icp_a": 9e-6, "r1_ohm": 2800.0, "c1_f": 38e-12, "c2_f": 1e-30,
+            "kvco_hz_per_v": 2.2e9, "kvco_chord_hz_per_v": 1.9e9, "icp_a": 9e-6, "r1_ohm": 2800.0, "c1_f": 38e-12, "c2_f": 1e-30,
             "td_s": 0.0, "t_pfd_s": (n - 1) / (4 * 1.32e9), "if_amp_v": 5e-3, "if_sample_amp_v": 20e-3,
             "products": [{"name": "image", "f_hz": 1e9, "level_dbc": -30.0}],
             "noise": {"isf": {"isf": isf_rows(-1e15, 2e15, 5e14), "pushing_hz_per_v": 4e9},
@@ -69,6 +76,9 @@ def synthetic():
                       "ring_stage_a2_per_hz": noise_rows(1e-23, 1e-22),
                       "ring_shared_a2_per_hz": noise_rows(2e-24, 5e-22),
                       "ring_vctl_pull_a_per_v": [[x, -5e-6] for x in np.arange(16) / 16],
+                      "push": {"f_hz": 5.6e9, "vsn_v": 0.08, "vsn_ripple_v": 0.04, "current_a": 1e-7,
+                               "vsn_hz_per_a": -1.6e13, "n1_hz_per_a": -1e15 / (2 * math.pi)},
+                      "ring_vsn_a2_per_hz": vsn_rows(4e-22, 5e-23), "ring_vsn_pull_a_per_v": -2.2e9 / 1.6e13,
                       "lim_gain": 10.0, "lim_out_noise_v": 1e-3, "sample_cap_f": 10e-15}}
 
 
@@ -116,50 +126,52 @@ class Ring(unittest.TestCase):
         print(f"own noise at 1 MHz: {got[12]:.4e}, by hand {want[12]:.4e} rad^2/Hz")
         np.testing.assert_allclose(got, want, rtol=1e-9)
 
-    def test_shared_source_counted_once_in_amplitude(self):
-        # The three nodes sit a third of a cycle apart, so the summed ISF keeps 3 dc and 3 times
-        # the third harmonic and loses the fundamental: white 9 S (dc^2 + third^2/2), flicker 9 dc^2 S.
-        dc, first, third = -1e15, 4e15, 5e14
-        white, flicker = 2e-24, 5e-22
-        blocks = self.blocks(noise_rows(white, flicker), isf_rows(dc, first, third))
+    def test_shared_node_through_its_pushing(self):
+        # a slow current i into vsn moves the frequency by K i, so the phase noise is K^2 S / f^2
+        blocks = synthetic()
         f = ROWS_F
-        floor, excess = floor_and_excess(white, flicker, f)
-        want = 9 * (floor * (dc ** 2 + third ** 2 / 2) + excess * dc ** 2) / (2 * math.pi * f) ** 2
-        independent = 3 * (floor * (dc ** 2 + first ** 2 / 2 + third ** 2 / 2) + excess * dc ** 2) / (2 * math.pi * f) ** 2
+        white, flicker = 4e-22, 5e-23
+        push = blocks["noise"]["push"]["vsn_hz_per_a"]
+        want = push ** 2 * (white + flicker * 1e6 / f) / f ** 2
         got = budget.ring_shared(f, blocks)
-        print(f"shared noise at 1 MHz: {got[12]:.4e}, by hand {want[12]:.4e}, "
-              f"as three independent sources {independent[12]:.4e} rad^2/Hz")
+        print(f"shared noise at 1 MHz: {got[12]:.4e}, by hand {want[12]:.4e} rad^2/Hz")
         np.testing.assert_allclose(got, want, rtol=1e-9)
-        with self.assertRaises(AssertionError):
-            np.testing.assert_allclose(got, independent, rtol=0.1)
-        self.assertAlmostEqual(got[0] / independent[0], 3, delta=0.01)
-        self.assertAlmostEqual(got[-1] / independent[-1], 9 * 1.125 / (3 * 9.125), places=9)
 
-    def test_shared_shape_over_the_cycle(self):
-        # amplitude (1 + cos) against isf = cos: each node gives cos^2 + cos, whose three copies sum
-        # to 3/2 at every phase, so both parts are (3/2)^2 S. Independent: 3 (7/8) white, 3 (1/4) flicker.
-        # Linear interpolation between the 48 bias points leaves about 0.3 %.
-        first = 2e15
-        white, flicker = 1e-24, 9e-22
-        shape = lambda x: (1 + math.cos(2 * math.pi * x)) ** 2
-        blocks = self.blocks(noise_rows(white, flicker, shape, count=48), isf_rows(0.0, first, 0.0, count=96))
-        f = ROWS_F
-        floor, excess = floor_and_excess(white, flicker, f)
-        want = 2.25 * first ** 2 * (floor + excess) / (2 * math.pi * f) ** 2
-        independent = 3 * first ** 2 * (floor * 7 / 8 + excess / 4) / (2 * math.pi * f) ** 2
-        got = budget.ring_shared(f, blocks)
-        print(f"shaped shared noise at 1 MHz: {got[12]:.4e}, by hand {want[12]:.4e}, "
-              f"as three independent sources {independent[12]:.4e} rad^2/Hz")
-        np.testing.assert_allclose(got, want, rtol=0.01)
-        with self.assertRaises(AssertionError):
-            np.testing.assert_allclose(got, independent, rtol=0.1)
-        self.assertAlmostEqual(got[0] / independent[0], 3, delta=0.05)
-        self.assertAlmostEqual(got[-1] / independent[-1], 2.25 / 2.625, delta=0.01)
+    def test_flicker_ten_db_higher(self):
+        # only the flicker part of the shared node grows tenfold; the stage's rise above its floor does too
+        blocks = synthetic()
+        f = ROWS_F[:-1]
+        white, flicker = 4e-22, 5e-23
+        push = blocks["noise"]["push"]["vsn_hz_per_a"]
+        want = push ** 2 * (white + 10 * flicker * 1e6 / f) / f ** 2
+        np.testing.assert_allclose(budget.ring_shared(f, blocks, flicker=10.0), want, rtol=1e-9)
+        blocks["noise"]["ring_stage_a2_per_hz"] = noise_rows(0.0, 1e-22)
+        floor, _ = floor_and_excess(0.0, 1e-22, f)
+        dc, first, third = -1e15, 2e15, 5e14
+        white = 3 * floor * (dc ** 2 + first ** 2 / 2 + third ** 2 / 2) / (2 * math.pi * f) ** 2
+        own = budget.ring_own(f, blocks)
+        louder = budget.ring_own(f, blocks, flicker=10.0)
+        print(f"own noise with flicker 10 dB higher: {louder[12] / own[12]:.4f} times at 1 MHz")
+        np.testing.assert_allclose(louder - white, 10 * (own - white), rtol=1e-9)
+
+    def test_flicker_sensitivity_leaves_white_sources(self):
+        # a flat pump density and the white shared node leave the jitter as it was
+        blocks = synthetic()
+        blocks["noise"]["ring_vsn_a2_per_hz"] = vsn_rows(4e-22, 0.0)
+        blocks["noise"]["ring_stage_a2_per_hz"] = noise_rows(1e-23, 0.0)
+        _, _, jitter, total = budget.budget(blocks)
+        _, _, louder, total_louder = budget.budget(blocks, flicker=10.0)
+        self.assertAlmostEqual(total_louder / total, 1, places=9)
+        blocks["noise"]["cp_a2_per_hz"] = [[f, 1e-24 * (1 + 1e6 / f)] for f in ROWS_F]
+        _, _, jitter, _ = budget.budget(blocks)
+        _, _, louder, _ = budget.budget(blocks, flicker=10.0)
+        print(f"pump with 1/f: {louder['cp'] / jitter['cp']:.4f} times the jitter with flicker 10 dB higher")
+        self.assertGreater(louder["cp"] / jitter["cp"], 1.1)
 
     def test_twice_the_shared_amplitude_shows(self):
         blocks = synthetic()
         double = synthetic()
-        double["noise"]["ring_shared_a2_per_hz"] = [[x, f, 4 * s] for x, f, s in blocks["noise"]["ring_shared_a2_per_hz"]]
+        double["noise"]["ring_vsn_a2_per_hz"] = [[f, 4 * s, 4 * k] for f, s, k in blocks["noise"]["ring_vsn_a2_per_hz"]]
         f = np.logspace(4, 8, 201)
         ratio = budget.ring_shared(f, double) / budget.ring_shared(f, blocks)
         print(f"twice the shared amplitude: {ratio.min():.6f} to {ratio.max():.6f} times the phase noise")
@@ -170,20 +182,34 @@ class Ring(unittest.TestCase):
         self.assertAlmostEqual(jitter_double["ring_shared"] / jitter["ring_shared"], 2, places=6)
         self.assertAlmostEqual(jitter_double["ring_own"] / jitter["ring_own"], 1, places=9)
 
-    def test_ring_gain_from_the_same_sum(self):
+    def test_ring_gain_from_the_shared_node(self):
+        # vctl's current into the held vsn times the pushing there
+        blocks = synthetic()
+        got = budget.kvco_from_shared(blocks)
+        print(f"ring gain from the shared node: {got / 1e9:.4f} GHz/V, measured 2.2 GHz/V")
+        self.assertAlmostEqual(got / 2.2e9, 1, places=9)
+
+    def test_ring_gain_at_frozen_points(self):
         # a constant pull G against the ISF above: K = 3 dc G / 2 pi
         blocks = synthetic()
         want = 3 * -1e15 * -5e-6 / (2 * math.pi)
-        got = budget.kvco_from_isf(blocks)
-        print(f"ring gain from the ISF: {got / 1e9:.4f} GHz/V, by hand {want / 1e9:.4f} GHz/V")
+        got = budget.kvco_frozen(blocks)
+        print(f"ring gain at frozen points: {got / 1e9:.4f} GHz/V, by hand {want / 1e9:.4f} GHz/V")
         self.assertAlmostEqual(got / want, 1, places=9)
+
+    def test_isf_mean_against_the_pushing_at_n1(self):
+        # the ISF's mean is its dc term, whatever its harmonics; a mean 20 % high must show
+        blocks = synthetic()
+        self.assertAlmostEqual(budget.isf_dc_ratio(blocks), 1, places=9)
+        blocks["noise"]["isf"]["isf"] = isf_rows(-1.2e15, 2e15, 5e14)
+        self.assertAlmostEqual(budget.isf_dc_ratio(blocks), 1.2, places=9)
 
     def test_uneven_bias_points_fail(self):
         blocks = synthetic()
-        blocks["noise"]["ring_shared_a2_per_hz"] = [row for row in blocks["noise"]["ring_shared_a2_per_hz"]
-                                                    if row[0] != 0.25]
+        blocks["noise"]["ring_stage_a2_per_hz"] = [row for row in blocks["noise"]["ring_stage_a2_per_hz"]
+                                                   if row[0] != 0.25]
         with self.assertRaises(ValueError):
-            budget.ring_shared(ROWS_F, blocks)
+            budget.ring_own(ROWS_F, blocks)
 
 
 class MixerAndLimiter(unittest.TestCase):
@@ -246,6 +272,48 @@ class MixerAndLimiter(unittest.TestCase):
         print(f"hm_lim: {got * 1e12:.4f} ps, with kT/C over the limiter's IF {old * 1e12:.4f} ps")
         self.assertGreater(old / got, 1.5)
         self.assertAlmostEqual(got / self.by_hand(blocks), 1, places=6)
+
+
+class Agreement(unittest.TestCase):
+    def run_budget(self, blocks):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".json", delete=False)
+        json.dump(blocks, handle)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        result = subprocess.run([sys.executable, BUDGET, handle.name], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return dict(line.split(" = ", 1) for line in result.stdout.splitlines() if " = " in line)
+
+    def test_note_names_a_disagreement(self):
+        # the shared node's path 20 % above the measured slope is stated in the row's note
+        blocks = synthetic()
+        blocks["noise"]["ring_vsn_pull_a_per_v"] *= 1.2
+        figures = self.run_budget(blocks)
+        print(f"kvco_isf_ratio = {figures['kvco_isf_ratio']}")
+        self.assertIn("outside 15%", figures["jitter_note"])
+
+    def test_note_names_an_isf_off_its_pushing(self):
+        blocks = synthetic()
+        blocks["noise"]["push"]["n1_hz_per_a"] /= 1.2
+        figures = self.run_budget(blocks)
+        print(f"isf_dc_ratio = {figures['isf_dc_ratio']}")
+        self.assertIn("ISF's mean gives 1.20 times", figures["jitter_note"])
+
+    def test_note_is_quiet_within_the_limit(self):
+        blocks = synthetic()
+        blocks["noise"]["ring_vsn_pull_a_per_v"] *= 1.1
+        self.assertNotIn("outside", self.run_budget(blocks)["jitter_note"])
+
+    def test_missing_chord_fails(self):
+        blocks = synthetic()
+        del blocks["kvco_chord_hz_per_v"]
+        handle = tempfile.NamedTemporaryFile("w", suffix=".json", delete=False)
+        json.dump(blocks, handle)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        result = subprocess.run([sys.executable, BUDGET, handle.name], capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("kvco_chord_hz_per_v", result.stderr)
 
 
 class Worst(unittest.TestCase):
@@ -328,8 +396,14 @@ class Input(unittest.TestCase):
         result = subprocess.run([sys.executable, BUDGET, path, "--table", table], capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(line.split(" = ", 1) for line in result.stdout.splitlines() if " = " in line)
-        for name in ("ring", "ring_own", "ring_shared", "cp", "r1", "hm_lim", "mash"):
+        for name in ("ring", "ring_own", "ring_shared", "cp", "r1", "hm_lim", "mash", "flicker_10db"):
             self.assertIn(f"jitter_{name}_ps", figures)
+        for name in ("kvco_local_ghz_per_v", "kvco_chord_ghz_per_v", "kvco_isf_ghz_per_v", "kvco_isf_ratio",
+                     "kvco_frozen_ghz_per_v", "isf_dc_ratio"):
+            self.assertIn(name, figures)
+        self.assertAlmostEqual(float(figures["kvco_isf_ratio"]), 1, places=3)
+        self.assertNotIn("outside", figures["jitter_note"])
+        self.assertGreater(float(figures["jitter_flicker_10db_ps"]), float(figures["jitter_ps"]))
         ring = math.hypot(float(figures["jitter_ring_own_ps"]), float(figures["jitter_ring_shared_ps"]))
         self.assertAlmostEqual(float(figures["jitter_ring_ps"]), ring, delta=0.002)
         parts = ("ring_own", "ring_shared", "cp", "r1", "hm_lim", "mash")
