@@ -87,10 +87,12 @@ Review of the plan
        kit cells drives the transistor divider at ss and ff with clk_div loaded as in the core,
        200 MASH codes in eight preset segments, and an added delay in the ratio path swept in
        whole ring periods (one probe divider a delay)
-     - partial: 0 wrong ratios of 34 in ``mmd_tb`` at ss 7.6, tt 9.4 and ff 10.8 GHz; in
-       ``make -j8 handoff`` on 0f3a001, 0 wrong of 200 MASH codes at ss with the bits settled
-       1.07 periods after the output edge, and in the sweep (12 divisions) the first wrong ratio
-       at 9 added periods, so 8 periods of margin at ss and ff; ff's 200 codes are pending
+     - met: 0 wrong ratios of 34 in ``mmd_tb`` at ss 7.6, tt 9.4 and ff 10.8 GHz; in
+       ``make -j8 handoff``, 0 wrong of 200 MASH codes at ss 7.6 GHz (bits settled 1.07 periods
+       after the output edge) and at ff 10.8 GHz (0.77 periods), and in the sweep (12
+       divisions) the first wrong ratio at 9 added periods, so 8 periods of margin at ss and
+       ff; the ss segments and both sweeps ran on 0f3a001 with clk_div loaded by 8.4 fF, the ff
+       segments on 6698b72 with the routed 7.8 fF (the same synthesised netlist, byte for byte)
    * - R8
      - the ring restarts at a random phase, so a relock held against the phase before standby
        passes only by chance

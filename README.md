@@ -15,7 +15,7 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
   ▲   │                 └─► buffer ─► clk_div (the logic's clock, 7.8 fF)                ▼
   │   └─► p2 ─► obuf ─► clk_out (20 fF)                                  cp ─► lf ─► vctl
   └──── vctl ◄────────────────────────────────────────────────────────────────────────┘
-        trk (12-bit track DAC) ─► vco.track   vbias ─► cp (I_cp over a resistor of R1's kind)
+        trk (13-bit track DAC) ─► vco.track   vbias ─► cp (I_cp over a resistor of R1's kind)
         dac ─► lf preset (T-switches)   cmp: vctl vs dac, for the capture and the tracking
         lodiv: LO/4 ─► papyx_ctrl (regs, fll, trim, mash2, lockdet, seq, track) ─► band, icp,
         preset word, tracking word, ratio m[1:0], enables
@@ -167,7 +167,7 @@ from the `values.csv` of a whole signoff run of the same commit, logs in `build/
 `make tuning-plot`, `make flow` (bench flow's script on every core, log `build/flow/flow.log`),
 `make layout-plot` (its routed logic, drawn by KLayout through `$PYTHON_EXE`) and
 `make -j8 handoff` (the MASH in kit cells driving the transistor divider at ss and ff, logs in
-`build/handoff/`; the ss segments alone take 17.7 h of CPU).
+`build/handoff/`; the segments take 17.7 h of CPU at ss and 11.5 h at ff).
 
 ## Layout of the project
 

@@ -34,7 +34,7 @@ simulated from their schematics with 0.30 fF on every local net.
 | i0..i5 | in | pump current, 1 µA a code |
 | d0..d7 | in | preset DAC word |
 | m0, m1 | in | divider ratio − 15, from the MASH |
-| t0..t11 | in | tracking word, binary, higher code faster; 2048 from reset and during the band search and trim |
+| t0..t12 | in | tracking word, binary, higher code faster; 4096 from reset and during the band search and trim |
 
 ## Cells
 
@@ -43,7 +43,7 @@ simulated from their schematics with 0.30 fF on every local net.
 | vco | 46 | 3 slvt stages, l 40 nm, pull-down starved by vctl (4 fins) beside a fixed footer (3 fins) and the track footer (82 fins, mirrored from `trk`); 32 bands, each bit 2^k merged unit branches; tapered taps (8, 32 LVT fins); 2.91–9.37 GHz over bands at vctl 0.2–0.5 V (tt, 25 °C), 1.78–7.45 GHz (ss, 105 °C), 4.50–11.04 GHz (ff, −20 °C) with the track word at 2048; K_vco about 1.7 GHz/V at band 20 (tt); −1753 ppm/°C and 5.40 GHz/V of supply at band 22 (tt) | bench `osc`; bench `drift` |
 | trk | 29 | 12-bit binary current DAC of one-fin PMOS units (monotonic by construction), temperature-flat reference, 2048 offset units, diode mirrored into the ring's track footer; 21.5–22.3 % of the ring's frequency over the word at 6.22 GHz, mean step 0.38 MHz, largest 0.70–0.79 MHz at the top of the word; 58 µW at tt (word 2048), enabled by en_vco | bench `drift`; bench `power` |
 | obuf | 10 | NAND2 and inverter behind a duty loop (input AC-coupled through 25 fF, its level set by a stacked-inverter amplifier from the output's average, settles in about 4 ns); 12.2/10.0 ps edges into 22 fF (ss 17.8/14.4 ps), 117 µW at 6.8 GHz; fed from the ring (band 24, p2 at 56.9 %) the duty is 49.7 % | `benches/blocks/obuf_tb.sp` (`make blocks`, tt); bench `duty` |
-| mmd | 93 | TSPC ÷15..18, ratio captured at the start of S3 on a static clock; its own buffer drives clk_div into the routed clock tree's 7.8 fF (bench `flow`), shown here into 40 fF; 0 wrong ratios of 34 at the ring's top at every corner (ss 7.6, tt 9.4, ff 10.8 GHz) with the ratio from kit flip-flops on clk_div; clk_div 59 ps after the output at ss | `benches/blocks/mmd_tb.sp` (`make blocks`) |
+| mmd | 93 | TSPC ÷15..18, ratio captured at the start of S3 on a static clock; its own buffer drives clk_div into the routed clock tree's 7.8 fF (bench `flow`), shown here into 40 fF; 0 wrong ratios of 34 at the ring's top at every corner (ss 7.6, tt 9.4, ff 10.8 GHz) with the ratio from kit flip-flops on clk_div, and 0 wrong of 200 MASH codes at ss and ff with the MASH synthesised to kit cells, 8 ring periods of margin in the ratio path (`make -j8 handoff`); clk_div 59 ps after the output at ss | `benches/blocks/mmd_tb.sp` (`make blocks`) |
 | lodiv | 26 | ÷4 of the LO, held high when disabled | `benches/blocks/lodiv_tb.sp` (`make blocks`, tt) |
 | hm | 130 | a four-section RC prefilter per input (first pole about 13 GHz at tt, 9 GHz at ss) into a bottom-plate sampler (6 fF a side) clocked at f_LO by non-overlapping phases; buffered slaves hold the sample and a 1:2:1 sum of three of them carries the first postfilter pole; then gain, chosen once after enable by a peak detector (gain select), and two output poles (1.3 and 1.7 GHz at tt) that keep the hold's images at f_LO + f_IF and 2 f_LO ± f_IF 23–40 dB below the IF; IF at the limiter 88.6 mV (tt, f_LO 1.32 GHz; 63.9 mV at 1.60 GHz), 55.6–82.6 mV at ss, 144–166 mV at ff, 66.6–179 mV at the four crossings of the ranges; in hm_tb (f_LO 1.44–1.64 GHz) the image is 28–44 dB, the LO 56–68 dB and the ring's aliases of harmonics 2, 3 and 5 at least 30, 43 and 46 dB below the IF; 1.19 mW | bench `model` (front end: the taps from `vco`, the LO through kit inverters); `benches/blocks/hm_tb.sp` (`make blocks`, tt ss ff; `make crossings`) |
 | lim | 17 | a follower in front of the AC-coupled, self-biased inverter stages, so the stages' switching does not reach its input; τ of hm+lim 0.82–1.46 ns over corners and LO ends (the fit moves with where its windows sit, `doc/failures.md`) | bench `model` |
@@ -79,15 +79,20 @@ the stages summed in amplitude. The mixer's kT/C is set against the IF at its ho
 | ff, f_LO 1.32 GHz | 3.97 | 1.88 | 3.49 | 0.12 | 0.19 | 0.09 | 0.02 |
 | ff, f_LO 1.60 GHz | 4.13 | 1.81 | 3.70 | 0.10 | 0.12 | 0.08 | 0.02 |
 
-All figures are ps rms. The device noise comes from BSIM-CMG's defaults, because the ASAP7
-cards leave their noise sections empty, and the LO is taken as noiseless.
+All figures are ps rms, and the LO is taken as noiseless. The ASAP7 model cards carry no noise
+parameters, so every noise figure uses BSIM-CMG's defaults, the same for all eight n- and p-type
+flavours: the unified flicker model with NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7 (SI
+units), EM = 4.1e7 V/m, EF = 1 and LINTNOI = 0, and charge-based thermal noise (TNOIMOD = 0,
+NTNOI = 1), read with ngspice's `showmod`. Because nobody measured those coefficients on this
+kit, bench `model` also prints the jitter with every flicker density 10 dB higher
+(`jitter_flicker_10db_ps`), as a sensitivity that gates nothing.
 
 ## Tracking
 
 While locked, the logic holds the DAC at word 120 (0.351 V at tt, 0.333 V at ss, 0.369 V at
-ff) with the preset switch open, and steps the 12-bit tracking word one code towards it every
+ff) with the preset switch open, and steps the 13-bit tracking word one code towards it every
 TRACK_PERIOD cycles of clk_lo4 (64 by default, 160–194 ns), on the comparator's decision. The
-word saturates at 0 and 4095, is kept through standby, and is 2048 for every band search and
+word saturates at 0 and 8191, is kept through standby, and is 4096 for every band search and
 trim. With 0.3–0.5 MHz a code it slews 1.5–3.1 MHz/µs, above the 1.1 MHz/µs of a 125 °C ramp
 in 1 ms at 6.2 GHz, and walking the 130 mV drift budget takes at least 84 µs, 168 times the
 loop's settling. BAND_MAX keeps the band search below a divider limit (default 31). The

@@ -405,6 +405,24 @@ Each failure met while building papyx, with its cause and fix. Newest last.
   dc5fea5 at tt, f_LO 1.32 GHz, and 8 with the shared node's column added, each a frequency
   missing at one bias point. The new rows of vctl's pull come one a bias point, so a lost one
   fails the run. Fix: the deck appends its rows to `noise_ring.txt` (`echo ... >>`).
+- **The ISF read the ring's gain 1.0–1.6× too high** (3.44 against 2.39 GHz/V at ss, f_LO
+  1.32 GHz). The ISF deck started from `uic` with the real track DAC, which settles in about
+  6 ns, so the ring was 4–7 % fast at the first kick and the bias points were taken on the
+  unsettled ring; the ISF's mean was 1.79× the shift that a DC current into n1 gives. Fix: the
+  track input is held at the DAC's own operating point and any low-pass node behind it starts
+  there. Starting the DAC's own nodes with `.ic` did not work (pg jumped to 1.0 V and the ring
+  ran at 242 ps for 4 ns).
+- **Kicks of one sign bias the ISF through a term in q².** On the known-answer ring, kicks of
+  +q alone read the ISF's mean 2.63× (2 fF nodes) and 1.52× (8 fF) the DC shift, and at ss the
+  vco read +6 % and −7 % with +q and −q. Fix: a third ring is kicked with −q and the ISF is
+  their difference over 2q.
+- **A frozen vsn was not the cause of the gain's disagreement.** With the ISF fixed, vctl's pull
+  at the frozen bias points gives 2.353 GHz/V against a local slope of 2.394 (0.98×) at ss,
+  f_LO 1.32 GHz. The shared node is now carried by pushing (0.1 µA into vsn), which gives
+  2.418 GHz/V (1.01×). Pushing with 1 µA was nonlinear (−3.95 and −5.59 MHz/µA at ∓1 µA).
+- **The tuning run cannot give a local slope**: it keeps vctl to 1 mV and repeated readings move
+  by about 1 MHz, up to ±6 % of the slope over ±5 mV. Fix: a deck of two rings 5 mV either side
+  of the lock, repeatable to 0.03 %.
 
 ## Power bench
 - **Yosys's abc crashed** ("ABC failed with status B") when the flops' Liberty came first in the

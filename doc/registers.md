@@ -13,7 +13,7 @@ divider edges. Two writes should therefore be at least two `clk_lo4` periods apa
 |---|---|---|---|---|---|
 | 0x00 | CTRL | 0 | 0 | RW | `enable`: 1 calibrates and closes the loop, 0 turns the core off and drops the calibration |
 | | | 1 | 0 | W1 | `recal`: runs the band search and the trim again |
-| | | 2 | 0 | W1 | `measure`: with `enable` low, one count of the divider in band BAND at word 120, or PRESET when `preset_override` is set, with the tracking word at 2048 (result in COUNT) |
+| | | 2 | 0 | W1 | `measure`: with `enable` low, one count of the divider in band BAND at word 120, or PRESET when `preset_override` is set, with the tracking word at 4096 (result in COUNT) |
 | | | 3 | 0 | RW | `band_override`: use BAND and skip the band search |
 | | | 4 | 0 | RW | `icp_override`: drive `icp` from ICP instead of the trim |
 | | | 5 | 0 | RW | `preset_override`: use PRESET as the preset word, at power-up and every wake |
@@ -41,7 +41,7 @@ divider edges. Two writes should therefore be at least two `clk_lo4` periods apa
 | 0x2C | COUNT | 15:0 | 0 | RO | last divider count of the band search, the trim or `measure` |
 | 0x30 | RERUNS | 7:0 | 0 | RO | band searches started by a loss of lock or a failed wake, since reset |
 | 0x34 | TRACK_PERIOD | 15:0 | 64 | RW | `clk_lo4` cycles from one tracking comparison to the next, 8 to 65535 |
-| 0x38 | TRACK | 11:0 | 2048 | RO | tracking word on `track[11:0]` |
+| 0x38 | TRACK | 12:0 | 4096 | RO | tracking word on `track[12:0]` |
 | 0x3C | BAND_MAX | 4:0 | 31 | RW | highest band the band search may switch the ring to |
 
 RESULT, KVCO, COUNT and RERUNS read 0 until the logic first publishes them, a few cycles
@@ -73,7 +73,7 @@ A read of an unmapped address returns 0 with `pslverr` asserted and sets no flag
 
 After reset the core is off. Write FRAC and FLO (and DAC_LSB and GAIN if they differ from
 the defaults), then set `enable` together with `rerun` and `track` (0xC1). The logic turns on
-the bias and the ring with vctl preset to 0.35 V (word 120) and the tracking word at 2048. It
+the bias and the ring with vctl preset to 0.35 V (word 120) and the tracking word at 4096. It
 searches bands 0 to BAND_MAX for a divider count of 2048·N/(N−1) over 2048 `clk_lo4` cycles at
 ratio 16, and trims the pump from two counts of 8192 cycles at words 92 and 148. It then presets vctl to the trimmed word and captures it
 back through the comparator with the preset switch open. The difference between the two
@@ -92,16 +92,16 @@ a target that only those bands reach gives `cal_fail`. The BAND override is not 
 
 ## Tracking
 
-The ring has a second, slow tuning input driven by the 12-bit word `track[11:0]` through its
-own DAC. A higher word gives a higher frequency. The word is 2048 from reset and is set back to
-2048 before every band search, so the search, the trim and `measure` always see the ring at
+The ring has a second, slow tuning input driven by the 13-bit word `track[12:0]` through its
+own DAC. A higher word gives a higher frequency. The word is 4096 from reset and is set back to
+4096 before every band search, so the search, the trim and `measure` always see the ring at
 the middle of its tracking range.
 
 While `lock` is high and `track` is set, the preset DAC is held at word 120 (0.35 V at
 1.755 mV a code, the same word the band search presets) with the preset switch open. Every
 TRACK_PERIOD `clk_lo4` cycles the comparator is clocked once. When vctl is above the DAC's
 level the word steps up by one, so the ring speeds up and the loop pulls vctl down. When vctl
-is below it steps down. The word saturates at 0 and 4095 and never wraps. Nothing else moves
+is below it steps down. The word saturates at 0 and 8191 and never wraps. Nothing else moves
 it, so it is kept through standby, a loss of lock until the next band search, and a cleared
 `track` bit. While `track` is clear the DAC is held at the preset word as before.
 
