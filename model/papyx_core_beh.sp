@@ -12,6 +12,7 @@
 + params: vdd_v=0.7 r1=2.8k c1=38p c2=1.52p icp_per_code=1.05u
 + fpost=195e6 tlim=10p div_delay=50p dac_zero=0.1402 dac_lsb=1.755m rdac=150
 + bias_startup=12.7n ring_startup=2n ph0=0 fnom=6.22e9 lofeed=0 flo=1.46e9 cmp_offset=0 tdig=1p
++ track_wake=0 track_tau=1u track_on=0
 
 * inputs to digital
 .model bin adc_bridge(in_low={vdd_v/2} in_high={vdd_v/2} rise_delay={tdig} fall_delay={tdig})
@@ -27,10 +28,11 @@ aring evco ring_ok ring_dly
 .model ring_dly d_buffer(rise_delay={ring_startup} fall_delay={tdig})
 aana [bias_ok ring_ok eobuf edac] [bias_a ring_a obuf_a dac_a] bunit
 
-* ring: band table, then the phase integrator
+* ring: band table, the held track node's offset (GHz) relaxing from the wake, the phase integrator
 xtab b0 b1 b2 b3 b4 vctl fghz mism vss papyx_tables
+Bftrk ftrk vss V = v(fghz) + track_wake*exp(-max(time - track_on, 0)/track_tau)
 Eron ron vss ring_a vss {vdd_v}
-Nvco ron fghz p0 p1 p2 vdd vss vco_m
+Nvco ron ftrk p0 p1 p2 vdd vss vco_m
 .model vco_m vco_beh ph0={ph0} fnom={fnom} a=3
 
 * output buffer into the clock load

@@ -44,7 +44,7 @@ foreach key $keys {
     if {![dict exists $stimulus $key]} { fail "$opt(--stimulus) has no key $key" }
 }
 dict for {key value} $stimulus {
-    if {$key ni [concat $keys preset_offset_v preset_v lo_pm save_pfd track]} { fail "$opt(--stimulus): unknown key $key" }
+    if {$key ni [concat $keys preset_offset_v preset_v lo_pm save_pfd track standby_s]} { fail "$opt(--stimulus): unknown key $key" }
 }
 
 # Take "blocks" entries from the block figures
@@ -262,11 +262,25 @@ if {$core eq "behavioural"} {
     set rdac [expr {[dict get $blocks dac_settle_s] / (($c1 + $c2) * log($vword / $lsb))}]
     expr {srand([dict get $stimulus seed])}
     set ph0 [expr {rand()}]
+
+    # The ring's held track node droops by its leakage through standby and relaxes back through
+    # the low-pass once the ring wakes
+    set track_wake 0.0
+    set track_tau 1e-6
+    if {[dict exists $stimulus standby_s] && [dict get $stimulus standby_s] > 0} {
+        if {![dict exists $blocks track_hold]} { fail "$opt(--blocks) has no track_hold for a standby of [dict get $stimulus standby_s] s" }
+        set hold [dict get $blocks track_hold]
+        set droop [expr {[dict get $hold leak_a] * [dict get $stimulus standby_s] / [dict get $hold cap_f]}]
+        set track_wake [expr {[dict get $hold hz_per_v] * $droop / 1e9}]
+        set track_tau [dict get $hold tau_s]
+        puts "loopdeck: the held track node droops [format %.3f [expr {$droop * 1e3}]] mV in [dict get $stimulus standby_s] s of standby, so the ring wakes [format %+.2f [expr {$track_wake * 1e3}]] MHz off, relaxing in [format %.2f [expr {$track_tau * 1e6}]] us"
+    }
     set instance " papyx_core_beh vdd_v=$vdd r1=[dict get $blocks r1_ohm] c1=$c1 c2=$c2
 + icp_per_code=[dict get $blocks icp_per_code_a] fpost=$fpost tlim=$tlim
 + div_delay=[dict get $blocks div_delay_s] dac_zero=$dac_zero dac_lsb=$lsb rdac=$rdac
 + bias_startup=[dict get $blocks bias_startup_s] ring_startup=[dict get $blocks ring_startup_s]
-+ ph0=$ph0 fnom=[expr {4.0 * $flo * (16 + $frac / 65536.0) / (15 + $frac / 65536.0)}] lofeed=$lofeed flo=$flo"
++ ph0=$ph0 fnom=[expr {4.0 * $flo * (16 + $frac / 65536.0) / (15 + $frac / 65536.0)}] lofeed=$lofeed flo=$flo
++ track_wake=$track_wake track_tau=$track_tau track_on=$t(t_ring_on)"
     set includes ".include $root/model/papyx_core_beh.sp\n.include tables.sp"
 } else {
     set instance " papyx_core"
@@ -308,7 +322,10 @@ echo \"HELD \$&held\"
     return $held
 }
 set held_track ""
-if {$core eq "transistor"} { set held_track [track_hold $track] }
+if {$core eq "transistor"} {
+    if {[dict exists $stimulus standby_s] && [dict get $stimulus standby_s] > 0} { fail "a transistor core wakes with its held track node as the enabled path leaves it, so it takes no standby_s" }
+    set held_track [track_hold $track]
+}
 
 # Write the deck
 proc step {name on {off ""}} {

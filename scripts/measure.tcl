@@ -126,6 +126,7 @@ if {$stage eq "loop"} {
     together [list frontend {measure_frontend $band $icp $vctl_lock $kvco} \
         offsets {
             set ::push [measure_push $band $vctl_lock $f_target]
+            set ::hold [measure_hold $band $vctl_lock $f_target]
             set ::isf [measure_isf $band $vctl_lock $f_target]
             set ::wake [measure_wake $icp $preset [dict get $pump dac_lsb] $vctl_lock]
             measure_offset $vctl_lock
@@ -178,6 +179,7 @@ if {$stage eq "loop"} {
 } else {
     puts $fh "  \"bias_startup_s\": [dict get $wake bias_startup_s],"
     puts $fh "  \"cmp_offset_worst_v\": $worst_offset, \"cmp_offsets_v\": [json_list $offsets],"
+    puts $fh "  \"track_hold\": $hold,"
     puts $fh "  \"noise\": {\"isf\": $isf, \"cp_a2_per_hz\": [json_list [dict get $noise cp]], \"ring_stage_a2_per_hz\": [json_list [dict get $noise stage]],"
     puts $fh "            \"ring_shared_a2_per_hz\": [json_list [dict get $noise shared]], \"ring_vctl_pull_a_per_v\": [json_list [dict get $noise pull]],"
     puts $fh "            \"push\": $push, \"ring_vsn_a2_per_hz\": [json_list [dict get $noise vsn]], \"ring_vsn_pull_a_per_v\": [dict get $noise vsn_pull],"

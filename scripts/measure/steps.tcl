@@ -191,6 +191,56 @@ proc track_inner_nets {} {
     return $inner
 }
 
+# The ring cell's held track node: the gate of a footer on vsn that the track port reaches only
+# through the low-pass
+proc track_held_net {} {
+    lassign [cell vco] ports body
+    set inner [track_inner_nets]
+    foreach {-> name drain gate source} [regexp -all -line -inline {^(N\S*) (\S+) (\S+) (\S+) } $body] {
+        if {[lsort [list $drain $source]] eq {vsn vss} && $gate in $inner} { return $gate }
+    }
+    fail "the vco cell has no footer on vsn whose gate sits behind the track port's low-pass"
+}
+
+# Copy the ring cell with its held track node brought out as a port
+proc ring_with_held {} {
+    lassign [cell vco] ports body
+    set fh [open vco_held.spice w]
+    puts $fh ".subckt vco_held [join $ports] [track_held_net]\n$body\n.ends"
+    close $fh
+}
+
+# The held node through standby: its leakage, capacitance and time constant, and the ring's
+# frequency against it in the locked band
+proc measure_hold {band vctl f_ring} {
+    global vdd
+    ring_with_held
+    lassign [track_levels] level
+    set off [string map {"Xtrk vdd " "Xtrk 0 "} [track_start]]
+    set taploads [file join $::root spice tap_loads.sp]
+    set fig [figures [simulate hold [list @LEVEL@ $level @VDD@ $vdd @TRACKOFF@ $off @TAPLOADS@ $taploads]]]
+    need $fig leak_a cap_f conductance_s
+    if {[dict get $fig cap_f] <= 0 || [dict get $fig conductance_s] <= 0} {
+        fail "hold: the held node reads [dict get $fig cap_f] F and [dict get $fig conductance_s] S"
+    }
+
+    set step 0.01
+    set settle 0.6e-9
+    set map [list @VCTL@ $vctl @VLOW@ [expr {$level - $step}] @VHIGH@ $level @BAND@ [bits b $band 5] \
+        @TRACKHELD@ [track_held $level {xlow xhigh}] @TAPLOADS@ $taploads \
+        @LOADS@ "[tap_loads l]\n[tap_loads h]" @TSTOP@ [expr {$settle + 12 / $f_ring}]]
+    simulate hold_push $map
+    set fh [open hold_push.json w]
+    puts $fh "{\"vdd\": $vdd, \"t_settle\": $settle, \"v_low\": [expr {$level - $step}], \"v_high\": $level}"
+    close $fh
+    set result [analyse slope slope_wave.txt hold_push.json]
+    set gain [exec $::python -c "import json,sys; print(json.load(sys.stdin)\['kvco_hz_per_v'\])" << $result]
+    if {![string is double -strict $gain]} { fail "hold: the ring's gain at its held node is $gain" }
+    set cap [dict get $fig cap_f]
+    return [format {{"level_v": %s, "leak_a": %s, "cap_f": %s, "tau_s": %s, "hz_per_v": %s}} \
+        $level [dict get $fig leak_a] $cap [expr {$cap / [dict get $fig conductance_s]}] $gain]
+}
+
 # The track DAC's output at its start word, at the supply and at the supply plus VPUSH
 proc track_levels {{push 0.0}} {
     global vdd

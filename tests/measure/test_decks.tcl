@@ -63,6 +63,7 @@ set nets [track_inner_nets]
 check "the low-pass nets inside the ring ([join $nets {, }])" [expr {[lsort $nets] eq {tg tl}}]
 check "the held track line starts them in each ring" \
     [expr {[track_held 0.25 {xa xb}] eq "Vtrack track 0 0.25\n.ic v(xa.tl)=0.25 v(xa.tg)=0.25 v(xb.tl)=0.25 v(xb.tg)=0.25"}]
+check "the held track node is the footer's gate behind the low-pass ([track_held_net])" [expr {[track_held_net] eq "tg"}]
 set saved [pwd]
 cd [file dirname $netlist]
 ring_with_nodes
@@ -74,6 +75,7 @@ write_text $netlist [string map {"Rlp track tl" "Rlp vctl tl"} [read_text $netli
 check "with no low-pass from the track port there are no such nets" [expr {[track_inner_nets] eq ""}]
 write_text $netlist [string map {vsn vs1} [read_text $netlist]]
 check "a ring with no footer on vsn fails" [catch {ring_shared_sources}]
+check "a ring with no footer behind the low-pass has no held node" [catch {track_held_net}]
 
 # The track DAC's start line sets the top bit of however many bits the cell has
 write_text $netlist ".subckt trk en [join [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12} { string cat t $k }]] track vdd vss\n.ends"
