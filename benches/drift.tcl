@@ -40,21 +40,22 @@ source [file join $root scripts cputime.tcl]
 # Conditions: the nominal point first, then the four supply and temperature extremes
 set conditions {{0.70 25} {0.665 -20} {0.665 105} {0.735 -20} {0.735 105}}
 set target 6.22e9
-set mid 2048
-set top 4095
+set mid 4096
+set top 8191
 
 # The ring with its tap loads, the track DAC and the bias, all on the swept supply
 # Every point starts from an operating point with the ring held off, so the bias and the track
 # DAC have settled before the ring starts. Rshunt gives the band capacitors, which float when
 # their switches are off, a path to ground.
 set circuit {
-.param vsup=0.70 band=20 code=2048 vc=0.35
+.param vsup=0.70 band=20 code=4096 vc=0.35
 .param bb0={band-2*floor(band/2)} bb1={floor(band/2)-2*floor(band/4)} bb2={floor(band/4)-2*floor(band/8)}
 .param bb3={floor(band/8)-2*floor(band/16)} bb4={floor(band/16)}
 .param c0={code-2*floor(code/2)} c1={floor(code/2)-2*floor(code/4)} c2={floor(code/4)-2*floor(code/8)}
 .param c3={floor(code/8)-2*floor(code/16)} c4={floor(code/16)-2*floor(code/32)} c5={floor(code/32)-2*floor(code/64)}
 .param c6={floor(code/64)-2*floor(code/128)} c7={floor(code/128)-2*floor(code/256)} c8={floor(code/256)-2*floor(code/512)}
-.param c9={floor(code/512)-2*floor(code/1024)} c10={floor(code/1024)-2*floor(code/2048)} c11={floor(code/2048)}
+.param c9={floor(code/512)-2*floor(code/1024)} c10={floor(code/1024)-2*floor(code/2048)} c11={floor(code/2048)-2*floor(code/4096)}
+.param c12={floor(code/4096)}
 Vdd vdd 0 {vsup}
 Vss vss 0 0
 Ven en 0 pwl(0 0 100p 0 120p {vsup})
@@ -76,8 +77,19 @@ Vt8 t8 0 {c8*vsup}
 Vt9 t9 0 {c9*vsup}
 Vt10 t10 0 {c10*vsup}
 Vt11 t11 0 {c11*vsup}
-Xtrk vdd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 track vdd vss trk
+Vt12 t12 0 {c12*vsup}
+Xtrk vdd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 track vdd vss trk
 Xvco en vctl track b0 b1 b2 b3 b4 p0 p1 p2 vdd vss vco
+
+* Hold the ring's low-pass node at the DAC's level through the operating point, since it floats
+* while en is low, and let go of it once the ring runs, since the ring's start kicks the node by a
+* fraction of a mV through the footer's gate, which would take microseconds to decay. A run from
+* zero holds it until the DAC has settled, or the node would start near 0 V.
+.param release=250p
+Ehold hold 0 track 0 1
+Shold hold xvco.tg release 0 hold_switch
+Vrelease release 0 pwl(0 1 {release} 1 {release+10p} 0)
+.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e16
 
 * the taps' loads
 .include @TAPLOADS@
@@ -90,18 +102,22 @@ set circuit [string map [list @TAPLOADS@ [file join $root spice tap_loads.sp]] $
 # Option temp is set after each reset, since the header's .temp would hold otherwise. Four periods
 # of p2 are timed after the ring has run for 0.3 ns, at 3 ps a step (54 points a cycle at 6.22 GHz).
 # A point whose operating point fails runs again from zero, and is timed after the track DAC has
-# settled (8.3 ns).
+# settled: at ss, -20 C it is still 0.8 mV low at 8 ns, which moves the ring by 1.6 %, and within
+# 0.02 mV at 20 ns.
 proc point_lines {id point {zero 0}} {
     lassign $point band vsup temp code vctl tstop
     if {$tstop eq ""} { set tstop 1.4n }
     set start 0.3n
     set uic ""
+    set release 250p
     if {$zero} {
-        set tstop [expr {[string trimright $tstop n] + 8}]n
-        set start 8.3n
+        set tstop [expr {[string trimright $tstop n] + 20}]n
+        set start 20.3n
         set uic uic
+        set release 20n
     }
     return "alterparam band=$band
+alterparam release=$release
 alterparam vsup=$vsup
 alterparam code=$code
 alterparam vc=$vctl
@@ -164,7 +180,7 @@ foreach condition $conditions {
     incr i
 }
 set dir [file join $out bias]
-launch $dir "drift track DAC operating points (written by benches/drift.tcl)\n$includes\n[regsub {Xvco [^\n]*\n} $circuit {}]\n$control\n.endc\n.end"
+launch $dir "drift track DAC operating points (written by benches/drift.tcl)\n$includes\n[regsub {Xvco [^\n]*\n.*hold_switch[^\n]*\n} $circuit {}]\n$control\n.endc\n.end"
 set text [collect $dir]
 set i 0
 foreach condition $conditions {
@@ -273,7 +289,7 @@ proc slope3 {xs ys x} {
 
 puts "drift: $where, calibration at each of [llength $conditions] conditions, started"
 
-# Find the band nearest 6.22 GHz at the nominal point, word 2048, vctl 0.35 V
+# Find the band nearest 6.22 GHz at the nominal point, word 4096, vctl 0.35 V
 set coarse {6 10 14 18 22 26 30}
 set freqs [measure [lmap band $coarse { list $band 0.70 25 $mid 0.35 3.2n }] 1]
 set guess [lindex $coarse end]
@@ -289,7 +305,7 @@ foreach band $fine f $freqs {
 }
 puts "drift: band $base is the highest at or below 6.22 GHz at 0.70 V, 25 C"
 
-# Measure the nominal band at every condition, word 2048, vctl 0.35 V
+# Measure the nominal band at every condition, word 4096, vctl 0.35 V
 set points [lmap condition $conditions { list $base {*}$condition $mid 0.35 }]
 foreach condition $conditions f [measure $points] {
     lassign $condition vsup temp
@@ -348,10 +364,10 @@ foreach condition $conditions {
     set band $nearest($vsup,$temp)
     set v [solve3 $levels $curve($band,$vsup,$temp) $target]
     lappend calibrated $band
-    puts [format "drift: calibration at %.3f V, %d C: band %d, vctl %.4f V with word 2048" $vsup $temp $band $v]
+    puts [format "drift: calibration at %.3f V, %d C: band %d, vctl %.4f V with word 4096" $vsup $temp $band $v]
 }
 
-# Measure words 0 and 4095 in the nominal band at every condition, vctl 0.35 V
+# Measure words 0 and 8191 in the nominal band at every condition, vctl 0.35 V
 # They run slower or faster than the band's own range, so they get 2.4 ns.
 set points {}
 foreach condition $conditions {
@@ -365,7 +381,7 @@ foreach condition $conditions {
     incr i 2
 }
 
-# Measure word 2048 for every band in use at every condition
+# Measure word 4096 for every band in use at every condition
 # A band calibrated at one extreme runs far from 6.22 GHz at the other, so these get 2.4 ns.
 set pairs {}
 foreach band [lsort -integer -unique $calibrated] {
@@ -383,7 +399,7 @@ foreach point $points f [measure $points] {
 
 # Estimate each pair's word for 6.22 GHz at vctl 0.35 V, then measure vctl there
 # A band's frequency against the word is taken as the nominal band's at that condition, scaled to
-# its own frequency at word 2048 (a quadratic through words 0, 2048 and 4095).
+# its own frequency at word 4096 (a quadratic through words 0, 4096 and 8191).
 proc shape {vsup temp} {
     global words
     lassign $words($vsup,$temp) f0 f1 f2
@@ -437,6 +453,39 @@ foreach pair $pairs {
 foreach pair $moved f [measure $points] {
     lassign $pair band vsup temp
     set tracked($band,$vsup,$temp) [expr {0.35 + ($target - $f) / $kvco($band,$vsup,$temp)}]
+    set reached($band,$vsup,$temp) $f
+}
+
+# Step again where vctl is still more than 5 mV from 0.35 V, up to three times
+# The ring's frequency grows about exponentially with the word, so one step from the quadratic
+# can fall short; each further step uses the secant through the last two words measured. The
+# tracking loop walks the word until vctl reaches the window's middle, which this stands for.
+foreach pair $moved {
+    lassign $pair band vsup temp
+    set last($band,$vsup,$temp) [list $start_word($band,$vsup,$temp) \
+        [expr {$target - ($vfirst($band,$vsup,$temp) - 0.35) * $kvco($band,$vsup,$temp)}] \
+        $chosen($band,$vsup,$temp) $reached($band,$vsup,$temp)]
+}
+for {set round 0} {$round < 3} {incr round} {
+    set points {}
+    set again {}
+    foreach pair $moved {
+        lassign $pair band vsup temp
+        lassign $last($band,$vsup,$temp) w1 f1 w2 f2
+        if {abs($tracked($band,$vsup,$temp) - 0.35) <= 0.005 || $f2 == $f1 || $w2 == $w1} continue
+        set next [expr {max(0, min($top, int(round($w2 + ($target - $f2) * ($w2 - $w1) / ($f2 - $f1)))))}]
+        if {$next == $w2} continue
+        set chosen($band,$vsup,$temp) $next
+        lappend again $pair
+        lappend points [list {*}$pair $next 0.35 [expr {$next == 0 || $next == $top ? "2.4n" : "1.4n"}]]
+    }
+    if {$again eq ""} break
+    foreach pair $again f [measure $points] {
+        lassign $pair band vsup temp
+        lassign $last($band,$vsup,$temp) w1 f1 w2 f2
+        set last($band,$vsup,$temp) [list $w2 $f2 $chosen($band,$vsup,$temp) $f]
+        set tracked($band,$vsup,$temp) [expr {0.35 + ($target - $f) / $kvco($band,$vsup,$temp)}]
+    }
 }
 
 # Gather the figures over every calibration and every condition after it
@@ -461,7 +510,7 @@ foreach condition $conditions band $calibrated {
 
 # Authority and the largest step in the nominal band, scaled to 6.22 GHz
 # Every unit of the DAC is the same device, so a step of one word is the local slope of the
-# frequency; the largest slope of the quadratic over 0..4095 is at one of its ends.
+# frequency; the largest slope of the quadratic over 0..8191 is at one of its ends.
 set authority 1e9
 set lsb 0
 foreach condition $conditions {
@@ -472,17 +521,17 @@ foreach condition $conditions {
         set step [expr {[slope3 $codes [list $f0 $f1 $f2] $x] / $f * $target / 1e6}]
         set lsb [expr {max($lsb, $step)}]
     }
-    puts [format "drift: band %d at %.3f V, %d C: %.4f, %.4f, %.4f GHz at words 0, 2048, 4095" \
+    puts [format "drift: band %d at %.3f V, %d C: %.4f, %.4f, %.4f GHz at words 0, 4096, 8191" \
         $base $vsup $temp [expr {$f0 / 1e9}] [expr {$f1 / 1e9}] [expr {$f2 / 1e9}]]
 }
 
-# The ring's own drift at the nominal band, word 2048, vctl 0.35 V
+# The ring's own drift at the nominal band, word 4096, vctl 0.35 V
 set f0 $centre($base,0.70,25)
 set cold [expr {($centre($base,0.665,-20) + $centre($base,0.735,-20)) / 2}]
 set hot [expr {($centre($base,0.665,105) + $centre($base,0.735,105)) / 2}]
 set low [expr {($centre($base,0.665,-20) + $centre($base,0.665,105)) / 2}]
 set high [expr {($centre($base,0.735,-20) + $centre($base,0.735,105)) / 2}]
-puts [format "drift: band %d, word 2048, vctl 0.35 V: %.1f ppm/C over temperature, %.2f GHz/V of supply" \
+puts [format "drift: band %d, word 4096, vctl 0.35 V: %.1f ppm/C over temperature, %.2f GHz/V of supply" \
     $base [expr {1e6 * ($hot - $cold) / 125.0 / $f0}] [expr {($high - $low) / 0.07 / 1e9}]]
 
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]

@@ -56,6 +56,98 @@ for {set band 0} {$band < 31} {incr band} {
     }
 }
 puts "osc: least overlap between bands $worst and [expr {$worst + 1}]"
+
+# Pick the bands that the loop can lock in
+# The band search leaves the lock within half a band of 0.35 V in a band whose frequency there
+# lies within half a band of the output range, 5.6 to 6.8 GHz.
+set used {}
+for {set band 0} {$band < 32} {incr band} {
+    set below [expr {$band > 0 ? $freq($band,0.35) - $freq([expr {$band - 1}],0.35) : $freq(1,0.35) - $freq(0,0.35)}]
+    set above [expr {$band < 31 ? $freq([expr {$band + 1}],0.35) - $freq($band,0.35) : $below}]
+    set half($band) [expr {($below + $above) / 4}]
+    if {$freq($band,0.35) >= 5.6 - $half($band) && $freq($band,0.35) <= 6.8 + $half($band)} { lappend used $band }
+}
+if {$used eq ""} {
+    puts stderr "osc.tcl: no band lies within 5.6 to 6.8 GHz at 0.35 V"
+    exit 1
+}
+
+# Keep the two ends and the middle, since the gain moves smoothly from band to band
+set used [lsort -integer -unique [list [lindex $used 0] [lindex $used [expr {[llength $used] / 2}]] [lindex $used end]]]
+
+# Tune those bands at two more levels
+puts "osc: gain of bands $used, started"
+set more [file join $out gain]
+if {[catch {exec tclsh [file join $root scripts tuning.tcl] {*}$options --bands $used --vctl {0.28 0.42} $more >@stdout 2>@stderr}]} {
+    puts stderr "osc.tcl: the gain measurement failed"
+    exit 1
+}
+set fh [open [file join $more tuning.txt]]
+foreach line [split [read $fh] \n] {
+    if {[regexp {^(\d+) (\S+) (\S+)$} $line -> band level f]} { set freq($band,[format %.2f $level]) $f }
+}
+close $fh
+
+# Slope of the quartic through five points at x
+proc slope5 {xs ys x} {
+    set total 0.0
+    foreach i {0 1 2 3 4} {
+        set xi [lindex $xs $i]
+        set sum 0.0
+        foreach j {0 1 2 3 4} {
+            if {$j == $i} continue
+            set term [expr {1.0 / ($xi - [lindex $xs $j])}]
+            foreach k {0 1 2 3 4} {
+                if {$k == $i || $k == $j} continue
+                set xk [lindex $xs $k]
+                set term [expr {$term * ($x - $xk) / ($xi - $xk)}]
+            }
+            set sum [expr {$sum + $term}]
+        }
+        set total [expr {$total + [lindex $ys $i] * $sum}]
+    }
+    return $total
+}
+
+# Compare the gain over half a band either side of 0.35 V with the gain at 0.35 V
+# The tracking holds vctl at the window's middle, where the trim sets the pump.
+set levels {0.20 0.28 0.35 0.42 0.50}
+set variation 0
+set kmin 1e9
+set kmax 0
+foreach band $used {
+    set ys {}
+    foreach level $levels {
+        if {![info exists freq($band,$level)]} {
+            puts stderr "osc.tcl: band $band lacks a point at $level V"
+            exit 1
+        }
+        lappend ys $freq($band,$level)
+    }
+    set hold [slope5 $levels $ys 0.35]
+    if {$hold <= 0} {
+        puts stderr "osc.tcl: band $band does not rise at 0.35 V"
+        exit 1
+    }
+    set span [expr {$half($band) / $hold}]
+    set low 0
+    set high 0
+    for {set i 0} {$i <= 20} {incr i} {
+        set v [expr {0.35 - $span + $i * $span / 10.0}]
+        set change [expr {[slope5 $levels $ys $v] / $hold - 1}]
+        set low [expr {min($low, $change)}]
+        set high [expr {max($high, $change)}]
+    }
+    set variation [expr {max($variation, -$low, $high)}]
+    set kmin [expr {min($kmin, $hold)}]
+    set kmax [expr {max($kmax, $hold)}]
+    puts [format "osc: band %d, K_vco %.3f GHz/V at 0.35 V, over %.3f to %.3f V from %+.1f to %+.1f %%" \
+        $band $hold [expr {0.35 - $span}] [expr {0.35 + $span}] [expr {100 * $low}] [expr {100 * $high}]]
+}
+
 puts "f_min_ghz = $freq(0,0.20)"
 puts "f_max_ghz = $freq(31,0.50)"
 puts "overlap_min = [format %.4f $overlap]"
+puts "kvco_min_ghz_per_v = [format %.3f $kmin]"
+puts "kvco_max_ghz_per_v = [format %.3f $kmax]"
+puts "gain_variation_pct = [format %.1f [expr {100 * $variation}]]"

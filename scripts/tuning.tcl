@@ -138,8 +138,9 @@ let pilotstart = @PILOT@
 let fast = 1.5
 let slow = 0.55
 * The step is set 3 % finer than the pilot reads, which covers the pilot's error after one
-* period. The windows below the last level allow for 40 %/V less frequency (25 to 37 %/V at
-* every corner).
+* period. The windows below the last level allow for 40 %/V less frequency. The ring's gain
+* reaches about 50 %/V at ss, -20 C, where the low windows hold a few % fewer cycles and no
+* band has run short.
 let margin = 1.03
 let slope = 0.4
 let failures = 0
@@ -404,7 +405,7 @@ proc fill {bands start} {
     if {$start eq "op"} {
         set map [list @UIC@ "" @START@ 0.5n @PILOT@ 0.3n @TRACK@ $track @START_STATE@ $start_state]
     } else {
-        set map [list @UIC@ uic @START@ 8.5n @PILOT@ 8.3n @TRACK@ [lindex [split $track \n] 0] @START_STATE@ ""]
+        set map [list @UIC@ uic @START@ 8.5n @PILOT@ 8.3n @TRACK@ "[lindex [split $track \n] 0]\n.ic v(xvco.tg)=$::level" @START_STATE@ ""]
     }
     lappend map @VECTORS@ $vectors @BANDS@ $bands @BAND@ [lindex $bands 0] @LEVELS@ $levels @INCLUDES@ $includes
     lappend map @TAPLOADS@ [file join $root spice tap_loads.sp] @RAMPS@ $ramps @PWL@ $pwl
@@ -440,11 +441,11 @@ proc run_deck {dir deck {tuning 0}} {
     return $text
 }
 
-# Find the track DAC's operating point at the mid word
-set track "Xtrk vdd 0 0 0 0 0 0 0 0 0 0 0 vdd track vdd vss trk"
+# Find the track DAC's operating point at the band search's start word
+set track "Xtrk vdd 0 0 0 0 0 0 0 0 0 0 0 0 vdd track vdd vss trk"
 set nodes [list track xtrk.pg xtrk.dio]
-for {set k 0} {$k < 12} {incr k} { lappend nodes xtrk.d$k }
-set text [run_deck [file join $work trk] "track DAC at word 2048, operating point (written by scripts/tuning.tcl)
+for {set k 0} {$k < 13} {incr k} { lappend nodes xtrk.d$k }
+set text [run_deck [file join $work trk] "track DAC at word 4096, operating point (written by scripts/tuning.tcl)
 $includes
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -459,8 +460,11 @@ foreach node $nodes {
     if {![regexp -line "^v\\($node\\) = (\\S+)" $text -> value]} { puts stderr "tuning.tcl: no operating point of $node"; exit 1 }
     lappend start "v($node)=$value"
 }
-puts "tuning: track DAC at word 2048 settles at [format %.4f [lindex [split [lindex $start 0] =] 1]] V"
-set track "$track\n.ic [join $start]"
+set level [lindex [split [lindex $start 0] =] 1]
+puts "tuning: track DAC at word 4096 settles at [format %.4f $level] V"
+
+# Start the ring's held low-pass node at the DAC's level, since it floats while en is low
+set track "$track\n.ic [join $start] v(xvco.tg)=$level"
 
 # Find the ring's operating point at band 0, where every bank switch is closed
 # The op command takes no .ic, so the DAC's values go in as a nodeset.
@@ -504,8 +508,9 @@ proc collect {text} {
 set table [collect $text]
 
 # Run the bands that did not run again from zero
-# The solver fails on some bands at some corners. From zero, the track DAC settles within about
-# 6 ns, so those runs start timing after 8.3 ns.
+# The solver fails on some bands at some corners. From zero, the ring's held low-pass node starts
+# at the DAC's level behind its resistor, and the timing starts after 8.3 ns, once the DAC itself
+# has nearly settled.
 set again {}
 foreach band $bands {
     if {![dict exists $table $band] || [llength [dict get $table $band]] != 2 * [llength $levels]} { lappend again $band }

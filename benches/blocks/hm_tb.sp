@@ -16,7 +16,7 @@ Vb1 b1 0 {bit1*vdd}
 Vb2 b2 0 {bit2*vdd}
 Vb3 b3 0 {bit3*vdd}
 Vb4 b4 0 {bit4*vdd}
-Xtrk vdd_ring 0 0 0 0 0 0 0 0 0 0 0 vdd_ring track vdd_ring vss trk
+Xtrk vdd_ring 0 0 0 0 0 0 0 0 0 0 0 0 vdd_ring track vdd_ring vss trk
 Xvco en_vco vctl track b0 b1 b2 b3 b4 p0 p1 p2 vdd_ring vss vco
 Cw0 p0 vss {cwire}
 Cw1 p1 vss {cwire}

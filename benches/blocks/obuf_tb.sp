@@ -12,7 +12,7 @@ Vss vss 0 0
 Vdd1 vdd1 0 {vdd}
 Vrn en_vco 0 pwl(0 0 100p 0 120p {vdd})
 Vctl vctl 0 0.4
-Xtrk vdd 0 0 0 0 0 0 0 0 0 0 0 vdd track vdd vss trk
+Xtrk vdd 0 0 0 0 0 0 0 0 0 0 0 0 vdd track vdd vss trk
 Xvco en_vco vctl track 0 0 0 vdd vdd p0 p1 p2 vdd vss vco
 * wire of the taps at the core level (papyx_core Cw3..Cw5)
 Cw0 p0 vss {cwire}

@@ -4,7 +4,7 @@ Vss vss 0 0
 Ven en 0 pwl(0 0 100p 0 120p {vdd})
 Vctl vctl 0 0.5
 * track DAC at the mid word 2048, on from the start
-Xtrk vdd 0 0 0 0 0 0 0 0 0 0 0 vdd track vdd vss trk
+Xtrk vdd 0 0 0 0 0 0 0 0 0 0 0 0 vdd track vdd vss trk
 Xvco en vctl track vdd vdd vdd vdd vdd p0 p1 p2 vdd vss vco
 * wire of the taps at the core level (papyx_core Cw3..Cw5)
 Cw0 p0 vss {cwire}
