@@ -28,7 +28,7 @@ aring evco ring_ok ring_dly
 .model ring_dly d_buffer(rise_delay={ring_startup} fall_delay={tdig})
 aana [bias_ok ring_ok eobuf edac] [bias_a ring_a obuf_a dac_a] bunit
 
-* ring: band table, the held track node's offset (GHz) relaxing from the wake, the phase integrator
+* ring: band table, the kick of its start on the track node (GHz) restored by the low-pass, the phase integrator
 xtab b0 b1 b2 b3 b4 vctl fghz mism vss papyx_tables
 Bftrk ftrk vss V = v(fghz) + track_wake*exp(-max(time - track_on, 0)/track_tau)
 Eron ron vss ring_a vss {vdd_v}

@@ -16,8 +16,6 @@ WINDOW_S = 100e-9
 # 49 steps a cycle at 6.8 GHz. A coarser step moves the divider's and the limiter's edges by up
 # to a step each (adc_bridge), and at 4 ps the timing error at ss more than doubles.
 STEP_S = 3e-12
-# Standby before the wake: the ring's held track node droops by its leakage for this long
-STANDBY_S = 1e-3
 
 
 def load_blocks(path):
@@ -64,7 +62,7 @@ def wake_stimulus(blocks, seed, stop):
         "mash": "{0 0}", "vctl_start_v": "blocks",
         "t_bias_on": bias, "t_dac_on": bias, "t_ring_on": ring,
         "t_preset_open": close, "t_pump_on": close, "t_div_release": release,
-        "t_stop": stop, "t_step": STEP_S, "seed": seed, "standby_s": STANDBY_S,
+        "t_stop": stop, "t_step": STEP_S, "seed": seed,
     }
 
 
@@ -104,7 +102,7 @@ def run_deck(blocks_path, blocks, stimulus_text, run_dir):
     if deck.returncode != 0:
         raise SystemExit(f"relock.py: loopdeck.tcl failed: {deck.stderr.strip()}")
     for line in deck.stdout.splitlines():
-        if "image modelled" in line or "held track node" in line:
+        if "image modelled" in line or "track node" in line:
             print(line.replace("loopdeck:", "relock:"), flush=True)
 
     print(f"relock: ngspice starts in {run_dir}", flush=True)

@@ -30,7 +30,7 @@ if {[catch {json::json2dict $text} blocks]} { fail "$opt(--blocks) is not JSON: 
 set need {vdd flo_hz frac tuning band icp_code preset_word vctl_lock_v dac_zero_v dac_lsb_v}
 if {$core eq "behavioural"} {
     lappend need icp_per_code_a cp_mismatch_by_vctl r1_ohm c1_f c2_f td_s t_pfd_s products \
-        div_delay_s dac_settle_s bias_startup_s ring_startup_s
+        div_delay_s dac_settle_s bias_startup_s ring_startup_s track_hold
 }
 foreach key $need {
     if {![dict exists $blocks $key]} { fail "$opt(--blocks) has no key $key" }
@@ -44,7 +44,7 @@ foreach key $keys {
     if {![dict exists $stimulus $key]} { fail "$opt(--stimulus) has no key $key" }
 }
 dict for {key value} $stimulus {
-    if {$key ni [concat $keys preset_offset_v preset_v lo_pm save_pfd track standby_s]} { fail "$opt(--stimulus): unknown key $key" }
+    if {$key ni [concat $keys preset_offset_v preset_v lo_pm save_pfd track]} { fail "$opt(--stimulus): unknown key $key" }
 }
 
 # Take "blocks" entries from the block figures
@@ -263,18 +263,11 @@ if {$core eq "behavioural"} {
     expr {srand([dict get $stimulus seed])}
     set ph0 [expr {rand()}]
 
-    # The ring's held track node droops by its leakage through standby and relaxes back through
-    # the low-pass once the ring wakes
-    set track_wake 0.0
-    set track_tau 1e-6
-    if {[dict exists $stimulus standby_s] && [dict get $stimulus standby_s] > 0} {
-        if {![dict exists $blocks track_hold]} { fail "$opt(--blocks) has no track_hold for a standby of [dict get $stimulus standby_s] s" }
-        set hold [dict get $blocks track_hold]
-        set droop [expr {[dict get $hold leak_a] * [dict get $stimulus standby_s] / [dict get $hold cap_f]}]
-        set track_wake [expr {[dict get $hold hz_per_v] * $droop / 1e9}]
-        set track_tau [dict get $hold tau_s]
-        puts "loopdeck: the held track node droops [format %.3f [expr {$droop * 1e3}]] mV in [dict get $stimulus standby_s] s of standby, so the ring wakes [format %+.2f [expr {$track_wake * 1e3}]] MHz off, relaxing in [format %.2f [expr {$track_tau * 1e6}]] us"
-    }
+    # The ring's start kicks its track node, which the low-pass restores over microseconds
+    set hold [dict get $blocks track_hold]
+    set track_wake [expr {[dict get $hold hz_per_v] * [dict get $hold kick_v] / 1e9}]
+    set track_tau [dict get $hold tau_s]
+    puts "loopdeck: the ring's start kicks its track node by [format %+.3f [expr {[dict get $hold kick_v] * 1e3}]] mV, so it wakes [format %+.2f [expr {$track_wake * 1e3}]] MHz off, restored in [format %.2f [expr {$track_tau * 1e6}]] us"
     set instance " papyx_core_beh vdd_v=$vdd r1=[dict get $blocks r1_ohm] c1=$c1 c2=$c2
 + icp_per_code=[dict get $blocks icp_per_code_a] fpost=$fpost tlim=$tlim
 + div_delay=[dict get $blocks div_delay_s] dac_zero=$dac_zero dac_lsb=$lsb rdac=$rdac
@@ -290,9 +283,9 @@ if {$core eq "behavioural"} {
 if {$opt(--header) ne ""} { set includes ".include $opt(--header)\n$includes" }
 if {$opt(--netlist) ne ""} { set includes ".include $opt(--netlist)\n$includes" }
 
-# Read where the enabled track path leaves the ring's held track node (tg), from an operating
-# point of trk and vco alone. Standby isolates that node, so a deck woken from standby starts it
-# there instead of at the floating value of its own operating point.
+# Read where the track DAC leaves the ring's track node (tg), from an operating point of trk and
+# vco alone. A deck started from power-up (uic) starts that node there, as standby leaves it,
+# because the low-pass would take microseconds to charge it.
 proc track_hold {word} {
     global opt dir
     if {$opt(--header) eq "" || $opt(--netlist) eq ""} { fail "a transistor core needs --header and --netlist" }
@@ -322,10 +315,7 @@ echo \"HELD \$&held\"
     return $held
 }
 set held_track ""
-if {$core eq "transistor"} {
-    if {[dict exists $stimulus standby_s] && [dict get $stimulus standby_s] > 0} { fail "a transistor core wakes with its held track node as the enabled path leaves it, so it takes no standby_s" }
-    set held_track [track_hold $track]
-}
+if {$core eq "transistor"} { set held_track [track_hold $track] }
 
 # Write the deck
 proc step {name on {off ""}} {
@@ -395,7 +385,7 @@ xcore lo clk_out clk_div lo4 cmpq vctl ifd
 Cload clk_out 0 20f
 
 .ic v(vctl)=$vstart
-[expr {$held_track eq "" ? "" : "* the track's held node, as standby left it\n.ic v(xcore.xvco.tg)=$held_track"}]
+[expr {$held_track eq "" ? "" : "* the ring's track node, as standby leaves it\n.ic v(xcore.xvco.tg)=$held_track"}]
 $options
 .save $save
 .control

@@ -82,14 +82,17 @@ if {$stage in {all codes}} {
     # The ring's gain where the loop will lock, from a short deck of the locked band
     lassign [band_point $tuning [dict get $cal band] $f_target] vctl_lock
     set kvco [measure_slope [dict get $cal band] $vctl_lock $f_target]
+
+    # The kick that the ring's start gives its track node, which every deck woken from standby sees
+    set hold [measure_hold [dict get $cal band] $vctl_lock $f_target]
     set fh [open $codes_file w]
     puts $fh "# The codes of scripts/measure.tcl at corner $corner, f_LO [expr {$flo / 1e9}] GHz (written by it)"
-    foreach var {pump tuning cal kvco} { puts $fh [list set $var [set $var]] }
+    foreach var {pump tuning cal kvco hold} { puts $fh [list set $var [set $var]] }
     close $fh
 } else {
     if {![file readable $codes_file]} { fail "stage blocks needs $codes_file from stage codes" }
     source $codes_file
-    if {![info exists kvco]} { fail "$codes_file holds no ring slope; run stage codes again" }
+    if {![info exists kvco] || ![info exists hold]} { fail "$codes_file holds no ring slope or track node; run stage codes again" }
 }
 set band [dict get $cal band]
 set icp [dict get $cal icp]
@@ -100,13 +103,13 @@ puts "measure: band $band, icp $icp, preset $preset, vctl [format %.4f $vctl_loc
 
 # The part of blocks.json that a transistor deck needs
 proc codes_json {} {
-    global corner vdd temp flo frac tuning band icp preset cal vctl_lock kvco kvco_chord f_target pump
+    global corner vdd temp flo frac tuning band icp preset cal vctl_lock kvco kvco_chord f_target pump hold
     return [join [list \
         "  \"corner\": \"$corner\", \"vdd\": $vdd, \"temp\": $temp, \"flo_hz\": $flo, \"frac\": $frac," \
         "  \"tuning\": [json_list $tuning]," \
         "  \"band\": $band, \"icp_code\": $icp, \"preset_word\": $preset, \"kvco_trim_hz_per_v\": [expr {[dict get $cal kvco_ghz_per_v] * 1e9}]," \
         "  \"vctl_lock_v\": $vctl_lock, \"kvco_hz_per_v\": $kvco, \"kvco_chord_hz_per_v\": $kvco_chord, \"f_target_hz\": $f_target," \
-        "  \"dac_zero_v\": [dict get $pump dac_zero], \"dac_lsb_v\": [dict get $pump dac_lsb],"] \n]
+        "  \"dac_zero_v\": [dict get $pump dac_zero], \"dac_lsb_v\": [dict get $pump dac_lsb], \"track_hold\": $hold,"] \n]
 }
 if {$stage eq "codes"} {
     set fh [open [file join $out codes.json] w]
@@ -117,6 +120,7 @@ if {$stage eq "codes"} {
 }
 
 # Measure the loop's blocks at the locked point, the independent runs side by side
+set ::track_level [lindex [track_levels] 0]
 if {$stage eq "loop"} {
     together [list frontend {measure_frontend $band $icp $vctl_lock $kvco} \
         wake {measure_wake $icp $preset [dict get $pump dac_lsb] $vctl_lock}]
@@ -126,7 +130,6 @@ if {$stage eq "loop"} {
     together [list frontend {measure_frontend $band $icp $vctl_lock $kvco} \
         offsets {
             set ::push [measure_push $band $vctl_lock $f_target]
-            set ::hold [measure_hold $band $vctl_lock $f_target]
             set ::isf [measure_isf $band $vctl_lock $f_target]
             set ::wake [measure_wake $icp $preset [dict get $pump dac_lsb] $vctl_lock]
             measure_offset $vctl_lock
@@ -179,7 +182,6 @@ if {$stage eq "loop"} {
 } else {
     puts $fh "  \"bias_startup_s\": [dict get $wake bias_startup_s],"
     puts $fh "  \"cmp_offset_worst_v\": $worst_offset, \"cmp_offsets_v\": [json_list $offsets],"
-    puts $fh "  \"track_hold\": $hold,"
     puts $fh "  \"noise\": {\"isf\": $isf, \"cp_a2_per_hz\": [json_list [dict get $noise cp]], \"ring_stage_a2_per_hz\": [json_list [dict get $noise stage]],"
     puts $fh "            \"ring_shared_a2_per_hz\": [json_list [dict get $noise shared]], \"ring_vctl_pull_a_per_v\": [json_list [dict get $noise pull]],"
     puts $fh "            \"push\": $push, \"ring_vsn_a2_per_hz\": [json_list [dict get $noise vsn]], \"ring_vsn_pull_a_per_v\": [dict get $noise vsn_pull],"

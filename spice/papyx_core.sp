@@ -7,7 +7,8 @@
 *        └─► p2 ─► obuf ─► clk_out (20 fF)                               ▼
 *   vctl ◄── lf (R1–C1 ∥ C2, preset from dac) ◄── cp (nbias from vbias) ◄── up/dn
 *   cmp: vctl against the dac, for the preset word's capture; lodiv: the logic's LO/4 clock
-*   trk: the track word to the ring's second input (a mirror into its footer)
+*   trk: the track word to the ring's second input (a mirror into its footer); it stays on through
+*   standby, so the ring's isolated track node sees its own level across its switch and cannot droop
 *
 * Ports: LO in, clock out, divider clock and LO/4 to the logic, the comparator's decision;
 * enables; band, pump code, preset word, divider ratio and track word bits from the logic;
@@ -17,7 +18,7 @@
 + b0 b1 b2 b3 b4 i0 i1 i2 i3 i4 i5 d0 d1 d2 d3 d4 d5 d6 d7 m0 m1
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vdd vss
 xbias  en_bias nbias pbias vdd vss vbias
-xtrk   en_vco t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 track vdd vss trk
+xtrk   vdd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 track vdd vss trk
 xvco   en_vco vctl track b0 b1 b2 b3 b4 p0 p1 p2 vdd vss vco
 xobuf  en_obuf p2 clk_out vdd vss obuf
 xmmd   p2 rst_div m0 m1 div_ref clk_div vdd vss mmd

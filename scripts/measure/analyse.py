@@ -210,8 +210,8 @@ REQUIRED = ["corner", "vdd", "temp", "flo_hz", "frac", "tuning", "band", "icp_co
             "ring_startup_s", "cmp_offset_worst_v", "track_hold", "noise"]
 
 
-# Of those, what a loop deck leaves out (scripts/measure.tcl --stage loop): the noise budget's and the relock's parts
-NOISE_ONLY = ["cmp_offset_worst_v", "track_hold", "noise"]
+# Of those, what a loop deck leaves out (scripts/measure.tcl --stage loop): the noise budget's parts
+NOISE_ONLY = ["cmp_offset_worst_v", "noise"]
 
 NOISE_REQUIRED = ["isf", "cp_a2_per_hz", "ring_stage_a2_per_hz", "ring_shared_a2_per_hz", "ring_vctl_pull_a_per_v",
                   "push", "ring_vsn_a2_per_hz", "ring_vsn_pull_a_per_v", "lim_gain", "lim_out_noise_v", "sample_cap_f"]

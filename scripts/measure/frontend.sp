@@ -1,8 +1,8 @@
 papyx mixer, limiter, divider and PFD driven by the ring at the locked band
 .include @HEADER@
 .include @NETLIST@
-* The ring runs at its locked band and vctl; its taps drive the mixer and the divider as in the
-* core. The LO reaches the mixer through two inverters of 2 and 4 fins a side behind 50 ohm. At
+* The ring runs at its locked band and vctl, its track input held at the track DAC's level; its
+* taps drive the mixer and the divider as in the core. The LO reaches the mixer through two inverters of 2 and 4 fins a side behind 50 ohm. At
 * @TSTEP@ s vctl rises by @DV@ V, a step of about 100 MHz in the ring's frequency, whose extra phase
 * lag at the limiter gives the group delay of hm and lim (its mean over that span of the IF).
 * The output buffer is its 2.5 fF input, clk_div carries the routed clock tree (as in the core), the
@@ -13,7 +13,7 @@ Ven en 0 {vdd}
 Vring ren 0 pwl(0 0 100p 0 120p {vdd})
 Vctl vctl 0 pwl(0 @VCTL@ @TSTEP@ @VCTL@ {@TSTEP@+20p} @VCTL2@)
 @BAND@
-@TRACK@
+@TRACKHELD@
 Xvco ren vctl track b0 b1 b2 b3 b4 p0 p1 p2 vdd 0 vco
 Vlo los 0 pulse(0 {vdd} 0 30p 30p {0.5/@FLO@-30p} {1/@FLO@})
 Rlo los loa 50

@@ -128,7 +128,8 @@ proc measure_frontend {band icp vctl kvco} {
     global vdd flo
     set dv [expr {100e6 / $kvco}]
     set times [dict create t_en 0.1e-9 t_win0 40e-9 t_win1 54e-9 t_lag0 40e-9 t_step 54e-9 t_settle 2.5e-9 t_end 68e-9]
-    set map [list @BAND@ [bits b $band 5] @ICP@ [bits i $icp 6] @VCTL@ $vctl @VCTL2@ [expr {$vctl + $dv}] \
+    lassign [track_levels] level
+    set map [list @TRACKHELD@ [track_held $level xvco] @BAND@ [bits b $band 5] @ICP@ [bits i $icp 6] @VCTL@ $vctl @VCTL2@ [expr {$vctl + $dv}] \
         @DV@ [format %.4f $dv] @TSTEP@ [dict get $times t_step] @FLO@ $flo @TSTOP@ [dict get $times t_end]]
     simulate frontend $map
     set fh [open frontend.json w]
@@ -191,7 +192,7 @@ proc track_inner_nets {} {
     return $inner
 }
 
-# The ring cell's held track node: the gate of a footer on vsn that the track port reaches only
+# The ring cell's track node: the gate of a footer on vsn that the track port reaches only
 # through the low-pass
 proc track_held_net {} {
     lassign [cell vco] ports body
@@ -202,7 +203,7 @@ proc track_held_net {} {
     fail "the vco cell has no footer on vsn whose gate sits behind the track port's low-pass"
 }
 
-# Copy the ring cell with its held track node brought out as a port
+# Copy the ring cell with its track node brought out as a port
 proc ring_with_held {} {
     lassign [cell vco] ports body
     set fh [open vco_held.spice w]
@@ -210,19 +211,25 @@ proc ring_with_held {} {
     close $fh
 }
 
-# The held node through standby: its leakage, capacitance and time constant, and the ring's
-# frequency against it in the locked band
+# The ring's track node behind the low-pass: its time constant, the kick that the ring's start
+# gives it, and the ring's frequency against it in the locked band
 proc measure_hold {band vctl f_ring} {
     global vdd
     ring_with_held
+    set net [track_held_net]
     lassign [track_levels] level
-    set off [string map {"Xtrk vdd " "Xtrk 0 "} [track_start]]
     set taploads [file join $::root spice tap_loads.sp]
-    set fig [figures [simulate hold [list @LEVEL@ $level @VDD@ $vdd @TRACKOFF@ $off @TAPLOADS@ $taploads]]]
-    need $fig leak_a cap_f conductance_s
+    set fig [figures [simulate hold [list @LEVEL@ $level @TAPLOADS@ $taploads]]]
+    need $fig cap_f conductance_s
     if {[dict get $fig cap_f] <= 0 || [dict get $fig conductance_s] <= 0} {
-        fail "hold: the held node reads [dict get $fig cap_f] F and [dict get $fig conductance_s] S"
+        fail "hold: the track node reads [dict get $fig cap_f] F and [dict get $fig conductance_s] S"
     }
+
+    set t_stop 6e-9
+    set map [list @VCTL@ $vctl @BAND@ [bits b $band 5] @TRACKHELD@ [track_held $level xh] @NET@ $net \
+        @TAPLOADS@ $taploads @TSTOP@ $t_stop @TFROM@ [expr {$t_stop - 2e-9}]]
+    set kick [figures [simulate hold_kick $map]]
+    need $kick held_v
 
     set step 0.01
     set settle 0.6e-9
@@ -235,15 +242,18 @@ proc measure_hold {band vctl f_ring} {
     close $fh
     set result [analyse slope slope_wave.txt hold_push.json]
     set gain [exec $::python -c "import json,sys; print(json.load(sys.stdin)\['kvco_hz_per_v'\])" << $result]
-    if {![string is double -strict $gain]} { fail "hold: the ring's gain at its held node is $gain" }
+    if {![string is double -strict $gain]} { fail "hold: the ring's gain at its track node is $gain" }
     set cap [dict get $fig cap_f]
-    return [format {{"level_v": %s, "leak_a": %s, "cap_f": %s, "tau_s": %s, "hz_per_v": %s}} \
-        $level [dict get $fig leak_a] $cap [expr {$cap / [dict get $fig conductance_s]}] $gain]
+    return [format {{"level_v": %s, "kick_v": %s, "cap_f": %s, "tau_s": %s, "hz_per_v": %s}} \
+        $level [expr {[dict get $kick held_v] - $level}] $cap [expr {$cap / [dict get $fig conductance_s]}] $gain]
 }
 
-# The track DAC's output at its start word, at the supply and at the supply plus VPUSH
+# The track DAC's output at its start word, at the supply and at the supply plus VPUSH. The level
+# at the supply alone is read once a run, before the runs side by side, because two track_op
+# decks at once would share one file.
 proc track_levels {{push 0.0}} {
     global vdd
+    if {$push == 0 && [info exists ::track_level]} { return [list $::track_level $::track_level] }
     set fig [figures [simulate track_op [list @VDDPUSH@ [expr {$vdd + $push}]]]]
     need $fig track_v track_push_v
     return [list [dict get $fig track_v] [dict get $fig track_push_v]]

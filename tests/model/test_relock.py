@@ -94,34 +94,29 @@ with tempfile.TemporaryDirectory() as folder:
     check("an image out of reach keeps the poles above f_IF/4.5 and says so",
           fpost > fif / 4.5 * 0.999 and "image modelled" in out, f"(fpost {fpost / 1e6:.1f} MHz)")
 
-# Check the held track node's droop through standby: the ring wakes off by the node's gain times
-# its leakage over its capacitance for the standby, relaxing with the low-pass's time constant
-check("the wake carries the standby", stimulus["standby_s"] == relock.STANDBY_S > 0)
+# Check the kick that the ring's start gives its track node: the ring wakes off by the node's
+# gain times the kick, restored with the low-pass's time constant
 with tempfile.TemporaryDirectory() as folder:
-    with open(STIMULUS) as fh:
-        table = fh.read()
-    path = os.path.join(folder, "stimulus.tcl")
-    with open(path, "w") as fh:
-        fh.write(table + "\nstandby_s 2e-3\n")
-    held = json.loads(json.dumps(blocks))
-    held["track_hold"] = {"level_v": 0.3, "leak_a": -2e-12, "cap_f": 10e-12, "tau_s": 4e-6, "hz_per_v": 5e9}
+    kicked = json.loads(json.dumps(blocks))
+    kicked["track_hold"] = {"level_v": 0.3, "kick_v": -4e-4, "cap_f": 10e-12, "tau_s": 4e-6, "hz_per_v": 5e9}
     blocks_path = os.path.join(folder, "blocks.json")
 
-    def standby_deck(figures):
+    def kick_deck(figures):
         with open(blocks_path, "w") as fh:
             json.dump(figures, fh)
         return subprocess.run(["tclsh", os.path.join(ROOT, "scripts", "loopdeck.tcl"), "--core", "behavioural",
-                               "--stimulus", path, "--blocks", blocks_path, "--out", folder],
+                               "--stimulus", STIMULUS, "--blocks", blocks_path, "--out", folder],
                               capture_output=True, text=True)
 
-    deck = standby_deck(held)
+    deck = kick_deck(kicked)
     with open(os.path.join(folder, "loop.sp")) as fh:
         text = fh.read()
     wake = float(re.search(r"track_wake=(\S+)", text).group(1))
     tau = float(re.search(r"track_tau=(\S+)", text).group(1))
-    check("the ring wakes off by the droop times the node's gain", deck.returncode == 0 and abs(wake + 0.002) < 1e-12
+    check("the ring wakes off by the kick times the node's gain", deck.returncode == 0 and abs(wake + 0.002) < 1e-12
           and abs(tau - 4e-6) < 1e-15, f"({wake} GHz, {tau} s)")
-    check("a standby without the held node's figures fails", standby_deck(blocks).returncode != 0)
+    del kicked["track_hold"]
+    check("a behavioural core without the track node's figures fails", kick_deck(kicked).returncode != 0)
 
 # Check that the full-length run is made only after a first run that has not settled before its
 # fit window, and that the figures come from the last run

@@ -338,14 +338,9 @@ C {lab_pin.sym} 1520 370 0 0 {name=l241 lab=n1}
 C {lab_pin.sym} 1480 400 0 0 {name=l242 lab=enb}
 C {lab_pin.sym} 1520 430 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 1520 400 0 0 {name=l244 lab=vss}
-C {res.sym} 1620 400 0 0 {name=R1 value=\{150k*rspread\} why="track low-pass with C and the footer's 1.5 pF of gate: about 6 us (4-9 us over the spreads), so the DAC's noise is filtered above 30 kHz"}
+C {res.sym} 1620 400 0 0 {name=R1 value=\{150k*rspread\} why="track low-pass with C and the footer's 1.5 pF of gate: about 6 us (4-9 us over the spreads), so the DAC's noise is filtered above 30 kHz; the DAC stays on through standby and drives tg through it, because the footer's gate leakage would droop an isolated tg by 7-20 mV a ms"}
 C {lab_pin.sym} 1620 370 0 0 {name=l245 lab=track}
-C {lab_pin.sym} 1620 430 0 0 {name=l246 lab=tr}
-C {nfet.sym} 1700 400 0 0 {name=N47 model=nmos_rvt nfin=1 l=100n why="isolation switch: open while en is low, so C holds tg through standby; an NMOS with its gate on en passes tg at 0.2-0.25 V; one long rvt fin, whose leakage is far below the footer's gate leakage"}
-C {lab_pin.sym} 1720 370 0 0 {name=l247 lab=tg}
-C {lab_pin.sym} 1680 400 0 0 {name=l248 lab=en}
-C {lab_pin.sym} 1720 430 0 0 {name=l249 lab=tr}
-C {lab_pin.sym} 1720 400 0 0 {name=l250 lab=vss}
-C {cap.sym} 1820 400 0 0 {name=C31 value=\{40p*cspread\} why="track low-pass capacitor; 40 pF so the footer's gate leakage droops tg slowly in standby"}
+C {lab_pin.sym} 1620 430 0 0 {name=l246 lab=tg}
+C {cap.sym} 1820 400 0 0 {name=C31 value=\{40p*cspread\} why="track low-pass capacitor; 40 pF keeps the kick that the ring's start couples into tg through the footer's gate to about 0.4 mV"}
 C {lab_pin.sym} 1820 370 0 0 {name=l251 lab=tg}
 C {lab_pin.sym} 1820 430 0 0 {name=l252 lab=vss}
