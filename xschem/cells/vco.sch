@@ -338,9 +338,12 @@ C {lab_pin.sym} 1520 370 0 0 {name=l241 lab=n1}
 C {lab_pin.sym} 1480 400 0 0 {name=l242 lab=enb}
 C {lab_pin.sym} 1520 430 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 1520 400 0 0 {name=l244 lab=vss}
-C {res.sym} 1620 400 0 0 {name=R1 value=\{150k*rspread\} why="track low-pass with C and the footer's 1.5 pF of gate: about 6 us (4-9 us over the spreads), so the DAC's noise is filtered above 30 kHz; the DAC stays on through standby and drives tg through it, because the footer's gate leakage would droop an isolated tg by 7-20 mV a ms"}
+C {res.sym} 1620 400 0 0 {name=R1 value=\{15k*rspread\} why="track low-pass with C: about 6 us (4-9 us over the spreads), so the DAC's noise is filtered above 30 kHz; the DAC stays on through standby and drives tg through it, because the footer's gate leakage would droop an isolated tg"}
 C {lab_pin.sym} 1620 370 0 0 {name=l245 lab=track}
 C {lab_pin.sym} 1620 430 0 0 {name=l246 lab=tg}
-C {cap.sym} 1820 400 0 0 {name=C31 value=\{40p*cspread\} why="track low-pass capacitor; 40 pF keeps the kick that the ring's start couples into tg through the footer's gate to about 0.4 mV"}
+C {cap.sym} 1820 400 0 0 {name=C31 value=\{400p*cspread\} why="track low-pass capacitor; 400 pF keeps the kick that the ring's start couples into tg through the footer's gate to 0.07-0.19 mV before C32 cancels most of it"}
 C {lab_pin.sym} 1820 370 0 0 {name=l251 lab=tg}
 C {lab_pin.sym} 1820 430 0 0 {name=l252 lab=vss}
+C {cap.sym} 1920 400 0 0 {name=C32 value=\{85f*cspread\} why="cancels the kick that the ring's start gives tg through the footer's gate: enb falls by vdd as vsn rises, so the footer's charge is taken back; 85 fF leaves -1.7, -0.6 and +6.2 MHz of the 11, 7 and 33 MHz kicks at tt, ss and ff"}
+C {lab_pin.sym} 1920 370 0 0 {name=l253 lab=tg}
+C {lab_pin.sym} 1920 430 0 0 {name=l254 lab=enb}

@@ -90,6 +90,55 @@ Each failure met while building papyx, with its cause and fix. Newest last.
 - **The ring's operating point fails at some bands and corners** once the track DAC is beside
   it. Fix: the tuning and drift decks run those points again from zero, timed after 8.3 ns.
 
+The ring's rebuild for noise (a strongly starved ring ten times wider, its track footer behind a
+low-pass, a 13-bit track DAC):
+
+- **A lightly starved ring, scaled six times,** gave a ring share of 1.48 ps at ss, f_LO
+  1.32 GHz, but only 15.7 % of track authority at tt, because the fixed and vctl footers carried
+  half the current. Fix: the track footer carries almost all of it.
+- **A vctl footer of slvt at 120 nm alone** let the gain vary −36/+21 % over half a band at ss;
+  a parallel rvt footer flattened it only in the light ring. **The old vctl footers in the
+  starved ring** gave 14.7 GHz/V. Fix: 7 fins at 20 nm.
+- **A large always-on track current with R1 of 600–1350 Ω** either put the footer in strong
+  inversion, so the ring saturated near 9–10 GHz, or left the ring 18–35 % fast at both supply
+  and temperature extremes, because I·R1 of 2–3 nUt amplifies every change of the reference.
+  Fix: R1 = 571 Ω (about 1 nUt) with 13824 always-on units.
+- **The starved ring at six times** gave 2.15 ps at ss, f_LO 1.32 GHz. Fix: ten times, and the
+  track footer at 240 nm.
+- **The ten-times ring with an 8-fin, 40 nm vctl footer** missed `cover_low` at ff, −20 °C
+  (6.00 GHz) and varied its gain 19–21 % at ss. Fix: band units of 0.23 fF, a load of 100 fins
+  a scale unit, the vctl footer at 20 nm.
+- **A pull-up of 120 fins with taps of 8/8 fins** put the tap duty at 64 % and raised the ring's
+  second-harmonic product from −37.0 to −31.1 dBc (`frac_spur_high` −25.3 dBc at ss, f_LO
+  1.32 GHz). A weaker pull-up (80 fins) fixed the duty but gave 2.22 ps and 20–23 % of gain
+  variation at 105 °C. Fix: a skewed first tap (12 P, 4 N fins); the ss figure stays 1.6 dB
+  worse than with the earlier ring.
+- **A PMOS switch for the low-pass** barely conducted with tg at 0.2 V; an NMOS did.
+- **The track node isolated through standby drooped 11–20 mV a ms** at 105 °C (ss and ff),
+  whatever the switch, because the track footer's gate (6000 fins at 240 nm) leaks, and the
+  ring moves 94–179 GHz/V with that node: about 1 MHz a µs of standby at ss and 3.6 at ff, so a
+  standby of 1 ms woke the model's ring 0.77 GHz off at tt and it never relocked. Fix: the track
+  DAC stays on through standby (about 0.06 mW) and drives the node through the low-pass's
+  resistor, with no switch; the node's level then does not depend on how long standby lasts.
+- **The ring's start kicked its track node** by +1.04, +0.70 and +1.77 mV at tt, ss and ff
+  with 40 pF, because vsn steps from 0 to about 0.2 V at the wake and couples through the track
+  footer's gate, so the ring woke 109 MHz fast at tt (317 MHz at ff), and the model's relock
+  at tt rose from 0.62 to 1.01 and 1.11 µs. Fix: 400 pF behind 15 kΩ (the same 6 µs), which cuts
+  the kick tenfold, and 85 fF from tg to the enable's complement, which falls as vsn rises and
+  takes the footer's charge back: −1.7, −0.6 and +6.2 MHz remain at tt, ss and ff.
+- **The drift bench's start from zero** released tg from a DAC still at 0 V and read a ring at
+  14.4 GHz. Fix: tg is held until 20 ns. One step of the tracking's quadratic left vctl at
+  0.44 V at ss. Fix: up to three secant steps.
+- **An AC analysis of the running ring for the low-pass's time constant** gave 118 µs from the
+  ring's metastable operating point. Fix: the node's capacitance and conductance are read with
+  the ring in standby, where it is static.
+- **`track_step` after three attempts**: 0.631 MHz at ss,
+  0.638 at tt, 0.652 at ff against 0.5 MHz, with the vctl rows met. With 20480 always-on units
+  the step fell to 0.444 MHz, but vctl then ran over 0.10–0.54 V at tt. The word's law is
+  exponential in kT/q (the footer sits in weak inversion), so each step at −20 °C is about 18 %
+  larger than at 25 °C; a reference in trk proportional to absolute temperature is the next
+  attempt.
+
 ## pfd and cp
 - **No code current.** The code bank fed an NMOS diode directly, so both sides sank current.
   Fix: fold the code current through a PMOS diode into the NMOS diode.
