@@ -311,7 +311,7 @@ if {$fitted_runs} {
         ".include $root/spice/papyx_core.sp\n.include $root/benches/loop_fitted.sp\n.include [file join $dir model tables.sp]"]
     set text [replace $text "\n+ papyx_core\n" \
         "\n+ papyx_core_fitted vdd_v={vdd} div_delay=[dict get $blocks div_delay_s]\n"]
-    regsub {\* the ring's track node[^\n]*\n\.ic v\(xcore\.xvco\.tg\)=[^\n]*\n} $text "" text
+    regsub {\* the track DAC and the ring's track node[^\n]*\n\.ic [^\n]*\n} $text "" text
     write_text $fitted [solver [power_up $text]]
     file copy -force [file join $dir model mmd_state.txt] [file join $dir fitted mmd_state.txt]
 }

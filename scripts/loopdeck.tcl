@@ -283,15 +283,23 @@ if {$core eq "behavioural"} {
 if {$opt(--header) ne ""} { set includes ".include $opt(--header)\n$includes" }
 if {$opt(--netlist) ne ""} { set includes ".include $opt(--netlist)\n$includes" }
 
-# Read where the track DAC leaves the ring's track node (tg), from an operating point of trk and
-# vco alone. A deck started from power-up (uic) starts that node there, as standby leaves it,
-# because the low-pass would take microseconds to charge it.
+# Read where the track DAC leaves its own nets and the ring's track node (tg), from an operating
+# point of trk and vco alone. A deck started from power-up (uic) starts them there, as standby
+# leaves them, because the DAC's mirror would overshoot from zero and the low-pass would carry
+# that into tg for microseconds.
 proc track_hold {word} {
     global opt dir
     if {$opt(--header) eq "" || $opt(--netlist) eq ""} { fail "a transistor core needs --header and --netlist" }
     set fh [open $opt(--netlist)]; set text [read $fh]; close $fh
     if {![regexp -nocase {\n\.subckt vco (.*?)\n\.ends} "\n$text" -> body]} { fail "$opt(--netlist) has no vco cell" }
     if {![regexp {\stg\s} $body]} { return "" }
+    if {![regexp -nocase {\n\.subckt trk ([^\n]*)\n(.*?)\n\.ends} "\n$text" -> ports body]} { fail "$opt(--netlist) has no trk cell" }
+    set nets {}
+    foreach line [split $body \n] {
+        if {[regexp {^N\S* (\S+) (\S+) (\S+) } $line -> d g s] || [regexp {^R\S* (\S+) (\S+) ()} $line -> d g s]} {
+            foreach net [list $d $g $s] { if {$net ne "" && $net ni $ports && $net ni $nets} { lappend nets $net } }
+        }
+    }
     set fh [open [file join $dir track_hold.sp] w]
     puts $fh "papyx track hold, operating point (written by scripts/loopdeck.tcl)
 .include $opt(--header)
@@ -304,15 +312,17 @@ Xvco vdd vctl track 0 0 0 0 0 p0 p1 p2 vdd 0 vco
 .options rshunt=1e10
 .control
 op
-let held = v(xvco.tg)
-echo \"HELD \$&held\"
+[join [lmap net [concat xvco.tg track [lmap net $nets {string cat xtrk.$net}]] {string cat "let held = v($net)\necho \"HELD $net \$&held\""}] \n]
 .endc
 .end"
     close $fh
-    if {[catch {exec ngspice -b [file join $dir track_hold.sp] 2>@1} log] || ![regexp -line {^HELD ([-+0-9.eE]+)$} $log -> held]} {
-        fail "the track hold's operating point failed: [string range $log end-800 end]"
+    if {[catch {exec ngspice -b [file join $dir track_hold.sp] 2>@1} log]} { fail "the track hold's operating point failed: [string range $log end-800 end]" }
+    set ics {}
+    foreach net [concat xvco.tg track [lmap net $nets {string cat xtrk.$net}]] {
+        if {![regexp -line "^HELD [string map {. \\.} $net] (\[-+0-9.eE\]+)\$" $log -> value]} { fail "the track hold's operating point gave no $net" }
+        lappend ics "v(xcore.$net)=$value"
     }
-    return $held
+    return [join $ics]
 }
 set held_track ""
 if {$core eq "transistor"} { set held_track [track_hold $track] }
@@ -385,7 +395,7 @@ xcore lo clk_out clk_div lo4 cmpq vctl ifd
 Cload clk_out 0 20f
 
 .ic v(vctl)=$vstart
-[expr {$held_track eq "" ? "" : "* the ring's track node, as standby leaves it\n.ic v(xcore.xvco.tg)=$held_track"}]
+[expr {$held_track eq "" ? "" : "* the track DAC and the ring's track node, as standby leaves them\n.ic $held_track"}]
 $options
 .save $save
 .control

@@ -2,11 +2,13 @@ papyx track hold: the ring's start kicks its track node
 .include @HEADER@
 .include @NETLIST@
 .include @TAPLOADS@
-* The ring in the locked band wakes at 100 ps with its track node at the DAC's level, as standby
-* leaves it; the ring's start couples into that node through the footer's gate, and the low-pass
-* takes microseconds to restore it.
+* The ring in the locked band sits in standby from a start at zero until its nodes have settled,
+* then wakes at @TWAKE@ s; the kick is the track node's level after the ring has started less its
+* level just before the wake, because the start from zero moves that node as well. The ring's
+* start couples into the node through the footer's gate, and the low-pass takes microseconds to
+* restore it.
 Vdd vdd 0 {vdd}
-Ven en 0 pwl(0 0 100p 0 120p {vdd})
+Ven en 0 pwl(0 0 @TWAKE@ 0 @TWAKEUP@ {vdd})
 Vctl vctl 0 @VCTL@
 @BAND@
 @TRACKHELD@
@@ -15,7 +17,9 @@ Xl p0 p1 p2 0 tap_loads
 .options method=trap
 .control
 tran 1p @TSTOP@ 0 1p uic
-meas tran held_v avg v(xh.@NET@) from=@TFROM@ to=@TSTOP@
-echo "FIG held_v = $&held_v"
+meas tran before_v avg v(xh.@NET@) from=@TBEFORE0@ to=@TBEFORE1@
+meas tran after_v avg v(xh.@NET@) from=@TFROM@ to=@TSTOP@
+let kick = after_v - before_v
+echo "FIG kick_v = $&kick"
 .endc
 .end

@@ -225,11 +225,13 @@ proc measure_hold {band vctl f_ring} {
         fail "hold: the track node reads [dict get $fig cap_f] F and [dict get $fig conductance_s] S"
     }
 
-    set t_stop 6e-9
+    set t_wake 2e-9
+    set t_stop 7e-9
     set map [list @VCTL@ $vctl @BAND@ [bits b $band 5] @TRACKHELD@ [track_held $level xh] @NET@ $net \
-        @TAPLOADS@ $taploads @TSTOP@ $t_stop @TFROM@ [expr {$t_stop - 2e-9}]]
+        @TAPLOADS@ $taploads @TWAKE@ $t_wake @TWAKEUP@ [expr {$t_wake + 20e-12}] @TBEFORE0@ [expr {$t_wake - 0.5e-9}] \
+        @TBEFORE1@ [expr {$t_wake - 0.05e-9}] @TSTOP@ $t_stop @TFROM@ [expr {$t_stop - 2e-9}]]
     set kick [figures [simulate hold_kick $map]]
-    need $kick held_v
+    need $kick kick_v
 
     set step 0.01
     set settle 0.6e-9
@@ -245,7 +247,7 @@ proc measure_hold {band vctl f_ring} {
     if {![string is double -strict $gain]} { fail "hold: the ring's gain at its track node is $gain" }
     set cap [dict get $fig cap_f]
     return [format {{"level_v": %s, "kick_v": %s, "cap_f": %s, "tau_s": %s, "hz_per_v": %s}} \
-        $level [expr {[dict get $kick held_v] - $level}] $cap [expr {$cap / [dict get $fig conductance_s]}] $gain]
+        $level [dict get $kick kick_v] $cap [expr {$cap / [dict get $fig conductance_s]}] $gain]
 }
 
 # The track DAC's output at its start word, at the supply and at the supply plus VPUSH. The level
