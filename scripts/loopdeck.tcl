@@ -293,7 +293,13 @@ proc track_hold {word} {
     set fh [open $opt(--netlist)]; set text [read $fh]; close $fh
     if {![regexp -nocase {\n\.subckt vco (.*?)\n\.ends} "\n$text" -> body]} { fail "$opt(--netlist) has no vco cell" }
     if {![regexp {\stg\s} $body]} { return "" }
-    if {![regexp -nocase {\n\.subckt trk ([^\n]*)\n(.*?)\n\.ends} "\n$text" -> ports body]} { fail "$opt(--netlist) has no trk cell" }
+    # cut the cell out by position, because a regexp's first quantifier sets its greediness
+    set at [string first "\n.subckt trk " "\n[string tolower $text]"]
+    if {$at < 0} { fail "$opt(--netlist) has no trk cell" }
+    set cell [string range "\n$text" $at+1 [expr {[string first "\n.ends" "\n$text" $at] - 1}]]
+    set lines [split $cell \n]
+    set ports [lrange [lindex $lines 0] 2 end]
+    set body [join [lrange $lines 1 end] \n]
     set nets {}
     foreach line [split $body \n] {
         if {[regexp {^N\S* (\S+) (\S+) (\S+) } $line -> d g s] || [regexp {^R\S* (\S+) (\S+) ()} $line -> d g s]} {

@@ -40,8 +40,8 @@ simulated from their schematics with 0.30 fF on every local net.
 
 | Cell | Devices | Figures (tt unless stated) | Bench |
 |---|---|---|---|
-| vco | 46 | 3 slvt stages, l 40 nm, pull-down starved by vctl (4 fins) beside a fixed footer (3 fins) and the track footer (82 fins, mirrored from `trk`); 32 bands, each bit 2^k merged unit branches; tapered taps (8, 32 LVT fins); 2.91–9.37 GHz over bands at vctl 0.2–0.5 V (tt, 25 °C), 1.78–7.45 GHz (ss, 105 °C), 4.50–11.04 GHz (ff, −20 °C) with the track word at 2048; K_vco about 1.7 GHz/V at band 20 (tt); −1753 ppm/°C and 5.40 GHz/V of supply at band 22 (tt) | bench `osc`; bench `drift` |
-| trk | 29 | 12-bit binary current DAC of one-fin PMOS units (monotonic by construction), temperature-flat reference, 2048 offset units, diode mirrored into the ring's track footer; 21.5–22.3 % of the ring's frequency over the word at 6.22 GHz, mean step 0.38 MHz, largest 0.70–0.79 MHz at the top of the word; 58 µW at tt (word 2048), enabled by en_vco | bench `drift`; bench `power` |
+| vco | 47 | three slvt stages ten times the width of a minimum ring (pull-up 120, pull-down 240 fins, l 40 nm), starved by a track footer (6000 fins, 240 nm, weak inversion) that carries almost all the current, with vctl steering a few percent (7 fins, 20 nm) beside a fixed footer (1 fin, 600 nm); the track footer's gate behind a 6 µs low-pass (15 kΩ, 400 pF) that the DAC drives through standby, and 85 fF from that gate to the enable's complement, which cancels most of the kick of the ring's start (−1.7, −0.6 and +6.2 MHz remain at tt, ss and ff); 32 bands of 10·2^k units of 2.3 fF; a skewed first tap (12 P, 4 N fins) before 32 LVT fins; 1.04 mW; the gain varies at most 13.5 % over half a band about 0.35 V at every corner and temperature | bench `osc`; bench `drift`; bench `model` |
+| trk | 32 | 13-bit binary current DAC of one-fin PMOS units over 13824 always-on units, into a diode of the track footer's kind and length (1260 fins, 240 nm) through 571 Ω, so the footer's current grows about exponentially with the word; spans about −29 % to +36 % of the ring's frequency about word 4096 at tt; always on, so the ring's track node keeps its level through standby; 0.061 mW | bench `drift`; bench `power` |
 | obuf | 10 | NAND2 and inverter behind a duty loop (input AC-coupled through 25 fF, its level set by a stacked-inverter amplifier from the output's average, settles in about 4 ns); 12.2/10.0 ps edges into 22 fF (ss 17.8/14.4 ps), 117 µW at 6.8 GHz; fed from the ring (band 24, p2 at 56.9 %) the duty is 49.7 % | `benches/blocks/obuf_tb.sp` (`make blocks`, tt); bench `duty` |
 | mmd | 93 | TSPC ÷15..18, ratio captured at the start of S3 on a static clock; its own buffer drives clk_div into the routed clock tree's 7.8 fF (bench `flow`), shown here into 40 fF; 0 wrong ratios of 34 at the ring's top at every corner (ss 7.6, tt 9.4, ff 10.8 GHz) with the ratio from kit flip-flops on clk_div, and 0 wrong of 200 MASH codes at ss and ff with the MASH synthesised to kit cells, 8 ring periods of margin in the ratio path (`make -j8 handoff`); clk_div 59 ps after the output at ss | `benches/blocks/mmd_tb.sp` (`make blocks`) |
 | lodiv | 26 | ÷4 of the LO, held high when disabled | `benches/blocks/lodiv_tb.sp` (`make blocks`, tt) |
