@@ -347,3 +347,6 @@ C {lab_pin.sym} 1820 430 0 0 {name=l252 lab=vss}
 C {cap.sym} 1920 400 0 0 {name=C32 value=\{85f*cspread\} why="cancels the kick that the ring's start gives tg through the footer's gate: enb falls by vdd as vsn rises, so the footer's charge is taken back; 85 fF leaves -1.7, -0.6 and +6.2 MHz of the 11, 7 and 33 MHz kicks at tt, ss and ff"}
 C {lab_pin.sym} 1920 370 0 0 {name=l253 lab=tg}
 C {lab_pin.sym} 1920 430 0 0 {name=l254 lab=enb}
+C {cap.sym} 2020 400 0 0 {name=C33 value=\{2p*cspread\} why="holds en still at the ring's frequency: the stage enables' 1440 fins couple the stages' swing into it, and behind a 200 ohm driver that ran the ring 0.7 % fast"}
+C {lab_pin.sym} 2020 370 0 0 {name=l255 lab=en}
+C {lab_pin.sym} 2020 430 0 0 {name=l256 lab=vss}

@@ -126,6 +126,13 @@ low-pass, a 13-bit track DAC):
   at tt rose from 0.62 to 1.01 and 1.11 µs. Fix: 400 pF behind 15 kΩ (the same 6 µs), which cuts
   the kick tenfold, and 85 fF from tg to the enable's complement, which falls as vsn rises and
   takes the footer's charge back: −1.7, −0.6 and +6.2 MHz remain at tt, ss and ff.
+- **The whole transistor loop ran its ring 0.7–1 % faster than the tuning run** at the same
+  band and vctl (6.275 against 6.231 GHz at tt, band 24, 0.398 V), so its free run put the lock
+  25–33 mV from the model's. The stage enables (1440 fins) couple the stages' swing into en,
+  which the deck drives through 200 Ω and the tuning run from an ideal source; an ideal en gave
+  6.231 GHz. Fix: 2 pF from en to vss inside the cell (6.232 GHz behind the same 200 Ω). A start
+  from zero with the track DAC unsettled added another 25 MHz; the loop decks now start the
+  DAC's nets at their operating point.
 - **The drift bench's start from zero** released tg from a DAC still at 0 V and read a ring at
   14.4 GHz. Fix: tg is held until 20 ns. One step of the tracking's quadratic left vctl at
   0.44 V at ss. Fix: up to three secant steps.
