@@ -17,7 +17,9 @@ Rp pin inp 100
 Cp inp 0 1.5p
 Xc clk inp inn q vdd 0 cmp
 Cq q 0 2f
-.options method=trap
+* rshunt gives every node a path to ground, because one trial's operating point failed at ff,
+* f_LO 1.32 GHz with vctl at 0.386 V, and the bisection then read a stale decision.
+.options method=trap rshunt=1e12
 * The run takes 1 ps steps: with 5 ps ones it stops at a clock edge at ff, -20 C (timestep too small).
 .control
 set noaskquit

@@ -479,6 +479,10 @@ low-pass, a 13-bit track DAC):
 - **The tuning run cannot give a local slope**: it keeps vctl to 1 mV and repeated readings move
   by about 1 MHz, up to ±6 % of the slope over ±5 mV. Fix: a deck of two rings 5 mV either side
   of the lock, repeatable to 0.03 %.
+- **One trial of the comparator's offset found no operating point** at ff, f_LO 1.32 GHz, once
+  the rebuilt ring put the lock at vctl 0.386 V; the bisection went on with the last decision and
+  read seed 5 at −10.16 mV. Fix: `rshunt` of 1 TΩ, with which every trial converges and seed 5
+  reads −0.78 mV (seeds 1–4 unchanged).
 
 ## Power bench
 - **Yosys's abc crashed** ("ABC failed with status B") when the flops' Liberty came first in the
