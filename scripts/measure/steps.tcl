@@ -211,6 +211,19 @@ proc ring_with_held {} {
     close $fh
 }
 
+# Run a deck of two rings set at V_LOW and V_HIGH of one input, and return the slope of their
+# frequencies (Hz/V) after SETTLE
+proc ring_pair_slope {deck map v_low v_high settle} {
+    simulate $deck $map
+    set fh [open $deck.json w]
+    puts $fh "{\"vdd\": $::vdd, \"t_settle\": $settle, \"v_low\": $v_low, \"v_high\": $v_high}"
+    close $fh
+    set result [analyse slope slope_wave.txt $deck.json]
+    set slope [exec $::python -c "import json,sys; print(json.load(sys.stdin)\['kvco_hz_per_v'\])" << $result]
+    if {![string is double -strict $slope]} { fail "$deck: the rings' slope is $slope" }
+    return $slope
+}
+
 # The ring's track node behind the low-pass: its time constant, the kick that the ring's start
 # gives it, and the ring's frequency against it in the locked band
 proc measure_hold {band vctl f_ring} {
@@ -238,13 +251,7 @@ proc measure_hold {band vctl f_ring} {
     set map [list @VCTL@ $vctl @VLOW@ [expr {$level - $step}] @VHIGH@ $level @BAND@ [bits b $band 5] \
         @TRACKHELD@ [track_held $level {xlow xhigh}] @TAPLOADS@ $taploads \
         @LOADS@ "[tap_loads l]\n[tap_loads h]" @TSTOP@ [expr {$settle + 12 / $f_ring}]]
-    simulate hold_push $map
-    set fh [open hold_push.json w]
-    puts $fh "{\"vdd\": $vdd, \"t_settle\": $settle, \"v_low\": [expr {$level - $step}], \"v_high\": $level}"
-    close $fh
-    set result [analyse slope slope_wave.txt hold_push.json]
-    set gain [exec $::python -c "import json,sys; print(json.load(sys.stdin)\['kvco_hz_per_v'\])" << $result]
-    if {![string is double -strict $gain]} { fail "hold: the ring's gain at its track node is $gain" }
+    set gain [ring_pair_slope hold_push $map [expr {$level - $step}] $level $settle]
     set cap [dict get $fig cap_f]
     return [format {{"level_v": %s, "kick_v": %s, "cap_f": %s, "tau_s": %s, "hz_per_v": %s}} \
         $level [dict get $kick kick_v] $cap [expr {$cap / [dict get $fig conductance_s]}] $gain]
@@ -365,13 +372,8 @@ proc measure_slope {band vctl f_ring} {
     set map [list @VLOW@ [expr {$vctl - $step}] @VHIGH@ [expr {$vctl + $step}] @BAND@ [bits b $band 5] \
         @TRACKHELD@ [track_held $level {xlow xhigh}] @TAPLOADS@ [file join $::root spice tap_loads.sp] \
         @LOADS@ "[tap_loads l]\n[tap_loads h]" @TSTOP@ $t_stop]
-    simulate slope $map
-    set fh [open slope.json w]
-    puts $fh "{\"vdd\": $::vdd, \"t_settle\": $settle, \"v_low\": [expr {$vctl - $step}], \"v_high\": [expr {$vctl + $step}]}"
-    close $fh
-    set result [analyse slope slope_wave.txt slope.json]
-    set slope [exec $::python -c "import json,sys; print(json.load(sys.stdin)\['kvco_hz_per_v'\])" << $result]
-    if {![string is double -strict $slope] || $slope <= 0} { fail "slope: the ring's local slope is $slope" }
+    set slope [ring_pair_slope slope $map [expr {$vctl - $step}] [expr {$vctl + $step}] $settle]
+    if {$slope <= 0} { fail "slope: the ring's local slope is $slope" }
     return $slope
 }
 
