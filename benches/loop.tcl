@@ -209,12 +209,8 @@ puts "preset_word = $preset"
 set zero [dict get $codes dac_zero_v]
 set lsb [dict get $codes dac_lsb_v]
 set target [expr {4 * $flo * $nratio / ($nratio - 1)}]
-# The band table is the running ring's, and a ring just woken runs off it by the kick of its start
-# on its track node, which the low-pass restores over microseconds
-set hold [dict get $codes track_hold]
-set kick_hz [expr {[dict get $hold hz_per_v] * [dict get $hold kick_v]}]
-set locked [band_vctl [dict get $codes tuning] $band [expr {$target - $kick_hz}]]
-puts "loop: the model's band table, with the ring's wake kick of [format %+.2f [expr {$kick_hz / 1e6}]] MHz, reaches [format %.6f [expr {$target / 1e9}]] GHz at vctl [format %.4f $locked] V"
+set locked [band_vctl [dict get $codes tuning] $band $target]
+puts "loop: the model's band table reaches [format %.6f [expr {$target / 1e9}]] GHz at vctl [format %.4f $locked] V"
 set word [expr {int(round(($locked + $lock_offset - $zero) / $lsb))}]
 set whole_stop [expr {$corner eq "tt" ? $lock_stop : $release + $first_edge + ($cycles + 2) * $tref}]
 
@@ -242,7 +238,7 @@ if {$corner eq "tt"} {
     set late [edges free --window [expr {2.0 / ($target - 4 * $flo)}]]
     set f_free [expr {$target * (1 + 1e-6 * [dict get $late freq_error_ppm])}]
     set v_free [expr {1e-3 * [dict get $late vctl_mv]}]
-    set kvco [expr {1e-3 * $target / ([band_vctl [dict get $codes tuning] $band [expr {1.001 * $target - $kick_hz}]] - $locked)}]
+    set kvco [expr {1e-3 * $target / ([band_vctl [dict get $codes tuning] $band [expr {1.001 * $target}]] - $locked)}]
     set own [expr {$v_free + ($target - $f_free) / $kvco}]
     if {abs($own - $locked) > 0.010} { fail "run free puts the whole deck's lock at [format %.4f $own] V, over 10 mV from the model's" }
     set moved [expr {int(round(($own - $zero) / $lsb)) - $word}]

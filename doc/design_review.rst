@@ -332,8 +332,10 @@ Review of the corners and margins
        steering part of the current, a 2–10 µs low-pass from trk held through standby; shared
        nodes counted once, coherently; ring share at most 2 ps at every corner
      - bench ``model`` (``jitter_ring_ps`` at every point); ``model/budget.py`` and its tests
-     - pending: comes with the jitter work; rows ``jitter`` (9.0 ps at ss, f_LO 1.32 GHz) and
-       ``track-noise``
+     - met: the ring is ten times wider and starved by a track footer of 6000 fins at 240 nm
+       behind a 6 µs low-pass that the track DAC drives through standby, with vctl steering a few
+       percent of the current; the ring's share is 1.03–1.79 ps and the jitter 1.06–1.87 ps at the six model
+       points (bench ``model``, whole CI run of b9cabf4)
    * - R22
      - after trim the bandwidth spans 5.46 MHz (ff, f_LO 1.32 GHz) to 10.32 MHz (ss), 1.9 : 1:
        the trim measures K_vco but takes I_cp·R1 as fixed, and it follows absolute
@@ -423,8 +425,9 @@ Review of the corners and margins
        2–10 µs low-pass (a thirteenth bit, or the low-pass counted as the smoothing)
      - bench ``drift`` (rows ``drift_vctl_high``, ``drift_vctl_span``, ``track_authority``,
        ``track_step``); the model's temperature ramp (``make track``)
-     - pending: comes with the jitter work; rows ``drift_vctl_high``, ``drift_vctl_span``
-       (1.48–2.70 V against 0.13 V), ``track_step`` and ``track-ramp``
+     - partial: a 13-bit word spans 55–59 % of the ring's frequency about word 4096, so
+       ``drift_vctl_high`` and ``drift_vctl_span`` are met; ``track_step`` misses at 0.63–0.65 MHz
+       after three attempts, and ``track-ramp`` has not been run again (``signoff/pending``)
    * - R30
      - a step once both cores are locked adds at least the 0.4 µs of settling to 5 ps:
        16–23 min of one thread a corner on the whole deck, 48–69 CPU-min on a CI run already
@@ -461,16 +464,21 @@ mixer's netlist. R35–R39 come from a second reading of the revised plan.
      - high
      - K_vco is the local slope at the lock's vctl in the model and the budget; the loop's gain
        stays within ±15 % from the lock to the tracking's hold point
-     - bench ``model`` (``bw_mhz`` at f_LO points between the ends and at the crossings)
-     - pending: comes with the bandwidth after trim (the row of this finding in ``signoff/pending``)
+     - bench ``model`` (``kvco_local_ghz_per_v``, ``bw_mhz`` at f_LO points between the ends and at
+       the crossings); bench ``osc`` (``gain_variation_pct``)
+     - partial: the model and the budget take the local slope from two rings 5 mV either side of
+       the lock; the gain still varies 25–27 % at ss and 15–17 % at tt over half a band against ±15 %, and the
+       bandwidth between the ends and at the hold point comes with the bandwidth after trim
    * - R32
      - the ISF-derived gain is 1.58× the tuning run's at ss, f_LO 1.32 GHz, where the jitter
        misses most, and nothing compares the two
      - high
      - find the cause; hold the ISF-derived gain within 15 % of the local gain at every model
        point as a printed figure, with a known-answer test of the ISF extraction
-     - bench ``model`` (a printed ratio of the two gains); a test of the ISF extraction
-     - pending: comes with the ring's noise work (the row of this finding in ``signoff/pending``)
+     - bench ``model`` (``kvco_isf_ratio``, ``isf_dc_ratio``); ``tests/measure/test_ring_gain.tcl``
+     - met: the ISF deck kicked a ring whose track DAC was still settling, and kicks of one sign
+       added a term in q²; with the track held at its level and kicks of both signs the ISF gain
+       is 0.97–0.99 of the local slope at the six points, and the known-answer ring agrees within 2 %
    * - R33
      - the relock at ss, f_LO 1.32 GHz rides a 110 ns tail within a picosecond of 5 ps, so
        it reads 0.665, 0.669 and 1.032 µs at steps of 2, 3 and 4 ps
@@ -485,8 +493,9 @@ mixer's netlist. R35–R39 come from a second reading of the revised plan.
      - medium
      - state the coefficients in the datasheet and give the jitter with every flicker density
        10 dB higher, as a sensitivity that gates nothing
-     - bench ``model`` (the noise budget with the flicker raised)
-     - pending: comes with the ring's noise work (the row of this finding in ``signoff/pending``)
+     - bench ``model`` (``jitter_flicker_10db_ps``); ``doc/datasheet.md`` (Jitter by source)
+     - met: the datasheet states BSIM-CMG's defaults (NOIA, NOIB, NOIC, EM, EF); with every flicker
+       density 10 dB higher the jitter is 1.14–1.88 ps
    * - R35
      - the ring at word 2048 moves about 33 % between 0.735 V, −20 °C and 0.665 V, 105 °C; a
        track of ±20 % leaves vctl 70–270 mV outside its window after a calibration at one
@@ -495,7 +504,8 @@ mixer's netlist. R35–R39 come from a second reading of the revised plan.
      - the track spans the ring's own drift both ways about the search's start code (−25 % and
        +33 %, about 13 bits at 0.5 MHz)
      - bench ``drift`` (a calibration at each extreme run at the other); ``make track``
-     - pending: rows ``drift_vctl_high``, ``drift_vctl_span``, ``track-ramp``
+     - met in bench ``drift``: vctl stays within 0.347–0.354 V at every corner after a calibration
+       at each of the five conditions run at the other four; ``track-ramp`` not run again
    * - R36
      - at ss, f_LO 1.32 GHz the pump is set for the slope at the lock (0.375 V), while the
        tracking holds vctl near 0.34 V, where the loop crosses at 9.8 MHz with 50.7°
@@ -527,4 +537,8 @@ mixer's netlist. R35–R39 come from a second reading of the revised plan.
      - hold the low-pass's capacitor isolated through standby, keep any corner setting as a
        saved code, and let the relock run wake them as the chip does
      - bench ``model`` (``relock_us`` with the low-pass in the wake)
-     - pending: comes with the ring's noise work (row ``track-noise``)
+     - met another way: isolated, the node drooped 11–20 mV a ms through the track footer's gate
+       leakage, about 1 GHz a ms of standby, so the track DAC stays on and drives the node through
+       standby instead; the ring's start still kicks the node, which 85 fF to the enable's
+       complement cancels to within 7 MHz, and bench ``model`` measures that kick and its 6 µs
+       decay and wakes the behavioural ring with both (relock 0.33–0.52 µs)

@@ -28,9 +28,10 @@ aring evco ring_ok ring_dly
 .model ring_dly d_buffer(rise_delay={ring_startup} fall_delay={tdig})
 aana [bias_ok ring_ok eobuf edac] [bias_a ring_a obuf_a dac_a] bunit
 
-* ring: band table, the kick of its start on the track node (GHz) restored by the low-pass, the phase integrator
+* ring: band table, the low-pass taking back the kick of its start on the track node (GHz), which
+* the band table holds because the tuning reads a ring just woken, then the phase integrator
 xtab b0 b1 b2 b3 b4 vctl fghz mism vss papyx_tables
-Bftrk ftrk vss V = v(fghz) + track_wake*exp(-max(time - track_on, 0)/track_tau)
+Bftrk ftrk vss V = v(fghz) - track_wake*(1 - exp(-max(time - track_on, 0)/track_tau))
 Eron ron vss ring_a vss {vdd_v}
 Nvco ron ftrk p0 p1 p2 vdd vss vco_m
 .model vco_m vco_beh ph0={ph0} fnom={fnom} a=3

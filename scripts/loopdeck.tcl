@@ -263,11 +263,12 @@ if {$core eq "behavioural"} {
     expr {srand([dict get $stimulus seed])}
     set ph0 [expr {rand()}]
 
-    # The ring's start kicks its track node, which the low-pass restores over microseconds
+    # The ring's start kicks its track node, which the band table holds (the tuning reads a ring
+    # just woken) and the low-pass takes back over microseconds
     set hold [dict get $blocks track_hold]
     set track_wake [expr {[dict get $hold hz_per_v] * [dict get $hold kick_v] / 1e9}]
     set track_tau [dict get $hold tau_s]
-    puts "loopdeck: the ring's start kicks its track node by [format %+.3f [expr {[dict get $hold kick_v] * 1e3}]] mV, so it wakes [format %+.2f [expr {$track_wake * 1e3}]] MHz off, restored in [format %.2f [expr {$track_tau * 1e6}]] us"
+    puts "loopdeck: the ring's start kicks its track node by [format %+.3f [expr {[dict get $hold kick_v] * 1e3}]] mV, so it wakes [format %+.2f [expr {$track_wake * 1e3}]] MHz off its settled frequency, restored in [format %.2f [expr {$track_tau * 1e6}]] us"
     set instance " papyx_core_beh vdd_v=$vdd r1=[dict get $blocks r1_ohm] c1=$c1 c2=$c2
 + icp_per_code=[dict get $blocks icp_per_code_a] fpost=$fpost tlim=$tlim
 + div_delay=[dict get $blocks div_delay_s] dac_zero=$dac_zero dac_lsb=$lsb rdac=$rdac

@@ -63,21 +63,24 @@ phase noise by source at tt (bench `model`, an estimate). The registers are in
 
 ### Jitter by source
 
-The estimate integrates 10 kHz to 100 MHz (bench `model`, whole CI runs of 3a347bd and ae99101,
-which agree to the digit). The ring's
-noise is split into each stage's own and the part from the node vsn that the three stages
-share (its footers and the track DAC's mirror), which moves them together and is counted once,
-the stages summed in amplitude. The mixer's kT/C is set against the IF at its hold node
+The estimate integrates 10 kHz to 100 MHz (bench `model`, whole CI run of b9cabf4). The ring's
+noise is split into each stage's own and the part from the node vsn that the three stages share
+(its footers and the track DAC behind the low-pass). The shared part is the noise current into
+vsn, held at its running level, times the ring's measured pushing there, so it moves the three
+stages together and is counted once. The ISF comes from charge kicks of both signs into one ring
+against an unkicked twin, with the track input held at the DAC's level, and the gain that it
+gives from vctl's pull agrees with the local slope within 3.3 % at every point
+(`kvco_isf_ratio` 0.967–0.985). The mixer's kT/C is set against the IF at its hold node
 (`if_sample_amp_v`), the limiter's noise against the IF at its input.
 
-| Point | Total | Ring own | Ring shared | hm + lim | MASH | R1 | cp |
-|---|---|---|---|---|---|---|---|
-| tt, f_LO 1.32 GHz | 5.67 | 2.38 | 5.12 | 0.23 | 0.32 | 0.18 | 0.04 |
-| tt, f_LO 1.60 GHz | 4.82 | 2.51 | 4.11 | 0.18 | 0.12 | 0.13 | 0.02 |
-| ss, f_LO 1.32 GHz | 8.61 | 3.88 | 7.66 | 0.45 | 0.34 | 0.22 | 0.05 |
-| ss, f_LO 1.60 GHz | 5.74 | 2.84 | 4.96 | 0.46 | 0.20 | 0.17 | 0.04 |
-| ff, f_LO 1.32 GHz | 3.97 | 1.88 | 3.49 | 0.12 | 0.19 | 0.09 | 0.02 |
-| ff, f_LO 1.60 GHz | 4.13 | 1.81 | 3.70 | 0.10 | 0.12 | 0.08 | 0.02 |
+| Point | Total | Ring own | Ring shared | hm + lim | MASH | R1 | cp | Flicker +10 dB |
+|---|---|---|---|---|---|---|---|---|
+| tt, f_LO 1.32 GHz | 1.48 | 0.98 | 1.02 | 0.23 | 0.30 | 0.20 | 0.04 | 1.51 |
+| tt, f_LO 1.60 GHz | 1.30 | 0.85 | 0.92 | 0.21 | 0.20 | 0.18 | 0.04 | 1.33 |
+| ss, f_LO 1.32 GHz | 1.87 | 1.34 | 1.19 | 0.37 | 0.31 | 0.17 | 0.04 | 1.88 |
+| ss, f_LO 1.60 GHz | 1.58 | 1.09 | 1.00 | 0.48 | 0.24 | 0.16 | 0.04 | 1.60 |
+| ff, f_LO 1.32 GHz | 1.11 | 0.67 | 0.81 | 0.14 | 0.28 | 0.14 | 0.03 | 1.16 |
+| ff, f_LO 1.60 GHz | 1.06 | 0.66 | 0.80 | 0.11 | 0.16 | 0.12 | 0.02 | 1.14 |
 
 All figures are ps rms, and the LO is taken as noiseless. The ASAP7 model cards carry no noise
 parameters, so every noise figure uses BSIM-CMG's defaults, the same for all eight n- and p-type
@@ -93,24 +96,22 @@ While locked, the logic holds the DAC at word 120 (0.351 V at tt, 0.333 V at ss,
 ff) with the preset switch open, and steps the 13-bit tracking word one code towards it every
 TRACK_PERIOD cycles of clk_lo4 (64 by default, 160–194 ns), on the comparator's decision. The
 word saturates at 0 and 8191, is kept through standby, and is 4096 for every band search and
-trim. With 0.3–0.5 MHz a code it slews 1.5–3.1 MHz/µs, above the 1.1 MHz/µs of a 125 °C ramp
-in 1 ms at 6.2 GHz, and walking the 130 mV drift budget takes at least 84 µs, 168 times the
-loop's settling. BAND_MAX keeps the band search below a divider limit (default 31). The
+trim. A code moves the ring 0.3–0.65 MHz at 6.22 GHz, so the word slews 1.5–4 MHz/µs, above
+the 1.1 MHz/µs of a 125 °C ramp in 1 ms. BAND_MAX keeps the band search below a divider limit (default 31). The
 registers are in `doc/registers.md`.
 
-The tracking path does not yet cover the drift. The ring moves about 33 % between 0.735 V,
-−20 °C and 0.665 V, 105 °C, while the word spans about 22 %, so after a calibration at one
-extreme the word saturates at the other (bench `drift`, rows in `signoff/pending`). In the
-phase-domain model (`make track`, tt, f_LO 1.46 GHz) the loop holds lock through a ramp of
-125 °C in 1 ms after a calibration at 25 °C, with vctl inside 0.36–0.38 V and the phase error
-under 0.015 reference cycles, provided the word spans at least 23.1 % (the ring drifts +7.9 %
-to −20 °C and −11.0 % to 105 °C at band 22). The steps as built cost 1.05 ps rms over the
-ramp, and at constant temperature the one-step dither gives a −32.6 dBc line at 2.86 MHz; a
-2–10 µs low-pass between the DAC and the ring would bring them to 0.1–0.15 ps rms and −49 to
-−53 dBc in the model.
+The word spans 55–59 % of the ring's frequency at 6.22 GHz about its start word, more than the
+ring's own drift between 0.735 V, −20 °C and 0.665 V, 105 °C in either direction. After a
+calibration at any of the five supply and temperature conditions and a run at each of the
+others, the tracking holds vctl within 0.346–0.354 V at every corner (bench `drift`, whole CI run
+of b9cabf4). Its largest step is 0.64–0.65 MHz, over the 0.5 MHz of row `track_step`, because
+the track footer works in weak inversion and the word's law is exponential in kT/q; the row is
+in `signoff/pending`. The ring sees the word through a 6 µs low-pass, which the DAC drives
+through standby, so the ring wakes within 7 MHz of the frequency it left (the kick of its own
+start, which bench `model` measures and the relock run includes).
 
 A gain trim made at one end of the temperature range and used at the other gives bandwidths of
-4.58–12.20 MHz (`make trim-temp`, tt, ss and ff at both LO ends), because I_cp·R1 at a fixed
+4.58–12.20 MHz (`make trim-temp` on the ring before its rebuild, tt, ss and ff at both LO ends), because I_cp·R1 at a fixed
 code rises 55–60 % from −20 to 105 °C. With the trim made at the temperature of use the
 bandwidth is 5.60–10.24 MHz, and the phase margin is 54° or more in every case.
 

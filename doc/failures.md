@@ -392,6 +392,12 @@ low-pass, a 13-bit track DAC):
   0.45 mV from its own lock: a phase step leaves a tail of about 80 ns in the loop filter (the
   model of the same stimulus reads 57, 34 and 11 ppm at 280, 340 and 400 ns). Fix: the whole
   deck runs 380 ns (6.2 ppm there, 18.6 ppm at 340 ns).
+- **model_settle read 54.76 % at ss on the rebuilt ring** (CI run of b9cabf4): after the phase
+  step the model overshot to +7.1 ps and the fitted core to +5.0 ps, and the model's tail crossed
+  5 ps 40 ns later. The behavioural ring added the kick of its start on the track node
+  (−0.58 MHz at ss) to a band table that already holds it, because the tuning reads a ring just
+  woken; the fitted ring, from the same table, had it once. Fix: the behavioural ring starts on
+  its table and the low-pass takes the kick back over its 6 µs.
 
 ## Logic
 - **A lock check passed with the ring at its rail.** `4'(SPREAD)` of an int parameter stays
