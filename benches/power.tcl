@@ -149,8 +149,9 @@ for {set i 0} {$i < [llength $lines]} {incr i} {
             append text " [string range [lindex $lines $i] 1 end]"
         }
         set words [regexp -all -inline {\S+} $text]
-        set at [lsearch -exact $words vdd]
-        if {$at < 0} { fail "instance $instance of papyx_core has no vdd pin" }
+        # the supply pin is the last vdd, because an always-on enable may be tied to vdd as well
+        set at [lindex [lsearch -all -exact $words vdd] end]
+        if {$at eq ""} { fail "instance $instance of papyx_core has no vdd pin" }
         lappend metered "Vm_$instance vdd vdd_$instance 0" [join [lreplace $words $at $at vdd_$instance]]
         lappend blocks $instance
         continue
