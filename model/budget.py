@@ -256,6 +256,18 @@ def isf_dc_ratio(blocks):
     return mean / (2 * np.pi) / blocks["noise"]["push"]["n1_hz_per_a"]
 
 
+def ring_free_running(blocks, offset=1e6):
+    """The free-running ring at an offset: L in dBc/Hz, its power in W and the figure of merit in dB"""
+    f = np.array([offset])
+    density = float((ring_own(f, blocks) + ring_shared(f, blocks))[0])
+    power = blocks["ring_power_w"]
+    if not (isinstance(power, (int, float)) and power > 0):
+        raise BlocksError(f"ring_power_w is not a positive number: {power!r}")
+    level = 10 * math.log10(density / 2)
+    fom = level - 20 * math.log10(blocks["f_target_hz"] / offset) + 10 * math.log10(power / 1e-3)
+    return level, power, fom
+
+
 def hm_lim_phase2(blocks):
     """Phase variance of one limiter edge in rad^2: the sampler's kT/C, then the postfilter and limiter"""
     noise = blocks["noise"]
@@ -343,6 +355,7 @@ def main():
         kvco_old = kvco_frozen(blocks)
         isf_ratio = isf_dc_ratio(blocks)
         pushing = blocks["noise"]["isf"]["pushing_hz_per_v"]
+        ring_free = ring_free_running(blocks)
         product = worst((p["level_dbc"] for p in blocks["products"]), key=lambda level: level)
     except (BlocksError, KeyError, ValueError, TypeError, IndexError, SystemExit) as error:
         sys.exit(f"budget.py: {error}")
@@ -378,6 +391,9 @@ def main():
     print(f"kvco_frozen_ghz_per_v = {kvco_old / 1e9:.3f}")
     print(f"isf_dc_ratio = {isf_ratio:.3f}")
     print(f"supply_pushing_mhz_per_mv = {pushing / 1e9:.3f}")
+    print(f"ring_pn_1mhz_dbc = {ring_free[0]:.2f}")
+    print(f"ring_power_mw = {ring_free[1] * 1e3:.3f}")
+    print(f"ring_fom_db = {ring_free[2]:.2f}")
     print(f"product_worst_dbc = {product:.2f}")
     if args.table:
         with open(args.table, "w") as handle:

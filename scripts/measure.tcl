@@ -82,17 +82,18 @@ if {$stage in {all codes}} {
     # The ring's gain where the loop will lock, from a short deck of the locked band
     lassign [band_point $tuning [dict get $cal band] $f_target] vctl_lock
     set kvco [measure_slope [dict get $cal band] $vctl_lock $f_target]
+    set ring_power $::ring_power
 
     # The kick that the ring's start gives its track node, which every deck woken from standby sees
     set hold [measure_hold [dict get $cal band] $vctl_lock $f_target]
     set fh [open $codes_file w]
     puts $fh "# The codes of scripts/measure.tcl at corner $corner, f_LO [expr {$flo / 1e9}] GHz (written by it)"
-    foreach var {pump tuning cal kvco hold} { puts $fh [list set $var [set $var]] }
+    foreach var {pump tuning cal kvco ring_power hold} { puts $fh [list set $var [set $var]] }
     close $fh
 } else {
     if {![file readable $codes_file]} { fail "stage blocks needs $codes_file from stage codes" }
     source $codes_file
-    if {![info exists kvco] || ![info exists hold]} { fail "$codes_file holds no ring slope or track node; run stage codes again" }
+    if {![info exists kvco] || ![info exists hold] || ![info exists ring_power]} { fail "$codes_file holds no ring slope, ring power or track node; run stage codes again" }
 }
 set band [dict get $cal band]
 set icp [dict get $cal icp]
@@ -103,13 +104,13 @@ puts "measure: band $band, icp $icp, preset $preset, vctl [format %.4f $vctl_loc
 
 # The part of blocks.json that a transistor deck needs
 proc codes_json {} {
-    global corner vdd temp flo frac tuning band icp preset cal vctl_lock kvco kvco_chord f_target pump hold
+    global corner vdd temp flo frac tuning band icp preset cal vctl_lock kvco kvco_chord f_target pump hold ring_power
     return [join [list \
         "  \"corner\": \"$corner\", \"vdd\": $vdd, \"temp\": $temp, \"flo_hz\": $flo, \"frac\": $frac," \
         "  \"tuning\": [json_list $tuning]," \
         "  \"band\": $band, \"icp_code\": $icp, \"preset_word\": $preset, \"kvco_trim_hz_per_v\": [expr {[dict get $cal kvco_ghz_per_v] * 1e9}]," \
         "  \"vctl_lock_v\": $vctl_lock, \"kvco_hz_per_v\": $kvco, \"kvco_chord_hz_per_v\": $kvco_chord, \"f_target_hz\": $f_target," \
-        "  \"dac_zero_v\": [dict get $pump dac_zero], \"dac_lsb_v\": [dict get $pump dac_lsb], \"track_hold\": $hold,"] \n]
+        "  \"dac_zero_v\": [dict get $pump dac_zero], \"dac_lsb_v\": [dict get $pump dac_lsb], \"track_hold\": $hold, \"ring_power_w\": $ring_power,"] \n]
 }
 if {$stage eq "codes"} {
     set fh [open [file join $out codes.json] w]

@@ -207,7 +207,7 @@ REQUIRED = ["corner", "vdd", "temp", "flo_hz", "frac", "tuning", "band", "icp_co
             "kvco_trim_hz_per_v", "vctl_lock_v", "kvco_hz_per_v", "kvco_chord_hz_per_v", "f_target_hz", "icp_a",
             "icp_per_code_a", "cp_mismatch", "cp_mismatch_by_vctl", "r1_ohm", "c1_f", "c2_f", "td_s", "t_pfd_s", "if_amp_v",
             "if_sample_amp_v", "products", "div_delay_s", "dac_zero_v", "dac_lsb_v", "dac_settle_s", "bias_startup_s",
-            "ring_startup_s", "cmp_offset_worst_v", "track_hold", "noise"]
+            "ring_startup_s", "cmp_offset_worst_v", "track_hold", "ring_power_w", "noise"]
 
 
 # Of those, what a loop deck leaves out (scripts/measure.tcl --stage loop): the noise budget's parts

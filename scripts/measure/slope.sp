@@ -15,10 +15,13 @@ Xlow en vlow track b0 b1 b2 b3 b4 lp0 lp1 lp2 vdd 0 vco
 Xhigh en vhigh track b0 b1 b2 b3 b4 hp0 hp1 hp2 vdd 0 vco
 @LOADS@
 .options method=trap
-.save v(lp2) v(hp2)
+.save v(lp2) v(hp2) i(vdd)
 .control
 set wr_singlescale
 tran 1p @TSTOP@ 0 1p uic
 wrdata slope_wave.txt v(lp2) v(hp2)
+meas tran supply avg i(vdd) from=@TSETTLE@ to=@TSTOP@
+let ring = -supply/2
+echo "FIG ring_supply_a = $&ring"
 .endc
 .end

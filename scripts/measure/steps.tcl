@@ -371,9 +371,14 @@ proc measure_slope {band vctl f_ring} {
     lassign [track_levels] level
     set map [list @VLOW@ [expr {$vctl - $step}] @VHIGH@ [expr {$vctl + $step}] @BAND@ [bits b $band 5] \
         @TRACKHELD@ [track_held $level {xlow xhigh}] @TAPLOADS@ [file join $::root spice tap_loads.sp] \
-        @LOADS@ "[tap_loads l]\n[tap_loads h]" @TSTOP@ $t_stop]
+        @LOADS@ "[tap_loads l]\n[tap_loads h]" @TSTOP@ $t_stop @TSETTLE@ $settle]
     set slope [ring_pair_slope slope $map [expr {$vctl - $step}] [expr {$vctl + $step}] $settle]
     if {$slope <= 0} { fail "slope: the ring's local slope is $slope" }
+
+    # Keep one ring's supply power, with its taps driving their loads
+    set fh [open slope.log]; set fig [figures [read $fh]]; close $fh
+    need $fig ring_supply_a
+    set ::ring_power [expr {[dict get $fig ring_supply_a] * $::vdd}]
     return $slope
 }
 

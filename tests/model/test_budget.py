@@ -69,7 +69,7 @@ def synthetic():
     n = 16 + 24123 / 65536
     return {"flo_hz": 1.32e9, "frac": 24123, "temp": 25.0, "f_target_hz": 4 * 1.32e9 * n / (n - 1),
             "kvco_hz_per_v": 2.2e9, "kvco_chord_hz_per_v": 1.9e9, "icp_a": 9e-6, "r1_ohm": 2800.0, "c1_f": 38e-12, "c2_f": 1e-30,
-            "td_s": 0.0, "t_pfd_s": (n - 1) / (4 * 1.32e9), "if_amp_v": 5e-3, "if_sample_amp_v": 20e-3,
+            "td_s": 0.0, "t_pfd_s": (n - 1) / (4 * 1.32e9), "if_amp_v": 5e-3, "if_sample_amp_v": 20e-3, "ring_power_w": 2e-3,
             "products": [{"name": "image", "f_hz": 1e9, "level_dbc": -30.0}],
             "noise": {"isf": {"isf": isf_rows(-1e15, 2e15, 5e14), "pushing_hz_per_v": 4e9},
                       "cp_a2_per_hz": [[1e3, 1e-24], [1e10, 1e-24]], "pfd_reset_s": 50e-12,
@@ -210,6 +210,25 @@ class Ring(unittest.TestCase):
                                                    if row[0] != 0.25]
         with self.assertRaises(ValueError):
             budget.ring_own(ROWS_F, blocks)
+
+
+class FreeRunning(unittest.TestCase):
+    def test_phase_noise_and_figure_of_merit_follow_the_ring_terms(self):
+        # L(1 MHz) is half the single-sided density of the ring's two terms; the figure of merit
+        # takes 20 log(f0 / 1 MHz) off it and adds the power in dBm
+        blocks = synthetic()
+        f = np.array([1e6])
+        density = float((budget.ring_own(f, blocks) + budget.ring_shared(f, blocks))[0])
+        level, power, fom = budget.ring_free_running(blocks)
+        self.assertAlmostEqual(level, 10 * math.log10(density / 2), places=9)
+        self.assertEqual(power, 2e-3)
+        self.assertAlmostEqual(fom, level - 20 * math.log10(blocks["f_target_hz"] / 1e6) + 10 * math.log10(2), places=9)
+
+    def test_a_ring_without_its_power_fails(self):
+        blocks = synthetic()
+        blocks["ring_power_w"] = 0.0
+        with self.assertRaises(budget.BlocksError):
+            budget.ring_free_running(blocks)
 
 
 class MixerAndLimiter(unittest.TestCase):
