@@ -335,7 +335,7 @@ Review of the corners and margins
      - met: the ring is ten times wider and starved by a track footer of 6000 fins at 240 nm
        behind a 6 µs low-pass that the track DAC drives through standby, with vctl steering a few
        percent of the current; the ring's share is 1.03–1.79 ps and the jitter 1.06–1.87 ps at the six model
-       points (bench ``model``, whole CI run of b9cabf4)
+       points (bench ``model``, whole CI run of d3f9c9e)
    * - R22
      - after trim the bandwidth spans 5.46 MHz (ff, f_LO 1.32 GHz) to 10.32 MHz (ss), 1.9 : 1:
        the trim measures K_vco but takes I_cp·R1 as fixed, and it follows absolute
@@ -541,4 +541,4 @@ mixer's netlist. R35–R39 come from a second reading of the revised plan.
        leakage, about 1 GHz a ms of standby, so the track DAC stays on and drives the node through
        standby instead; the ring's start still kicks the node, which 85 fF to the enable's
        complement cancels to within 7 MHz, and bench ``model`` measures that kick and its 6 µs
-       decay and wakes the behavioural ring with both (relock 0.33–0.52 µs)
+       decay and wakes the behavioural ring with both (relock 0.25–0.49 µs)

@@ -63,7 +63,7 @@ phase noise by source at tt (bench `model`, an estimate). The registers are in
 
 ### Jitter by source
 
-The estimate integrates 10 kHz to 100 MHz (bench `model`, whole CI run of b9cabf4). The ring's
+The estimate integrates 10 kHz to 100 MHz (bench `model`, whole CI run of d3f9c9e). The ring's
 noise is split into each stage's own and the part from the node vsn that the three stages share
 (its footers and the track DAC behind the low-pass). The shared part is the noise current into
 vsn, held at its running level, times the ring's measured pushing there, so it moves the three
@@ -81,6 +81,19 @@ gives from vctl's pull agrees with the local slope within 3.3 % at every point
 | ss, f_LO 1.60 GHz | 1.58 | 1.09 | 1.00 | 0.48 | 0.24 | 0.16 | 0.04 | 1.60 |
 | ff, f_LO 1.32 GHz | 1.11 | 0.67 | 0.81 | 0.14 | 0.28 | 0.14 | 0.03 | 1.16 |
 | ff, f_LO 1.60 GHz | 1.06 | 0.66 | 0.80 | 0.11 | 0.16 | 0.12 | 0.02 | 1.14 |
+
+The ring alone, free-running in its locked band (the same estimate, before the loop's
+high-pass), at 1 MHz offset, with its supply power (taps driving their loads) and the figure
+of merit L − 20·log(f0/1 MHz) + 10·log(P/1 mW):
+
+| Point | L(1 MHz) | Power | Figure of merit |
+|---|---|---|---|
+| tt, f_LO 1.32 GHz | −82.0 dBc/Hz | 1.04 mW | −156.8 dB |
+| tt, f_LO 1.60 GHz | −80.7 dBc/Hz | 1.07 mW | −157.1 dB |
+| ss, f_LO 1.32 GHz | −80.5 dBc/Hz | 0.81 mW | −156.4 dB |
+| ss, f_LO 1.60 GHz | −79.9 dBc/Hz | 0.84 mW | −157.4 dB |
+| ff, f_LO 1.32 GHz | −82.7 dBc/Hz | 1.91 mW | −154.9 dB |
+| ff, f_LO 1.60 GHz | −81.2 dBc/Hz | 1.97 mW | −155.0 dB |
 
 All figures are ps rms, and the LO is taken as noiseless. The ASAP7 model cards carry no noise
 parameters, so every noise figure uses BSIM-CMG's defaults, the same for all eight n- and p-type
@@ -104,7 +117,7 @@ The word spans 55–59 % of the ring's frequency at 6.22 GHz about its start wor
 ring's own drift between 0.735 V, −20 °C and 0.665 V, 105 °C in either direction. After a
 calibration at any of the five supply and temperature conditions and a run at each of the
 others, the tracking holds vctl within 0.346–0.354 V at every corner (bench `drift`, whole CI run
-of b9cabf4). Its largest step is 0.64–0.65 MHz, over the 0.5 MHz of row `track_step`, because
+of d3f9c9e). Its largest step is 0.64–0.65 MHz, over the 0.5 MHz of row `track_step`, because
 the track footer works in weak inversion and the word's law is exponential in kT/q; the row is
 in `signoff/pending`. The ring sees the word through a 6 µs low-pass, which the DAC drives
 through standby, so the ring wakes within 7 MHz of the frequency it left (the kick of its own
@@ -119,20 +132,21 @@ bandwidth is 5.60–10.24 MHz, and the phase margin is 54° or more in every cas
 
 Bench `power` runs the whole transistor deck at tt, f_LO 1.60 GHz, woken in lock, released at 10 ns
 and averaged over five reference cycles from 10 ns after the release, and in standby with every enable low but the LO divider's, each
-block on its own metered supply. papyx_ctrl is synthesised by Yosys to 7,554 ASAP7 RVT cells
-(1,242 flops and latches) and run in transistors over windows of an RTL run to lock and into standby; cells
+block on its own metered supply. papyx_ctrl is synthesised by Yosys to 7,473 ASAP7 RVT cells
+(1,245 flops and latches) and run in transistors over windows of an RTL run to lock and into standby; cells
 whose pins hold still are merged by kind and pin levels and their current multiplied by their
 count. The ASAP7 cards leave their junction sections empty, so BSIM-CMG's defaults set the
 leakage and junction loads in these figures.
 
 | Mode | Analog | Logic | Total | Limit |
 |---|---|---|---|---|
-| active, locked | 1.785 mW | 0.596 mW | 2.381 mW | 30 mW |
-| standby | 0.032 mW | 0.070 mW | 0.102 mW | 0.5 mW |
+| active, locked | 2.543 mW | 0.596 mW | 3.139 mW | 30 mW |
+| standby | 0.063 mW | 0.068 mW | 0.131 mW | 0.5 mW |
 
-The figures come from bench power in the whole CI run of ae99101 (3a347bd gave the same). In the locked window hm
-draws 1.190 mW, the vco 0.299 mW, obuf 0.112 mW, trk 0.058 mW, lim 0.040 mW, dac 0.033 mW and
-cp 0.031 mW; in standby hm leaks 0.019 mW, mmd 0.007 mW and lf's follower 0.004 mW.
+The figures come from bench power in the whole CI run of d3f9c9e. In the locked window hm draws
+1.179 mW, the vco 1.072 mW, obuf 0.112 mW, trk 0.056 mW, lim 0.040 mW, dac 0.033 mW and cp
+0.030 mW; in standby the track DAC, which stays on so that the ring's track node keeps its
+level, draws 0.036 mW, hm leaks 0.019 mW and lf's follower 0.004 mW.
 
 ## Logic layout
 
