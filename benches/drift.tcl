@@ -81,10 +81,10 @@ Vt12 t12 0 {c12*vsup}
 Xtrk vdd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 track vdd vss trk
 Xvco en vctl track b0 b1 b2 b3 b4 p0 p1 p2 vdd vss vco
 
-* Hold the ring's low-pass node at the DAC's level through the operating point, since it floats
-* while en is low, and let go of it once the ring runs, since the ring's start kicks the node by a
-* fraction of a mV through the footer's gate, which would take microseconds to decay. A run from
-* zero holds it until the DAC has settled, or the node would start near 0 V.
+* Hold the ring's track node at the DAC's level through the ring's start, and let go of it once the
+* ring runs, because the start kicks the node through the footer's gate and the 6 us low-pass
+* would take far longer than a run to restore it. A run from zero holds it until the DAC has
+* settled, or the node would start near 0 V.
 .param release=250p
 Ehold hold 0 track 0 1
 Shold hold xvco.tg release 0 hold_switch

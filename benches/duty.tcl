@@ -163,7 +163,7 @@ set trackline ""
 if {"track" in $ports} {
     if {![info exists track_v]} { fail "the ring has a track input, but the tuning printed no track level" }
     set trackline "Vtrack track 0 $track_v\n.ic v(xvco.tg)=$track_v"
-    puts "duty: track input and the ring's held low-pass node at $track_v V, as the tuning had them"
+    puts "duty: track input and the ring's track node at $track_v V, as the tuning had them"
 }
 set instance "Xvco [join [lmap port $ports { dict get $nodes $port }]] vco"
 

@@ -463,7 +463,8 @@ foreach node $nodes {
 set level [lindex [split [lindex $start 0] =] 1]
 puts "tuning: track DAC at word 4096 settles at [format %.4f $level] V"
 
-# Start the ring's held low-pass node at the DAC's level, since it floats while en is low
+# Start the ring's track node at the DAC's level, because its 6 us low-pass would take far longer
+# than a run to charge it
 set track "$track\n.ic [join $start] v(xvco.tg)=$level"
 
 # Find the ring's operating point at band 0, where every bank switch is closed
@@ -508,7 +509,7 @@ proc collect {text} {
 set table [collect $text]
 
 # Run the bands that did not run again from zero
-# The solver fails on some bands at some corners. From zero, the ring's held low-pass node starts
+# The solver fails on some bands at some corners. From zero, the ring's track node starts
 # at the DAC's level behind its resistor, and the timing starts after 8.3 ns, once the DAC itself
 # has nearly settled.
 set again {}
