@@ -65,7 +65,8 @@ figure.
 
 That run took 27.5 min on 8 cores, and its closing `times` line gives 167.0 CPU-min (spec
 1376 s, faults 223 s). The first CI run of the rebuilt ring, b9cabf4, missed `model_settle` at ss
-(54.76 %, `doc/failures.md`), in 28 min and 162.1 CPU-min. The doubled
+(54.76 %, `doc/failures.md`), in 28 min and 162.1 CPU-min. The CI run of e85b794, whose changes since d3f9c9e are
+comments and documents, gave the same figures in 23.6 min and 149.8 CPU-min. The doubled
 wire load, the crossings of the ranges and the power by block are in `doc/datasheet.md`; the
 wire-load table and the crossings there were made on the ring before its rebuild.
 
