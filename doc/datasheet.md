@@ -40,8 +40,8 @@ simulated from their schematics with 0.30 fF on every local net.
 
 | Cell | Devices | Figures (tt unless stated) | Bench |
 |---|---|---|---|
-| vco | 47 | three slvt stages ten times the width of a minimum ring (pull-up 120, pull-down 240 fins, l 40 nm), starved by a track footer (6000 fins, 240 nm, weak inversion) that carries almost all the current, with vctl steering a few percent (7 fins, 20 nm) beside a fixed footer (1 fin, 600 nm); the track footer's gate behind a 6 µs low-pass (15 kΩ, 400 pF) that the DAC drives through standby, and 85 fF from that gate to the enable's complement, which cancels most of the kick of the ring's start (−1.7, −0.6 and +6.2 MHz remain at tt, ss and ff); 32 bands of 10·2^k units of 2.3 fF; a skewed first tap (12 P, 4 N fins) before 32 LVT fins; 1.04 mW; the gain varies at most 13.5 % over half a band about 0.35 V at every corner and temperature | bench `osc`; bench `drift`; bench `model` |
-| trk | 32 | 13-bit binary current DAC of one-fin PMOS units over 13824 always-on units, into a diode of the track footer's kind and length (1260 fins, 240 nm) through 571 Ω, so the footer's current grows about exponentially with the word; spans about −29 % to +36 % of the ring's frequency about word 4096 at tt; always on, so the ring's track node keeps its level through standby; 0.061 mW | bench `drift`; bench `power` |
+| vco | 47 | three slvt stages ten times the width of a minimum ring (pull-up 120, pull-down 240 fins, l 40 nm), starved by a track footer (6000 fins, 240 nm, weak inversion) that carries almost all the current, with vctl steering a few percent (7 fins, 20 nm) beside a fixed footer (1 fin, 600 nm); the track footer's gate behind a 6 µs low-pass (15 kΩ, 400 pF) that the DAC drives through standby, and 85 fF from that gate to the enable's complement, which cancels most of the kick of the ring's start (−1.96, −0.58 and +4.41 MHz remain at tt, ss and ff, band 24 at f_LO 1.46 GHz in bench loop); 32 bands of 10·2^k units of 2.3 fF; a skewed first tap (12 P, 4 N fins) before 32 LVT fins; 1.07 mW in bench power; the gain varies 7–9 % at ff, 15–17 % at tt and 25–27 % at ss over half a band about 0.35 V (bench osc), against the ±15 % aim | bench `osc`; bench `drift`; bench `model` |
+| trk | 32 | 13-bit binary current DAC of one-fin PMOS units over 13824 always-on units, into a diode of the track footer's kind and length (1260 fins, 240 nm) through 571 Ω, so the footer's current grows about exponentially with the word; spans 55–59 % of the ring's frequency at 6.22 GHz (bench drift), largest step 0.64–0.65 MHz; always on, so the ring's track node keeps its level through standby; 0.056 mW, 0.036 mW in standby (bench power) | bench `drift`; bench `power` |
 | obuf | 10 | NAND2 and inverter behind a duty loop (input AC-coupled through 25 fF, its level set by a stacked-inverter amplifier from the output's average, settles in about 4 ns); 12.2/10.0 ps edges into 22 fF (ss 17.8/14.4 ps), 117 µW at 6.8 GHz; fed from the ring (band 24, p2 at 56.9 %) the duty is 49.7 % | `benches/blocks/obuf_tb.sp` (`make blocks`, tt); bench `duty` |
 | mmd | 93 | TSPC ÷15..18, ratio captured at the start of S3 on a static clock; its own buffer drives clk_div into the routed clock tree's 7.8 fF (bench `flow`), shown here into 40 fF; 0 wrong ratios of 34 at the ring's top at every corner (ss 7.6, tt 9.4, ff 10.8 GHz) with the ratio from kit flip-flops on clk_div, and 0 wrong of 200 MASH codes at ss and ff with the MASH synthesised to kit cells, 8 ring periods of margin in the ratio path (`make -j8 handoff`); clk_div 59 ps after the output at ss | `benches/blocks/mmd_tb.sp` (`make blocks`) |
 | lodiv | 26 | ÷4 of the LO, held high when disabled | `benches/blocks/lodiv_tb.sp` (`make blocks`, tt) |
@@ -186,7 +186,11 @@ that run (`make layout-plot` draws the last `make flow`).
 The locked corners pair slow devices with low supply, heat and high R and C, and fast devices
 with the opposite. Each block's shortest bench is also run once, outside CI, at four crossings
 of the specification's ranges (`make -j2 crossings`, about 100 min on two threads; logs in
-`build/crossings/`, the table in `benches/crossings.txt`). The wire load stays at 0.30 fF.
+`build/crossings/`, the table in `benches/crossings.txt`). The wire load stays at 0.30 fF. The
+block table below was made on the ring before its rebuild and has not been run since. On the
+rebuilt ring, bench model on d3f9c9e meets every row at ff, 105 °C, 0.665 V but frac_spur_high
+(−20.76 dBc); bandwidth 7.79–7.91 MHz, phase margin at least 58.9°, jitter 1.28 ps, relock
+0.28–0.37 µs. At ss, −20 °C its pump deck still finds no operating point.
 
 | Crossing | Devices | Supply (V) | Temperature (°C) | R and C |
 |---|---|---|---|---|
@@ -220,7 +224,8 @@ supply ramp and windows that follow the ring. Every miss is listed in `signoff/p
 No analog block is drawn on ASAP7, so the locked corners carry 0.30 fF on every local net, twice
 the specification's 0.15 fF estimate, as the stand-in for layout. The table gives each row's
 worst figure and its margin to the limit at both loads, over every corner and point of the row,
-and a negative margin is a miss. The 0.30 fF figures come from the whole CI run of 81c16c6. The
+and a negative margin is a miss. The table was made on the ring before its rebuild and has not
+been run since. The 0.30 fF figures come from the whole CI run of 81c16c6. The
 0.15 fF figures come from `make wire-table` (each bench through `signoff sim ... --at
 cwire=0.15e-15`) on 66a236b, whose cells and benches are those of 81c16c6 apart from the
 limiter-noise deck and the block benches. Bench model at 0.15 fF ran again on 4836df7, which

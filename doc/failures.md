@@ -520,6 +520,9 @@ low-pass, a 13-bit track DAC):
   `benches/power/netlist.tcl` copied only the cells that the netlist uses while the logic deck
   drives every clock root through a BUFx4. Fix: the copy always takes BUFx4; `signoff sim`
   of bench power at tt then gives 2.381 mW locked and 0.102 mW in standby.
+- **The track DAC's power read 0 mW** in the CI run of b9cabf4: bench power meters each block on
+  the first vdd of its instance line, and trk's enable, now tied to vdd, came first. Fix: the
+  last vdd pin is metered (0.056 mW locked, 0.036 mW in standby).
 
 ## Crossings of the ranges
 - **The bias, pump and PFD benches find no operating point at ss_cold** (and the pump's at
