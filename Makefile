@@ -8,7 +8,7 @@ CONFIG := signoff/papyx.toml
 
 PYTHON_EXE ?= python3
 
-.PHONY: flow layout-plot all setup netlist osdi loop model sim rtl calibrate model-tests plots signoff test clean wire-table tuning-plot track trim-temp crossings
+.PHONY: flow layout-plot all setup netlist osdi loop model sim rtl calibrate model-tests plots signoff test clean wire-table tuning-plot osc-range track trim-temp crossings
 
 all: setup loop plots
 
@@ -122,6 +122,23 @@ build/wire/%.log:
 OSC_RUNS ?= build/signoff/papyx/spec/osc
 tuning-plot:
 	python3 model/plot_tuning.py $(OSC_RUNS) doc/tuning.png
+
+# Bench osc between the temperature's ends (0, 45, 60 and 80 C) at every process and supply, and
+# at each crossing of the ranges in benches/crossings.txt, outside CI; logs in build/osc_range.
+OSC_RANGE := build/osc_range
+osc-range: netlist calibrate
+	@rm -rf $(OSC_RANGE); mkdir -p $(OSC_RANGE)
+	@echo "osc-range: bench osc at 0, 45, 60 and 80 C at every corner and supply, started"
+	@signoff sim $(CONFIG) osc --at temp=0,45,60,80 --at vdd=0.665,0.70,0.735 --out $(OSC_RANGE)/temps \
+	    -j $$(nproc) > $(OSC_RANGE)/temps.log 2>&1; echo "signoff sim exit status $$?" >> $(OSC_RANGE)/temps.log
+	@sed -n 's/^\([a-z][a-z0-9_]*\)[[:space:]]\{1,\}\([a-z]*\)[[:space:]]\{1,\}\(.*\)$$/\1 \2 \3/p' benches/crossings.txt | \
+	    while read name corner overrides; do \
+	        echo "osc-range: bench osc at $$name ($$corner $$overrides)"; \
+	        signoff sim $(CONFIG) osc --corner $$corner $$(for o in $$overrides; do printf -- '--at %s ' $$o; done) \
+	            --out $(OSC_RANGE)/$$name > $(OSC_RANGE)/$$name.log 2>&1; \
+	        echo "signoff sim exit status $$?" >> $(OSC_RANGE)/$$name.log; \
+	    done
+	@echo "osc-range: ended"; grep -h '^row' $(OSC_RANGE)/*.log
 
 # signoff starts the points of the benches in the order of the locked rows, one a core unless
 # told otherwise, so the loop's whole deck at tt would wait for every osc, model, power and duty

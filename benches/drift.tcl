@@ -170,7 +170,7 @@ proc collect {dir} {
 
 # Find the track DAC nodes at each condition, for the ring decks' nodesets
 # A point whose operating point still fails runs again from zero.
-set nodes {xtrk.pg track xtrk.dio}
+set nodes {xtrk.pg track}
 set control ".control\nset noaskquit"
 set i 0
 foreach condition $conditions {
@@ -179,8 +179,11 @@ foreach condition $conditions {
     foreach node $nodes { append control "\nlet x = v($node)\necho \"op $i $node \$&x\"" }
     incr i
 }
+# The DAC's reference node and output start near their levels: from zero, the operating point at
+# tt, 0.735 V, -20 C fails with a singular matrix at the reference node.
 set dir [file join $out bias]
-launch $dir "drift track DAC operating points (written by benches/drift.tcl)\n$includes\n[regsub {Xvco [^\n]*\n.*hold_switch[^\n]*\n} $circuit {}]\n$control\n.endc\n.end"
+set guess ".nodeset v(xtrk.pg)=0.5 v(track)=0.2"
+launch $dir "drift track DAC operating points (written by benches/drift.tcl)\n$includes\n[regsub {Xvco [^\n]*\n.*hold_switch[^\n]*\n} $circuit {}]\n$guess\n$control\n.endc\n.end"
 set text [collect $dir]
 set i 0
 foreach condition $conditions {

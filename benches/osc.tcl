@@ -145,9 +145,67 @@ foreach band $used {
         $band $hold [expr {0.35 - $span}] [expr {0.35 + $span}] [expr {100 * $low}] [expr {100 * $high}]]
 }
 
+# Calibrate for both ends of the output range
+# papyx_ctrl's own band search and trim, on this point's tuning table and the DAC's ends measured
+# here: 6.800 GHz (f_LO 1.60 GHz, F = 0xFFFF) and 5.610 GHz (f_LO 1.32 GHz, F = 0xFFFF). The trim
+# refuses a preset word outside 0.2-0.5 V.
+set calibrate [file join $root build rtl calibrate]
+if {![file executable $calibrate]} {
+    puts stderr "osc.tcl: no $calibrate (make -C rtl calibrate builds it)"
+    exit 1
+}
+set dir [file join $out dac]
+file mkdir $dir
+set deck [file join $dir deck.sp]
+set corner ""
+set temp ""
+foreach {key value} $options {
+    switch -- $key {
+        --corner { set corner $value }
+        --temp { set temp $value }
+    }
+}
+set fh [open $deck w]
+puts $fh "DAC ends for the calibration (written by benches/osc.tcl)"
+if {$corner eq ""} { puts $fh ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)" }
+puts $fh ".param code=0\nVdd vdd 0 {vdd}\nVcode bit 0 {code*vdd}"
+puts $fh "Xdac vdd bit bit bit bit bit bit bit bit dacout vdd 0 dac"
+puts $fh "Xcmp 0 vctl dacout q vdd 0 cmp\nXlf vctl 0 dacout vdd 0 lf\nRdc vctl vfix 1g\nVfix vfix 0 0.35"
+puts $fh ".options rshunt=1e12\n.control\nop\nlet v0 = v(dacout)\necho \"FIG dac_code0_v = \$&v0\""
+puts $fh "alterparam code=1\nreset\nop\nlet v1 = v(dacout)\necho \"FIG dac_code255_v = \$&v1\"\n.endc\n.end"
+close $fh
+if {$corner eq ""} {
+    set failed [catch {exec ngspice -b $deck > [file join $dir run.log] 2>@1}]
+} else {
+    set command [list tclsh [file join $root scripts spice.tcl] $corner $deck $dir]
+    if {$temp ne ""} { lappend command temp=$temp }
+    set failed [catch {exec {*}$command > /dev/null 2>@stderr}]
+}
+set fh [open [file join $dir run.log]]; set text [read $fh]; close $fh
+if {$failed || ![regexp -line {^FIG dac_code0_v = (\S+)$} $text -> zero] || ![regexp -line {^FIG dac_code255_v = (\S+)$} $text -> full]
+    || ![string is double -strict $zero] || ![string is double -strict $full] || $full <= $zero} {
+    puts stderr "osc.tcl: the DAC's ends were not measured, see [file join $dir run.log]"
+    exit 1
+}
+set lsb [expr {($full - $zero) / 255.0}]
+foreach end {top bottom} flo {1.60 1.32} {
+    set command [list $calibrate --tuning [file join $out tuning.txt] --flo-ghz $flo --frac 65535 \
+        --dac-zero-v [format %.5f $zero] --dac-lsb-v [format %.7f $lsb] --seed 1]
+    puts "osc: [join $command]"
+    catch {exec {*}$command 2>@1} text
+    if {![regexp -line {^cal_ok = ([01])$} $text -> ok($end)] || ![regexp -line {^band = (\d+)$} $text -> band]
+        || ![regexp -line {^preset = (\d+)$} $text -> preset]} {
+        puts stderr "osc.tcl: the calibration at f_LO $flo GHz printed no result:\n$text"
+        exit 1
+    }
+    puts "osc: calibration at f_LO $flo GHz, F 0xFFFF: band $band, preset word $preset, [expr {$ok($end) ? "locked" : "failed"}]"
+}
+
 puts "f_min_ghz = $freq(0,0.20)"
 puts "f_max_ghz = $freq(31,0.50)"
 puts "overlap_min = [format %.4f $overlap]"
 puts "kvco_min_ghz_per_v = [format %.3f $kmin]"
 puts "kvco_max_ghz_per_v = [format %.3f $kmax]"
 puts "gain_variation_pct = [format %.1f [expr {100 * $variation}]]"
+puts "cal_top_ok = $ok(top)"
+puts "cal_bottom_ok = $ok(bottom)"

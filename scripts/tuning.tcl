@@ -443,7 +443,7 @@ proc run_deck {dir deck {tuning 0}} {
 
 # Find the track DAC's operating point at the band search's start word
 set track "Xtrk vdd 0 0 0 0 0 0 0 0 0 0 0 0 vdd track vdd vss trk"
-set nodes [list track xtrk.pg xtrk.dio]
+set nodes [list track xtrk.pg]
 for {set k 0} {$k < 13} {incr k} { lappend nodes xtrk.d$k }
 set text [run_deck [file join $work trk] "track DAC at word 4096, operating point (written by scripts/tuning.tcl)
 $includes
