@@ -425,9 +425,9 @@ Review of the corners and margins
        2–10 µs low-pass (a thirteenth bit, or the low-pass counted as the smoothing)
      - bench ``drift`` (rows ``drift_vctl_high``, ``drift_vctl_span``, ``track_authority``,
        ``track_step``); the model's temperature ramp (``make track``)
-     - partial: a 13-bit word spans 55–59 % of the ring's frequency about word 4096, so
-       ``drift_vctl_high`` and ``drift_vctl_span`` are met; ``track_step`` misses at 0.63–0.65 MHz
-       after three attempts, and ``track-ramp`` has not been run again (``signoff/pending``)
+     - partial: a 13-bit word spans 30.7–32.5 % of the ring's frequency about word 4096, more
+       than the ring's own drift since R40, so the drift rows are met and ``track_step`` is met
+       at 0.352–0.355 MHz; ``track-ramp`` has not been run again (``signoff/pending``)
    * - R30
      - a step once both cores are locked adds at least the 0.4 µs of settling to 5 ps:
        16–23 min of one thread a corner on the whole deck, 48–69 CPU-min on a CI run already
@@ -542,3 +542,10 @@ mixer's netlist. R35–R39 come from a second reading of the revised plan.
        standby instead; the ring's start still kicks the node, which 85 fF to the enable's
        complement cancels to within 7 MHz, and bench ``model`` measures that kick and its 6 µs
        decay and wakes the behavioural ring with both (relock 0.25–0.49 µs)
+   * - R40
+     - ss, 0.665 V, 45–60 °C: band 31 tops out at 6.72–6.75 GHz and the calibration for 6.8 GHz
+       fails
+     - high
+     - track DAC without its series resistor, RVT mirror
+     - bench ``osc`` (``cover_high_mid``, ``cal_top_mid``); ``make osc-range``
+     - met

@@ -23,9 +23,9 @@ the letter "A 3.2-to-3.8 GHz Harmonic-Mixer-Based Dual-Feedback Fractional-N PLL
 
 ## Results
 
-Every figure below comes from the whole CI run of d3f9c9e (`.ci/run` on a clean clone with an
-empty HOME: SIGNOFF OPEN, 27 of 29 rows met, every fault caught), unless the row says
-otherwise. In that run the mixer hands the limiter 69–183 mV of IF, and the model counts
+Every figure below comes from the whole CI run of ae5d648 (`.ci/run` on a clean clone with an
+empty HOME: SIGNOFF OPEN, 30 of 31 rows met, every fault caught), unless the row says
+otherwise. In that run the mixer hands the limiter 63–173 mV of IF, and the model counts
 every line n·f_LO ± k·f_IF at the limiter as a product. The limits are the specification's
 (`signoff/papyx.limits.toml`). Figures marked *model* come from bench `model` (the blocks
 measured in transistors at the corner, then the behavioural loop and the noise budget),
@@ -35,40 +35,39 @@ figure.
 
 | Check | Row | Limit | Worst figure (corner) | From | Status |
 |---|---|---|---|---|---|
-| 1 | cover_low | ≤ 5.6 GHz | 5.191 GHz (ff, −20 °C) | transistors | met |
-| 1 | cover_high | ≥ 6.8 GHz | 6.904 GHz (ss, 25 °C) | transistors | met |
-| 1 | band_overlap | ≥ 0.25 band | 0.443 (tt, 105 °C) | transistors | met |
-| 2 | bandwidth | 5–12 MHz | 6.91 MHz (ff, f_LO 1.60 GHz); 11.54 MHz at most (ss, 1.60 GHz) | model | met |
-| 2 | phase_margin | ≥ 50° | 52.2° (ss, 1.60 GHz) | model | met |
-| 3 | jitter | ≤ 5 ps | 1.87 ps (ss, 1.32 GHz), estimate, by source in `doc/datasheet.md` | model | met |
+| 1 | cover_low | ≤ 5.6 GHz | 4.053 GHz (ff, −20 °C) | transistors | met |
+| 1 | cover_high | ≥ 6.8 GHz | 7.384 GHz (ss, 105 °C) | transistors | met |
+| project | cover_high_mid, cal_top_mid | ≥ 6.8 GHz; the calibration for 6.8 GHz locks | 7.336 GHz (ss, 60 °C); locks at ss, 45 and 60 °C | transistors and the calibration tool | met |
+| 1 | band_overlap | ≥ 0.25 band | 0.718 (ss, 105 °C) | transistors | met |
+| 2 | bandwidth | 5–12 MHz | 7.27 MHz (ff, f_LO 1.32 GHz); 11.03 MHz at most (ss, 1.32 GHz) | model | met |
+| 2 | phase_margin | ≥ 50° | 52.5° (ss, 1.32 GHz) | model | met |
+| 3 | jitter | ≤ 5 ps | 1.80 ps (ss, 1.32 GHz), estimate, by source in `doc/datasheet.md` | model | met |
 | 4 | dsm_suppression | ≥ 20 dB | 23.7 dB | model | met |
-| 5 | frac_spur | ≤ −35 dBc | −46.2 dBc (tt, 1.32 GHz) | model | met |
-| project | frac_spur_high | ≤ −35 dBc | −19.5 dBc (ff, 1.32 GHz), −21.4 and −24.5 dBc at ss, with every product at the limiter counted | model | missed |
-| 6 | relock | ≤ 1 µs | 0.494 µs (ff, 1.32 GHz) | model | met |
-| 7 | active_power | ≤ 30 mW | 3.139 mW (tt: analog 2.543, of which the ring 1.072; logic 0.596) | transistors | met |
-| 8 | standby_power | ≤ 0.5 mW | 0.131 mW (tt: analog 0.063, of which the track DAC 0.036; logic 0.068) | transistors | met |
+| 5 | frac_spur | ≤ −35 dBc | −45.0 dBc (ss, 1.32 GHz) | model | met |
+| project | frac_spur_high | ≤ −35 dBc | −20.3 dBc (ff, 1.32 GHz), −26.2 and −28.6 dBc at ss, with every product at the limiter counted | model | missed |
+| 6 | relock | ≤ 1 µs | 0.609 µs (tt, 1.32 GHz) | model | met |
+| 7 | active_power | ≤ 30 mW | 3.130 mW (tt: analog 2.538, of which the ring 1.074; logic 0.592) | transistors | met |
+| 8 | standby_power | ≤ 0.5 mW | 0.127 mW (tt: analog 0.059, of which the track DAC 0.032; logic 0.068) | transistors | met |
 | stretch | jitter_stretch | ≤ 4 ps | as jitter | model | met |
 | stretch | duty_stretch | 48–52 % a seed | 48.38–50.41 % (tt, 20 seeds) | transistors | met |
-| project | lock | ≤ 20 ppm | 17.57 ppm (tt, whole deck, at the end of its 380 ns) | transistors | met |
-| project | lock_corners | ≤ 20 ppm | 17.57 ppm (tt); 7.87 ppm (ss), 1.60 ppm (ff) in the fitted runs, whose ten cycles of the whole deck give the right count and correction | transistors | met |
-| project | model_vctrl | ≤ 20 mV | 0.46 mV (tt) | transistors against model | met |
-| project | model_settle | ≤ 20 % | 18.12 % (tt), 7.64 % (ss), 3.45 % (ff) | transistors against model | met |
+| project | lock | ≤ 20 ppm | 8.07 ppm (tt, whole deck, at the end of its 380 ns) | transistors | met |
+| project | lock_corners | ≤ 20 ppm | 8.07 ppm (tt); 5.64 ppm (ss), 6.48 ppm (ff) in the fitted runs, whose ten cycles of the whole deck give the right count and correction | transistors | met |
+| project | model_vctrl | ≤ 20 mV | 5.07 mV (tt) | transistors against model | met |
+| project | model_settle | ≤ 20 % | 8.29 % (tt), 11.03 % (ss), 4.54 % (ff) | transistors against model | met |
 | project | rtl_bench, rtl_coverage, rtl_reset | 0, ≥ 90 %, 0 | 0 failures, 97.7 %, 0 | RTL | met |
 | project | pump_gain, pump_mismatch | 0.8–1.4 µA a code, ±5 % | 0.977–1.243 µA, −3.24 % (ss) | transistors | met |
-| project | drift_vctl_low, drift_vctl_high, drift_vctl_span | ≥ 0.2 V, ≤ 0.5 V, ≤ 0.130 V | 0.346, 0.354 and 0.008 V (ss) | transistors | met |
-| project | track_step, track_authority | ≤ 0.5 MHz, ≥ 20 % | 0.653 MHz (ff), 55.0 % (ss) | transistors | step missed, authority met |
+| project | drift_vctl_low, drift_vctl_high, drift_vctl_span | ≥ 0.2 V, ≤ 0.5 V, ≤ 0.130 V | 0.349, 0.351 and 0.002 V (ff) | transistors | met |
+| project | track_step, track_authority | ≤ 0.5 MHz, ≥ 20 % | 0.355 MHz (tt), 30.7 % (ff) | transistors | met |
 | project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | +0.189 ns, +0.022 ns, 0 (slow and fast Liberty) | routed logic | met |
 | fault | cp_up_down_swapped | pump_gain fails | −1.243 to −0.977 µA a code | transistors | caught |
-| fault | lf_c2_slip | phase_margin fails | 18.9–29.5° at the six points | model | caught |
+| fault | lf_c2_slip | phase_margin fails | 19.1–29.3° at the six points | model | caught |
 | fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures | RTL | caught |
 | fault | flow_period_in_ns | flow_setup fails | −0.979 ns after the floorplan, where the flow stops | flow | caught |
 
-That run took 27.5 min on 8 cores, and its closing `times` line gives 167.0 CPU-min (spec
-1376 s, faults 223 s). The first CI run of the rebuilt ring, b9cabf4, missed `model_settle` at ss
-(54.76 %, `doc/failures.md`), in 28 min and 162.1 CPU-min. The CI run of e85b794, whose changes since d3f9c9e are
-comments and documents, gave the same figures in 23.6 min and 149.8 CPU-min. The doubled
-wire load, the crossings of the ranges and the power by block are in `doc/datasheet.md`; the
-wire-load table and the crossings there were made on the ring before its rebuild.
+That run took 22.6 min on 8 cores, and its closing `times` line gives 143.5 CPU-min (spec
+1124 s, faults 191 s). The doubled wire load, the crossings of the ranges and the power by
+block are in `doc/datasheet.md`; the wire-load table there was made on the ring before its
+rebuild.
 
 ### CPU by bench
 
@@ -111,21 +110,23 @@ pull the filter down.
 
 The ring is ten times the width of a minimum ring and is starved by one large track footer in
 weak inversion, which carries almost all its current, with vctl steering a few percent; its
-range comes from the bands. The 13-bit track DAC reaches the footer through a 6 µs low-pass
-that filters the DAC's noise, and the DAC stays on through standby, so the node holds its level
-and the ring wakes within 7 MHz of where it stopped. The word spans 55–59 % of the ring's
-frequency, so a calibration at any supply and temperature extreme holds vctl at mid-window at
-the others, but its largest step is 0.64–0.65 MHz against 0.5 MHz (`doc/datasheet.md`,
-Tracking). The mixer
+range comes from the bands. The 13-bit track DAC is a current DAC of identical units into a
+diode that the footer mirrors, with no resistor between them, so the ring's current at a word
+follows neither the R spread nor kT/q, and the top band reaches 7.32 GHz or more at ss between
+the temperature's ends as well (`make osc-range`). The DAC reaches the footer through a 6 µs
+low-pass that filters its noise, and it stays on through standby, so the node holds its level
+and the ring wakes within 3 MHz of where it stopped. The word spans 30.7–32.5 % of the ring's
+frequency in steps of at most 0.355 MHz, so a calibration at any supply and temperature
+extreme holds vctl at mid-window at the others (`doc/datasheet.md`, Tracking). The mixer
 samples behind a prefilter whose first pole sits near 13 GHz, holds and buffers the sample, and
-puts its gain after the postfilter. It hands the limiter at least 55 mV of IF at every corner,
+puts its gain after the postfilter. It hands the limiter at least 63 mV of IF at every corner,
 but its hold's images and the ring's second-harmonic alias keep `frac_spur_high` open
 (`doc/failures.md`, hm and lim).
 
 The lock transient of the whole transistor loop at tt (bench loop, through `make plots`), every
 band's tuning curve at tt, ss and ff (bench osc, through `make tuning-plot`) and the model's
 phase noise estimate by source at the jitter's worst point, ss and f_LO 1.32 GHz (bench model),
-come from the CI run of d3f9c9e.
+come from the CI run of ae5d648.
 
 ![lock transient](doc/lock_tt.png)
 
@@ -136,7 +137,7 @@ come from the CI run of d3f9c9e.
 papyx_ctrl routed by the kit's stock OpenROAD flow (bench flow in the whole CI run of
 0f3a001, drawn by `model/plot_layout.py`): 9,937 cells, 1229 µm² in a 54.4 µm square, clock
 skew 60 ps, and a load of 7.76 fF on clk_div, which `spice/papyx_core.sp` carries. With the
-13-bit tracking word, the CI run of d3f9c9e gives 9,884 cells, 1224 µm², 53 ps of skew and 7.03 fF. The datasheet gives the
+13-bit tracking word, the CI run of ae5d648 gives 9,884 cells, 1224 µm², 53 ps of skew and 7.03 fF. The datasheet gives the
 constraints.
 
 ![routed papyx_ctrl](doc/layout.png)
@@ -171,7 +172,8 @@ of the ranges, logs in `build/crossings/`), `make track` and `make trim-temp` (t
 temperature ramp and the gain trim against temperature, logs in `build/drift/`),
 `make -j4 wire-table` (every bench at 0.15 fF and the table of margins in `doc/datasheet.md`,
 from the `values.csv` of a whole signoff run of the same commit, logs in `build/wire/`),
-`make tuning-plot`, `make flow` (bench flow's script on every core, log `build/flow/flow.log`),
+`make tuning-plot`, `make osc-range` (bench osc at 0, 45, 60 and 80 °C at every corner and
+supply and at the four crossings, logs in `build/osc_range/`), `make flow` (bench flow's script on every core, log `build/flow/flow.log`),
 `make layout-plot` (its routed logic, drawn by KLayout through `$PYTHON_EXE`) and
 `make -j8 handoff` (the MASH in kit cells driving the transistor divider at ss and ff, logs in
 `build/handoff/`; the segments take 17.7 h of CPU at ss and 11.5 h at ff).

@@ -40,8 +40,8 @@ simulated from their schematics with 0.30 fF on every local net.
 
 | Cell | Devices | Figures (tt unless stated) | Bench |
 |---|---|---|---|
-| vco | 47 | three slvt stages ten times the width of a minimum ring (pull-up 120, pull-down 240 fins, l 40 nm), starved by a track footer (6000 fins, 240 nm, weak inversion) that carries almost all the current, with vctl steering a few percent (7 fins, 20 nm) beside a fixed footer (1 fin, 600 nm); the track footer's gate behind a 6 µs low-pass (15 kΩ, 400 pF) that the DAC drives through standby, and 85 fF from that gate to the enable's complement, which cancels most of the kick of the ring's start (−1.96, −0.58 and +4.41 MHz remain at tt, ss and ff, band 24 at f_LO 1.46 GHz in bench loop); 32 bands of 10·2^k units of 2.3 fF; a skewed first tap (12 P, 4 N fins) before 32 LVT fins; 1.07 mW in bench power; the gain varies 7–9 % at ff, 15–17 % at tt and 25–27 % at ss over half a band about 0.35 V (bench osc), against the ±15 % aim | bench `osc`; bench `drift`; bench `model` |
-| trk | 32 | 13-bit binary current DAC of one-fin PMOS units over 13824 always-on units, into a diode of the track footer's kind and length (1260 fins, 240 nm) through 571 Ω, so the footer's current grows about exponentially with the word; spans 55–59 % of the ring's frequency at 6.22 GHz (bench drift), largest step 0.64–0.65 MHz; always on, so the ring's track node keeps its level through standby; 0.056 mW, 0.036 mW in standby (bench power) | bench `drift`; bench `power` |
+| vco | 47 | three slvt stages ten times the width of a minimum ring (pull-up 120, pull-down 240 fins, l 40 nm), starved by a track footer (6000 fins, 240 nm, weak inversion) that carries almost all the current, with vctl steering a few percent (7 fins, 20 nm) beside a fixed footer (1 fin, 600 nm); the track footer's gate behind a 6 µs low-pass (15 kΩ, 400 pF) that the DAC drives through standby, and 85 fF from that gate to the enable's complement, which cancels most of the kick of the ring's start (−1.99, −0.80 and +2.74 MHz remain at tt, ss and ff, bands 25, 28 and 19 at f_LO 1.46 GHz in bench loop); 32 bands of 10·2^k units of 2.3 fF; a skewed first tap (12 P, 4 N fins) before 32 LVT fins; 1.07 mW in bench power; the gain varies 7.9–8.4 % at ff, 15.6–17.2 % at tt and 26.0–28.3 % at ss over half a band about 0.35 V (bench osc), against the ±15 % aim | bench `osc`; bench `drift`; bench `model` |
+| trk | 31 | 13-bit binary current DAC of one-fin RVT PMOS units over 13824 always-on units, straight into a diode of the track footer's kind and length (360 fins, 240 nm) that the footer mirrors 6000:360, so the ring's current is linear in the word and follows neither the R spread nor kT/q; the reference diode is RVT too and keeps 88 mV or more of drop at 105 °C, so it stays saturated and the units match it; spans 30.7–32.5 % of the ring's frequency at 6.22 GHz in steps of 0.20–0.36 MHz (bench drift); always on, so the ring's track node keeps its level through standby; 0.053 mW, 0.032 mW in standby (bench power) | bench `drift`; bench `osc`; bench `power` |
 | obuf | 10 | NAND2 and inverter behind a duty loop (input AC-coupled through 25 fF, its level set by a stacked-inverter amplifier from the output's average, settles in about 4 ns); 12.2/10.0 ps edges into 22 fF (ss 17.8/14.4 ps), 117 µW at 6.8 GHz; fed from the ring (band 24, p2 at 56.9 %) the duty is 49.7 % | `benches/blocks/obuf_tb.sp` (`make blocks`, tt); bench `duty` |
 | mmd | 93 | TSPC ÷15..18, ratio captured at the start of S3 on a static clock; its own buffer drives clk_div into the routed clock tree's 7.8 fF (bench `flow`), shown here into 40 fF; 0 wrong ratios of 34 at the ring's top at every corner (ss 7.6, tt 9.4, ff 10.8 GHz) with the ratio from kit flip-flops on clk_div, and 0 wrong of 200 MASH codes at ss and ff with the MASH synthesised to kit cells, 8 ring periods of margin in the ratio path (`make -j8 handoff`); clk_div 59 ps after the output at ss | `benches/blocks/mmd_tb.sp` (`make blocks`) |
 | lodiv | 26 | ÷4 of the LO, held high when disabled | `benches/blocks/lodiv_tb.sp` (`make blocks`, tt) |
@@ -63,24 +63,24 @@ phase noise by source at tt (bench `model`, an estimate). The registers are in
 
 ### Jitter by source
 
-The estimate integrates 10 kHz to 100 MHz (bench `model`, whole CI run of d3f9c9e). The ring's
+The estimate integrates 10 kHz to 100 MHz (bench `model`, whole CI run of ae5d648). The ring's
 noise is split into each stage's own and the part from the node vsn that the three stages share
 (its footers and the track DAC behind the low-pass). The shared part is the noise current into
 vsn, held at its running level, times the ring's measured pushing there, so it moves the three
 stages together and is counted once. The ISF comes from charge kicks of both signs into one ring
 against an unkicked twin, with the track input held at the DAC's level, and the gain that it
-gives from vctl's pull agrees with the local slope within 3.3 % at every point
-(`kvco_isf_ratio` 0.967–0.985). The mixer's kT/C is set against the IF at its hold node
+gives from vctl's pull agrees with the local slope within 2.6 % at every point
+(`kvco_isf_ratio` 0.974–0.996). The mixer's kT/C is set against the IF at its hold node
 (`if_sample_amp_v`), the limiter's noise against the IF at its input.
 
 | Point | Total | Ring own | Ring shared | hm + lim | MASH | R1 | cp | Flicker +10 dB |
 |---|---|---|---|---|---|---|---|---|
-| tt, f_LO 1.32 GHz | 1.48 | 0.98 | 1.02 | 0.23 | 0.30 | 0.20 | 0.04 | 1.51 |
-| tt, f_LO 1.60 GHz | 1.30 | 0.85 | 0.92 | 0.21 | 0.20 | 0.18 | 0.04 | 1.33 |
-| ss, f_LO 1.32 GHz | 1.87 | 1.34 | 1.19 | 0.37 | 0.31 | 0.17 | 0.04 | 1.88 |
-| ss, f_LO 1.60 GHz | 1.58 | 1.09 | 1.00 | 0.48 | 0.24 | 0.16 | 0.04 | 1.60 |
-| ff, f_LO 1.32 GHz | 1.11 | 0.67 | 0.81 | 0.14 | 0.28 | 0.14 | 0.03 | 1.16 |
-| ff, f_LO 1.60 GHz | 1.06 | 0.66 | 0.80 | 0.11 | 0.16 | 0.12 | 0.02 | 1.14 |
+| tt, f_LO 1.32 GHz | 1.41 | 0.93 | 0.96 | 0.23 | 0.33 | 0.20 | 0.04 | 1.47 |
+| tt, f_LO 1.60 GHz | 1.30 | 0.85 | 0.92 | 0.22 | 0.21 | 0.19 | 0.04 | 1.36 |
+| ss, f_LO 1.32 GHz | 1.80 | 1.27 | 1.12 | 0.44 | 0.37 | 0.20 | 0.04 | 1.85 |
+| ss, f_LO 1.60 GHz | 1.56 | 1.07 | 0.99 | 0.46 | 0.22 | 0.18 | 0.04 | 1.61 |
+| ff, f_LO 1.32 GHz | 1.15 | 0.70 | 0.84 | 0.14 | 0.27 | 0.18 | 0.03 | 1.21 |
+| ff, f_LO 1.60 GHz | 1.09 | 0.68 | 0.81 | 0.12 | 0.18 | 0.17 | 0.03 | 1.14 |
 
 The ring alone, free-running in its locked band (the same estimate, before the loop's
 high-pass), at 1 MHz offset, with its supply power (taps driving their loads) and the figure
@@ -88,12 +88,12 @@ of merit L − 20·log(f0/1 MHz) + 10·log(P/1 mW):
 
 | Point | L(1 MHz) | Power | Figure of merit |
 |---|---|---|---|
-| tt, f_LO 1.32 GHz | −82.0 dBc/Hz | 1.04 mW | −156.8 dB |
-| tt, f_LO 1.60 GHz | −80.7 dBc/Hz | 1.07 mW | −157.1 dB |
-| ss, f_LO 1.32 GHz | −80.5 dBc/Hz | 0.81 mW | −156.4 dB |
-| ss, f_LO 1.60 GHz | −79.9 dBc/Hz | 0.84 mW | −157.4 dB |
-| ff, f_LO 1.32 GHz | −82.7 dBc/Hz | 1.91 mW | −154.9 dB |
-| ff, f_LO 1.60 GHz | −81.2 dBc/Hz | 1.97 mW | −155.0 dB |
+| tt, f_LO 1.32 GHz | −82.2 dBc/Hz | 1.04 mW | −157.0 dB |
+| tt, f_LO 1.60 GHz | −80.9 dBc/Hz | 1.07 mW | −157.3 dB |
+| ss, f_LO 1.32 GHz | −80.6 dBc/Hz | 0.76 mW | −156.8 dB |
+| ss, f_LO 1.60 GHz | −80.3 dBc/Hz | 0.77 mW | −158.1 dB |
+| ff, f_LO 1.32 GHz | −83.1 dBc/Hz | 1.53 mW | −156.2 dB |
+| ff, f_LO 1.60 GHz | −81.4 dBc/Hz | 1.56 mW | −156.2 dB |
 
 All figures are ps rms, and the LO is taken as noiseless. The ASAP7 model cards carry no noise
 parameters, so every noise figure uses BSIM-CMG's defaults, the same for all eight n- and p-type
@@ -109,18 +109,19 @@ While locked, the logic holds the DAC at word 120 (0.351 V at tt, 0.333 V at ss,
 ff) with the preset switch open, and steps the 13-bit tracking word one code towards it every
 TRACK_PERIOD cycles of clk_lo4 (64 by default, 160–194 ns), on the comparator's decision. The
 word saturates at 0 and 8191, is kept through standby, and is 4096 for every band search and
-trim. A code moves the ring 0.3–0.65 MHz at 6.22 GHz, so the word slews 1.5–4 MHz/µs, above
-the 1.1 MHz/µs of a 125 °C ramp in 1 ms. BAND_MAX keeps the band search below a divider limit (default 31). The
+trim. A code moves the ring 0.20–0.36 MHz at 6.22 GHz, so the word slews 1.0–2.2 MHz/µs, above
+the ring's own 0.10–0.24 MHz/µs under a 125 °C ramp in 1 ms (−125 to −312 ppm/°C at word 4096,
+bench drift). BAND_MAX keeps the band search below a divider limit (default 31). The
 registers are in `doc/registers.md`.
 
-The word spans 55–59 % of the ring's frequency at 6.22 GHz about its start word, more than the
-ring's own drift between 0.735 V, −20 °C and 0.665 V, 105 °C in either direction. After a
-calibration at any of the five supply and temperature conditions and a run at each of the
-others, the tracking holds vctl within 0.346–0.354 V at every corner (bench `drift`, whole CI run
-of d3f9c9e). Its largest step is 0.64–0.65 MHz, over the 0.5 MHz of row `track_step`, because
-the track footer works in weak inversion and the word's law is exponential in kT/q; the row is
-in `signoff/pending`. The ring sees the word through a 6 µs low-pass, which the DAC drives
-through standby, so the ring wakes within 7 MHz of the frequency it left (the kick of its own
+The DAC's units feed the diode that the track footer mirrors with no resistor between them, so
+the ring's current is linear in the word and its value at a word depends on neither the R spread
+nor kT/q. The word spans 30.7–32.5 % of the ring's frequency at 6.22 GHz, more than the ring's
+own drift between 0.735 V, −20 °C and 0.665 V, 105 °C in either direction. After a calibration
+at any of the five supply and temperature conditions and a run at each of the others, the
+tracking holds vctl within 0.349–0.351 V at every corner, with words 3307–5150 (bench `drift`,
+whole CI run of ae5d648). The ring sees the word through a 6 µs low-pass, which the DAC drives
+through standby, so the ring wakes within 3 MHz of the frequency it left (the kick of its own
 start, which bench `model` measures and the relock run includes).
 
 A gain trim made at one end of the temperature range and used at the other gives bandwidths of
@@ -140,13 +141,13 @@ leakage and junction loads in these figures.
 
 | Mode | Analog | Logic | Total | Limit |
 |---|---|---|---|---|
-| active, locked | 2.543 mW | 0.596 mW | 3.139 mW | 30 mW |
-| standby | 0.063 mW | 0.068 mW | 0.131 mW | 0.5 mW |
+| active, locked | 2.538 mW | 0.592 mW | 3.130 mW | 30 mW |
+| standby | 0.059 mW | 0.068 mW | 0.127 mW | 0.5 mW |
 
-The figures come from bench power in the whole CI run of d3f9c9e. In the locked window hm draws
-1.179 mW, the vco 1.072 mW, obuf 0.112 mW, trk 0.056 mW, lim 0.040 mW, dac 0.033 mW and cp
-0.030 mW; in standby the track DAC, which stays on so that the ring's track node keeps its
-level, draws 0.036 mW, hm leaks 0.019 mW and lf's follower 0.004 mW.
+The figures come from bench power in the whole CI run of ae5d648. In the locked window hm draws
+1.177 mW, the vco 1.074 mW, obuf 0.112 mW, trk 0.053 mW, lim 0.040 mW, dac 0.033 mW and cp
+0.028 mW; in standby the track DAC, which stays on so that the ring's track node keeps its
+level, draws 0.032 mW, hm leaks 0.019 mW and lf's follower 0.004 mW.
 
 ## Logic layout
 
@@ -187,10 +188,24 @@ The locked corners pair slow devices with low supply, heat and high R and C, and
 with the opposite. Each block's shortest bench is also run once, outside CI, at four crossings
 of the specification's ranges (`make -j2 crossings`, about 100 min on two threads; logs in
 `build/crossings/`, the table in `benches/crossings.txt`). The wire load stays at 0.30 fF. The
-block table below was made on the ring before its rebuild and has not been run since. On the
-rebuilt ring, bench model on d3f9c9e meets every row at ff, 105 °C, 0.665 V but frac_spur_high
-(−20.76 dBc); bandwidth 7.79–7.91 MHz, phase margin at least 58.9°, jitter 1.28 ps, relock
-0.28–0.37 µs. At ss, −20 °C its pump deck still finds no operating point.
+block table below was made on the ring before its rebuild and has not been run since.
+
+The ring itself runs through bench osc at each crossing, and at 0, 45, 60 and 80 °C at every
+corner and at 0.665, 0.70 and 0.735 V (`make osc-range` on ae5d648, 36 points, logs in
+`build/osc_range/`). Every point covers 5.6–6.8 GHz with adjacent bands overlapping by 0.64 of a
+band or more, and papyx_ctrl's own calibration locks at both ends of the output range (f_LO 1.60
+and 1.32 GHz, F = 0xFFFF) at each of them. Band 31 at 0.5 V reaches 7.32 GHz at worst (ss,
+80 °C, 0.665 V) and band 0 at 0.2 V starts at 4.00 GHz at most (ff, 0 °C, 0.735 V). At the
+crossings of passives against transistors the band plan holds too, because no resistor sets
+the ring's current: ff_slow_rc gives band 0 at 3.26–3.35 GHz and band 31 at 8.74–9.18 GHz,
+ss_fast_rc gives band 31 at 7.34–7.71 GHz (each from −20 to 105 °C). The gain varies by up to
+38.3 % over half a band at ss, 0.735 V (22.2 % at tt, 9.4 % at ff), against 26.0–28.3 % at the
+locked ss corner.
+
+Bench model (`signoff sim … --at`, on the cells of ae5d648) meets every row at ff, 105 °C,
+0.665 V but frac_spur_high (−21.93 dBc worst): bandwidth 7.42–7.86 MHz, phase margin at least
+56.3°, jitter 1.29–1.44 ps, relock 0.30–0.42 µs. At ss, −20 °C its pump deck still finds no
+operating point, so it gives no figure there.
 
 | Crossing | Devices | Supply (V) | Temperature (°C) | R and C |
 |---|---|---|---|---|
@@ -217,7 +232,7 @@ supply ramp and windows that follow the ring. Every miss is listed in `signoff/p
 | cmp, decision delay | 1315 ps | 160 ps | 274 ps | 609 ps |
 | hm, IF at the limiter | 154.6 mV | 178.5 mV | 116.8 mV | 67.1 mV |
 | lodiv | ÷4 | ÷4 | ÷4 | ÷4 |
-| vco, top band | 8.85 GHz | 8.90 GHz | 7.31 GHz | 11.46 GHz |
+| vco, top band (bench osc, `make osc-range`) | 7.71 GHz | 8.82 GHz | 7.39 GHz | 9.18 GHz |
 
 ## Margins under doubled wire loads
 

@@ -145,6 +145,25 @@ low-pass, a 13-bit track DAC):
   exponential in kT/q (the footer sits in weak inversion), so each step at −20 °C is about 18 %
   larger than at 25 °C; a reference in trk proportional to absolute temperature is the next
   attempt.
+- **The top band could not reach 6.8 GHz between the temperature's ends.** At ss, 0.665 V, band
+  31 at 0.5 V gave 6.91 GHz at 25 °C, 6.73 at 45 °C, 6.72 at 60 °C and 8.12 at 105 °C with word
+  4096 (scripts/tuning.tcl with the tap loads, runs by hand), and papyx_ctrl's calibration for
+  6.800 GHz (f_LO 1.60 GHz, F = 0xFFFF) failed at 45 °C, because the trim refuses a preset word
+  above 0.5 V. Bench osc ran its rows at −20, 25 and 105 °C only. The footer's current was the
+  DAC's current times exp(I·R1/(n·kT/q)): the exponent of about 1.3 fell 25 % from −20 to 60 °C
+  as kT/q rose; the LVT PMOS diode of the DAC's reference ran at 37–160 mV of drop, so units at
+  0.45 V carried about 6.6 times its current at ss, 105 °C where 4 was meant, rising steeply
+  above 60 °C; and the exponent passed every change of the reference to the ring about 2.2 times
+  over. The same exponent put the band plan on the R spread: ff, 0.735 V, −20 °C with R and C ×
+  1.2 gave band 0 at 7.41 GHz, and ss, 0.665 V, 105 °C with × 0.8 gave band 31 at 6.64 GHz. Fix:
+  no resistor, the diode at 360 fins so that the footer mirrors it 6000:360, and RVT PMOS for
+  the reference diode and every unit, whose drop stays at 88 mV or more. The footer's current at
+  word 4096 then moves by under 5 % from −20 to 105 °C at every corner (operating points run by
+  hand, not kept), the ring's top at ss is 7.32–7.71 GHz at every temperature and supply run
+  (`make osc-range` and the CI run of ae5d648), and the word's law is linear, so its largest
+  step is 0.355 MHz and `track_step` is met with a word that spans 30.7–32.5 %. Bench osc now
+  judges the top at ss, 45 and 60 °C too (`cover_high_mid`, `cal_top_mid`), and `make osc-range`
+  runs it at 0, 45, 60 and 80 °C at every corner and supply and at the crossings.
 
 ## pfd and cp
 - **No code current.** The code bank fed an NMOS diode directly, so both sides sank current.
