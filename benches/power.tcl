@@ -25,8 +25,11 @@ set release 10e-9
 set locked_from [expr {$release + 10e-9}]
 set locked_to [expr {$locked_from + 5 * $tref}]
 set start_drift 2e-3
-set standby_from 8e-9
-set standby_to 28e-9
+# The standby deck starts the track DAC's nets at their operating point, but its current still
+# rises for about 30 ns (0.009 mA over 2-8 ns, 0.045 mA over 8-28 ns, 0.082 mA from 28 ns on at
+# tt), so its window opens at 60 ns.
+set standby_from 60e-9
+set standby_to 80e-9
 set analog_step 3e-12
 # The standby deck has no ring running, so its step may be as long as the LO's 30 ps edges
 # allow: at 10 ps, against 3 ps, every block's figure is the same to 0.01 uW but the divider's,

@@ -174,16 +174,16 @@ bool settle_track(Sim* sim, double limit) {
     return false;
 }
 
-void standby_and_wake() {
-    std::printf("case standby for 5 us and wake, comparator offset 8 mV, ring 0.5 %% slow\n");
+void standby_and_wake(double flo) {
+    std::printf("case standby for 5 us and wake, f_LO %.2f GHz, comparator offset 8 mV, ring 0.5 %% slow\n", flo / 1e9);
     Result before;
-    Sim* sim = locked_at(1.46e9, 24123, before, 0.008);
+    Sim* sim = locked_at(flo, 24123, before, 0.008);
 
     // Move the tracking word well away from mid first
     sim->plant.drift = 0.995;
     bool settled = settle_track(sim, 100e-6);
     int word = sim->dut->track;
-    check(settled && word > TRACK_START + 50, "tracking settled at word %d, vctl %.1f mV", word, sim->plant.vctl * 1e3);
+    check(settled && std::abs(word - TRACK_START) > 50, "tracking settled at word %d, vctl %.1f mV", word, sim->plant.vctl * 1e3);
     double vctl = sim->plant.vctl;
     sim->dut->standby = 1;
     sim->run(sim->now + 1e-6);
@@ -645,7 +645,7 @@ int main(int argc, char** argv) {
         for (double flo : {1.32e9, 1.60e9}) power_up(corner, flo, 24123);
 
     image_counts();
-    standby_and_wake();
+    for (double flo : {1.32e9, 1.46e9, 1.60e9}) standby_and_wake(flo);
     tracking_steps();
     tracking_ramp();
     tracking_disabled();
