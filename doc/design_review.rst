@@ -42,8 +42,8 @@ Review of the plan
      - freeze from standby entry, slips counted exactly, one window discarded on a word change,
        one re-run pulse on a fresh loss, sticky bits write-1-to-clear through toggle
        synchronisers
-     - bench ``rtl``: standby and wake, word step, one injected IF edge
-     - met in RTL: lock 571 ns after a wake, no lol, one re-run on an injected edge
+     - bench ``rtl``: standby and wake at f_LO 1.32, 1.46 and 1.60 GHz, word step, one injected IF edge
+     - met in RTL: lock 520–629 ns after a wake, no lol, one re-run on an injected edge
    * - R3
      - LO 1.60 GHz, α = 0.95: the image, LO feedthrough and ring harmonics fold within 5 MHz
        of f_IF; at 25 dB image rejection the spur is about −31 dBc in band

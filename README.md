@@ -39,7 +39,7 @@ figure.
 | 1 | cover_high | ≥ 6.8 GHz | 7.384 GHz (ss, 105 °C) | transistors | met |
 | project | cover_high_mid, cal_top_mid | ≥ 6.8 GHz; the calibration for 6.8 GHz locks | 7.336 GHz (ss, 60 °C); locks at ss, 45 and 60 °C | transistors and the calibration tool | met |
 | 1 | band_overlap | ≥ 0.25 band | 0.718 (ss, 105 °C) | transistors | met |
-| 2 | bandwidth | 5–12 MHz | 7.27 MHz (ff, f_LO 1.32 GHz); 11.03 MHz at most (ss, 1.32 GHz) | model | met |
+| 2 | bandwidth (open-loop unity-gain frequency) | 5–12 MHz | 7.27 MHz (ff, f_LO 1.32 GHz); 11.03 MHz at most (ss, 1.32 GHz) | model | met |
 | 2 | phase_margin | ≥ 50° | 52.5° (ss, 1.32 GHz) | model | met |
 | 3 | jitter | ≤ 5 ps | 1.80 ps (ss, 1.32 GHz), estimate, by source in `doc/datasheet.md` | model | met |
 | 4 | dsm_suppression | ≥ 20 dB | 23.7 dB | model | met |
@@ -47,7 +47,7 @@ figure.
 | project | frac_spur_high | ≤ −35 dBc | −20.3 dBc (ff, 1.32 GHz), −26.2 and −28.6 dBc at ss, with every product at the limiter counted | model | missed |
 | 6 | relock | ≤ 1 µs | 0.609 µs (tt, 1.32 GHz) | model | met |
 | 7 | active_power | ≤ 30 mW | 3.130 mW (tt: analog 2.538, of which the ring 1.074; logic 0.592) | transistors | met |
-| 8 | standby_power | ≤ 0.5 mW | 0.127 mW (tt: analog 0.059, of which the track DAC 0.032; logic 0.068) | transistors | met |
+| 8 | standby_power | ≤ 0.5 mW | 0.154 mW (tt: analog 0.085, of which the track DAC 0.058; logic 0.068), read from 60 to 80 ns, after the track DAC has settled (bench power on 8c8296f) | transistors | met |
 | stretch | jitter_stretch | ≤ 4 ps | as jitter | model | met |
 | stretch | duty_stretch | 48–52 % a seed | 48.38–50.41 % (tt, 20 seeds) | transistors | met |
 | project | lock | ≤ 20 ppm | 8.07 ppm (tt, whole deck, at the end of its 380 ns) | transistors | met |

@@ -41,7 +41,7 @@ simulated from their schematics with 0.30 fF on every local net.
 | Cell | Devices | Figures (tt unless stated) | Bench |
 |---|---|---|---|
 | vco | 47 | three slvt stages ten times the width of a minimum ring (pull-up 120, pull-down 240 fins, l 40 nm), starved by a track footer (6000 fins, 240 nm, weak inversion) that carries almost all the current, with vctl steering a few percent (7 fins, 20 nm) beside a fixed footer (1 fin, 600 nm); the track footer's gate behind a 6 µs low-pass (15 kΩ, 400 pF) that the DAC drives through standby, and 85 fF from that gate to the enable's complement, which cancels most of the kick of the ring's start (−1.99, −0.80 and +2.74 MHz remain at tt, ss and ff, bands 25, 28 and 19 at f_LO 1.46 GHz in bench loop); 32 bands of 10·2^k units of 2.3 fF; a skewed first tap (12 P, 4 N fins) before 32 LVT fins; 1.07 mW in bench power; the gain varies 7.9–8.4 % at ff, 15.6–17.2 % at tt and 26.0–28.3 % at ss over half a band about 0.35 V (bench osc), against the ±15 % aim | bench `osc`; bench `drift`; bench `model` |
-| trk | 31 | 13-bit binary current DAC of one-fin RVT PMOS units over 13824 always-on units, straight into a diode of the track footer's kind and length (360 fins, 240 nm) that the footer mirrors 6000:360, so the ring's current is linear in the word and follows neither the R spread nor kT/q; the reference diode is RVT too and keeps 88 mV or more of drop at 105 °C, so it stays saturated and the units match it; spans 30.7–32.5 % of the ring's frequency at 6.22 GHz in steps of 0.20–0.36 MHz (bench drift); always on, so the ring's track node keeps its level through standby; 0.053 mW, 0.032 mW in standby (bench power) | bench `drift`; bench `osc`; bench `power` |
+| trk | 31 | 13-bit binary current DAC of one-fin RVT PMOS units over 13824 always-on units, straight into a diode of the track footer's kind and length (360 fins, 240 nm) that the footer mirrors 6000:360, so the ring's current is linear in the word and follows neither the R spread nor kT/q; the reference diode is RVT too and keeps 88 mV or more of drop at 105 °C, so it stays saturated and the units match it; spans 30.7–32.5 % of the ring's frequency at 6.22 GHz in steps of 0.20–0.36 MHz (bench drift); always on, so the ring's track node keeps its level through standby; 0.053 mW, 0.058 mW in standby (bench power) | bench `drift`; bench `osc`; bench `power` |
 | obuf | 10 | NAND2 and inverter behind a duty loop (input AC-coupled through 25 fF, its level set by a stacked-inverter amplifier from the output's average, settles in about 4 ns); 12.2/10.0 ps edges into 22 fF (ss 17.8/14.4 ps), 117 µW at 6.8 GHz; fed from the ring (band 24, p2 at 56.9 %) the duty is 49.7 % | `benches/blocks/obuf_tb.sp` (`make blocks`, tt); bench `duty` |
 | mmd | 93 | TSPC ÷15..18, ratio captured at the start of S3 on a static clock; its own buffer drives clk_div into the routed clock tree's 7.8 fF (bench `flow`), shown here into 40 fF; 0 wrong ratios of 34 at the ring's top at every corner (ss 7.6, tt 9.4, ff 10.8 GHz) with the ratio from kit flip-flops on clk_div, and 0 wrong of 200 MASH codes at ss and ff with the MASH synthesised to kit cells, 8 ring periods of margin in the ratio path (`make -j8 handoff`); clk_div 59 ps after the output at ss | `benches/blocks/mmd_tb.sp` (`make blocks`) |
 | lodiv | 26 | ÷4 of the LO, held high when disabled | `benches/blocks/lodiv_tb.sp` (`make blocks`, tt) |
@@ -58,8 +58,14 @@ simulated from their schematics with 0.30 fF on every local net.
 
 See the README's table of results; `doc/lock_tt.png` is the lock transient of the whole
 transistor loop woken at tt (bench `loop`, run whole), and `doc/phase_noise.png` the model's
-phase noise by source at tt (bench `model`, an estimate). The registers are in
+phase noise by source at the jitter's worst point, ss and f_LO 1.32 GHz (bench `model`, an
+estimate). The registers are in
 `doc/registers.md`.
+
+Bandwidth in this datasheet and in the README is the open-loop unity-gain frequency, where the
+open-loop gain I_cp·Z(f)·K_vco·β/(2π·f) falls to 1 (K_vco in Hz/V), as bench `model` computes it. The
+closed-loop −3 dB bandwidth of the same loop lies above it, so read the row `bandwidth` as the
+crossover and not as the closed-loop corner.
 
 ### Jitter by source
 
@@ -124,9 +130,9 @@ whole CI run of ae5d648). The ring sees the word through a 6 µs low-pass, which
 through standby, so the ring wakes within 3 MHz of the frequency it left (the kick of its own
 start, which bench `model` measures and the relock run includes).
 
-A gain trim made at one end of the temperature range and used at the other gives bandwidths of
-4.58–12.20 MHz (`make trim-temp` on the ring before its rebuild, tt, ss and ff at both LO ends), because I_cp·R1 at a fixed
-code rises 55–60 % from −20 to 105 °C. With the trim made at the temperature of use the
+A gain trim made at one end of the temperature range and used at the other gives bandwidths
+(open-loop unity-gain frequencies) of 4.58–12.20 MHz (`make trim-temp` on the ring before its
+rebuild, tt, ss and ff at both LO ends), because I_cp·R1 at a fixed code rises 55–60 % from −20 to 105 °C. With the trim made at the temperature of use the
 bandwidth is 5.60–10.24 MHz, and the phase margin is 54° or more in every case.
 
 ## Power
@@ -142,12 +148,16 @@ leakage and junction loads in these figures.
 | Mode | Analog | Logic | Total | Limit |
 |---|---|---|---|---|
 | active, locked | 2.538 mW | 0.592 mW | 3.130 mW | 30 mW |
-| standby | 0.059 mW | 0.068 mW | 0.127 mW | 0.5 mW |
+| standby | 0.085 mW | 0.068 mW | 0.154 mW | 0.5 mW |
 
-The figures come from bench power in the whole CI run of ae5d648. In the locked window hm draws
+The active figures come from bench power in the whole CI run of ae5d648, the standby figures
+from bench power on 8c8296f (`signoff sim signoff/papyx.toml power`, whose active figures are
+the same). In the locked window hm draws
 1.177 mW, the vco 1.074 mW, obuf 0.112 mW, trk 0.053 mW, lim 0.040 mW, dac 0.033 mW and cp
 0.028 mW; in standby the track DAC, which stays on so that the ring's track node keeps its
-level, draws 0.032 mW, hm leaks 0.019 mW and lf's follower 0.004 mW.
+level, draws 0.058 mW, hm leaks 0.019 mW and lf's follower 0.004 mW. The standby deck starts the
+track DAC's nets at their operating point, but the DAC's current still rises for about 30 ns,
+so the standby window runs from 60 to 80 ns.
 
 ## Logic layout
 
@@ -253,6 +263,15 @@ windows and bench power averages shorter windows, so the rows of those benches i
 come from the earlier benches. The README gives them at 0.30 fF from the whole CI run of
 58d0d2e; the 0.15 fF runs were not made again.
 
+On the present ring, bench osc at 0.15 fF (`signoff sim signoff/papyx.toml osc --at
+cwire=0.15e-15`, the osc run of `make wire-table`, on the cells of ae5d648) meets cover_low with
+band 0 at 0.2 V at most 4.62 GHz (ff, −20 °C, against 4.05 GHz at 0.30 fF), cover_high with
+7.40 GHz (ss, 105 °C) and band_overlap with 0.97 of a band, and papyx_ctrl's calibration locks
+at both ends of the output range at every corner and temperature. At ff, −20 °C it also locks
+for 5.62 GHz (f_LO 1.32 GHz, F = 0x8000, in band 9; a run of `build/rtl/calibrate` by hand on
+that point's table, not kept). The other benches have not been run at 0.15 fF on the present
+ring, so the rows below other than those three are the earlier ring's.
+
 <!-- wire table: generated by scripts/wiretable.tcl, do not edit by hand -->
 | Row | Limit | 0.15 fF: worst (where) | margin | 0.30 fF: worst (where) | margin | moved |
 |---|---|---|---|---|---|---|
@@ -291,10 +310,11 @@ come from the earlier benches. The README gives them at 0.30 fF from the whole C
 
 Nine rows move by more than a third of their margin between the two loads:
 
-- cover_low and band_overlap: every band branch carries wire in proportion to its weight (1 to
-  15 times cwire beside its 0.2 to 3.2 fF capacitor), so at 0.15 fF the switched capacitance
-  falls by about a third. Band 0 then runs faster (5.30 against 4.50 GHz at ff, −20 °C) and the
-  bands sit closer together, so they overlap by 0.55 instead of 0.32 of a band.
+- cover_low and band_overlap: every band branch carries wire in proportion to its weight (9 to
+  159 times cwire beside its 2.3 to 36.8 fF capacitor on the present ring), so at 0.15 fF the
+  switched capacitance falls. Band 0 then runs faster (on the present ring 4.62 against
+  4.05 GHz at ff, −20 °C, both inside the row) and the bands sit closer together, so they
+  overlap by 0.97 instead of 0.72 of a band (the table's figures are the earlier ring's).
 - phase_margin, frac_spur and relock: at ss the lighter ring needs more switched capacitance,
   so the calibration lands one or two bands lower (25 and 29 against 27 and 30) and the gain trim gives
   7.2 and 6.9 MHz of bandwidth against 10.3 and 10.2 MHz. The narrower loop gains phase margin

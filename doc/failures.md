@@ -542,6 +542,11 @@ low-pass, a 13-bit track DAC):
 - **The track DAC's power read 0 mW** in the CI run of b9cabf4: bench power meters each block on
   the first vdd of its instance line, and trk's enable, now tied to vdd, came first. Fix: the
   last vdd pin is metered (0.056 mW locked, 0.036 mW in standby).
+- **Standby read before the track DAC had settled.** The standby deck starts the DAC's nets at
+  their operating point, yet its current rose from 0.009 mA over 2–8 ns to 0.045 mA over the
+  8–28 ns window and settled at 0.082 mA from about 30 ns (tt, a run of the deck to 240 ns by
+  hand, not kept), so standby read 0.127 mW where the settled draw gives 0.154 mW. Fix: the
+  window runs from 60 to 80 ns.
 
 ## Crossings of the ranges
 - **The bias, pump and PFD benches find no operating point at ss_cold** (and the pump's at

@@ -137,8 +137,10 @@ raised in the middle of a tracking comparison abandons it before the capture sta
 capture always has the comparator to itself.
 
 On release the logic turns on the bias and DAC at the saved word, turns on the ring, restarts
-the divider on an IF edge and closes the loop. The same slip check then raises `lock` about
-0.5 µs after the release. If the check fails, `lol` is raised and one band search is run. A
+the divider on an IF edge and closes the loop. The same slip check, 64 PFD cycles of settling
+and 64 of checking after the wake's own timers, then raises `lock` 629 ns after the release at
+f_LO 1.32 GHz, 572 ns at 1.46 GHz and 520 ns at 1.60 GHz (bench `rtl`, case standby and wake).
+If the check fails, `lol` is raised and one band search is run. A
 standby raised during calibration leaves `cal_valid` clear, so the next wake calibrates
 from the start.
 
