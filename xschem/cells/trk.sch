@@ -22,7 +22,7 @@ C {ipin.sym} -400 120 0 0 {name=p14 lab=t12}
 C {opin.sym} -400 160 0 0 {name=p15 lab=track}
 C {iopin.sym} -400 200 0 0 {name=p16 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p17 lab=vss}
-C {pfet.sym} 0 -200 0 0 {name=N1 model=pmos_rvt nfin=4480 l=40n why="reference diode: one unit fin carries a 4480th of the reference current; RVT keeps its own drop at 90 mV or more at 105 C, so it stays saturated and matches the units' 0.45 V"}
+C {pfet.sym} 0 -200 0 0 {name=N1 model=pmos_rvt nfin=4480 l=40n why="reference diode: one unit fin carries a 4480th of the reference current; RVT keeps its own drop at 88 mV or more at 105 C, so it stays saturated and matches the units' 0.45 V"}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=pg}

@@ -47,7 +47,7 @@ figure.
 | project | frac_spur_high | ≤ −35 dBc | −20.3 dBc (ff, 1.32 GHz), −26.2 and −28.6 dBc at ss, with every product at the limiter counted | model | missed |
 | 6 | relock | ≤ 1 µs | 0.609 µs (tt, 1.32 GHz) | model | met |
 | 7 | active_power | ≤ 30 mW | 3.130 mW (tt: analog 2.538, of which the ring 1.074; logic 0.592) | transistors | met |
-| 8 | standby_power | ≤ 0.5 mW | 0.154 mW (tt: analog 0.085, of which the track DAC 0.058; logic 0.068), read from 60 to 80 ns, after the track DAC has settled (bench power on 8c8296f) | transistors | met |
+| 8 | standby_power | ≤ 0.5 mW | 0.154 mW (tt: analog 0.085, of which the track DAC 0.058; logic 0.068), read from 60 to 80 ns, after the track DAC has settled (bench power on 8c8296f and in the CI run of 07523c8) | transistors | met |
 | stretch | jitter_stretch | ≤ 4 ps | as jitter | model | met |
 | stretch | duty_stretch | 48–52 % a seed | 48.38–50.41 % (tt, 20 seeds) | transistors | met |
 | project | lock | ≤ 20 ppm | 8.07 ppm (tt, whole deck, at the end of its 380 ns) | transistors | met |
@@ -61,11 +61,14 @@ figure.
 | project | flow_setup, flow_hold, flow_drc | ≥ 0, ≥ 0, 0 | +0.189 ns, +0.022 ns, 0 (slow and fast Liberty) | routed logic | met |
 | fault | cp_up_down_swapped | pump_gain fails | −1.243 to −0.977 µA a code | transistors | caught |
 | fault | lf_c2_slip | phase_margin fails | 19.1–29.3° at the six points | model | caught |
-| fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures | RTL | caught |
+| fault | fll_counts_in_lo4 | rtl_bench fails | 108 failures (118 with the wake case at three LO points, CI run of 07523c8) | RTL | caught |
 | fault | flow_period_in_ns | flow_setup fails | −0.979 ns after the floorplan, where the flow stops | flow | caught |
 
 That run took 22.6 min on 8 cores, and its closing `times` line gives 143.5 CPU-min (spec
-1124 s, faults 191 s). The doubled wire load, the crossings of the ranges and the power by
+1124 s, faults 191 s). The CI run of 07523c8, which moves bench power's standby window after
+the track DAC has settled and runs the logic bench's wake at three LO points, gave the same
+figures but standby_power (0.154 mW) and the planted logic fault's count, in 27.3 min and
+171.0 CPU-min (spec 1361 s, faults 230 s). The doubled wire load, the crossings of the ranges and the power by
 block are in `doc/datasheet.md`; the wire-load table there was made on the ring before its
 rebuild.
 
