@@ -174,7 +174,7 @@ bool settle_track(Sim* sim, double limit) {
     return false;
 }
 
-void standby_and_wake(double flo) {
+void standby_and_wake(double flo, int direction) {
     std::printf("case standby for 5 us and wake, f_LO %.2f GHz, comparator offset 8 mV, ring 0.5 %% slow\n", flo / 1e9);
     Result before;
     Sim* sim = locked_at(flo, 24123, before, 0.008);
@@ -183,7 +183,7 @@ void standby_and_wake(double flo) {
     sim->plant.drift = 0.995;
     bool settled = settle_track(sim, 100e-6);
     int word = sim->dut->track;
-    check(settled && std::abs(word - TRACK_START) > 50, "tracking settled at word %d, vctl %.1f mV", word, sim->plant.vctl * 1e3);
+    check(settled && (word - TRACK_START) * direction > 50, "tracking settled at word %d, vctl %.1f mV", word, sim->plant.vctl * 1e3);
     double vctl = sim->plant.vctl;
     sim->dut->standby = 1;
     sim->run(sim->now + 1e-6);
@@ -645,7 +645,10 @@ int main(int argc, char** argv) {
         for (double flo : {1.32e9, 1.60e9}) power_up(corner, flo, 24123);
 
     image_counts();
-    for (double flo : {1.32e9, 1.46e9, 1.60e9}) standby_and_wake(flo);
+    // Run the wake at both LO ends and the middle; at 1.32 GHz the word settles below its start
+    standby_and_wake(1.32e9, -1);
+    standby_and_wake(1.46e9, 1);
+    standby_and_wake(1.60e9, 1);
     tracking_steps();
     tracking_ramp();
     tracking_disabled();
